@@ -1,0 +1,68 @@
+# isotap: build every view of the row cells, then sign off.
+#   make        build GDS and LEF of every cell into build/, then signoff run
+#   make lef    build, then refresh the committed LEF views in lef/
+#   make test   pytest, then signoff run on every configuration; fails on SIGNOFF FAIL/ERROR
+# One run folder per cell under build/run/, so `make -j` workers never share one.
+
+SHELL   := /bin/bash
+CELLS   := tap fill1 inv_1
+CONFIGS := signoff/isotap.toml
+PYTHON  ?= python3
+MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GDS     := $(CELLS:%=build/gds/%.gds)
+BUILTLEF := $(CELLS:%=build/lef/%.lef) build/lef/isotap_site.lef
+# What Magic prints, and goes on, when a layout script is wrong
+MAGIC_ERRORS := Error parsing|Unrecognized layer|invalid command name|can't read|wrong \# args|Unknown
+
+.PHONY: all views lef test signoff check-env clean
+.DELETE_ON_ERROR:
+
+all: views signoff
+
+views: check-env $(GDS) $(BUILTLEF)
+
+check-env:
+	@test -n "$(PDK_ROOT)" -a -f "$(MAGICRC)" || { echo "PDK_ROOT: kit magicrc not found ($(MAGICRC))" >&2; exit 1; }
+	@command -v magic >/dev/null || { echo "magic: not on PATH" >&2; exit 1; }
+
+# Magic writes GDS and LEF under temporary names in the cell's run folder; only a complete
+# pair is moved into build/.
+.SECONDEXPANSION:
+build/gds/%.gds build/lef/%.lef &: cells/$$*/$$*.tcl cells/$$*/$$*.spice cells/common.tcl template/isotap.tcl
+	@rm -rf build/run/$* build/gds/$*.gds build/lef/$*.lef && mkdir -p build/run/$*/out build/gds build/lef
+	@cd build/run/$* && ISOTAP_OUT=$(CURDIR)/build/run/$*/out timeout 300 magic -dnull -noconsole \
+	    -rcfile $(MAGICRC) $(CURDIR)/cells/$*/$*.tcl </dev/null >magic.log 2>&1; \
+	  rc=$$?; if [ $$rc -ne 0 ] || [ ! -s out/$*.gds ] || [ ! -s out/$*.lef ] || grep -q -E "$(MAGIC_ERRORS)" magic.log; then \
+	    grep -E "$(MAGIC_ERRORS)|^isotap layout" magic.log | head -20 >&2; \
+	    echo "cells/$*/$*.tcl: magic run failed (exit $$rc), see build/run/$*/magic.log" >&2; exit 1; fi
+	@mv build/run/$*/out/$*.lef build/lef/$*.lef
+	@mv build/run/$*/out/$*.gds build/gds/$*.gds
+	@echo "built $* (build/gds/$*.gds, build/lef/$*.lef)"
+
+# A cell folder without its schematic stops the build with the file's name.
+cells/%.spice:
+	@echo "$@: schematic missing" >&2; exit 1
+
+build/lef/isotap_site.lef: template/site_lef.tcl template/isotap.tcl
+	@mkdir -p build/lef
+	tclsh template/site_lef.tcl $@
+
+lef: views
+	cp $(BUILTLEF) lef/
+
+signoff: views
+	@for c in $(CONFIGS); do signoff run $$c | tee build/signoff-$$(basename $$c .toml).out; done
+
+test: views
+	$(PYTHON) -m pytest -q tests
+	@mkdir -p build
+	@fail=0; for c in $(CONFIGS); do \
+	  out=build/signoff-$$(basename $$c .toml).out; \
+	  signoff run $$c > $$out 2>&1; rc=$$?; cat $$out; \
+	  last=$$(grep -v '^\s*$$' $$out | tail -n 1); \
+	  case "$$last" in "SIGNOFF PASS"|"SIGNOFF OPEN") ;; *) echo "$$c: $$last (exit $$rc)" >&2; fail=1;; esac; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$fail
+
+clean:
+	rm -rf build

@@ -1,0 +1,6 @@
+# fill1: one site of rails, bias line and wells; no devices.
+source [file join [file dirname [info script]] .. common.tcl]
+set w [row_cell_begin fill1 1]
+row_cell_ports $w 1 2 3
+row_cell_end fill1 $w
+quit -noprompt
