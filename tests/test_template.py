@@ -1,0 +1,505 @@
+"""Tests of template/check_template.py: the real row template, a case just past every limit,
+and the failures of reading (template, rule deck, kit LEF, kit name).
+
+Every mutated value is derived from the kit (rule deck JSON, LEF) or the template itself; no rule
+value is typed here.
+"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(REPO, "template"))
+import check_template as ct  # noqa: E402
+
+TEMPLATE = os.path.join(REPO, "template", "isotap.tcl")
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return ct.read_rules()
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return ct.read_kit()
+
+
+@pytest.fixture(scope="module")
+def tpl():
+    return ct.read_template(TEMPLATE)
+
+
+@pytest.fixture(scope="module")
+def baseline(tpl, rules, kit):
+    return ct.check(tpl, rules, kit)
+
+
+def failures_with(tpl, rules, kit, **changes):
+    t = dict(tpl)
+    t.update(changes)
+    return ct.check(t, rules, kit)
+
+
+def new_failures(tpl, rules, kit, baseline, **changes):
+    """Failures the change adds to those of the real template."""
+    return [f for f in failures_with(tpl, rules, kit, **changes) if f not in baseline]
+
+
+def tracks(t):
+    out, k = [], 0
+    while t["m1_offset"] + k * t["track"] < t["row_h"] - ct.EPS:
+        out.append(t["m1_offset"] + k * t["track"])
+        k += 1
+    return out
+
+
+def first_free_track(t, kit):
+    """The first Metal1 track whose wire lies wholly above the VSS rail."""
+    half = kit["Metal1_width"] / 2
+    return next(y for y in tracks(t) if y - half > t["rail_w"] / 2)
+
+
+# ----------------------------------------------------------------------------- the real template
+
+def test_real_template_passes(baseline):
+    assert baseline == []
+
+
+def test_widest_rail_that_clears_the_first_signal_track(tpl, rules, kit):
+    """Check d: the first signal track clears each rail by M1.e. The widest rail that keeps
+    that clearance passes; one grid step wider fails, at VSS and VDD alike."""
+    half = kit["Metal1_width"] / 2
+    grid = rules["grid"]
+    y = first_free_track(tpl, kit)
+    wide = 2 * (y - half - rules["M1_e"])
+    f = failures_with(tpl, rules, kit, rail_w=round(wide, 6))
+    assert not [x for x in f if x.startswith("[M1_e]")], f
+    f = failures_with(tpl, rules, kit, rail_w=round(wide + grid, 6))
+    hits = [x for x in f if x.startswith("[M1_e]")]
+    assert any("VSS" in x for x in hits) and any("VDD" in x for x in hits), f
+
+
+def test_track_partly_under_a_rail_is_the_rails(tpl, rules, kit):
+    """The track at m1_offset is partly under the 0.48 um rail: it is blocked by the rail pin,
+    not a signal track, and the first signal track is the next one."""
+    half = kit["Metal1_width"] / 2
+    assert tpl["m1_offset"] - half < tpl["rail_w"] / 2 < tpl["m1_offset"] + half
+    assert first_free_track(tpl, kit) == pytest.approx(tpl["m1_offset"] + tpl["track"])
+
+
+# ----------------------------------------------------------------------------- one case per key
+
+def _pin_bias_y(t, kit, rules, track_y):
+    """bias_y at which a Via1 pad on track_y clears the bias line by exactly Mn.b."""
+    return track_y - kit["via1_m2_half_h"] - rules["Mn_b"] - t["bias_w"] / 2
+
+
+# name: (changes from (template, rules, kit), tag the new failure carries)
+MUTATIONS = {
+    "tracks_per_row_fraction": (lambda t, r, k: {"tracks_per_row": t["tracks_per_row"] + 0.5},
+                                "[tracks_per_row]"),
+    "tracks_per_row_kit_row": (lambda t, r, k: {
+        "tracks_per_row": round(k["coresite_h"] / t["track"]),
+        "row_h": round(round(k["coresite_h"] / t["track"]) * t["track"], 6)}, "[CoreSite]"),
+    "row_h_not_tracks": (lambda t, r, k: {"row_h": t["row_h"] + t["track"]}, "[row_h]"),
+    "track_off_pitch": (lambda t, r, k: {"track": k["Metal1_pitch"] + r["grid"]}, "[Metal1 PITCH]"),
+    "site_w_off_pitch": (lambda t, r, k: {"site_w": k["Metal2_pitch"] + r["grid"]},
+                         "[Metal2 PITCH]"),
+    "m2_pitch_off_pitch": (lambda t, r, k: {"m2_pitch": k["Metal2_pitch"] + r["grid"]},
+                           "[Metal2 PITCH]"),
+    "m2_offset_off_centre": (lambda t, r, k: {"m2_offset": t["site_w"] / 2 + r["grid"]},
+                             "[m2_offset]"),
+    "m1_offset_flip": (lambda t, r, k: {"m1_offset": t["m1_offset"] + r["grid"]}, "[flip]"),
+    "m1_offset_range": (lambda t, r, k: {"m1_offset": t["track"]}, "[m1_offset]"),
+    "rail_w_M1_e": (lambda t, r, k: {"rail_w": round(
+        2 * (first_free_track(t, k) - k["Metal1_width"] / 2 - r["M1_e"]) + 2 * r["grid"], 6)},
+        "[M1_e]"),
+    "bias_w_Mn_a": (lambda t, r, k: {"bias_w": r["Mn_a"] - r["grid"]}, "[Mn_a]"),
+    "bias_y_Mn_b_at_pin": (lambda t, r, k: {
+        "bias_y": round(_pin_bias_y(t, k, r, t["pin_track_min"]) + r["grid"], 6)}, "[Mn_b]"),
+    "bias_y_track_below_clears": (lambda t, r, k: {
+        "bias_y": round(_pin_bias_y(t, k, r, t["pin_track_min"] - t["track"]), 6)}, "[Mn_b]"),
+    "bias_y_outside_row": (lambda t, r, k: {"bias_y": t["bias_w"] / 2}, "[bias]"),
+    "pin_track_min_off_track": (lambda t, r, k: {"pin_track_min": t["pin_track_min"] + r["grid"]},
+                                "[pin track]"),
+    "pin_track_min_low": (lambda t, r, k: {"pin_track_min": t["pin_track_min"] - t["track"]},
+                          "[Mn_b]"),
+    "pin_track_min_not_lowest": (lambda t, r, k: {
+        "pin_track_min": t["pin_track_min"] + t["track"]}, "[Mn_b]"),
+    "nwell_y1_NW_e": (lambda t, r, k: {"nwell_y1": t["ntie_y1"] + r["NW_e"] - r["grid"]}, "[NW_e]"),
+    "nwell_x_ext_NW_e": (lambda t, r, k: {"nwell_x_ext": r["NW_e"] - r["grid"]}, "[NW_e]"),
+    "nwell_y1_below_row": (lambda t, r, k: {"nwell_y1": t["row_h"] - r["grid"]}, "[shared]"),
+    "nwell_y0_NW_c": (lambda t, r, k: {"nwell_y0": t["pmos_y0"] - r["NW_c"] + r["grid"]}, "[NW_c]"),
+    "nwell_y0_NW_d": (lambda t, r, k: {"nwell_y0": t["nmos_y1"] + r["NW_d"] - r["grid"]}, "[NW_d]"),
+    "psd_vss_y0_pSD_c1": (lambda t, r, k: {"psd_vss_y0": t["ptie_y0"] - r["pSD_c1"] + r["grid"]},
+                          "[pSD_c1]"),
+    "psd_vss_y0_pSD_a": (lambda t, r, k: {"psd_vss_y0": t["psd_vss_y1"] - r["pSD_a"] + r["grid"]},
+                         "[pSD_a]"),
+    "psd_vss_y0_shared": (lambda t, r, k: {"psd_vss_y0": t["psd_vss_y0"] - r["grid"]}, "[shared]"),
+    "psd_vss_y1_pSD_c1": (lambda t, r, k: {"psd_vss_y1": t["ptie_y1"] + r["pSD_c1"] - r["grid"]},
+                          "[pSD_c1]"),
+    "psd_vss_y1_pSD_d": (lambda t, r, k: {"psd_vss_y1": t["nmos_y0"] - r["pSD_d"] + r["grid"]},
+                         "[pSD_d]"),
+    "psd_p_y0_pSD_c": (lambda t, r, k: {"psd_p_y0": t["pmos_y0"] - r["pSD_c"] + r["grid"]},
+                       "[pSD_c]"),
+    "psd_p_y0_pSD_d": (lambda t, r, k: {"psd_p_y0": t["nmos_y1"] + r["pSD_d"] - r["grid"]},
+                       "[pSD_d]"),
+    "psd_p_y1_pSD_d1": (lambda t, r, k: {"psd_p_y1": t["ntie_y0"] - r["pSD_d1"] + r["grid"]},
+                        "[pSD_d1]"),
+    "psd_p_y1_pSD_c": (lambda t, r, k: {"psd_p_y1": t["pmos_y1"] + r["pSD_c"] - r["grid"]},
+                       "[pSD_c]"),
+    "psd_p_y1_pSD_a": (lambda t, r, k: {"psd_p_y1": t["psd_p_y0"] + r["pSD_a"] - r["grid"]},
+                       "[pSD_a]"),
+    "ptie_y0_pSD_c1": (lambda t, r, k: {"ptie_y0": t["psd_vss_y0"] + r["pSD_c1"] - r["grid"]},
+                       "[pSD_c1]"),
+    "ptie_y0_shared": (lambda t, r, k: {"ptie_y0": t["ptie_y0"] + r["grid"]}, "[shared]"),
+    "ptie_y1_Act_b": (lambda t, r, k: {"ptie_y1": t["nmos_y0"] - r["Act_b"] + r["grid"]},
+                      "[Act_b]"),
+    "ntie_y0_pSD_d1": (lambda t, r, k: {"ntie_y0": t["psd_p_y1"] + r["pSD_d1"] - r["grid"]},
+                       "[pSD_d1]"),
+    "ntie_y0_Act_b": (lambda t, r, k: {"ntie_y0": t["pmos_y1"] + r["Act_b"] - r["grid"]},
+                      "[Act_b]"),
+    "ntie_y1_NW_e": (lambda t, r, k: {"ntie_y1": t["nwell_y1"] - r["NW_e"] + r["grid"]}, "[NW_e]"),
+    "nmos_y0_Act_b": (lambda t, r, k: {"nmos_y0": t["ptie_y1"] + r["Act_b"] - r["grid"]},
+                      "[Act_b]"),
+    "nmos_y0_pSD_d": (lambda t, r, k: {"nmos_y0": t["psd_vss_y1"] + r["pSD_d"] - r["grid"]},
+                      "[pSD_d]"),
+    "nmos_y1_NW_d": (lambda t, r, k: {"nmos_y1": t["nwell_y0"] - r["NW_d"] + r["grid"]}, "[NW_d]"),
+    "nmos_y1_pSD_d": (lambda t, r, k: {"nmos_y1": t["psd_p_y0"] - r["pSD_d"] + r["grid"]},
+                      "[pSD_d]"),
+    "pmos_y0_NW_c": (lambda t, r, k: {"pmos_y0": t["nwell_y0"] + r["NW_c"] - r["grid"]}, "[NW_c]"),
+    "pmos_y0_pSD_c": (lambda t, r, k: {"pmos_y0": t["psd_p_y0"] + r["pSD_c"] - r["grid"]},
+                      "[pSD_c]"),
+    "pmos_y1_pSD_c": (lambda t, r, k: {"pmos_y1": t["psd_p_y1"] - r["pSD_c"] + r["grid"]},
+                      "[pSD_c]"),
+    "pmos_y1_order": (lambda t, r, k: {"pmos_y1": t["pmos_y0"]}, "[order]"),
+    "tap_distance_below_tap": (lambda t, r, k: {"tap_distance": t["site_w"] / 2 - r["grid"]},
+                               "[tapcell]"),
+    "site_name_kit_site": (lambda t, r, k: {"site_name": ct.KIT_SITE}, "[names]"),
+    "tap_cell_is_endcap": (lambda t, r, k: {"tap_cell": t["endcap_cell"]}, "[names]"),
+    "endcap_cell_empty": (lambda t, r, k: {"endcap_cell": ""}, "[names]"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(MUTATIONS))
+def test_just_past_the_limit_fails(name, tpl, rules, kit, baseline):
+    make, tag = MUTATIONS[name]
+    changes = {k: (round(v, 6) if isinstance(v, float) else v)
+               for k, v in make(tpl, rules, kit).items()}
+    new = new_failures(tpl, rules, kit, baseline, **changes)
+    assert any(f.startswith(tag) for f in new), (changes, new)
+
+
+def test_every_key_has_a_limit_case(tpl, rules, kit):
+    covered = set()
+    for make, _ in MUTATIONS.values():
+        covered.update(make(tpl, rules, kit))
+    covered.add("tap_distance")  # its latch-up limit: test_latchup_limit_just_past_fails
+    assert set(ct.REQUIRED_KEYS) <= covered, set(ct.REQUIRED_KEYS) - covered
+
+
+@pytest.mark.parametrize("key", ct.LENGTH_KEYS)
+def test_off_grid_fails(key, tpl, rules, kit, baseline):
+    value = round(tpl[key] + rules["grid"] / 5, 6)
+    new = new_failures(tpl, rules, kit, baseline, **{key: value})
+    assert any(f.startswith("[grid]") and f" {key} = " in f for f in new), new
+
+
+# ----------------------------------------------------------------------------- latch-up
+
+def test_latchup_limit_just_past_fails(tpl, rules, kit, baseline):
+    """The largest tap_distance on the grid the model passes, and one grid step more."""
+    largest, smallest_fail = ct.latchup_limit(tpl, rules, kit)
+    grid = rules["grid"]
+    assert largest >= tpl["tap_distance"]
+    assert math.isclose(smallest_fail, largest + grid)
+    ok = new_failures(tpl, rules, kit, baseline, tap_distance=largest)
+    assert not [f for f in ok if f.startswith(("[LU_a]", "[LU_b]"))], ok
+    bad = new_failures(tpl, rules, kit, baseline, tap_distance=smallest_fail)
+    assert [f for f in bad if f.startswith(("[LU_a]", "[LU_b]"))], bad
+
+
+def test_latchup_template_distance_within_rule(tpl, rules, kit):
+    worst = ct.latchup_worst(tpl, kit)
+    assert worst["LU_a"][0] <= rules["LU_a"]
+    assert worst["LU_b"][0] <= rules["LU_b"]
+
+
+def test_worst_distance_picks_largest_in_both_orders():
+    near, far = 3.25, 11.5
+    assert ct.worst_distance([near, far]) == far
+    assert ct.worst_distance([far, near]) == far
+    assert ct.nearest_distance([near, far]) == near
+    assert ct.nearest_distance([far, near]) == near
+    assert ct.worst_distance([]) == math.inf  # no tie at all is the worst case
+
+
+def test_tapcell_model_checkerboard(tpl, kit):
+    """Inner R0 rows: first tap at d, then every 2d; inner MX rows: from 2d; edge rows: every d."""
+    dbu = kit["dbu"]
+    d = int(round(tpl["tap_distance"] * dbu))
+    tw = int(round(tpl["site_w"] * dbu))
+    k = 2 * d // tw
+    row_w = 20 * d
+    assert d % tw == 0  # the template's distance is a whole number of sites
+
+    def taps(is_edge, r0):
+        cells = sorted(ct.tapcell_row(row_w, k, tw, tw, tw, is_edge, r0))
+        assert cells[0] == (0, tw) and cells[-1] == (row_w - tw, row_w)  # endcaps
+        return [a for a, _ in cells[1:-1]]
+
+    assert taps(False, True) == list(range(d, row_w - tw, 2 * d))
+    assert taps(False, False) == list(range(2 * d, row_w - tw, 2 * d))
+    assert taps(True, True) == taps(True, False) == list(range(d, row_w - tw, d))
+
+
+def _lef(text, path):
+    with open(path, "w") as fh:
+        fh.write(text)
+    return path
+
+
+def test_tapcell_model_matches_openroad(tpl, rules, kit, tmp_path):
+    """The model against the OpenROAD on this machine: same taps and endcaps in every row."""
+    openroad = shutil.which("openroad")
+    assert openroad, "openroad not on PATH: the tap placement model cannot be checked"
+    w, h = tpl["site_w"], tpl["row_h"]
+    macro = ("MACRO {name}\n  CLASS {cls} ;\n  ORIGIN 0 0 ;\n  SIZE {w:.3f} BY {h:.3f} ;\n"
+             "  SYMMETRY X Y ;\n  SITE {site} ;\nEND {name}\n")
+    lef = _lef("VERSION 5.7 ;\n"
+               f"SITE {tpl['site_name']}\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
+               f"  SIZE {w:.3f} BY {h:.3f} ;\nEND {tpl['site_name']}\n"
+               + macro.format(name=tpl["tap_cell"], cls="CORE WELLTAP", w=w, h=h,
+                              site=tpl["site_name"])
+               + macro.format(name=tpl["endcap_cell"], cls="ENDCAP PRE", w=w, h=h,
+                              site=tpl["site_name"])
+               + "END LIBRARY\n", tmp_path / "cells.lef")
+    _lef("module top ();\nendmodule\n", tmp_path / "top.v")
+    grid = rules["grid"]
+    cases = [(4, 100.8, tpl["tap_distance"]),
+             (5, 57.6, round(tpl["tap_distance"] + 20 * grid, 6)),
+             (3, 30.0, round(1.5 * tpl["tap_distance"] + grid, 6))]
+    dbu = kit["dbu"]
+    x0 = round(w * math.ceil(2 * h / w), 6)  # core origin on both the site and the row grid
+    y0 = round(2 * h, 6)
+    for rows, width, dist in cases:
+        script = tmp_path / f"tap_{rows}.tcl"
+        _lef(f"""read_lef $::env(PDK_ROOT)/ihp-sg13g2/{ct.TECH_LEF}
+read_lef {lef}
+read_verilog {tmp_path / 'top.v'}
+link_design top
+initialize_floorplan -die_area {{0 0 {round(width + 2 * x0, 6)} {round(rows * h + 2 * y0, 6)}}} \\
+    -core_area {{{x0} {y0} {round(x0 + width, 6)} {round(y0 + rows * h, 6)}}} \\
+    -site {tpl['site_name']}
+tapcell -distance {dist} -tapcell_master {tpl['tap_cell']} -endcap_master {tpl['endcap_cell']}
+set block [ord::get_db_block]
+foreach r [$block getRows] {{
+    set b [$r getBBox]
+    puts "ROW [$b yMin] [$b xMin] [$b xMax] [$r getOrient]"
+}}
+foreach i [$block getInsts] {{
+    set b [$i getBBox]
+    puts "INST [$b yMin] [$b xMin] [$b xMax]"
+}}
+""", script)
+        run = subprocess.run([openroad, "-no_init", "-no_splash", "-exit", str(script)],
+                             capture_output=True, text=True, timeout=120, cwd=tmp_path)
+        assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+        got_rows = {}
+        got = {}
+        for line in run.stdout.splitlines():
+            f = line.split()
+            if f[:1] == ["ROW"]:
+                got_rows[int(f[1])] = (int(f[2]), int(f[3]), f[4])
+            elif f[:1] == ["INST"]:
+                got.setdefault(int(f[1]), []).append((int(f[2]), int(f[3])))
+        assert len(got_rows) == rows, run.stdout
+        d = int(round(dist * dbu))
+        tw = int(round(w * dbu))
+        for i, y in enumerate(sorted(got_rows)):
+            llx, urx, orient = got_rows[y]
+            assert orient == ("R0" if i % 2 == 0 else "MX")  # rows flip in pairs, R0 first
+            want = sorted(ct.tapcell_row(urx - llx, 2 * d // tw, tw, tw, tw,
+                                         i in (0, rows - 1), i % 2 == 0))
+            have = sorted((a - llx, b - llx) for a, b in got.get(y, []))
+            assert have == want, (rows, width, dist, i)
+
+
+# ----------------------------------------------------------------------------- reading the template
+
+def _write(tmp_path, text, name="t.tcl"):
+    path = tmp_path / name
+    path.write_text(text)
+    return str(path)
+
+
+def _template_text():
+    with open(TEMPLATE) as fh:
+        return fh.read()
+
+
+def test_missing_template_fails(tmp_path):
+    path = str(tmp_path / "nothere.tcl")
+    with pytest.raises(ct.TemplateError, match=re.escape(path)):
+        ct.read_template(path)
+
+
+def test_garbled_template_fails(tmp_path):
+    path = _write(tmp_path, _template_text() + "\nset tpl(row_h) {5.04\n")
+    with pytest.raises(ct.TemplateError, match=re.escape(path) + ".*Tcl error"):
+        ct.read_template(path)
+
+
+@pytest.mark.parametrize("key", ct.REQUIRED_KEYS)
+def test_missing_key_fails(key, tmp_path):
+    text, n = re.subn(rf"^set tpl\({key}\)[^\n]*\n", "", _template_text(), flags=re.M)
+    assert n == 1
+    path = _write(tmp_path, text)
+    with pytest.raises(ct.TemplateError, match=re.escape(path) + rf".*missing.*\b{key}\b"):
+        ct.read_template(path)
+
+
+def test_non_numeric_value_fails(tmp_path):
+    text = re.sub(r"^set tpl\(bias_w\)\s+\S+", "set tpl(bias_w) wide", _template_text(), flags=re.M)
+    path = _write(tmp_path, text)
+    with pytest.raises(ct.TemplateError, match=re.escape(path) + ".*bias_w"):
+        ct.read_template(path)
+
+
+def test_unparsed_line_fails(tmp_path):
+    path = _write(tmp_path, _template_text() + '\nset tpl(site_name) "a\nb"\n')
+    with pytest.raises(ct.TemplateError, match="unparsed"):
+        ct.read_template(path)
+
+
+def test_template_without_tclsh_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ct.TemplateError, match="tclsh"):
+        ct.read_template(TEMPLATE)
+
+
+def test_template_reads_numbers_and_names(tpl):
+    assert all(isinstance(tpl[k], float) for k in ct.NUMBER_KEYS)
+    assert all(isinstance(tpl[k], str) and tpl[k] for k in ct.NAME_KEYS)
+
+
+# ----------------------------------------------------------------------------- reading the kit
+
+def test_missing_rule_deck_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(ct.KitError):
+        ct.read_rules()
+    (tmp_path / ct.DEFAULT_KIT).mkdir()
+    with pytest.raises(ct.KitError, match="rule file not found"):
+        ct.read_rules()
+    with pytest.raises(ct.KitError):
+        ct.read_kit()
+
+
+def test_unset_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(ct.KitError, match="PDK_ROOT"):
+        ct.read_rules()
+
+
+def _fake_kit(tmp_path, rules_edit=None, lef_edit=None):
+    """A copy of the kit files this checker reads, optionally edited."""
+    real = ct.kit_root()
+    root = tmp_path / ct.DEFAULT_KIT
+    for rel in (ct.RULE_DECK, ct.STDCELL_LEF, ct.TECH_LEF):
+        dst = root / rel
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(os.path.join(real, rel), dst)
+    if rules_edit:
+        import json
+        deck = json.loads((root / ct.RULE_DECK).read_text())
+        rules_edit(deck["drc_rules"])
+        (root / ct.RULE_DECK).write_text(json.dumps(deck))
+    if lef_edit:
+        path = root / ct.STDCELL_LEF
+        path.write_text(lef_edit(path.read_text()))
+    return root
+
+
+@pytest.mark.parametrize("rule", ["M1_e", "LU_a", "grid"])
+def test_missing_rule_fails(rule, monkeypatch, tmp_path):
+    _fake_kit(tmp_path, rules_edit=lambda r: r.pop(rule))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(ct.KitError, match=rf"rule {rule} missing"):
+        ct.read_rules()
+
+
+def test_fake_kit_copy_reads(monkeypatch, tmp_path, rules, kit):
+    _fake_kit(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert ct.read_rules() == rules and ct.read_kit() == kit
+
+
+def test_kit_site_not_simple_fails(monkeypatch, tmp_path):
+    _fake_kit(tmp_path, lef_edit=lambda s: re.sub(r"(SITE\s+CoreSite.*?)SIZE[^;]*;",
+                                                   r"\1SIZE 0.48 BY 3.78 BY 1 ;", s, count=1,
+                                                   flags=re.S))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(ct.KitError, match="CoreSite"):
+        ct.read_kit()
+
+
+def test_kit_name(rules):
+    assert ct.read_rules("ihp-sg13g2") == rules
+    with pytest.raises(ct.KitError, match="nokit"):
+        ct.read_rules("nokit")
+    with pytest.raises(ct.KitError, match="nokit"):
+        ct.read_kit("nokit")
+
+
+# ----------------------------------------------------------------------------- command line
+
+def test_main_on_real_template_reports(baseline):
+    run = subprocess.run([sys.executable, os.path.join(REPO, "template", "check_template.py")],
+                         capture_output=True, text=True, timeout=120)
+    if baseline:
+        assert run.returncode == 1
+        for f in baseline:
+            assert f in run.stdout
+    else:
+        assert run.returncode == 0 and run.stdout.startswith("template ok")
+
+
+def test_main_ok_and_failing(tpl, rules, kit, tmp_path, capsys):
+    # A template with the rails widened into the range check d passes (the real one aside).
+    half = kit["Metal1_width"] / 2
+    rail_w = round(2 * (tpl["m1_offset"] + half), 6)
+    text = re.sub(r"^set tpl\(rail_w\)\s+\S+", f"set tpl(rail_w) {rail_w}", _template_text(),
+                  flags=re.M)
+    good = _write(tmp_path, text, "good.tcl")
+    assert ct.main([good]) == 0
+    out = capsys.readouterr().out
+    assert out.startswith("template ok\n") and "row height" in out and "latch-up" in out
+    bad_w = round(rules["Mn_a"] - rules["grid"], 6)
+    bad = _write(tmp_path, re.sub(r"^set tpl\(bias_w\)\s+\S+", f"set tpl(bias_w) {bad_w}", text,
+                                  flags=re.M), "bad.tcl")
+    assert ct.main([bad]) == 1
+    assert "[Mn_a]" in capsys.readouterr().out
+    assert ct.main([str(tmp_path / "missing.tcl")]) == 2
+
+
+def test_latchup_worst_matches_hand_calculation(tpl, rules, kit):
+    """Second opinion on the reported figure. One edge row of 62 sites: endcaps at both ends,
+    taps every d (edge rows), so ties at [0, 1 site], [d, d + 1 site], ...; the widest gap is
+    from the first endcap to the first tap, its middle lies half of it from each tie, and the
+    PMOS band's lowest edge lies ntie_y0 - pmos_y0 below the tie."""
+    site = tpl["site_w"]
+    d = tpl["tap_distance"]
+    half_gap = (d - site) / 2
+    dy = tpl["ntie_y0"] - tpl["pmos_y0"]
+    hand = math.hypot(half_gap, dy)
+    worst = ct.latchup_worst(tpl, kit)
+    assert worst["LU_a"][0] == pytest.approx(hand, abs=1e-3)
+    assert "1 row(s) x 29.76 um core" in worst["LU_a"][1]

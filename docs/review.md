@@ -1,0 +1,20 @@
+# Review table
+
+One row for each finding of the design review of the plan (R1 to R12), naming the test
+or run that covers it now, or the row of `signoff/pending` that holds it until the part
+that covers it is built. The second review's cases are in `doc/design_review.rst`.
+
+| finding | what it asks | covered by | state |
+|---|---|---|---|
+| R1 BIAS lines never joined in the block | biasend with a Via1-Via3 stack to a Metal4 pin; Metal4 straps to a BIAS block pin; a test that BIAS is one net | pending `plan:cell:biasend`, `plan:block:flow`, `plan:block:db-test` | open |
+| R2 filler_placement never places every support cell | one instance of every decap, biasdecap and fill in the block netlist; a test that every row master is placed | pending `plan:block:netlist`, `plan:block:db-test` | open |
+| R3 the diode study measures model artefacts | single-device scaling test, two gmin values, fit of area, perimeter and device terms; order test with devices rising while perimeter falls | pending `plan:study:diode-scaling`, `plan:check:diode-order` | open |
+| R4 leakage agreement compared unlike currents | both runs take -sum(V x I) over every source at gmin 1e-15 | pending `plan:check:leakage-agreement` | open |
+| R5 leakage entries no check re-simulates | own check reads every entry, states from the pins, cell_leakage_power against the mean | pending `plan:check:leakage-agreement`, `plan:fault:nand2-leakage-doubled` | open |
+| R6 the NAND2 swap fault not caught as first written | swap every A=0/A=1 pair at both corners; B=0 at tt listed | pending `plan:fault:nand2-leakage-swap` | open |
+| R7 cells with no logic signed off unjudged | `[[bench]]` decks and `[[spec]]` rows for tap, fills, decaps, diodes | pending `plan:bench:tap`, `plan:bench:fill1` (signoff's spec reads N/A until they exist) | open |
+| R8 the tap pitch given to tapcell is doubled | tap_distance 14.4 um for `-distance`; tied row ends; the test models tapcell | `tests/test_template.py`: `test_latchup_template_distance_within_rule`, `test_latchup_limit_just_past_fails`, `test_tapcell_model_matches_openroad` (the model against the installed OpenROAD, row by row), `test_latchup_worst_matches_hand_calculation` | covered for the template; the routed block's taps wait on `plan:block:db-test` |
+| R9 the rail width blocks the first Metal1 track | Metal1 tracks at 0.21 + k x 0.42, first signal wire M1.e clear of each rail; Metal2 tracks blocked where the bias line crosses | `tests/test_template.py`: `test_widest_rail_that_clears_the_first_signal_track`, `test_track_partly_under_a_rail_is_the_rails`, the `rail_w_M1_e` and `bias_y_*`/`pin_track_min_*` limit cases; the bias line is a full-width BIAS pin in every cell's LEF (signoff `lef` passes) | covered |
+| R10 ANTP's well spacing bound to the wrong rule | separate names nplus_to_nwell (NW.d) and ntap_in_nwell (NW.e); mdr - 0.005 fault in both matrices | pending `plan:rules:mdr`, `plan:variants:antp`, `plan:fault:variant-mdr-minus` | open |
+| R11 a bias line moved across the row escapes DRC and LVS | the template check on every cell's GDS; the across-row shift is caught only by the project's own check | pending `plan:check:template-cells`, `plan:fault:bias-across-row` | open |
+| R12 a well label can make a missing tie look whole | no well label in any cell; the tap fault planted against `routed` and the tie-off check on the block | `cells/common.tcl` draws the NWell with no label; signoff `lvs` passes inv_1 with VDD/VSS bodies and notes that a tap's ties are judged only in `routed`; pending `plan:fault:tap-no-contact` | partly covered |
