@@ -60,7 +60,7 @@ test: views
 	  out=build/signoff-$$(basename $$c .toml).out; \
 	  signoff run $$c > $$out 2>&1; rc=$$?; cat $$out; \
 	  last=$$(grep -v '^\s*$$' $$out | tail -n 1); \
-	  case "$$last" in "SIGNOFF PASS"|"SIGNOFF OPEN") ;; *) echo "$$c: $$last (exit $$rc)" >&2; fail=1;; esac; \
+	  case "$$last" in "SIGNOFF PASS "*|"SIGNOFF OPEN "*) ;; *) echo "$$c: $$last (exit $$rc)" >&2; fail=1;; esac; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$fail
 
