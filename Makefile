@@ -51,18 +51,11 @@ lef: views
 	cp $(BUILTLEF) lef/
 
 signoff: views
-	@for c in $(CONFIGS); do signoff run $$c | tee build/signoff-$$(basename $$c .toml).out; done
+	scripts/signoff_verdict.sh $(CONFIGS)
 
 test: views
 	$(PYTHON) -m pytest -q tests
-	@mkdir -p build
-	@fail=0; for c in $(CONFIGS); do \
-	  out=build/signoff-$$(basename $$c .toml).out; \
-	  signoff run $$c > $$out 2>&1; rc=$$?; cat $$out; \
-	  last=$$(grep -v '^\s*$$' $$out | tail -n 1); \
-	  case "$$last" in "SIGNOFF PASS "*|"SIGNOFF OPEN "*) ;; *) echo "$$c: $$last (exit $$rc)" >&2; fail=1;; esac; \
-	done; \
-	echo "== signoff/pending"; cat signoff/pending; exit $$fail
+	scripts/signoff_verdict.sh $(CONFIGS)
 
 clean:
 	rm -rf build

@@ -39,6 +39,7 @@ listed, a row each with its reason, in `signoff/pending`.
 | `lef/` | LEF views generated from the layouts (`make lef`), committed with their generator |
 | `signoff/isotap.toml` | signoff configuration (kind cells) with the locked `isotap.limits.toml` |
 | `signoff/pending` | everything of the plan not built or not met, with its reason |
+| `scripts/signoff_verdict.sh` | runs signoff on every configuration for `make` and `make test`, and fails unless each verdict is PASS or OPEN |
 | `docs/review.md` | the design review's findings and what covers each |
 
 `make lef` rebuilds the committed LEF views; signoff's `rebuilt` check fails when they
