@@ -241,14 +241,6 @@ def worst_distance(distances):
     return max(distances)
 
 
-def nearest_distance(distances):
-    """The nearest (smallest) of several tie distances; empty means no tie at all."""
-    distances = list(distances)
-    if not distances:
-        return math.inf
-    return min(distances)
-
-
 def _on_grid(value, step):
     n = value / step
     return abs(n - round(n)) < 1e-6

@@ -236,8 +236,6 @@ def test_worst_distance_picks_largest_in_both_orders():
     near, far = 3.25, 11.5
     assert ct.worst_distance([near, far]) == far
     assert ct.worst_distance([far, near]) == far
-    assert ct.nearest_distance([near, far]) == near
-    assert ct.nearest_distance([far, near]) == near
     assert ct.worst_distance([]) == math.inf  # no tie at all is the worst case
 
 
@@ -503,3 +501,11 @@ def test_latchup_worst_matches_hand_calculation(tpl, rules, kit):
     worst = ct.latchup_worst(tpl, kit)
     assert worst["LU_a"][0] == pytest.approx(hand, abs=1e-3)
     assert "1 row(s) x 29.76 um core" in worst["LU_a"][1]
+
+
+def test_nearest_tie_on_either_side():
+    """The distance to the nearest tie line picks the nearer side, left or right."""
+    assert ct._dx_to_line([5], [(0, 1), (7, 8)]) == [2]   # right tie nearer
+    assert ct._dx_to_line([5], [(0, 4), (9, 10)]) == [1]  # left tie nearer
+    assert ct._dx_to_line([5], [(4, 6)]) == [0]           # under a tie
+    assert ct._dx_to_line([5], []) == [math.inf]          # no tie at all
