@@ -241,6 +241,15 @@ def worst_distance(distances):
     return max(distances)
 
 
+def metal1_tracks(t):
+    """The row's Metal1 track centres: m1_offset + k x track, below the row's top."""
+    out, k = [], 0
+    while t["m1_offset"] + k * t["track"] < t["row_h"] - EPS:
+        out.append(t["m1_offset"] + k * t["track"])
+        k += 1
+    return out
+
+
 def _on_grid(value, step):
     n = value / step
     return abs(n - round(n)) < 1e-6
@@ -507,11 +516,7 @@ def check(tpl, rules, kit=None):
     need(abs(k2 - round(k2)) < 1e-6, "flip",
          f"d: 2 x m1_offset = {_fmt(2 * t['m1_offset'])} is not a whole number of tracks, so a "
          "flipped row's Metal1 tracks miss the grid (rows flip in pairs)")
-    tracks = []
-    k = 0
-    while t["m1_offset"] + k * t["track"] < t["row_h"] - EPS:
-        tracks.append(t["m1_offset"] + k * t["track"])
-        k += 1
+    tracks = metal1_tracks(t)
     vss_top = rh
     vdd_bot = t["row_h"] - rh
     free = [y for y in tracks if y - half > vss_top + EPS and y + half < vdd_bot - EPS]

@@ -52,18 +52,10 @@ def new_failures(tpl, rules, kit, baseline, **changes):
     return [f for f in failures_with(tpl, rules, kit, **changes) if f not in baseline]
 
 
-def tracks(t):
-    out, k = [], 0
-    while t["m1_offset"] + k * t["track"] < t["row_h"] - ct.EPS:
-        out.append(t["m1_offset"] + k * t["track"])
-        k += 1
-    return out
-
-
 def first_free_track(t, kit):
     """The first Metal1 track whose wire lies wholly above the VSS rail."""
     half = kit["Metal1_width"] / 2
-    return next(y for y in tracks(t) if y - half > t["rail_w"] / 2)
+    return next(y for y in ct.metal1_tracks(t) if y - half > t["rail_w"] / 2)
 
 
 # ----------------------------------------------------------------------------- the real template
@@ -459,23 +451,14 @@ def test_kit_name(rules):
 
 # ----------------------------------------------------------------------------- command line
 
-def test_main_on_real_template_reports(baseline):
+def test_main_on_real_template_reports():
     run = subprocess.run([sys.executable, os.path.join(REPO, "template", "check_template.py")],
                          capture_output=True, text=True, timeout=120)
-    if baseline:
-        assert run.returncode == 1
-        for f in baseline:
-            assert f in run.stdout
-    else:
-        assert run.returncode == 0 and run.stdout.startswith("template ok")
+    assert run.returncode == 0 and run.stdout.startswith("template ok"), run.stdout
 
 
 def test_main_ok_and_failing(tpl, rules, kit, tmp_path, capsys):
-    # A template with the rails widened into the range check d passes (the real one aside).
-    half = kit["Metal1_width"] / 2
-    rail_w = round(2 * (tpl["m1_offset"] + half), 6)
-    text = re.sub(r"^set tpl\(rail_w\)\s+\S+", f"set tpl(rail_w) {rail_w}", _template_text(),
-                  flags=re.M)
+    text = _template_text()
     good = _write(tmp_path, text, "good.tcl")
     assert ct.main([good]) == 0
     out = capsys.readouterr().out
