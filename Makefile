@@ -1,20 +1,22 @@
 # isotap: build every view of the row cells, then sign off.
 #   make        build GDS and LEF of every cell into build/, then signoff run
 #   make lef    build, then refresh the committed LEF views in lef/
-#   make test   pytest, then signoff run on every configuration; fails on SIGNOFF FAIL/ERROR
+#   make checks the own checks on the built cells: tie-off (extracted netlists), template (GDS)
+#   make test   pytest, the own checks, then signoff run on every configuration;
+#               fails on SIGNOFF FAIL/ERROR
 # One run folder per cell under build/run/, so `make -j` workers never share one.
 
 SHELL   := /bin/bash
-CELLS   := tap fill1 inv_1
+CELLS   := tap fill1 inv_1 tiehi tielo buf_2 biasend
 CONFIGS := signoff/isotap.toml
 PYTHON  ?= python3
 MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-GDS     := $(CELLS:%=build/gds/%.gds)
+GDS     := $(CELLS:%=build/gds/%.gds) build/gds/bias_array.gds
 BUILTLEF := $(CELLS:%=build/lef/%.lef) build/lef/isotap_site.lef
 # What Magic prints, and goes on, when a layout script is wrong
 MAGIC_ERRORS := Error parsing|Unrecognized layer|invalid command name|can't read|wrong \# args|Unknown
 
-.PHONY: all views lef test signoff check-env clean
+.PHONY: all views lef extract tieoff template-check checks test signoff check-env clean
 .DELETE_ON_ERROR:
 
 all: views signoff
@@ -28,7 +30,7 @@ check-env:
 # Magic writes GDS and LEF under temporary names in the cell's run folder; only a complete
 # pair is moved into build/.
 .SECONDEXPANSION:
-build/gds/%.gds build/lef/%.lef &: cells/$$*/$$*.tcl cells/$$*/$$*.spice cells/common.tcl template/isotap.tcl
+build/gds/%.gds build/lef/%.lef &: cells/$$*/$$*.tcl cells/$$*/$$*.spice $(wildcard cells/*.tcl) template/isotap.tcl
 	@rm -rf build/run/$* build/gds/$*.gds build/lef/$*.lef && mkdir -p build/run/$*/out build/gds build/lef
 	@cd build/run/$* && ISOTAP_OUT=$(CURDIR)/build/run/$*/out timeout 300 magic -dnull -noconsole \
 	    -rcfile $(MAGICRC) $(CURDIR)/cells/$*/$*.tcl </dev/null >magic.log 2>&1; \
@@ -39,6 +41,19 @@ build/gds/%.gds build/lef/%.lef &: cells/$$*/$$*.tcl cells/$$*/$$*.spice cells/c
 	@mv build/run/$*/out/$*.gds build/gds/$*.gds
 	@echo "built $* (build/gds/$*.gds, build/lef/$*.lef)"
 
+# bias_array: the row cells' GDS as built, abutted in one row (row = false in signoff)
+build/gds/bias_array.gds: cells/bias_array/bias_array.tcl cells/bias_array/bias_array.spice cells/common.tcl \
+		$(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef)
+	@rm -rf build/run/bias_array $@ && mkdir -p build/run/bias_array/out
+	@cd build/run/bias_array && ISOTAP_GDS=$(CURDIR)/build/gds ISOTAP_LEF=$(CURDIR)/build/lef \
+	    ISOTAP_OUT=$(CURDIR)/build/run/bias_array/out timeout 300 magic -dnull -noconsole \
+	    -rcfile $(MAGICRC) $(CURDIR)/cells/bias_array/bias_array.tcl </dev/null >magic.log 2>&1; \
+	  rc=$$?; if [ $$rc -ne 0 ] || [ ! -s out/bias_array.gds ] || grep -q -E "$(MAGIC_ERRORS)" magic.log; then \
+	    grep -E "$(MAGIC_ERRORS)|^isotap layout" magic.log | head -20 >&2; \
+	    echo "cells/bias_array/bias_array.tcl: magic run failed (exit $$rc), see build/run/bias_array/magic.log" >&2; exit 1; fi
+	@mv build/run/bias_array/out/bias_array.gds $@
+	@echo "built bias_array ($@)"
+
 # A cell folder without its schematic stops the build with the file's name.
 cells/%.spice:
 	@echo "$@: schematic missing" >&2; exit 1
@@ -46,6 +61,23 @@ cells/%.spice:
 build/lef/isotap_site.lef: template/site_lef.tcl template/isotap.tcl
 	@mkdir -p build/lef
 	tclsh template/site_lef.tcl $@
+
+# The netlists signoff itself simulates; old ones go first, so a failed match leaves none.
+extract: views
+	@rm -f $(CELLS:%=build/extracted/%.spice) build/extracted/bias_array.spice
+	signoff extract $(CONFIGS) $(CELLS) bias_array
+
+# Tie-off check (architecture section 6): row cells as extracted; the array, whose wells
+# the tap and biasends tie, also for every body on its rail.
+tieoff: extract
+	$(PYTHON) checks/tieoff.py $(CELLS:%=build/extracted/%.spice)
+	$(PYTHON) checks/tieoff.py --tied build/extracted/bias_array.spice
+
+# Template check of every row cell's GDS against template/isotap.tcl
+template-check: views
+	$(PYTHON) checks/template_cells.py $(CELLS:%=build/gds/%.gds)
+
+checks: tieoff template-check
 
 lef: views
 	cp $(BUILTLEF) lef/
@@ -55,6 +87,7 @@ signoff: views
 
 test: views
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory checks
 	scripts/signoff_verdict.sh $(CONFIGS)
 
 clean:

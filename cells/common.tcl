@@ -72,6 +72,23 @@ proc row_cell_begin {name sites} {
     return $w
 }
 
+# The row's well ties, across the whole cell under the rails (tap and biasend only): an
+# NWell tie (N+ Activ, Magic nsd+nsc) under VDD and a substrate tie (P+ Activ, psd+psc)
+# under VSS, each with one Cont at the cell's middle. Full width, so ties abut on merged
+# Activ and every neighbour's wells enclose them (NW.e, pSD.b). Magic's ntap/ptap types
+# would write nBuLay and SubCut, so they are not used.
+proc row_ties {w} {
+    global tpl
+    set c 0.16                                 ;# Cont (Cnt.a)
+    set cx0 [expr {($w - $c) / 2.0}]
+    set cx1 [expr {$cx0 + $c}]
+    set h $tpl(row_h)
+    rect nsd 0 $tpl(ntie_y0) $w $tpl(ntie_y1)
+    rect nsc $cx0 [expr {$h - $c / 2.0}] $cx1 [expr {$h + $c / 2.0}]
+    rect psd 0 $tpl(ptie_y0) $w $tpl(ptie_y1)
+    rect psc $cx0 [expr {-$c / 2.0}] $cx1 [expr {$c / 2.0}]
+}
+
 # Label the frame's ports: VDD, VSS, BIAS with the given indices.
 proc row_cell_ports {w ivdd ivss ibias} {
     global tpl

@@ -122,3 +122,26 @@ def test_site_lef_bad_key_stops(tmp_path):
     assert r.returncode != 0
     assert "site_w" in r.stderr
     assert not (t / "build/lef/isotap_site.lef").exists()
+
+
+def test_bias_array_without_metal4_bias_pin_stops(tmp_path):
+    # bias_array labels BIAS on both biasends' Metal4 pins; without them a broken bias line
+    # could not split the net, so the build must stop rather than write a weaker array
+    t = tree(tmp_path)
+    edit(t / "cells/biasend/biasend.tcl", "{via1 via2 via3}", "{via1 via2}")
+    edit(t / "cells/biasend/biasend.tcl", "rect metal4", "# rect metal4")
+    edit(t / "cells/biasend/biasend.tcl", "pin BIAS metal4", "# pin BIAS metal4")
+    r = make(t, "build/gds/bias_array.gds")
+    assert r.returncode != 0
+    assert "expected a Metal4 BIAS pin at each end" in r.stderr
+    assert not (t / "build/gds/bias_array.gds").exists()
+
+
+def test_tie_pair_outside_device_band_stops(tmp_path):
+    # a tie's NMOS one grid step below the template's device band
+    t = tree(tmp_path)
+    edit(t / "cells/tielo/tielo.tcl", "tie_pair 0.88 0.50", "tie_pair 1.665 0.50")
+    r = make(t, "build/gds/tielo.gds")
+    assert r.returncode != 0
+    assert "leaves the template's device band" in r.stderr
+    assert not (t / "build/gds/tielo.gds").exists()

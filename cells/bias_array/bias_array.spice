@@ -1,0 +1,13 @@
+* bias_array: every row cell once, abutted between two biasends (cells/bias_array/bias_array.tcl).
+* BIAS is one net through every cell's bias line; each signal pin is a port of its own,
+* named CELL_PIN. CDL written by hand.
+.subckt bias_array VDD VSS BIAS inv_1_A inv_1_Y tiehi_HI tielo_LO buf_2_A buf_2_X
+XE1 VDD VSS BIAS biasend
+XT VDD VSS BIAS tap
+XF VDD VSS BIAS fill1
+XI inv_1_A inv_1_Y VDD VSS BIAS inv_1
+XH tiehi_HI VDD VSS BIAS tiehi
+XL tielo_LO VDD VSS BIAS tielo
+XB buf_2_A buf_2_X VDD VSS BIAS buf_2
+XE2 VDD VSS BIAS biasend
+.ends bias_array

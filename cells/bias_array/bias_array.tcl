@@ -1,0 +1,68 @@
+# bias_array: every row cell once, abutted in one row between two biasends, as a cell that
+# signoff judges on its own (row = false): the bias line's continuity across every cell
+# edge is one LVS net, BIAS, labelled on both biasends' Metal4 pins so a break splits it.
+# Reads the cells' GDS from ISOTAP_GDS and their LEF (for the width) from ISOTAP_LEF;
+# writes ISOTAP_OUT/bias_array.gds.
+source [file join [file dirname [info script]] .. common.tcl]
+foreach v {ISOTAP_GDS ISOTAP_LEF ISOTAP_OUT} {
+    if {![info exists env($v)]} {isotap_fail "bias_array: $v is not set"}
+}
+set order {biasend tap fill1 inv_1 tiehi tielo buf_2 biasend}
+# keep each cell's GDS as built (Magic would drop the pSD bands it holds as mask hints)
+gds readonly true
+foreach c [lsort -unique $order] {
+    set f [file join $env(ISOTAP_GDS) $c.gds]
+    if {![file exists $f]} {isotap_fail "bias_array: $f not built"}
+    gds read $f
+}
+load bias_array -silent
+# place each cell by its origin, next to the last one's LEF size
+set x 0.0
+set sig {}
+set m4 {}
+foreach c $order {
+    set lef [file join $env(ISOTAP_LEF) $c.lef]
+    set fh [open $lef r]; set t [read $fh]; close $fh
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY} $t -> cw]} {isotap_fail "bias_array: no SIZE in $lef"}
+    box ${x}um 0um ${x}um 0um
+    getcell $c child 0 0 parent ${x}um 0um
+    # each signal pin becomes a port CELL_PIN on the first Metal1 rectangle of its LEF pin,
+    # so no input of the array is left undriven and unported (the tie-off check)
+    foreach {- pn body} [regexp -all -inline {PIN (\S+)\n(.*?)END \1\n} $t] {
+        if {$pn eq "BIAS" && [regexp {LAYER Metal4 ;\s+RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $body -> x0 y0 x1 y1]} {
+            # a biasend's Metal4 pin: BIAS is labelled at both ends of the row
+            lappend m4 [expr {$x + $x0}] $y0 [expr {$x + $x1}] $y1
+        }
+        if {$pn in {VDD VSS BIAS}} continue
+        if {![regexp {LAYER Metal1 ;\s+RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $body -> x0 y0 x1 y1]} {
+            isotap_fail "bias_array: pin $pn of $c has no Metal1 rectangle in $lef"
+        }
+        lappend sig ${c}_$pn [expr {$x + $x0}] $y0 [expr {$x + $x1}] $y1
+    }
+    set x [expr {$x + $cw}]
+}
+set w $x
+set h $tpl(row_h)
+set r [expr {$tpl(rail_w) / 2.0}]
+# ports: the rails, BIAS at both ends, then the cells' signal pins
+proc lbl {name type x0 y0 x1 y1 idx {use signal}} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    label $name FreeSans 0.1um 0 0 0 c $type
+    port make $idx
+    port use $use
+}
+lbl VDD metal1 0 [expr {$h - $r}] $w [expr {$h + $r}] 1 power
+lbl VSS metal1 0 [expr {-$r}] $w $r 2 ground
+if {[llength $m4] != 8} {isotap_fail "bias_array: expected a Metal4 BIAS pin at each end, found [expr {[llength $m4] / 4}]"}
+foreach {x0 y0 x1 y1} $m4 {
+    lbl BIAS metal4 $x0 $y0 $x1 $y1 3 analog
+}
+set i 3
+foreach {name x0 y0 x1 y1} $sig {
+    lbl $name metal1 $x0 $y0 $x1 $y1 [incr i]
+}
+select top cell
+set out $env(ISOTAP_OUT)
+if {[catch {gds write [file join $out bias_array.gds.tmp]} err]} {isotap_fail "bias_array: gds write: $err"}
+file rename -force [file join $out bias_array.gds.tmp] [file join $out bias_array.gds]
+quit -noprompt

@@ -6,7 +6,7 @@ that covers it is built. The second review's cases are in `doc/design_review.rst
 
 | finding | what it asks | covered by | state |
 |---|---|---|---|
-| R1 BIAS lines never joined in the block | biasend with a Via1-Via3 stack to a Metal4 pin; Metal4 straps to a BIAS block pin; a test that BIAS is one net | pending `plan:cell:biasend`, `plan:block:flow`, `plan:block:db-test` | open |
+| R1 BIAS lines never joined in the block | biasend with a Via1-Via3 stack to a Metal4 pin; Metal4 straps to a BIAS block pin; a test that BIAS is one net | `cells/biasend/biasend.tcl` (Via1, Via2, Via3 at the bias line, Metal4 BIAS pin in its LEF; signoff drc, lvs, lef, abutment pass); `bias_array` labels BIAS on both end biasends' Metal4 pins and passes signoff lvs as one net; fault `fill1_bias_along_array` splits it and lvs fails. The block's straps and its database test: pending `plan:block:flow`, `plan:block:db-test` | partly covered: the cell and the array; the block waits |
 | R2 filler_placement never places every support cell | one instance of every decap, biasdecap and fill in the block netlist; a test that every row master is placed | pending `plan:block:netlist`, `plan:block:db-test` | open |
 | R3 the diode study measures model artefacts | single-device scaling test, two gmin values, fit of area, perimeter and device terms; order test with devices rising while perimeter falls | pending `plan:study:diode-scaling`, `plan:check:diode-order` | open |
 | R4 leakage agreement compared unlike currents | both runs take -sum(V x I) over every source at gmin 1e-15 | pending `plan:check:leakage-agreement` | open |
@@ -16,5 +16,5 @@ that covers it is built. The second review's cases are in `doc/design_review.rst
 | R8 the tap pitch given to tapcell is doubled | tap_distance 14.4 um for `-distance`; tied row ends; the test models tapcell | `tests/test_template.py`: `test_latchup_template_distance_within_rule`, `test_latchup_limit_just_past_fails`, `test_tapcell_model_matches_openroad` (the model against the installed OpenROAD, row by row), `test_latchup_worst_matches_hand_calculation` | covered for the template; the routed block's taps wait on `plan:block:db-test` |
 | R9 the rail width blocks the first Metal1 track | Metal1 tracks at 0.21 + k x 0.42, first signal wire M1.e clear of each rail; Metal2 tracks blocked where the bias line crosses | `tests/test_template.py`: `test_widest_rail_that_clears_the_first_signal_track`, `test_track_partly_under_a_rail_is_the_rails`, the `rail_w_M1_e` and `bias_y_*`/`pin_track_min_*` limit cases; the bias line is a full-width BIAS pin in every cell's LEF (signoff `lef` passes) | covered |
 | R10 ANTP's well spacing bound to the wrong rule | separate names nplus_to_nwell (NW.d) and ntap_in_nwell (NW.e); mdr - 0.005 fault in both matrices | pending `plan:rules:mdr`, `plan:variants:antp`, `plan:fault:variant-mdr-minus` | open |
-| R11 a bias line moved across the row escapes DRC and LVS | the template check on every cell's GDS; the across-row shift is caught only by the project's own check | pending `plan:check:template-cells`, `plan:fault:bias-across-row` | open |
-| R12 a well label can make a missing tie look whole | no well label in any cell; the tap fault planted against `routed` and the tie-off check on the block | `cells/common.tcl` draws the NWell with no label; signoff `lvs` passes inv_1 with VDD/VSS bodies and notes that a tap's ties are judged only in `routed`; pending `plan:fault:tap-no-contact` | partly covered |
+| R11 a bias line moved across the row escapes DRC and LVS | the template check on every cell's GDS; the across-row shift is caught only by the project's own check | `checks/template_cells.py` on every row cell in `make test`, with `tests/test_template_cells.py` (each band edge one grid step in and out, the bias line one step along and across); faults `fill1_bias_across` (template check fails) and `fill1_bias_along_abutment`, `fill1_bias_along_array` (abutment M2.b, bias_array lvs), all caught in signoff's faults check. With the across-row patch applied by hand, `signoff run --only drc,lvs,abutment` passed all three (2026-12-19): the 5 nm jog is legal to the kit's deck and the net stays whole, so only the project's template check catches it. fill4's two faults wait for fill4: pending `plan:fault:bias-*-fill4` | covered on fill1 |
+| R12 a well label can make a missing tie look whole | no well label in any cell; the tap fault planted against `routed` and the tie-off check on the block | `cells/common.tcl` draws the NWell with no label, and so do tap and biasend (`row_ties`); signoff `lvs` passes every row cell with VDD/VSS bodies and notes that a tap's ties are judged only in `routed`. The tie-off check (`checks/tieoff.py`) runs on every extracted cell and, with every body required on its rail, on bias_array; its per-instance tie rule and the tap fault wait: pending `plan:check:tie-off`, `plan:fault:tap-no-contact` | partly covered |
