@@ -16,7 +16,8 @@ Rules, for a cell of width w (its boundary's) and the template's row_h:
             the merged layer covers the template rectangle x 0..w; in the one-grid-step strip
             outside each long edge it does not cover the full cell width at any height
             (a device's shape beside a band never spans the whole cell); no Metal1 at all
-            outside the rails' outer edges, where the flipped neighbour row's cells lie
+            outside the rails' outer edges, where the flipped neighbour row's cells lie;
+            no Metal1 or Metal2 past the cell's left or right side
   NWell     the merged NWell is exactly x -nwell_x_ext..w+nwell_x_ext, y nwell_y0..nwell_y1
 Prints one line per failure (cell, feature, edge and amount) and one ok line per clean cell.
 Exit 0: all clean; 1: a rule failed; 2: the check could not run (file, GDS, top cell,
@@ -243,6 +244,14 @@ class CellCheck:
                               f"{key} spans the full cell width over y {self.um(a)}..{self.um(b)}, "
                               f"{self.um(amount)}{more} um outside the template edge "
                               f"y={self.um(y0 if edge == 'bottom' else y1)}")
+        if key in ("Metal1", "Metal2"):
+            # rails and bias line end at the cell's sides: metal past them would lie in the
+            # neighbour's cell (pSD may: a tie's pSD grows past the sides, as in tap)
+            bb = layer.bbox()
+            for side, past in (("left", -bb.left), ("right", bb.right - w)):
+                if past > 0:
+                    self.fail(f"{feature} {side} end", f"{key} reaches {self.um(past)} um past "
+                              f"the cell's {side} side")
         if outer:
             bb = layer.bbox()
             if outer == "bottom" and bb.bottom < y0:

@@ -269,3 +269,14 @@ def test_built_cells_pass():
     assert r.returncode == 0, r.stdout + r.stderr
     for p in gds:
         assert f"{p.stem}: ok" in r.stdout, r.stdout
+
+
+@pytest.mark.parametrize("band,index,side", [("bias", 2, "right"), ("bias", 0, "left"),
+                                              ("vss", 0, "left"), ("vdd", 2, "right")])
+def test_metal_one_step_past_a_side_fails(kit, check, band, index, side):
+    # the band still covers its rectangle; only its end reaches into the neighbour
+    s = frame(kit)
+    s[band][1][index] += (1 if side == "right" else -1) * kit["g"]
+    rc, out = check(s)
+    assert rc == 1, out
+    assert f"cell: {LABEL[band]} ({s[band][0]}) {side} end: " in out, out
