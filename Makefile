@@ -27,32 +27,28 @@ check-env:
 	@test -n "$(PDK_ROOT)" -a -f "$(MAGICRC)" || { echo "PDK_ROOT: kit magicrc not found ($(MAGICRC))" >&2; exit 1; }
 	@command -v magic >/dev/null || { echo "magic: not on PATH" >&2; exit 1; }
 
-# Magic writes GDS and LEF under temporary names in the cell's run folder; only a complete
-# pair is moved into build/.
+# One Magic layout script, run in its own folder build/run/NAME: $(1) NAME, $(2) the views it
+# must write (gds, lef), $(3) more environment. Magic exits 0 after a Tcl error, so its log is
+# searched too; the views are written under temporary names and only a complete set is moved
+# into build/.
+define magic_run
+@rm -rf build/run/$(1) $(foreach v,$(2),build/$(v)/$(1).$(v)) && mkdir -p build/run/$(1)/out $(foreach v,$(2),build/$(v))
+@cd build/run/$(1) && $(3) ISOTAP_OUT=$(CURDIR)/build/run/$(1)/out timeout 300 magic -dnull -noconsole \
+    -rcfile $(MAGICRC) $(CURDIR)/cells/$(1)/$(1).tcl </dev/null >magic.log 2>&1; \
+  rc=$$?; if [ $$rc -ne 0 ] $(foreach v,$(2),|| [ ! -s out/$(1).$(v) ]) || grep -q -E "$(MAGIC_ERRORS)" magic.log; then \
+    grep -E "$(MAGIC_ERRORS)|^isotap layout" magic.log | head -20 >&2; \
+    echo "cells/$(1)/$(1).tcl: magic run failed (exit $$rc), see build/run/$(1)/magic.log" >&2; exit 1; fi
+@$(foreach v,$(2),mv build/run/$(1)/out/$(1).$(v) build/$(v)/$(1).$(v) &&) echo "built $(1) ($(foreach v,$(2),build/$(v)/$(1).$(v)))"
+endef
+
 .SECONDEXPANSION:
 build/gds/%.gds build/lef/%.lef &: cells/$$*/$$*.tcl cells/$$*/$$*.spice $(wildcard cells/*.tcl) template/isotap.tcl
-	@rm -rf build/run/$* build/gds/$*.gds build/lef/$*.lef && mkdir -p build/run/$*/out build/gds build/lef
-	@cd build/run/$* && ISOTAP_OUT=$(CURDIR)/build/run/$*/out timeout 300 magic -dnull -noconsole \
-	    -rcfile $(MAGICRC) $(CURDIR)/cells/$*/$*.tcl </dev/null >magic.log 2>&1; \
-	  rc=$$?; if [ $$rc -ne 0 ] || [ ! -s out/$*.gds ] || [ ! -s out/$*.lef ] || grep -q -E "$(MAGIC_ERRORS)" magic.log; then \
-	    grep -E "$(MAGIC_ERRORS)|^isotap layout" magic.log | head -20 >&2; \
-	    echo "cells/$*/$*.tcl: magic run failed (exit $$rc), see build/run/$*/magic.log" >&2; exit 1; fi
-	@mv build/run/$*/out/$*.lef build/lef/$*.lef
-	@mv build/run/$*/out/$*.gds build/gds/$*.gds
-	@echo "built $* (build/gds/$*.gds, build/lef/$*.lef)"
+	$(call magic_run,$*,gds lef)
 
 # bias_array: the row cells' GDS as built, abutted in one row (row = false in signoff)
 build/gds/bias_array.gds: cells/bias_array/bias_array.tcl cells/bias_array/bias_array.spice cells/common.tcl \
 		$(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef)
-	@rm -rf build/run/bias_array $@ && mkdir -p build/run/bias_array/out
-	@cd build/run/bias_array && ISOTAP_GDS=$(CURDIR)/build/gds ISOTAP_LEF=$(CURDIR)/build/lef \
-	    ISOTAP_OUT=$(CURDIR)/build/run/bias_array/out timeout 300 magic -dnull -noconsole \
-	    -rcfile $(MAGICRC) $(CURDIR)/cells/bias_array/bias_array.tcl </dev/null >magic.log 2>&1; \
-	  rc=$$?; if [ $$rc -ne 0 ] || [ ! -s out/bias_array.gds ] || grep -q -E "$(MAGIC_ERRORS)" magic.log; then \
-	    grep -E "$(MAGIC_ERRORS)|^isotap layout" magic.log | head -20 >&2; \
-	    echo "cells/bias_array/bias_array.tcl: magic run failed (exit $$rc), see build/run/bias_array/magic.log" >&2; exit 1; fi
-	@mv build/run/bias_array/out/bias_array.gds $@
-	@echo "built bias_array ($@)"
+	$(call magic_run,bias_array,gds,ISOTAP_GDS=$(CURDIR)/build/gds ISOTAP_LEF=$(CURDIR)/build/lef)
 
 # A cell folder without its schematic stops the build with the file's name.
 cells/%.spice:
