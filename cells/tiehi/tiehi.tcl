@@ -1,5 +1,5 @@
 # tiehi: a logic 1 through MP's channel, for unused inputs; no gate on VDD or VSS.
-# MP (W 1.12, the kit's sg13g2_tiehi output width to the nearest 0.01) drives HI;
+# MP (W 1.12, as inv_1's PMOS; the kit's sg13g2_tiehi output PMOS is 1.155) drives HI;
 # MN (W 0.50) only holds MP's gate low. 3 sites.
 source [file join [file dirname [info script]] .. common.tcl]
 source [file join [file dirname [info script]] .. tie_pair.tcl]
