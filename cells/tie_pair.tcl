@@ -47,6 +47,6 @@ proc tie_pair {wn wp} {
     rect metal1 $lx0 $nc0 $lx1 [expr {$py0 + 0.07}]
     # LO: MN's drain up the right column to MP's gate contact
     rect metal1 $rx0 [expr {$ny1 - 0.07}] $rx1 $pc1
-    return [dict create ny0 $ny0 ny1 $ny1 py0 $py0 py1 $py1 lx0 $lx0 lx1 $lx1 rx0 $rx0 rx1 $rx1 \
-                nc0 $nc0 nc1 $nc1 pc0 $pc0 pc1 $pc1]
+    return [dict create ny1 $ny1 py0 $py0 lx0 $lx0 lx1 $lx1 rx0 $rx0 rx1 $rx1 \
+                nc0 $nc0 pc0 $pc0 pc1 $pc1]
 }

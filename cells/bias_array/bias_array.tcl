@@ -45,21 +45,15 @@ set w $x
 set h $tpl(row_h)
 set r [expr {$tpl(rail_w) / 2.0}]
 # ports: the rails, BIAS at both ends, then the cells' signal pins
-proc lbl {name type x0 y0 x1 y1 idx {use signal}} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name FreeSans 0.1um 0 0 0 c $type
-    port make $idx
-    port use $use
-}
-lbl VDD metal1 0 [expr {$h - $r}] $w [expr {$h + $r}] 1 power
-lbl VSS metal1 0 [expr {-$r}] $w $r 2 ground
+pin VDD metal1 0 [expr {$h - $r}] $w [expr {$h + $r}] 1 power
+pin VSS metal1 0 [expr {-$r}] $w $r 2 ground
 if {[llength $m4] != 8} {isotap_fail "bias_array: expected a Metal4 BIAS pin at each end, found [expr {[llength $m4] / 4}]"}
 foreach {x0 y0 x1 y1} $m4 {
-    lbl BIAS metal4 $x0 $y0 $x1 $y1 3 analog
+    pin BIAS metal4 $x0 $y0 $x1 $y1 3 analog
 }
 set i 3
 foreach {name x0 y0 x1 y1} $sig {
-    lbl $name metal1 $x0 $y0 $x1 $y1 [incr i]
+    pin $name metal1 $x0 $y0 $x1 $y1 [incr i] signal
 }
 select top cell
 set out $env(ISOTAP_OUT)
