@@ -2,6 +2,12 @@
 #   make        build GDS and LEF of every cell into build/, then signoff run
 #   make lef    build, then refresh the committed LEF views in lef/
 #   make checks the own checks on the built cells: tie-off (extracted netlists), template (GDS)
+#   make liberty  characterise every cell at both corners (char/, ngspice) into build/lib/
+#   make lib    build, characterise, then refresh the committed Liberty files in lib/
+#   make study  the leakage study (study/, ngspice) into build/study/; make leakage-table
+#               refreshes its committed report docs/leakage-table.md and .csv
+#   make leakage-check  every leakage entry of the committed Liberty against the study
+#   make midpoints  probe: the committed tables between grid points against ngspice
 #   make test   pytest, the own checks, then signoff run on every configuration;
 #               fails on SIGNOFF FAIL/ERROR
 # One run folder per cell under build/run/, so `make -j` workers never share one.
@@ -16,7 +22,16 @@ BUILTLEF := $(CELLS:%=build/lef/%.lef) build/lef/isotap_site.lef
 # What Magic prints, and goes on, when a layout script is wrong
 MAGIC_ERRORS := Error parsing|Unrecognized layer|invalid command name|can't read|wrong \# args|Unknown
 
-.PHONY: all views lef extract tieoff template-check checks test signoff check-env clean
+# Corners of the locked specification (signoff/isotap.limits.toml), by name; the characteriser
+# reads their voltages, temperatures and Liberty file names from that file.
+CORNERS := tt ss_hot
+CHAR_JOBS ?= 2
+EXTRACTED := $(CELLS:%=build/extracted/%.spice) build/extracted/bias_array.spice
+LIBS := lib/isotap_tt_1p20V_25C.lib lib/isotap_ss_1p08V_125C.lib
+CHARDAT := $(foreach c,$(CORNERS),$(CELLS:%=build/char/$(c)/%.dat))
+
+.PHONY: all views lef extract tieoff template-check checks test signoff check-env clean liberty lib chardat \
+	study leakage-table leakage-check midpoints
 .DELETE_ON_ERROR:
 
 all: views signoff
@@ -59,9 +74,33 @@ build/lef/isotap_site.lef: template/site_lef.tcl template/isotap.tcl
 	tclsh template/site_lef.tcl $@
 
 # The netlists signoff itself simulates; old ones go first, so a failed match leaves none.
-extract: views
-	@rm -f $(CELLS:%=build/extracted/%.spice) build/extracted/bias_array.spice
+extract: views $(EXTRACTED)
+
+$(EXTRACTED) &: $(GDS) $(foreach c,$(CELLS),cells/$(c)/$(c).spice) cells/bias_array/bias_array.spice
+	@rm -f $(EXTRACTED)
 	signoff extract $(CONFIGS) $(CELLS) bias_array
+
+# Characterisation (architecture section 5): one ngspice job a cell and corner, each in its
+# own run folder build/char/run/CORNER/CELL; CHAR_JOBS workers.
+build/char/%.dat: char/char.tcl char/cells.tcl char/corners.tcl \
+		signoff/isotap.limits.toml build/extracted/$$(notdir $$*).spice
+	@mkdir -p $(dir $@)
+	tclsh char/char.tcl $(notdir $*) $(patsubst %/,%,$(dir $*)) $@
+
+chardat: $(CHARDAT)
+
+liberty: views
+	$(MAKE) --no-print-directory -j$(CHAR_JOBS) chardat
+	@$(foreach c,$(CORNERS),tclsh char/liberty.tcl $(c) build/lib build/char/$(c) &&) true
+
+lib: liberty
+	cp build/lib/*.lib lib/
+
+# Probe, not part of make test: the committed tables between grid points against ngspice
+# (char/midpoints.tcl; report in docs/char-midpoints.md). Exit 3: it ran and some points miss.
+midpoints: extract
+	tclsh char/midpoints.tcl -j $(CHAR_JOBS) build/midpoints/report
+	cp build/midpoints/report/char-midpoints.md docs/char-midpoints.md
 
 # Tie-off check (architecture section 6): row cells as extracted; the array, whose wells
 # the tap and biasends tie, also for every body on its rail.
@@ -73,7 +112,23 @@ tieoff: extract
 template-check: views
 	$(PYTHON) checks/template_cells.py $(CELLS:%=build/gds/%.gds)
 
-checks: tieoff template-check
+# Leakage study (architecture section 6): the independent run that the agreement check
+# holds every Liberty leakage entry against
+study: build/study/leakage.csv
+
+build/study/leakage.csv: study/leakage.tcl char/corners.tcl signoff/isotap.limits.toml $(EXTRACTED) \
+		$(foreach c,$(CELLS),cells/$(c)/$(c).v)
+	tclsh study/leakage.tcl build/study $(CELLS)
+
+leakage-table: study
+	cp build/study/leakage.csv docs/leakage-table.csv
+	cp build/study/leakage-table.md docs/leakage-table.md
+
+leakage-check: study
+	$(PYTHON) checks/leakage_agreement.py --study build/study/leakage.csv --pending signoff/pending \
+		--verilog-dir cells $(LIBS)
+
+checks: tieoff template-check leakage-check
 
 lef: views
 	cp $(BUILTLEF) lef/
@@ -81,7 +136,7 @@ lef: views
 signoff: views
 	scripts/signoff_verdict.sh $(CONFIGS)
 
-test: views
+test: views liberty
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory checks
 	scripts/signoff_verdict.sh $(CONFIGS)

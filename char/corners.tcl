@@ -1,0 +1,94 @@
+# Operating conditions of every ngspice run of the project: the characteriser (char/),
+# the leakage study (study/) and the benches. The corners are the locked specification's
+# (signoff/isotap.limits.toml); nothing here retypes them.
+#
+#   source char/corners.tcl
+#   corners::read signoff/isotap.limits.toml   -> list of corner names, in file order
+#   corners::get tt vdd                         -> 1.2  (keys: name process vdd temp lib)
+#   corners::model_lib tt                       -> "mos_tt" (section of the kit's cornerMOSlv.lib)
+#   corners::bias_v tt                          -> BIAS voltage at that corner
+
+namespace eval corners {
+    variable c
+    array set c {}
+    variable names {}
+    # BIAS, the shared CML tail-bias rail, is held at half the supply in every run: a stated
+    # bench parameter (architecture section 6), the same as signoff's [library] bias key.
+    variable bias_frac 0.5
+}
+
+# A small reader for the [[corner]] tables of a limits file: key = number or "string" or
+# ["list"]. Any other line inside a [[corner]] table is an error, never skipped.
+proc corners::read {path} {
+    variable c
+    variable names
+    array unset c
+    set names {}
+    if {[catch {open $path r} f]} { error "corners: can't read $path: $f" }
+    set text [::read $f]
+    close $f
+    set cur ""
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line eq ""} continue
+        if {$line eq {[[corner]]}} {
+            set cur [llength $names]
+            lappend names ""
+            continue
+        }
+        if {[string match {[*} $line]} { set cur ""; continue }
+        if {$cur eq ""} continue
+        if {![regexp {^([a-z_]+)\s*=\s*(.+)$} $line -> key val]} {
+            error "corners: $path:$n: can't read \"$line\""
+        }
+        if {[regexp {^"([^"]*)"$} $val -> s]} {
+            set val $s
+        } elseif {[regexp {^\[(.*)\]$} $val -> items]} {
+            set val {}
+            foreach it [split $items ,] {
+                set it [string trim $it]
+                if {$it eq ""} continue
+                if {![regexp {^"([^"]*)"$} $it -> s]} { error "corners: $path:$n: list item $it" }
+                lappend val $s
+            }
+        } elseif {![string is double -strict $val]} {
+            error "corners: $path:$n: value $val"
+        }
+        set c($cur,$key) $val
+        if {$key eq "name"} { lset names $cur $val }
+    }
+    set out {}
+    for {set i 0} {$i < [llength $names]} {incr i} {
+        foreach key {name process vdd temp lib} {
+            if {![info exists c($i,$key)]} { error "corners: $path: corner [expr {$i + 1}] has no $key" }
+        }
+        set nm $c($i,name)
+        foreach key [array names c "$i,*"] {
+            set c($nm,[lindex [split $key ,] 1]) $c($key)
+        }
+        lappend out $nm
+    }
+    if {$out eq {}} { error "corners: $path: no \[\[corner\]\]" }
+    set names $out
+    return $out
+}
+
+proc corners::get {name key} {
+    variable c
+    if {![info exists c($name,$key)]} { error "corners: no corner $name or no key $key" }
+    return $c($name,$key)
+}
+
+# The kit's MOS corner section; only the processes the kit's cornerMOSlv.lib holds.
+proc corners::model_lib {name} {
+    set p [get $name process]
+    if {$p ni {tt ss ff sf fs}} { error "corners: corner $name: process $p not in cornerMOSlv.lib" }
+    return "mos_$p"
+}
+
+proc corners::bias_v {name} {
+    variable bias_frac
+    return [expr {$bias_frac * [get $name vdd]}]
+}

@@ -1,0 +1,271 @@
+"""Tests of the characteriser (char/): the corner reader, the Liberty writer's mapping of
+edges and senses, and the runs that must stop: a missing or wrong netlist, an ngspice error,
+an output that does not settle, a missing figure file.
+
+Each case copies char/, signoff/ and lef/ into a temporary tree, so nothing under build/
+is touched."""
+
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SLEWS = [0.01, 0.025, 0.05, 0.12, 0.3, 0.8, 2.0]
+
+
+def tree(tmp_path):
+    for name in ("char", "signoff", "lef"):
+        shutil.copytree(ROOT / name, tmp_path / name)
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    return tmp_path
+
+
+def tcl(script, tmp_path):
+    """run a Tcl script file from the repository's root (tclsh reading stdin exits 0 on an
+    error, a file does not)"""
+    path = tmp_path / "t.tcl"
+    path.write_text(script)
+    return subprocess.run(["tclsh", str(path)], cwd=ROOT, capture_output=True, text=True,
+                          timeout=120)
+
+
+def run(t, *args):
+    return subprocess.run(["tclsh", *args], cwd=t, capture_output=True, text=True, timeout=300)
+
+
+# ---- corner reader ----
+
+def test_corners_match_the_locked_specification(tmp_path):
+    spec = tomllib.loads((ROOT / "signoff/isotap.limits.toml").read_text())
+    r = tcl("source char/corners.tcl\n"
+            "foreach c [corners::read signoff/isotap.limits.toml] {\n"
+            "  puts \"$c [corners::get $c vdd] [corners::get $c temp] [corners::model_lib $c]"
+            " [corners::bias_v $c] [corners::get $c lib]\"\n}\n", tmp_path)
+    assert r.returncode == 0, r.stderr
+    got = [line.split() for line in r.stdout.splitlines()]
+    assert [g[0] for g in got] == [c["name"] for c in spec["corner"]]
+    for g, c in zip(got, spec["corner"]):
+        assert float(g[1]) == c["vdd"] and float(g[2]) == c["temp"]
+        assert g[3] == "mos_" + c["process"]
+        assert float(g[4]) == pytest.approx(c["vdd"] / 2)
+        assert g[5:] == c["lib"]
+
+
+@pytest.mark.parametrize("old,new,says", [
+    ('temp = 25\n', '', "has no temp"),
+    ('vdd = 1.2\n', 'vdd = 1.2 V\n', "value 1.2 V"),
+    ('vdd = 1.2\n', 'vdd 1.2\n', "can't read"),
+    ('process = "tt"', 'process = "nokit"', "process nokit"),
+])
+def test_corner_reader_fails_on_bad_input(tmp_path, old, new, says):
+    text = (ROOT / "signoff/isotap.limits.toml").read_text()
+    assert old in text
+    bad = tmp_path / "limits.toml"
+    bad.write_text(text.replace(old, new, 1))
+    r = tcl(f"source char/corners.tcl\ncorners::read {bad}\n"
+            "foreach c $corners::names { corners::model_lib $c }\n", tmp_path)
+    assert r.returncode != 0
+    assert says in r.stderr
+
+
+def test_corner_reader_fails_on_a_file_without_corners(tmp_path):
+    bad = tmp_path / "limits.toml"
+    bad.write_text('kind = "cells"\n')
+    r = tcl(f"source char/corners.tcl\ncorners::read {bad}\n", tmp_path)
+    assert r.returncode != 0 and "no [[corner]]" in r.stderr
+
+
+def test_corner_reader_fails_on_a_missing_file(tmp_path):
+    r = tcl(f"source char/corners.tcl\ncorners::read {tmp_path / 'none.toml'}\n", tmp_path)
+    assert r.returncode != 0 and "can't read" in r.stderr
+
+
+# ---- characteriser runs that must stop ----
+
+def test_unknown_cell_stops(tmp_path):
+    t = tree(tmp_path)
+    r = run(t, "char/char.tcl", "nand9", "tt", "out.dat")
+    assert r.returncode == 1 and "no cell nand9" in r.stderr
+
+
+def test_unknown_corner_stops(tmp_path):
+    t = tree(tmp_path)
+    r = run(t, "char/char.tcl", "inv_1", "ff_cold", "out.dat")
+    assert r.returncode == 1 and "ff_cold" in r.stderr
+
+
+def test_missing_netlist_stops(tmp_path):
+    t = tree(tmp_path)
+    r = run(t, "char/char.tcl", "inv_1", "tt", "out.dat")
+    assert r.returncode == 1 and "inv_1.spice missing" in r.stderr
+    assert not (t / "out.dat").exists()
+
+
+INV = """* written for the test
+.subckt inv_1 {ports}
+X0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+X1 {y} A VSS VSS {nmodel} w=0.74u l=0.13u
+{extra}
+.ends inv_1
+"""
+
+
+def netlist(t, ports="A Y VDD VSS BIAS", nmodel="sg13_lv_nmos", y="Y", extra=""):
+    (t / "build/extracted/inv_1.spice").write_text(
+        INV.format(ports=ports, nmodel=nmodel, y=y, extra=extra))
+
+
+def test_port_not_in_the_cell_description_stops(tmp_path):
+    t = tree(tmp_path)
+    netlist(t, ports="A B Y VDD VSS BIAS")
+    r = run(t, "char/char.tcl", "inv_1", "tt", "out.dat")
+    assert r.returncode == 1 and "port B" in r.stderr
+
+
+def test_missing_pin_stops(tmp_path):
+    t = tree(tmp_path)
+    netlist(t, ports="A Y VDD VSS")
+    r = run(t, "char/char.tcl", "inv_1", "tt", "out.dat")
+    assert r.returncode == 1 and "pin BIAS" in r.stderr
+
+
+def test_ngspice_error_stops(tmp_path):
+    t = tree(tmp_path)
+    netlist(t, nmodel="nokit_nmos")
+    r = run(t, "char/char.tcl", "inv_1", "tt", "out.dat")
+    assert r.returncode == 1 and "ngspice" in r.stderr
+    assert not (t / "out.dat").exists()
+
+
+def test_output_that_does_not_settle_stops(tmp_path):
+    # the NMOS pulls Y down through 40 kohm: with a few fF on Y the fall crosses 20%
+    # inside the first window (about 1.1 ns at 10 ps slew and 1 fF) but is not within 1% of
+    # VSS by its end, so every figure is measured and the settling test alone must stop it
+    t = tree(tmp_path)
+    netlist(t, y="n1", extra="R1 n1 Y 40k")
+    r = run(t, "char/char.tcl", "inv_1", "tt", "out.dat")
+    assert r.returncode == 1, r.stdout
+    assert "not settled" in r.stderr
+    assert not (t / "out.dat").exists()
+
+
+# ---- Liberty writer ----
+
+def fake_dat(t, corner, cell, sense, vdd, temp):
+    """Figures whose every table entry says which key and which grid point it is:
+    key k at slew i, load j holds k * 100 + i * 10 + j."""
+    keys = ["d_ir", "d_if", "s_ir", "s_if", "e_ir", "e_if", "q_ir", "q_if"]
+    tab = []
+    for k, key in enumerate(keys, start=1):
+        vals = [k * 100 + i * 10 + j for i in range(7) for j in range(7)]
+        tab += [key, "{" + " ".join(str(v) for v in vals) + "}"]
+    loads = "0.001 0.004 0.01 0.025 0.06 0.14 0.3" if cell == "inv_1" \
+        else "0.001 0.004 0.01 0.03 0.08 0.22 0.6"
+    pin = {"inv_1": "Y", "buf_2": "X"}[cell]
+    arcs = f"{{{{A {pin} {sense} {{{' '.join(tab)}}}}}}}"
+    text = (f"cell {cell} corner {corner} vdd {vdd} temp {temp} leakage {{!A 10 A 30}} "
+            f"arcs {arcs} slews {{{' '.join(str(s) for s in SLEWS)}}} loads {{{loads}}}\n")
+    (t / "dat" / f"{cell}.dat").write_text(text)
+
+
+def fake_dats(t, corner="tt", vdd=1.2, temp=25):
+    (t / "dat").mkdir(exist_ok=True)
+    for cell in ("tap", "fill1", "biasend", "tiehi", "tielo"):
+        (t / "dat" / f"{cell}.dat").write_text(
+            f"cell {cell} corner {corner} vdd {vdd} temp {temp} leakage {{{{}} 5}}\n")
+    fake_dat(t, corner, "inv_1", "negative_unate", vdd, temp)
+    fake_dat(t, corner, "buf_2", "positive_unate", vdd, temp)
+
+
+def group(lib, cell, name, start_pin=None):
+    """values of the first group NAME inside cell CELL, as rows of floats"""
+    body = lib[lib.index(f"cell ({cell})"):]
+    body = body[:body.index("\n  }\n")]
+    m = re.search(name + r" \(\w+\) \{\s*index_1 \(\"([^\"]*)\"\);\s*index_2 \(\"([^\"]*)\"\);"
+                  r"\s*values \((.*?)\);", body, re.S)
+    assert m, f"{cell}: no {name}"
+    rows = [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]*)"', m.group(3))]
+    return [float(x) for x in m.group(1).split(",")], rows
+
+
+@pytest.mark.parametrize("cell,mapping", [
+    # negative unate: a rising input makes the falling output
+    ("inv_1", {"cell_fall": 1, "cell_rise": 2, "fall_transition": 3, "rise_transition": 4,
+               "fall_power": 5, "rise_power": 6}),
+    ("buf_2", {"cell_rise": 1, "cell_fall": 2, "rise_transition": 3, "fall_transition": 4,
+               "rise_power": 5, "fall_power": 6}),
+])
+def test_writer_maps_edges_senses_and_grid(tmp_path, cell, mapping):
+    t = tree(tmp_path)
+    fake_dats(t)
+    r = run(t, "char/liberty.tcl", "tt", "out", "dat")
+    assert r.returncode == 0, r.stderr
+    lib = (t / "out/isotap_tt_1p20V_25C.lib").read_text()
+    for name, k in mapping.items():
+        idx1, rows = group(lib, cell, name)
+        assert idx1 == SLEWS
+        assert rows == [[k * 100 + i * 10 + j for j in range(7)] for i in range(7)], name
+    # pin capacitance from the 50 ps, 10 fF point (slew index 2, load index 2)
+    body = lib[lib.index(f"cell ({cell})"):]
+    assert "rise_capacitance : 722;" in body and "fall_capacitance : 822;" in body
+    # leakage: each state, and their mean
+    assert 'value : 10;\n      when : "!A";' in body and "cell_leakage_power : 20;" in body
+
+
+def test_writer_takes_area_from_the_lef(tmp_path):
+    t = tree(tmp_path)
+    fake_dats(t)
+    lef = (t / "lef/buf_2.lef").read_text()
+    w, h = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", lef).groups()
+    r = run(t, "char/liberty.tcl", "tt", "out", "dat")
+    assert r.returncode == 0, r.stderr
+    lib = (t / "out/isotap_tt_1p20V_25C.lib").read_text()
+    body = lib[lib.index("cell (buf_2)"):]
+    area = float(re.search(r"area : ([0-9.]+);", body).group(1))
+    assert area == pytest.approx(float(w) * float(h), rel=1e-6)
+
+
+def test_writer_stops_on_a_missing_figure_file(tmp_path):
+    t = tree(tmp_path)
+    fake_dats(t)
+    (t / "dat/tielo.dat").unlink()
+    r = run(t, "char/liberty.tcl", "tt", "out", "dat")
+    assert r.returncode == 1 and "tielo.dat" in r.stderr
+    assert not (t / "out/isotap_tt_1p20V_25C.lib").exists()
+
+
+def test_writer_stops_on_figures_of_another_corner(tmp_path):
+    t = tree(tmp_path)
+    fake_dats(t, corner="ss_hot", vdd=1.08, temp=125)
+    r = run(t, "char/liberty.tcl", "tt", "out", "dat")
+    assert r.returncode == 1 and "not the figures of" in r.stderr
+
+
+# ---- the grid probe (char/midpoints.tcl): runs that must stop before any simulation ----
+
+def probe(tmp_path, libdir):
+    return subprocess.run(["tclsh", str(ROOT / "char/midpoints.tcl"), "-j", "1", "-lib",
+                           str(libdir), str(tmp_path / "out")], cwd=ROOT,
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_probe_stops_on_a_missing_liberty(tmp_path):
+    r = probe(tmp_path, tmp_path / "nolib")
+    assert r.returncode == 1, r.stdout + r.stderr
+    assert not (tmp_path / "out/char-midpoints.md").exists()
+
+
+def test_probe_stops_on_a_garbled_liberty(tmp_path):
+    libdir = tmp_path / "lib"
+    shutil.copytree(ROOT / "lib", libdir)
+    p = libdir / "isotap_tt_1p20V_25C.lib"
+    text = p.read_text()
+    i = text.index("cell_rise (delay_7x7)")
+    p.write_text(text[:i] + text[i:].replace('"', "", 1))
+    r = probe(tmp_path, libdir)
+    assert r.returncode == 1, r.stdout + r.stderr
+    assert not (tmp_path / "out/char-midpoints.md").exists()

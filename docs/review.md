@@ -9,10 +9,10 @@ that covers it is built. The second review's cases are in `doc/design_review.rst
 | R1 BIAS lines never joined in the block | biasend with a Via1-Via3 stack to a Metal4 pin; Metal4 straps to a BIAS block pin; a test that BIAS is one net | `cells/biasend/biasend.tcl` (Via1, Via2, Via3 at the bias line, Metal4 BIAS pin in its LEF; signoff drc, lvs, lef, abutment pass); `bias_array` labels BIAS on both end biasends' Metal4 pins and passes signoff lvs as one net; fault `fill1_bias_along_array` splits it and lvs fails. The block's straps and its database test: pending `plan:block:flow`, `plan:block:db-test` | partly covered: the cell and the array; the block waits |
 | R2 filler_placement never places every support cell | one instance of every decap, biasdecap and fill in the block netlist; a test that every row master is placed | pending `plan:block:netlist`, `plan:block:db-test` | open |
 | R3 the diode study measures model artefacts | single-device scaling test, two gmin values, fit of area, perimeter and device terms; order test with devices rising while perimeter falls | pending `plan:study:diode-scaling`, `plan:check:diode-order` | open |
-| R4 leakage agreement compared unlike currents | both runs take -sum(V x I) over every source at gmin 1e-15 | pending `plan:check:leakage-agreement` | open |
-| R5 leakage entries no check re-simulates | own check reads every entry, states from the pins, cell_leakage_power against the mean | pending `plan:check:leakage-agreement`, `plan:fault:nand2-leakage-doubled` | open |
+| R4 leakage agreement compared unlike currents | both runs take -sum(V x I) over every source at gmin 1e-15 | `char/char.tcl` (the Liberty) and `study/leakage.tcl` (the independent run, its own deck) both sum V x I over VDD, VSS, BIAS and each input driver at gmin 1e-15 on the netlist signoff extracts; `tests/test_study.py` holds the inverter at A=0, tt, to more than 30% of VDD's current leaving through the input driver and to an all-sources figure above 1.5 times the VSS-only one (measured in that run: 15.8 of 31.2 pA; 37.5 against 18.5 pW), and a second simulation of the inverter's two transistors alone against both states; signoff's arcs check found the same figures at the configured gmin and at 1e-15 (run of 2026-12-19) | covered for the central cells; BIAS carries no current in any cell yet (biasdecap waits: `plan:cell:biasdecap`) |
+| R5 leakage entries no check re-simulates | own check reads every entry, states from the pins, cell_leakage_power against the mean | `checks/leakage_agreement.py` in `make checks` (tests: `tests/test_leakage_agreement.py`): every state from the Verilog inputs, the no-`when` entry of each cell with no input (tiehi, tielo, tap, fill1, biasend), cell_leakage_power against the study's mean; faults `inv_1_leakage_state_doubled` and `inv_1_cell_leakage_doubled` caught in signoff's faults check. The nand2 faults wait for nand2_1: `plan:fault:nand2-leakage-doubled` | covered for the central cells |
 | R6 the NAND2 swap fault not caught as first written | swap every A=0/A=1 pair at both corners; B=0 at tt listed | pending `plan:fault:nand2-leakage-swap` | open |
-| R7 cells with no logic signed off unjudged | `[[bench]]` decks and `[[spec]]` rows for tap, fills, decaps, diodes | pending `plan:bench:tap`, `plan:bench:fill1` (signoff's spec reads N/A until they exist) | open |
+| R7 cells with no logic signed off unjudged | `[[bench]]` decks and `[[spec]]` rows for tap, fills, decaps, diodes | `benches/tap_standby.sp`, `fill1_standby.sp`, `biasend_standby.sp` with `bench`/`reason` on those cells and four `[[spec]]` rows each (standby power, VDD, VSS and BIAS current; limit from the kit's fill cells' 0 pW in a 1 pW unit); `bias_array` has `array_standby.sp` (BIAS current); signoff spec passes at tt and ss_hot; `tests/test_benches.py` runs each deck on a resistor stand-in against a hand calculation. Decaps, diodes and the other fills wait for their cells | covered for tap, fill1, biasend |
 | R8 the tap pitch given to tapcell is doubled | tap_distance 14.4 um for `-distance`; tied row ends; the test models tapcell | `tests/test_template.py`: `test_latchup_template_distance_within_rule`, `test_latchup_limit_just_past_fails`, `test_tapcell_model_matches_openroad` (the model against the installed OpenROAD, row by row), `test_latchup_worst_matches_hand_calculation` | covered for the template; the routed block's taps wait on `plan:block:db-test` |
 | R9 the rail width blocks the first Metal1 track | Metal1 tracks at 0.21 + k x 0.42, first signal wire M1.e clear of each rail; Metal2 tracks blocked where the bias line crosses | `tests/test_template.py`: `test_widest_rail_that_clears_the_first_signal_track`, `test_track_partly_under_a_rail_is_the_rails`, the `rail_w_M1_e` and `bias_y_*`/`pin_track_min_*` limit cases; the bias line is a full-width BIAS pin in every cell's LEF (signoff `lef` passes) | covered |
 | R10 ANTP's well spacing bound to the wrong rule | separate names nplus_to_nwell (NW.d) and ntap_in_nwell (NW.e); mdr - 0.005 fault in both matrices | pending `plan:rules:mdr`, `plan:variants:antp`, `plan:fault:variant-mdr-minus` | open |
