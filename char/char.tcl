@@ -75,22 +75,21 @@ proc ngspice {name deck} {
     set f [open [file join $rundir $name.sp] w]
     puts -nonewline $f $deck
     close $f
-    if {[catch {exec env PDK=ihp-sg13g2 ngspice -b $name.sp >& $name.log} err]} {
-        # ngspice exits non-zero on a failed run; its log says why
-    }
+    set rc [catch {exec env PDK=ihp-sg13g2 ngspice -b $name.sp >& $name.log} err]
     set f [open [file join $rundir $name.log]]
     set log [read $f]
     close $f
+    # the log's own words first, they say why; then a bare non-zero exit
     foreach pat {{[Ee]rror} {failed} {[Tt]imestep too small} {singular matrix}} {
         if {[regexp -line "^.*$pat.*\$" $log line]} {
             fail "$name: ngspice: [string trim $line] (see [file join $rundir $name.log])"
         }
     }
+    if {$rc} { fail "$name: ngspice: $err (see [file join $rundir $name.log])" }
     return $log
 }
 
-proc cd_run {} { global rundir; cd $rundir }
-cd_run
+cd $rundir
 
 # All input states in Verilog/Liberty order: list of {when {pin value ...}}
 proc states {inputs} {
