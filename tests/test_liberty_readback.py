@@ -127,7 +127,8 @@ def iverilog_parse(files, tmp):
     for f in files:
         if not Path(f).is_file():
             raise ReadbackError(f"{f}: no such file")
-    run([iverilog, "-o", str(tmp / "models.vvp"), *map(str, files)], tmp)
+    # -Wall: a model with no `timescale takes another file's, by file order
+    run([iverilog, "-Wall", "-o", str(tmp / "models.vvp"), *map(str, files)], tmp)
 
 
 def verilog_ports(files, tmp):
@@ -261,3 +262,13 @@ def test_verilog_that_does_not_parse_fails(tmp_path):
         iverilog_parse([v], tmp_path)
     with pytest.raises(ReadbackError):
         iverilog_parse([tmp_path / "nokit.v"], tmp_path)
+
+
+def test_verilog_model_without_timescale_fails(tmp_path):
+    # inv_1's own model first, then a copy of tap's without its `timescale line
+    tap = (ROOT / "cells/tap/tap.v").read_text()
+    assert "`timescale" in tap
+    v = tmp_path / "tap.v"
+    v.write_text("\n".join(l for l in tap.splitlines() if "`timescale" not in l) + "\n")
+    with pytest.raises(ReadbackError, match="(?i)warning"):
+        iverilog_parse([ROOT / "cells/inv_1/inv_1.v", v], tmp_path)
