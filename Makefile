@@ -8,6 +8,8 @@
 #               refreshes its committed report docs/leakage-table.md and .csv
 #   make leakage-check  every leakage entry of the committed Liberty against the study
 #   make midpoints  probe: the committed tables between grid points against ngspice
+#   make block  the proof block (block/, OpenROAD): placed and routed database, DEF and GDS
+#               in build/block/; make block-sta reports its paths at both corners
 #   make test   pytest, the own checks, then signoff run on every configuration;
 #               fails on SIGNOFF FAIL/ERROR
 # One run folder per cell under build/run/, so `make -j` workers never share one.
@@ -28,10 +30,12 @@ CORNERS := tt ss_hot
 CHAR_JOBS ?= 2
 EXTRACTED := $(CELLS:%=build/extracted/%.spice) build/extracted/bias_array.spice
 LIBS := lib/isotap_tt_1p20V_25C.lib lib/isotap_ss_1p08V_125C.lib
+BLOCK   := build/block/isotap_block
 CHARDAT := $(foreach c,$(CORNERS),$(CELLS:%=build/char/$(c)/%.dat))
 
 .PHONY: all views lef extract tieoff template-check checks test signoff check-env clean liberty lib chardat \
-	study leakage-table leakage-check midpoints
+	study leakage-table leakage-check midpoints block block-gds block-sta tie-contacts tie-contacts-block \
+	routed-db-check
 .DELETE_ON_ERROR:
 
 all: views signoff
@@ -128,7 +132,55 @@ leakage-check: study
 	$(PYTHON) checks/leakage_agreement.py --study build/study/leakage.csv --pending signoff/pending \
 		--verilog-dir cells $(LIBS)
 
-checks: tieoff template-check leakage-check
+# Tie contact check (design review R13): each tie of tap and biasend reaches its rail through
+# Conts of its own, read from the GDS (signoff extract drops ntap1/ptap1): the cells, the array,
+# and (tie-contacts-block) every tap and biasend instance of the routed block
+tie-contacts: views
+	$(PYTHON) checks/tie_contacts.py --expect-ties tap,biasend --cell $(GDS)
+	$(PYTHON) checks/tie_contacts.py --expect-ties tap,biasend --block build/gds/bias_array.gds --top bias_array
+
+tie-contacts-block: $(BLOCK).gds
+	$(PYTHON) checks/tie_contacts.py --expect-ties tap,biasend --block $(BLOCK).gds --top isotap_block
+
+# The proof block (architecture section 8). The flow reads the committed LEF and tt Liberty,
+# as a user would; its GDS is streamed with each cell's GDS as built. The flow fails on a Tcl
+# error (openroad exits 0 after one: the closing line is looked for) and on any violation
+# left by the detailed router.
+block: $(BLOCK).gds
+
+$(BLOCK).odb $(BLOCK).def $(BLOCK).v &: block/flow.tcl block/isotap_block.v template/isotap.tcl \
+		lef/isotap_site.lef $(CELLS:%=lef/%.lef) lib/isotap_tt_1p20V_25C.lib
+	@rm -f $(BLOCK).odb $(BLOCK).def $(BLOCK).v build/block/drt.rpt && mkdir -p build/block
+	@cd build/block && openroad -no_init -exit $(CURDIR)/block/flow.tcl >flow.log 2>&1; \
+	  rc=$$?; if [ $$rc -ne 0 ] || ! grep -q "^block/flow.tcl: wrote" flow.log; then \
+	    grep -E "ERROR|Error|block/flow.tcl" flow.log | head -20 >&2; \
+	    echo "block/flow.tcl failed (exit $$rc), see build/block/flow.log" >&2; rm -f $(BLOCK).odb; exit 1; fi
+	@test -f build/block/drt.rpt && ! test -s build/block/drt.rpt || \
+	  { echo "block: detailed routing left violations, see build/block/drt.rpt" >&2; rm -f $(BLOCK).odb; exit 1; }
+	@echo "built $(BLOCK).odb ($$(grep "^COMPONENTS" $(BLOCK).def))"
+
+$(BLOCK).gds: $(BLOCK).def block/stream.py $(CELLS:%=build/gds/%.gds)
+	$(MAKE) --no-print-directory block-gds
+
+# Streams again from the routed DEF, e.g. after a cell's GDS changed (the tap faults)
+block-gds: views
+	$(PYTHON) block/stream.py $(BLOCK).def $(BLOCK).gds \
+		--lef $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef lef/isotap_site.lef \
+		$(CELLS:%=lef/%.lef) --cells $(CELLS:%=build/gds/%.gds)
+
+# Routed-database check (design review R1, R2, R14): every row master placed, VDD, VSS and BIAS
+# each one net through metal alone, no cell farther from a tie than tap_distance. openroad exits
+# 0 after a Tcl error: the closing "db_dump: wrote" line is looked for.
+BLOCK_DB := build/block-db
+routed-db-check: $(BLOCK).odb
+	@rm -rf $(BLOCK_DB) && mkdir -p $(BLOCK_DB)
+	@DB_IN=$(BLOCK).odb DUMP_OUT=$(BLOCK_DB)/isotap_block.dump \
+	  openroad -no_init -exit block/db_dump.tcl >$(BLOCK_DB)/db_dump.log 2>&1; \
+	  rc=$$?; if [ $$rc -ne 0 ] || ! grep -q "^db_dump: wrote" $(BLOCK_DB)/db_dump.log; then \
+	    tail -20 $(BLOCK_DB)/db_dump.log >&2; echo "block/db_dump.tcl failed (exit $$rc), see $(BLOCK_DB)/db_dump.log" >&2; exit 1; fi
+	$(PYTHON) checks/routed_db.py $(BLOCK_DB)/isotap_block.dump --masters $(CELLS)
+
+checks: tieoff template-check leakage-check tie-contacts tie-contacts-block routed-db-check
 
 lef: views
 	cp $(BUILTLEF) lef/
@@ -136,10 +188,26 @@ lef: views
 signoff: views
 	scripts/signoff_verdict.sh $(CONFIGS)
 
-test: views liberty
+test: views liberty block
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory checks
 	scripts/signoff_verdict.sh $(CONFIGS)
 
 clean:
 	rm -rf build
+
+# Static timing of the proof block (architecture section 8): OpenRCX wires (the kit's typical
+# rules), OpenSTA at both corners, docs/block-sta.md. openroad and sta exit 0 after a Tcl
+# error: the closing DONE line is looked for.
+BLOCK_STA := build/block-sta
+block-sta: $(BLOCK).odb $(BLOCK).v
+	@rm -rf $(BLOCK_STA) && mkdir -p $(BLOCK_STA)
+	@DB_IN=$(BLOCK).odb SPEF_OUT=$(BLOCK_STA)/isotap_block.spef \
+	  openroad -no_init -exit block/rcx.tcl >$(BLOCK_STA)/rcx.log 2>&1; \
+	  rc=$$?; if [ $$rc -ne 0 ] || ! grep -q "^block/rcx.tcl: DONE" $(BLOCK_STA)/rcx.log; then \
+	    tail -20 $(BLOCK_STA)/rcx.log >&2; echo "block/rcx.tcl failed (exit $$rc), see $(BLOCK_STA)/rcx.log" >&2; exit 1; fi
+	@VERILOG_IN=$(BLOCK).v SPEF_IN=$(BLOCK_STA)/isotap_block.spef STA_OUT=$(BLOCK_STA) \
+	  sta -no_init -no_splash -exit block/sta.tcl >$(BLOCK_STA)/sta.log 2>&1; \
+	  rc=$$?; if [ $$rc -ne 0 ] || ! grep -q "^block/sta.tcl: DONE" $(BLOCK_STA)/sta.log; then \
+	    tail -20 $(BLOCK_STA)/sta.log >&2; echo "block/sta.tcl failed (exit $$rc), see $(BLOCK_STA)/sta.log" >&2; exit 1; fi
+	$(PYTHON) block/sta_report.py $(BLOCK_STA) docs/block-sta.md

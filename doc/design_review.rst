@@ -2,8 +2,8 @@ Second review of the plan
 =========================
 
 Cases found by reading the plan and the specification, with no simulation behind them.
-Each case below held for the plan as written; both concern parts not built yet, so each
-stands as a row of ``signoff/pending`` until the part that carries its rule is built.
+Each case below held for the plan as written; each stood as a row of ``signoff/pending``
+until the part that carries its rule was built (the block issue built both).
 The first review's findings R1 to R12 and what covers each are in ``docs/review.md``.
 
 Case 1: the row-end ties hide a tap that has lost its contact
@@ -18,11 +18,41 @@ missing substrate contact. A tap could then ship with no working tie, and the mi
 long row would lie up to half the row length from a tie, against the 20 um of LU.a and
 LU.b.
 
-Rule carried by the parts: the tie-off check requires every ntap1 and ptap1 region to
-reach its rail through contacts of its own, instance by instance; the block carries a
-tap-and-inverter row without row-end cells, on which the routed body comparison sees a
-tap without its contact. Pending rows: ``plan:check:tie-off``, ``plan:block:tapless-row``,
-``plan:fault:tap-no-contact``.
+Rule carried by the parts: the tie contact check (``checks/tie_contacts.py``) requires
+every ntap1 and ptap1 tie to reach its rail through contacts of its own, instance by
+instance, on each cell's GDS and on the routed block's.
+
+Why ``routed`` cannot see either fault. signoff's routed check compares, for each
+transistor, the net its body lands on in the block's extracted netlist, and its extraction
+turns every tie into a plain wire between the well and the metal over the tie. A row's
+NWell is one region from end to end, since every row cell carries the template's NWell
+band, and the rows of a flipped pair share it; the biasends at both ends of every row tie
+that region to VDD through their own contacts. So with the tap's NWell contact removed,
+every PMOS body still extracts on VDD. The substrate is one region under the whole block,
+tied to VSS by every biasend, so with the tap's substrate contact removed every NMOS body
+still extracts on VSS. The comparison sees which net a body is on, not how far it lies from
+a working tie, so neither fault changes anything it can see. A row without biasends would
+not help with the substrate case either, because the other rows' ties still hold the one
+substrate region.
+
+How the faults are caught (``tests/faults/tap_no_substrate_contact.patch`` and
+``tap_no_nwell_contact.patch``, signoff's faults check):
+
+=============================  ==========================================================
+fault                          fails
+=============================  ==========================================================
+tap: substrate tie's Cont gone tie contact check on the tap (``make tie-contacts``) and on
+                               the routed block (``make tie-contacts-block``, every tap
+                               instance named); every drawn check of signoff passes it
+tap: NWell tie's Cont gone     signoff drc on the tap (LU.a: signoff places each row cell
+                               between taps); tie contact check on the tap and on the block
+=============================  ==========================================================
+
+Settled: the per-instance rule catches both faults on the block, so the tap-and-inverter
+row without row-end cells is not built and ``plan:block:tapless-row`` is dropped. The check
+reads where a tie's contact is, not how far a device lies from a tie: the routed block's
+distance from each cell to its row's ties is held by the routed-database test
+(``tests/test_routed_db.py``), and LU.a and LU.b by signoff's drc on the routed block.
 
 Case 2: nothing joins the supply rails of different rows
 --------------------------------------------------------
@@ -35,4 +65,8 @@ the substrate, and the proof block would show users a supply grid they must not 
 
 Rule carried by the block: vertical Metal4 VDD and VSS straps with Via1 to Via3 stacks to
 every rail of their net and block pins, and a routed-database test that each supply is
-one net through metal alone. Pending row: ``plan:block:supply-straps``.
+one net through metal alone. Built in ``block/flow.tcl``: pdngen puts 1.2 um Metal4 straps
+at a 24 um pitch with Via1-Via3 stacks on every rail of their net and promotes them to
+block pins; ``tests/test_routed_db.py`` reads the routed database and finds each of VDD,
+VSS and BIAS one piece through metal and vias, and a copy with every Metal4 VDD strap
+removed falls apart.

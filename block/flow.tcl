@@ -1,0 +1,164 @@
+# The isotap proof block (architecture section 8): OpenROAD places and routes
+# block/isotap_block.v in rows of isotap_site, with the template's tracks, taps and row ends,
+# a VDD/VSS grid a user can copy, and BIAS joined at the core edges.
+#   openroad -no_init -exit block/flow.tcl      (make block; run from the repository root)
+# Environment: PDK_ROOT; BLOCK_OUT (default build/block) for the database, DEF and reports.
+# Every template number comes from template/isotap.tcl.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root template isotap.tcl]
+proc fail {msg} {puts stderr "block/flow.tcl: $msg"; exit 1}
+if {![info exists env(PDK_ROOT)]} {fail "PDK_ROOT is not set"}
+set out [expr {[info exists env(BLOCK_OUT)] ? $env(BLOCK_OUT) : [file join $root build block]}]
+file mkdir $out
+
+# Row cells: the committed LEF and tt Liberty are the library a user gets
+set cells {tap fill1 inv_1 tiehi tielo buf_2 biasend}
+read_lef [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
+read_lef [file join $root lef isotap_site.lef]
+foreach c $cells {read_lef [file join $root lef $c.lef]}
+read_liberty [file join $root lib isotap_tt_1p20V_25C.lib]
+read_verilog [file join $root block isotap_block.v]
+link_design isotap_block
+
+# Floorplan: 8 rows (so 4 VDD and 5 VSS rails must be joined) of 200 sites. The core's origin
+# lies on whole rows and sites, so the template's tracks, counted from the core, are the
+# die's too. Margins leave room for the block pins and the NWell past the row ends.
+set rows 8
+set sites 200
+set cx0 [expr {10 * $tpl(site_w)}]
+set cy0 $tpl(row_h)
+set cx1 [expr {$cx0 + $sites * $tpl(site_w)}]
+set cy1 [expr {$cy0 + $rows * $tpl(row_h)}]
+set dx1 [expr {$cx1 + $cx0}]
+set dy1 [expr {$cy1 + $cy0}]
+initialize_floorplan -site $tpl(site_name) -die_area "0 0 $dx1 $dy1" -core_area "$cx0 $cy0 $cx1 $cy1"
+if {[llength [[ord::get_db_block] getRows]] != $rows} {fail "floorplan made [llength [[ord::get_db_block] getRows]] rows, not $rows"}
+
+# Tracks (design review R9): horizontal layers at m1_offset + k x track from each row's VSS
+# rail, vertical ones at the site centres (m2_offset + k x m2_pitch)
+set hy [expr {$cy0 + $tpl(m1_offset)}]
+set vx [expr {$cx0 + $tpl(m2_offset)}]
+foreach layer {Metal1 Metal3 Metal5} {
+    make_tracks $layer -x_offset $vx -x_pitch $tpl(m2_pitch) -y_offset $hy -y_pitch $tpl(track)
+}
+foreach layer {Metal2 Metal4} {
+    make_tracks $layer -x_offset $vx -x_pitch $tpl(m2_pitch) -y_offset $hy -y_pitch $tpl(track)
+}
+
+# Supplies and bias: global connections, made again after every insertion; the three nets
+# are special, or the detailed router would try to route the abutted rail and bias pins
+set block [ord::get_db_block]
+foreach n {VDD VSS BIAS} {
+    if {[$block findNet $n] eq "NULL"} {odb::dbNet_create $block $n}
+}
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+add_global_connection -net BIAS -pin_pattern {^BIAS$}
+proc connect_rails {} {
+    global_connect
+    set block [ord::get_db_block]
+    foreach n {VDD VSS BIAS} {[$block findNet $n] setSpecial}
+}
+connect_rails
+
+# Taps and row ends (design review R8): tapcell puts a tap every 2 x distance in a row,
+# alternate rows offset by distance; biasend at both ends of every row
+tapcell -distance $tpl(tap_distance) -tapcell_master $tpl(tap_cell) -endcap_master $tpl(endcap_cell)
+connect_rails
+
+# Supply grid (R14): Metal1 followpins on every rail, vertical Metal4 VDD and VSS straps
+# with Via1-Via3 stacks to every rail of their net, promoted to block pins at the die edge
+set_voltage_domain -name CORE -power VDD -ground VSS
+define_pdn_grid -name core -voltage_domains CORE -pins Metal4
+add_pdn_stripe -grid core -layer Metal1 -width $tpl(rail_w) -followpins
+add_pdn_stripe -grid core -layer Metal4 -width 1.20 -spacing 1.20 -pitch 24.0 -offset 10.0 -extend_to_boundary
+add_pdn_connect -grid core -layers {Metal1 Metal4}
+pdngen
+connect_rails
+
+# BIAS (R1): every biasend lifts its row's bias line to a Metal4 pad; one Metal4 strap over
+# each core edge's column of pads joins them, the left one running on to a block pin at the
+# die's top edge. The straps have the pads' own width and x, so they add no new edge.
+set m4 [[ord::get_db_tech] findLayer Metal4]
+set bias [$block findNet BIAS]
+set pad ""
+foreach pin [[[ord::get_db] findMaster $tpl(endcap_cell)] getMTerms] {
+    if {[$pin getName] ne "BIAS"} continue
+    foreach mp [$pin getMPins] {
+        foreach g [$mp getGeometry] {
+            if {[$g getTechLayer] eq $m4} {set pad [list [$g xMin] [$g yMin] [$g xMax] [$g yMax]]}
+        }
+    }
+}
+if {$pad eq ""} {fail "$tpl(endcap_cell) has no Metal4 BIAS pin"}
+set ends {}
+foreach inst [$block getInsts] {
+    if {[[$inst getMaster] getName] ne $tpl(endcap_cell)} continue
+    # the pad in the instance's frame: rows flip about x only (R0, MX; MY and R180 at the ends)
+    set bb [$inst getBBox]
+    set w [expr {[$bb xMax] - [$bb xMin]}]; set h [expr {[$bb yMax] - [$bb yMin]}]
+    lassign $pad px0 py0 px1 py1
+    switch [$inst getOrient] {
+        R0   {set r [list $px0 $py0 $px1 $py1]}
+        MX   {set r [list $px0 [expr {$h - $py1}] $px1 [expr {$h - $py0}]]}
+        MY   {set r [list [expr {$w - $px1}] $py0 [expr {$w - $px0}] $py1]}
+        R180 {set r [list [expr {$w - $px1}] [expr {$h - $py1}] [expr {$w - $px0}] [expr {$h - $py0}]]}
+        default {fail "[$inst getName]: orientation [$inst getOrient]"}
+    }
+    set r [list [expr {[$bb xMin] + [lindex $r 0]}] [expr {[$bb yMin] + [lindex $r 1]}] \
+                [expr {[$bb xMin] + [lindex $r 2]}] [expr {[$bb yMin] + [lindex $r 3]}]]
+    lappend ends $r
+}
+if {[llength $ends] != 2 * $rows} {fail "[llength $ends] row ends, not [expr {2 * $rows}]"}
+set sw [odb::dbSWire_create $bias ROUTED]
+set dbu [$block getDbUnitsPerMicron]
+set top [expr {round($dy1 * $dbu)}]
+foreach side {left right} {
+    set col {}
+    foreach e $ends {
+        set xc [expr {([lindex $e 0] + [lindex $e 2]) / 2.0 / $dbu}]
+        if {($side eq "left") == ($xc < ($cx0 + $cx1) / 2.0)} {lappend col $e}
+    }
+    if {[llength $col] != $rows} {fail "$side core edge: [llength $col] row ends, not $rows"}
+    set x0 [lindex $col 0 0]; set x1 [lindex $col 0 2]
+    set y0 [::tcl::mathfunc::min {*}[lmap e $col {lindex $e 1}]]
+    set y1 [::tcl::mathfunc::max {*}[lmap e $col {lindex $e 3}]]
+    if {$side eq "left"} {set y1 $top}
+    odb::dbSBox_create $sw $m4 $x0 $y0 $x1 $y1 STRIPE
+    if {$side eq "left"} {
+        set bt [odb::dbBTerm_create $bias BIAS]
+        $bt setIoType INOUT
+        $bt setSigType ANALOG
+        set bp [odb::dbBPin_create $bt]
+        odb::dbBox_create $bp $m4 $x0 [expr {$top - ($x1 - $x0) * 2}] $x1 $top
+        $bp setPlacementStatus FIRM
+    }
+}
+
+# Block pins of the signals, after the grid so that none lands on a strap's via stack: on the
+# left and right edges (Metal3); the top and bottom edges hold the Metal4 supply and bias pins
+place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 0.84 \
+    -exclude top:* -exclude bottom:*
+
+# Place, fill, route: signals on Metal2-Metal5 (Metal1 holds the cells and rails)
+set_routing_layers -signal Metal2-Metal5
+global_placement -density 0.7 -skip_io
+detailed_placement
+check_placement -verbose
+filler_placement fill1
+connect_rails
+check_placement -verbose
+global_route
+detailed_route \
+    -output_drc [file join $out drt.rpt] -verbose 1 -droute_end_iter 64
+connect_rails
+
+# under temporary names first, so that a reader never meets a half-written database
+foreach {ext cmd} {odb write_db def write_def v write_verilog} {
+    $cmd [file join $out isotap_block.$ext.tmp]
+}
+foreach ext {odb def v} {
+    file rename -force [file join $out isotap_block.$ext.tmp] [file join $out isotap_block.$ext]
+}
+puts "block/flow.tcl: wrote [file join $out isotap_block.odb]"

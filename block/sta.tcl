@@ -1,0 +1,209 @@
+# Static timing of the routed proof block (architecture section 8): OpenSTA with our Liberty
+# at every corner of the locked specification, one scene a corner, wire parasitics from
+# block/rcx.tcl.
+#   VERILOG_IN=build/block/isotap_block.v SPEF_IN=build/block-sta/isotap_block.spef \
+#     STA_OUT=build/block-sta sta -no_init -no_splash -exit block/sta.tcl
+# Environment: VERILOG_IN (routed netlist), SPEF_IN (SPEF, or "none" for pin loads only),
+# STA_OUT (report folder); LIMITS overrides signoff/isotap.limits.toml, whose [[corner]]
+# tables name the corners and their Liberty files (paths relative to the repository root).
+# Written to STA_OUT: CORNER_max.rpt and CORNER_min.rpt (full paths), CORNER_max_end.rpt
+# (worst endpoints), CORNER_max_fine.rpt (the worst path to 0.01 ps), setup.rpt,
+# parasitics.rpt (with SPEF), run.txt; block/sta_report.py reads them.
+# OpenSTA 3.x scenes (mode + corner + parasitics): define_corners and read_liberty -corner
+# are kept only for compatibility there. sta exits 0 after a Tcl error, so everything runs
+# under catch and the last line is a marker the callers look for.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+proc fail {msg} {puts stderr "block/sta.tcl: ERROR: $msg"; exit 1}
+
+# Constraints (stated in docs/block-sta.md): the block is combinational, so one virtual
+# clock whose period only sets the slack; arrivals are what we report.
+set period    10.0   ;# ns
+set in_slew   0.05   ;# ns, every input
+set out_load  0.010  ;# pF (Liberty capacitive_load_unit), every output
+# The supply and bias ports: no cell model has these pins (no pg_pin in our Liberty), so
+# they carry no timing and no parasitics are expected on them.
+set supplies {VDD VSS BIAS}
+
+proc need_env {v} {
+    if {![info exists ::env($v)] || $::env($v) eq ""} {fail "$v is not set"}
+    return $::env($v)
+}
+
+# Lines of a report command's output, written to a file too
+proc report_to {path args} {
+    sta::redirect_file_begin $path
+    set rc [catch {uplevel 1 $args} err]
+    sta::redirect_file_end
+    if {$rc} {error $err}
+    set f [open $path r]; set text [read $f]; close $f
+    return $text
+}
+
+if {[catch {
+    set verilog [need_env VERILOG_IN]
+    set spef    [need_env SPEF_IN]
+    set out     [need_env STA_OUT]
+    # A failed run leaves none of the reports behind, so no old one is taken for new
+    foreach f [glob -nocomplain -directory $out run.txt setup.rpt parasitics.rpt *_max.rpt \
+                   *_min.rpt *_max_end.rpt *_max_fine.rpt] {
+        file delete $f
+    }
+    set limits [expr {[info exists ::env(LIMITS)] && $::env(LIMITS) ne "" ? $::env(LIMITS)
+                      : [file join $root signoff isotap.limits.toml]}]
+    source [file join $root char corners.tcl]
+    set corners [corners::read $limits]
+
+    # Liberty: one file a corner; a file that is missing or reads to no library stops here
+    set libname [dict create]
+    foreach c $corners {
+        set libs [corners::get $c lib]
+        if {[llength $libs] != 1} {fail "corner $c: [llength $libs] Liberty files, want one"}
+        set lib [lindex $libs 0]
+        if {[file pathtype $lib] ne "absolute"} {set lib [file join $root $lib]}
+        if {![file readable $lib]} {fail "corner $c: cannot read Liberty $lib"}
+        set before [lmap l [get_libs -quiet *] {get_name $l}]
+        read_liberty $lib
+        set new [lmap l [get_libs -quiet *] {
+            set n [get_name $l]; if {$n in $before} continue; set n}]
+        if {[llength $new] != 1} {fail "corner $c: $lib read to [llength $new] libraries"}
+        dict set libname $c [lindex $new 0]
+        dict set libfile $c $lib
+    }
+
+    # Netlist. Warning 201 is the routed netlist's BIAS connection on every cell, a pin the
+    # Liberty does not have; it is silenced, and every pin the Liberty has must be connected.
+    if {![file readable $verilog]} {fail "cannot read $verilog"}
+    suppress_msg 201
+    read_verilog $verilog
+    if {![link_design -no_black_boxes isotap_block]} {fail "link_design isotap_block failed"}
+    set ninst 0
+    foreach inst [get_cells *] {
+        incr ninst
+        set cell [get_property $inst ref_name]
+        foreach c $corners {
+            if {[get_lib_cells -quiet [dict get $libname $c]/$cell] eq ""} {
+                fail "cell $cell is not in [dict get $libname $c] (corner $c)"
+            }
+        }
+        foreach pin [get_pins -quiet -of_objects $inst] {
+            if {[get_nets -quiet -of_objects $pin] eq ""} {
+                fail "[get_full_name $pin] ($cell) is not connected"
+            }
+        }
+    }
+    if {$ninst == 0} {fail "$verilog: no instances"}
+
+    # Parasitics: one extraction serves every scene (the rules are typical only: block/rcx.tcl)
+    file mkdir $out
+    if {$spef eq "none"} {
+        set spef_note "none: pin capacitances only, no wire R or C"
+    } else {
+        if {![file readable $spef] || [file size $spef] == 0} {fail "cannot read SPEF $spef"}
+        if {![read_spef -name blk $spef]} {fail "read_spef $spef failed"}
+        set spef_note [file normalize $spef]
+    }
+
+    # One mode, one scene a corner. The scenes come before the constraints: in this sta
+    # (3.1.0) a set_load made before define_scene is lost, the outputs then load nothing.
+    set_mode func
+    foreach c $corners {
+        if {$spef eq "none"} {
+            define_scene $c -mode func -liberty [dict get $libname $c]
+        } else {
+            define_scene $c -mode func -liberty [dict get $libname $c] -spef blk
+        }
+    }
+
+    # The constraints, on the signal ports (all_inputs/all_outputs hold the supply inouts too)
+    set ins  [lmap p [all_inputs]  {if {[get_name $p] in $supplies} continue; set p}]
+    set outs [lmap p [all_outputs] {if {[get_name $p] in $supplies} continue; set p}]
+    if {![llength $ins] || ![llength $outs]} {fail "no signal inputs or outputs"}
+    create_clock -name vclk -period $period
+    set_input_delay 0 -clock vclk $ins
+    set_output_delay 0 -clock vclk $outs
+    set_input_transition $in_slew $ins
+    set_load $out_load $outs
+
+    # The output load must be there in every scene
+    foreach c $corners {
+        foreach p $outs {
+            set name [get_name $p]
+            if {[get_nets -quiet $name] eq ""} {fail "output $name: no net of that name"}
+            sta::redirect_string_begin
+            report_net -scene $c -digits 6 $name
+            set text [sta::redirect_string_end]
+            if {![regexp {Pin capacitance: ([-0-9.e]+)} $text -> pc] ||
+                abs($pc - $out_load) > 1e-6} {
+                fail "scene $c: output $name loads [expr {[info exists pc] ? $pc : "?"}] pF, not $out_load"
+            }
+        }
+    }
+
+    if {$spef ne "none"} {
+        # Every driver but the supply ports must be annotated, fully
+        set text [report_to [file join $out parasitics.rpt] \
+            report_parasitic_annotation -name blk -report_unannotated]
+        if {![regexp {Found (\d+) unannotated drivers} $text -> nun] ||
+            ![regexp {Found (\d+) partially unannotated drivers} $text -> npart]} {
+            fail "report_parasitic_annotation: unexpected output"
+        }
+        set un {}
+        set listing 0
+        foreach line [split $text \n] {
+            if {[string match "Found * unannotated drivers*" $line]} {set listing 1; continue}
+            if {[string match "Found * partially*" $line]} {set listing 0; continue}
+            set n [string trim $line]
+            if {$listing && $n ne "" && $n ni $supplies} {lappend un $n}
+        }
+        if {[llength $un] || $npart > 0} {
+            fail "SPEF $spef leaves nets unannotated: [lrange $un 0 9] ($npart partly)"
+        }
+    }
+
+    # check_setup lists the ports and endpoints it finds wrong, one a line; only the supply
+    # ports may be there
+    set text [report_to [file join $out setup.rpt] check_setup -verbose]
+    foreach line [split $text \n] {
+        if {[string match "Warning:*" $line] || [string trim $line] eq ""} continue
+        if {[string trim $line] ni $supplies} {fail "check_setup: $line"}
+    }
+    foreach c $corners {
+        set base [file join $out $c]
+        report_checks -scenes $c -path_delay max -group_path_count 5 -endpoint_path_count 1 \
+            -fields {slew capacitance input_pin fanout} -digits 3 > ${base}_max.rpt
+        report_checks -scenes $c -path_delay max -group_path_count 8 -endpoint_path_count 1 \
+            -format end -digits 3 > ${base}_max_end.rpt
+        report_checks -scenes $c -path_delay min -group_path_count 5 -endpoint_path_count 1 \
+            -fields {slew capacitance input_pin fanout} -digits 3 > ${base}_min.rpt
+        # the worst path again at 0.01 ps, for the hand check against the Liberty tables
+        report_checks -scenes $c -path_delay max -group_path_count 1 \
+            -fields {slew capacitance input_pin fanout} -digits 5 > ${base}_max_fine.rpt
+        foreach f [list ${base}_max.rpt ${base}_min.rpt] {
+            set fh [open $f r]; set t [read $fh]; close $fh
+            if {![string match "*data arrival time*" $t]} {fail "$f: no path reported"}
+        }
+    }
+
+    # What the report names: inputs and choices
+    set fh [open [file join $out run.txt] w]
+    puts $fh "date [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d %H:%M UTC}]"
+    puts $fh "sta_version [sta::version]"
+    puts $fh "limits [file normalize $limits]"
+    puts $fh "sta_out [file normalize $out]"
+    puts $fh "corners $corners"
+    foreach c $corners {
+        puts $fh "liberty $c [dict get $libfile $c] [dict get $libname $c]"
+    }
+    puts $fh "verilog [file normalize $verilog]"
+    puts $fh "spef $spef_note"
+    puts $fh "instances $ninst"
+    puts $fh "ports [llength $ins] inputs, [llength $outs] outputs constrained; $supplies not"
+    puts $fh "clock vclk period $period ns, set_input_delay 0, set_output_delay 0"
+    puts $fh "input_transition $in_slew ns"
+    puts $fh "output_load $out_load pF"
+    close $fh
+} err]} {
+    fail $err
+}
+puts "block/sta.tcl: DONE [llength $corners] corners, reports in $out"

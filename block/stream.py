@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Stream the routed proof block to GDS (KLayout Python).
+
+    python3 block/stream.py DEF OUT.gds --lef FILE ... --cells GDS ...
+
+The DEF's routing, special routing, vias and block pins (with their labels) are mapped to
+the kit's GDS layers by the kit's own stream map (libs.tech/klayout/tech/sg13g2.map). Every
+placed macro is the cell's own GDS as built, never its LEF abstract, so the block holds the
+row cells exactly as drawn. Exits 1 when a macro has no GDS or a file can't be read.
+"""
+
+import argparse
+import os
+import sys
+
+import klayout.db as db
+
+
+def fail(msg):
+    print(f"block/stream.py: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("def_file")
+    ap.add_argument("out")
+    ap.add_argument("--lef", nargs="+", required=True)
+    ap.add_argument("--cells", nargs="+", required=True, help="the row cells' GDS")
+    a = ap.parse_args(argv)
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        fail("PDK_ROOT is not set")
+    layer_map = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.map")
+    for f in [a.def_file, layer_map, *a.lef, *a.cells]:
+        if not os.path.isfile(f):
+            fail(f"{f}: not found")
+
+    macros = db.Layout()
+    for f in a.cells:
+        macros.read(f)
+
+    cfg = db.LEFDEFReaderConfiguration()
+    cfg.map_file = layer_map
+    cfg.lef_files = [os.path.abspath(f) for f in a.lef]
+    cfg.read_lef_with_def = False
+    cfg.macro_layouts = [macros]
+    cfg.macro_resolution_mode = 2          # a macro is its GDS, never LEF geometry
+    cfg.create_other_layers = False        # only what the kit's map names
+    cfg.produce_routing = True
+    cfg.produce_special_routing = True
+    cfg.produce_via_geometry = True
+    cfg.produce_pins = True
+    cfg.produce_labels = True
+    for off in ("produce_obstructions", "produce_blockages", "produce_cell_outlines",
+                "produce_regions", "produce_placement_blockages", "produce_fills",
+                "produce_lef_pins", "produce_lef_labels"):
+        setattr(cfg, off, False)
+    opts = db.LoadLayoutOptions()
+    opts.lefdef_config = cfg
+
+    ly = db.Layout()
+    try:
+        ly.read(a.def_file, opts)
+    except RuntimeError as e:
+        fail(f"{a.def_file}: {e}")
+    tops = ly.top_cells()
+    if len(tops) != 1:
+        fail(f"{a.def_file}: {len(tops)} top cells")
+    top = tops[0]
+    # each placed macro must have come in from its GDS: a cell with no shapes would be one
+    # that no GDS supplied
+    names = {macros.cell(i).name for i in range(macros.cells())}
+    for ci in top.each_child_cell():
+        c = ly.cell(ci)
+        if c.name in names and c.bbox().empty():
+            fail(f"{c.name}: placed, but empty after the merge")
+    placed = {ly.cell(i.cell_index).name for i in top.each_inst()}
+    missing = sorted(n for n in placed if n not in names and not n.startswith("VIA") and "via" not in n.lower())
+    if missing:
+        fail(f"placed cells with no GDS: {', '.join(missing)}")
+    ly.write(a.out)
+    print(f"block/stream.py: wrote {a.out} ({top.name}, {sum(1 for _ in top.each_inst())} instances)")
+
+
+if __name__ == "__main__":
+    main()

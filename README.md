@@ -10,13 +10,16 @@ Built so far: the template (`template/isotap.tcl`); the row cells `tap`, `fill1`
 hand-written CDL, generated LEF, Verilog models and Liberty at the two specified corners
 (`tt`, `ss_hot`) from our own ngspice characterisation; `bias_array` (every row cell once,
 abutted); the leakage study (`docs/leakage-table.md`); the tie-off, template and leakage
-agreement checks; standby benches for the cells with no logic; seven planted faults. What
-the plan still holds is listed, a row each with its reason, in `signoff/pending`.
+agreement checks; standby benches for the cells with no logic; the routed proof block
+(`block/`: OpenROAD places and routes the row cells on a VDD/VSS grid with BIAS joined at
+the core edges); the tie contact check; planted faults. What the plan still holds is listed,
+a row each with its reason, in `signoff/pending`.
 
 ## Two commands
 
     make          # build every view (GDS and LEF into build/) and run signoff
-    make test     # characterise (make liberty), pytest, the own checks (make checks), then
+    make test     # characterise (make liberty), place and route the block (make block),
+                  # pytest, the own checks (make checks), then
                   # signoff run on every configuration; prints signoff/pending and fails on
                   # SIGNOFF FAIL or ERROR
 
@@ -25,8 +28,8 @@ the plan still holds is listed, a row each with its reason, in `signoff/pending`
 ## Tools it needs
 
 - The kit `ihp-sg13g2` under `$PDK_ROOT`; Magic 8.3 with the kit's tech file, Netgen,
-  KLayout, ngspice, OpenSTA (`sta`), Yosys, Icarus Verilog; tclsh with tcllib; python3
-  with pytest and the klayout module.
+  KLayout, ngspice, OpenROAD (`openroad`), OpenSTA (`sta`), Yosys, Icarus Verilog; tclsh
+  with tcllib; python3 with pytest and the klayout module.
 - `signoff`, the project's sign-off command. Only a run whose last line is
   `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is on the
   pending list: the library is not signed off then, and no release is made while
@@ -52,6 +55,10 @@ the plan still holds is listed, a row each with its reason, in `signoff/pending`
 | `benches/` | `[[bench]]` decks for the cells with no logic (standby currents) |
 | `checks/tieoff.py` | tie-off check of extracted netlists: no MOS gate on a rail, no undriven gate, bodies on their rails (`--tied`) |
 | `checks/template_cells.py` | template check of each row cell's GDS: rails, bias line, pSD bands and NWell against the template |
+| `checks/tie_contacts.py` | tie contact check of layout (KLayout): every ntap1 and ptap1 tie reaches its rail through its own Conts, on each cell's GDS and per instance on the routed block |
+| `block/netlist.tcl` | writes `block/isotap_block.v`, the proof block's netlist (committed with its generator) |
+| `block/flow.tcl` | the proof block's OpenROAD flow (`make block`): floorplan on `isotap_site` with the template's tracks, tapcell with `tap` and `biasend`, supply grid, BIAS straps, place, fill, route; database, DEF and netlist into `build/block/` |
+| `block/stream.py` | streams the routed block to GDS (KLayout) with each row cell's own GDS |
 | `tests/faults/` | planted faults, each a patch that signoff's faults check applies to a copy |
 | `lef/` | LEF views generated from the layouts (`make lef`), committed with their generator |
 | `signoff/isotap.toml` | signoff configuration (kind cells) with the locked `isotap.limits.toml` |
@@ -60,8 +67,17 @@ the plan still holds is listed, a row each with its reason, in `signoff/pending`
 | `docs/review.md` | the design review's findings and what covers each |
 
 `make checks` runs the own checks on the built cells: the tie-off check on the netlists that
-`signoff extract` writes, the template check on the cells' GDS, and the leakage agreement
-check of the committed Liberty against a fresh run of the study.
+`signoff extract` writes, the template check on the cells' GDS, the leakage agreement
+check of the committed Liberty against a fresh run of the study, and the tie contact check
+on the cells, `bias_array` and the routed block.
+
+`make block` places and routes the proof block from the committed LEF, tt Liberty and
+netlist, as a user would, and streams its GDS with the cells as built; signoff's `routed`
+check runs the kit's DRC and LVS on it. The flow fails on any violation the detailed router
+leaves. The supply grid is the one to copy: Metal1 followpins on every rail, vertical Metal4
+VDD and VSS straps with Via1-Via3 stacks to every rail of their net and block pins on
+Metal4, and BIAS a special net joined at each core edge by a Metal4 strap over the
+biasends' Metal4 pins, the left one running to the BIAS block pin.
 
 `make liberty` characterises every cell at both corners into `build/lib/` (one ngspice job
 a cell and corner, `CHAR_JOBS` workers, default 2); `make lib` copies the result into `lib/`,
