@@ -7,9 +7,7 @@ input a0..a7 to its output y0..y7; the worst arrival is the figure.
 
 ## Run
 
-- Date: 2026-12-19 22:59 UTC; sources: commit d053ae1ceb58 with a work tree that differs in
-  signoff/isotap.toml, signoff/pending, block/db_dump.tcl, block/flow.tcl,
-  block/isotap_block.v, block/netlist.tcl, block/rcx.tcl, block/sta.tcl and 2 more.
+- Date: 2026-12-19 23:04 UTC; sources: commit 043e8d54f632.
 - Commands, from the repository root:
 
 ```
@@ -25,7 +23,7 @@ python3 block/sta_report.py build/block-sta docs/block-sta.md
 | routed database (OpenRCX) | build/block/isotap_block.odb | d607dc9d858e |
 | extraction rules | $PDK_ROOT/ihp-sg13g2/libs.tech/librelane/openrcx/IHP_rcx_patterns.rules | ffda02d57a6e |
 | routed netlist | build/block/isotap_block.v | 0cfde6e7675d |
-| parasitics (SPEF) | build/block-sta/isotap_block.spef | 3aa3a1c1fde9 |
+| parasitics (SPEF) | build/block-sta/isotap_block.spef | 4935dfac6696 |
 | Liberty tt | lib/isotap_tt_1p20V_25C.lib | b5e16561479e |
 | Liberty ss_hot | lib/isotap_ss_1p08V_125C.lib | 26daf60bafdc |
 
