@@ -1,7 +1,8 @@
 # isotap: build every view of the row cells, then sign off.
-#   make        build GDS and LEF of every cell into build/, then signoff run
+#   make        build GDS and LEF of every cell and the proof block into build/, then signoff run
 #   make lef    build, then refresh the committed LEF views in lef/
-#   make checks the own checks on the built cells: tie-off (extracted netlists), template (GDS)
+#   make checks the own checks: tie-off (extracted netlists), template and tie contacts (GDS),
+#               leakage agreement, and the routed block's tie contacts and database
 #   make liberty  characterise every cell at both corners (char/, ngspice) into build/lib/
 #   make lib    build, characterise, then refresh the committed Liberty files in lib/
 #   make study  the leakage study (study/, ngspice) into build/study/; make leakage-table
@@ -38,7 +39,7 @@ CHARDAT := $(foreach c,$(CORNERS),$(CELLS:%=build/char/$(c)/%.dat))
 	routed-db-check
 .DELETE_ON_ERROR:
 
-all: views signoff
+all: views block signoff
 
 views: check-env $(GDS) $(BUILTLEF)
 
@@ -185,7 +186,7 @@ checks: tieoff template-check leakage-check tie-contacts tie-contacts-block rout
 lef: views
 	cp $(BUILTLEF) lef/
 
-signoff: views
+signoff: views block
 	scripts/signoff_verdict.sh $(CONFIGS)
 
 test: views liberty block

@@ -17,7 +17,7 @@ a row each with its reason, in `signoff/pending`.
 
 ## Two commands
 
-    make          # build every view (GDS and LEF into build/) and run signoff
+    make          # build every view (GDS and LEF into build/) and the proof block, then run signoff
     make test     # characterise (make liberty), place and route the block (make block),
                   # pytest, the own checks (make checks), then
                   # signoff run on every configuration; prints signoff/pending and fails on
