@@ -61,8 +61,10 @@ class CannotCheck(Exception):
 
 # ----------------------------------------------------------------------------- inputs
 
-def read_layers(root=None):
-    """{layer name: (GDS layer, datatype)} from the kit's KLayout layer properties file."""
+def read_layers(root=None, names=None):
+    """{key: (GDS layer, datatype)} from the kit's KLayout layer properties file, for each
+    key: kit layer name of names (default LAYERS); checks/tie_contacts.py reads its own set."""
+    names = LAYERS if names is None else names
     path = os.path.join(root or kit_root(), LYP)
     try:
         tree = ET.parse(path)
@@ -77,7 +79,7 @@ def read_layers(root=None):
         if name and m:
             found.setdefault(name, set()).add((int(m.group(1)), int(m.group(2))))
     layers = {}
-    for key, name in LAYERS.items():
+    for key, name in names.items():
         if len(found.get(name, ())) != 1:
             raise KitError(f"{path}: expected one layer {name}, found {len(found.get(name, ()))}")
         layers[key] = next(iter(found[name]))

@@ -40,17 +40,14 @@ Layer numbers come from the kit's KLayout layer properties (libs.tech/klayout/te
 """
 
 import argparse
-import os
-import re
 import sys
-import xml.etree.ElementTree as ET
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "template"))
-from check_template import KitError, kit_root  # noqa: E402  one kit reader for the project
+from check_template import KitError  # noqa: E402  one kit reader for the project
+import template_cells  # noqa: E402  its reader of the kit's layer properties
 
-LYP = "libs.tech/klayout/tech/sg13g2.lyp"
 POWER, GROUND = "VDD", "VSS"
 RAIL = {"ntap": POWER, "ptap": GROUND}
 
@@ -70,25 +67,7 @@ class CannotCheck(Exception):
 
 def read_layers(root=None):
     """{kit layer name: (GDS layer, datatype)} for LAYER_NAMES, from the kit's layer properties."""
-    path = os.path.join(root or kit_root(), LYP)
-    try:
-        tree = ET.parse(path)
-    except FileNotFoundError:
-        raise KitError(f"{path}: layer properties file not found") from None
-    except (OSError, ET.ParseError) as err:
-        raise KitError(f"{path}: cannot read: {err}") from None
-    found = {}
-    for prop in tree.getroot().iter("properties"):
-        name = (prop.findtext("name") or "").strip()
-        m = re.match(r"\s*(\d+)/(\d+)", prop.findtext("source") or "")
-        if name and m:
-            found.setdefault(name, set()).add((int(m.group(1)), int(m.group(2))))
-    layers = {}
-    for name in LAYER_NAMES:
-        if len(found.get(name, ())) != 1:
-            raise KitError(f"{path}: expected one layer {name}, found {len(found.get(name, ()))}")
-        layers[name] = next(iter(found[name]))
-    return layers
+    return template_cells.read_layers(root, {n: n for n in LAYER_NAMES})
 
 
 def load(path, top=None):

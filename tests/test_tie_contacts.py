@@ -476,13 +476,13 @@ def test_missing_label_layer(tmp_path, capsys):
 
 def test_missing_kit_layer(tmp_path):
     # a kit whose layer properties lack Cont.drawing
-    lyp = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / tc.LYP
+    lyp = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / tc.template_cells.LYP
     fake = tmp_path / "pdk"
-    (fake / "ihp-sg13g2" / tc.LYP).parent.mkdir(parents=True)
+    (fake / "ihp-sg13g2" / tc.template_cells.LYP).parent.mkdir(parents=True)
     text = lyp.read_text()
     cut = text.replace("<name>Cont.drawing</name>", "<name>Cont.gone</name>")
     assert cut != text
-    (fake / "ihp-sg13g2" / tc.LYP).write_text(cut)
+    (fake / "ihp-sg13g2" / tc.template_cells.LYP).write_text(cut)
     path = write_cell(tmp_path / "t.gds", *GOOD)
     env = dict(os.environ, PDK_ROOT=str(fake))
     r = subprocess.run([sys.executable, str(CLI), "--cell", path], capture_output=True, text=True,
