@@ -39,10 +39,8 @@ if {[llength [[ord::get_db_block] getRows]] != $rows} {fail "floorplan made [lle
 # rail, vertical ones at the site centres (m2_offset + k x m2_pitch)
 set hy [expr {$cy0 + $tpl(m1_offset)}]
 set vx [expr {$cx0 + $tpl(m2_offset)}]
-foreach layer {Metal1 Metal3 Metal5} {
-    make_tracks $layer -x_offset $vx -x_pitch $tpl(m2_pitch) -y_offset $hy -y_pitch $tpl(track)
-}
-foreach layer {Metal2 Metal4} {
+# (make_tracks takes both grids for every layer; the router uses each layer's own direction)
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
     make_tracks $layer -x_offset $vx -x_pitch $tpl(m2_pitch) -y_offset $hy -y_pitch $tpl(track)
 }
 
@@ -72,6 +70,8 @@ connect_rails
 set_voltage_domain -name CORE -power VDD -ground VSS
 define_pdn_grid -name core -voltage_domains CORE -pins Metal4
 add_pdn_stripe -grid core -layer Metal1 -width $tpl(rail_w) -followpins
+# 1.2 um straps take three cuts a via across each 0.48 um rail; a VDD/VSS pair every 24 um
+# (four in the 96 um core), the first 10 um in, clear of the BIAS straps over the row ends
 add_pdn_stripe -grid core -layer Metal4 -width 1.20 -spacing 1.20 -pitch 24.0 -offset 10.0 -extend_to_boundary
 add_pdn_connect -grid core -layers {Metal1 Metal4}
 pdngen
@@ -131,6 +131,7 @@ foreach side {left right} {
         $bt setIoType INOUT
         $bt setSigType ANALOG
         set bp [odb::dbBPin_create $bt]
+        # the pin: the strap's last 0.54 um (twice its width) at the die's top edge
         odb::dbBox_create $bp $m4 $x0 [expr {$top - ($x1 - $x0) * 2}] $x1 $top
         $bp setPlacementStatus FIRM
     }
@@ -143,6 +144,7 @@ place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 0.84 \
 
 # Place, fill, route: signals on Metal2-Metal5 (Metal1 holds the cells and rails)
 set_routing_layers -signal Metal2-Metal5
+# density 0.7: the cells need 0.63 of the free area, and the router wants the rest spread
 global_placement -density 0.7 -skip_io
 detailed_placement
 check_placement -verbose
