@@ -21,6 +21,18 @@ def fail(msg):
     sys.exit(1)
 
 
+def lef_macros(files):
+    """The names of the MACROs defined in LEF files."""
+    found = set()
+    for f in files:
+        with open(f) as fh:
+            for line in fh:
+                w = line.split()
+                if len(w) >= 2 and w[0] == "MACRO":
+                    found.add(w[1])
+    return found
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("def_file")
@@ -75,8 +87,9 @@ def main(argv=None):
         c = ly.cell(ci)
         if c.name in names and c.bbox().empty():
             fail(f"{c.name}: placed, but empty after the merge")
+    # the placed cells that are LEF macros (the rest are the DEF's vias) must each have a GDS
     placed = {ly.cell(i.cell_index).name for i in top.each_inst()}
-    missing = sorted(n for n in placed if n not in names and not n.startswith("VIA") and "via" not in n.lower())
+    missing = sorted((placed & lef_macros(a.lef)) - names)
     if missing:
         fail(f"placed cells with no GDS: {', '.join(missing)}")
     ly.write(a.out)
