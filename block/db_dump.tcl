@@ -1,5 +1,5 @@
-# Dump of a routed isotap block database for checks/routed_db.py (design review R1, R2, R14;
-# architecture section 8): the rows, every instance, and every metal shape of VDD, VSS and BIAS.
+# Dump of a routed isotap block database for checks/routed_db.py (design review R1, R2, R14):
+# the rows, every instance, and every metal shape of VDD, VSS and BIAS.
 #   DB_IN=build/block/isotap_block.odb DUMP_OUT=FILE openroad -no_init -exit block/db_dump.tcl
 # openroad exits 0 after some Tcl errors: the last line printed is "db_dump: wrote FILE (N lines)"
 # and the dump's own last line is "end isotap_db_dump N"; without both the dump is no good.

@@ -1,4 +1,4 @@
-# Writes block/isotap_block.v, the proof block's structural netlist (architecture section 8):
+# Writes block/isotap_block.v, the proof block's structural netlist:
 #   tclsh block/netlist.tcl block/isotap_block.v
 # The committed netlist is this script's output; tests/test_block.py compares the two.
 #

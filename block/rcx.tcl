@@ -1,5 +1,5 @@
-# Wire parasitics of the routed proof block (architecture section 8): OpenRCX on the routed
-# database, written as SPEF for block/sta.tcl.
+# Wire parasitics of the routed proof block: OpenRCX on the routed database, written as
+# SPEF for block/sta.tcl.
 #   DB_IN=build/block/isotap_block.odb SPEF_OUT=build/block-sta/isotap_block.spef \
 #     openroad -no_init -exit block/rcx.tcl
 # Environment: PDK_ROOT, DB_IN, SPEF_OUT.

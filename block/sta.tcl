@@ -1,6 +1,5 @@
-# Static timing of the routed proof block (architecture section 8): OpenSTA with our Liberty
-# at every corner of the locked specification, one scene a corner, wire parasitics from
-# block/rcx.tcl.
+# Static timing of the routed proof block: OpenSTA with our Liberty at every corner of the
+# locked specification, one scene a corner, wire parasitics from block/rcx.tcl.
 #   VERILOG_IN=build/block/isotap_block.v SPEF_IN=build/block-sta/isotap_block.spef \
 #     STA_OUT=build/block-sta sta -no_init -no_splash -exit block/sta.tcl
 # Environment: VERILOG_IN (routed netlist), SPEF_IN (SPEF, or "none" for pin loads only),

@@ -290,7 +290,7 @@ def build(out, md_path):
              "block/sta.tcl; do not edit. -->")
     L.append("# Static timing of the proof block")
     L.append("")
-    L.append("OpenSTA times the routed proof block (architecture section 8) with our Liberty, "
+    L.append("OpenSTA times the routed proof block with our Liberty, "
              "one scene a corner of the specification. The block is chains of buf_2 and inv_1, "
              "24 stages from each input a0..a7 to its output y0..y7; the worst arrival is the "
              "figure.")

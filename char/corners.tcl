@@ -13,7 +13,7 @@ namespace eval corners {
     array set c {}
     variable names {}
     # BIAS, the shared CML tail-bias rail, is held at half the supply in every run: a stated
-    # bench parameter (architecture section 6), the same as signoff's [library] bias key.
+    # bench parameter, the same as signoff's [library] bias key.
     variable bias_frac 0.5
 }
 

@@ -541,8 +541,8 @@ foreach cell $logic {
     append md "| $cell grid | slews [join [dict get $info slews] {, }] ns; loads [join [dict get $info loads] {, }] pF | char/cells.tcl |\n"
     append md "| $cell midpoints | slews [join [mids [dict get $info slews]] {, }] ns; loads [join [mids [dict get $info loads]] {, }] pF | geometric mean of neighbours |\n"
 }
-append md "| delay, slew | 50% in to 50% out; 20-80% of the output swing | architecture section 5 |\n"
-append md "| input | straight ramp, 0-100% in slew / 0.6 | architecture section 5 |\n"
+append md "| delay, slew | 50% in to 50% out; 20-80% of the output swing | char/char.tcl |\n"
+append md "| input | straight ramp, 0-100% in slew / 0.6 | char/char.tcl |\n"
 append md "| time step | at most ramp / 25, 0.25 to 2 ps (a rerun: 10% less a try, $max_tries tries) | this probe |\n"
 append md "| runs | one transient an input edge and load, from the operating point before it; ends $settle_ns_per_pf ns/pF after the ramp, output within 1% of its rail | this probe |\n"
 append md "| limit | within $tol_pct% or $tol_ps ps of ngspice, whichever is looser | signoff help models, check arcs; between points: the Liberty issue |\n\n"

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Leakage agreement check (architecture section 6): every leakage entry of the Liberty
-files against the leakage study's independent run.
+"""Leakage agreement check: every leakage entry of the Liberty files against the leakage
+study's independent run.
 
     python3 checks/leakage_agreement.py --study build/study/leakage.csv --pending signoff/pending
         [--verilog-dir cells] [--limits signoff/isotap.limits.toml] LIB [LIB ...]
@@ -20,7 +20,7 @@ Fails (one line each, exit 1) on
   1. a missing, duplicated or unknown state; a `when` that is no full product of inputs;
   2. a leakage entry at a factor of 2 from the study or beyond (ratio >= 2 or <= 0.5),
      listed or not;
-  3. an entry beyond 20% of the study (the brief's bar) not listed in PENDING as
+  3. an entry beyond 20% of the study (the specification's bar) not listed in PENDING as
      plan:leakage:CELL/CORNER/STATE with its reason (STATE as in the study's csv,
      "cell_leakage_power" for that entry, "-" for the no-when entry); a listed one is
      printed as listed;
@@ -45,7 +45,7 @@ except ImportError:  # pragma: no cover
     tomllib = None
 
 TAG = "leakage agreement"
-BAR = 0.20      # the brief's bar: beyond it an entry fails unless listed in pending
+BAR = 0.20      # the specification's bar: beyond it an entry fails unless listed in pending
 FACTOR = 2.0    # a factor of 2 fails always: a doubled or halved entry
 # Two values closer than this agree whatever their ratio: below the Liberty's printed
 # precision and far below the smallest real cell leakage (tens of pW); the cells with no
@@ -439,7 +439,7 @@ def read_study(path, corner_names):
 
 
 def read_pending(path):
-    """{key: reason} of the plan:leakage: rows; one of them without a reason can't be read."""
+    """{key: reason} of each plan:leakage: row; one of them without a reason can't be read."""
     listed = {}
     for n, raw in enumerate(read_text(path, "pending").splitlines(), 1):
         line = raw.strip()

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Routed-database check of the proof block (design review R1, R2, R14; architecture section 8),
+"""Routed-database check of the proof block (design review R1, R2, R14),
 on the text dump that block/db_dump.tcl writes of the routed OpenROAD database.
 
     python3 checks/routed_db.py DUMP --masters tap fill1 inv_1 ... [--template template/isotap.tcl]

@@ -1,9 +1,10 @@
-Second review of the plan
-=========================
+Second design review
+====================
 
-Cases found by reading the plan and the specification, with no simulation behind them.
-Each case below held for the plan as written; each stood as a row of ``signoff/pending``
-until the part that carries its rule was built (the block issue built both).
+Cases found by reading the design and the specification, with no simulation behind them.
+Each case below held for the design as first written; each stood as a row of
+``signoff/pending`` until the part that carries its rule was built (the block issue built
+both).
 The first review's findings R1 to R12 and what covers each are in ``docs/review.md``.
 
 Case 1: the row-end ties hide a tap that has lost its contact
@@ -57,11 +58,12 @@ distance from each cell to its row's ties is held by the routed-database test
 Case 2: nothing joins the supply rails of different rows
 --------------------------------------------------------
 
-The plan gives VDD and VSS only Metal1 followpins; only BIAS gets vertical straps and a
-block pin. In a block of four rows the two VDD rails have no connection and their NWells
-are separate; the VSS rails meet only through substrate ties, which an LVS that joins
-nets through the substrate may accept. One row's ground current would then flow through
-the substrate, and the proof block would show users a supply grid they must not copy.
+The block as first designed gives VDD and VSS only Metal1 followpins; only BIAS gets
+vertical straps and a block pin. In a block of four rows the two VDD rails have no
+connection and their NWells are separate; the VSS rails meet only through substrate ties,
+which an LVS that joins nets through the substrate may accept. One row's ground current
+would then flow through the substrate, and the proof block would show users a supply grid
+they must not copy.
 
 Rule carried by the block: vertical Metal4 VDD and VSS straps with Via1 to Via3 stacks to
 every rail of their net and block pins, and a routed-database test that each supply is

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Leakage study (architecture section 6): standby leakage of each row cell at each corner of
-# the locked specification, from DC operating points of the netlist signoff extracts.
+# Leakage study: standby leakage of each row cell at each corner of the locked
+# specification, from DC operating points of the netlist signoff extracts.
 #
 #   tclsh study/leakage.tcl [-limits FILE] [-netlists DIR] [-verilog DIR] OUTDIR CELL [CELL ...]
 #
@@ -333,8 +333,7 @@ lappend t "extracts, gmin 1e-15). Power P = -sum(V x I) over every voltage sourc
 lappend t "and each input's driver (design review R4); standby current I = P / VDD of the corner."
 lappend t "Outputs open; a state is the Liberty \`when\` of the inputs; \"-\": no input."
 lappend t ""
-lappend t "Corners as the specification locks them; BIAS at half the supply, a bench parameter"
-lappend t "(architecture, section 6)."
+lappend t "Corners as the specification locks them; BIAS at half the supply, a bench parameter."
 lappend t ""
 lappend t "| corner | models | VDD (V) | T (C) | BIAS (V) |"
 lappend t "|---|---|---|---|---|"

@@ -272,8 +272,8 @@ def _fmt(v):
 #     (flipped) rows, so alternate rows are offset by d (the checkerboard);
 #   - each x floored to the site grid; a tap that would overlap a placed cell moves to abut it
 #     (left of it if it sticks out to the left), or is dropped; a tap past the row end is dropped.
-# The project's plan (a tap every 2d per row, alternate rows offset by d, an endcap at both row
-# ends) holds for inner rows; the first and last row get twice as many taps.
+# The intended row pattern (a tap every 2d per row, alternate rows offset by d, an endcap at both
+# row ends) holds for inner rows; the first and last row get twice as many taps.
 
 def tapcell_row(row_w, k, tap_w, site_w, end_w, is_edge, r0):
     """x spans (dbu) of the endcaps and taps OpenROAD places in one row starting at x=0.

@@ -20,8 +20,8 @@ linearly in each index). Error = Liberty - ngspice; % of the ngspice figure.
 | inv_1 midpoints | slews 0.0223607, 0.0707107, 0.141421, 0.3, 0.67082, 1.41421 ns; loads 0.002, 0.00632456, 0.0158114, 0.0387298, 0.0916515, 0.204939 pF | geometric mean of neighbours |
 | buf_2 grid | slews 0.01, 0.05, 0.1, 0.2, 0.45, 1.0, 2.0 ns; loads 0.001, 0.004, 0.01, 0.03, 0.08, 0.22, 0.6 pF | char/cells.tcl |
 | buf_2 midpoints | slews 0.0223607, 0.0707107, 0.141421, 0.3, 0.67082, 1.41421 ns; loads 0.002, 0.00632456, 0.0173205, 0.0489898, 0.132665, 0.363318 pF | geometric mean of neighbours |
-| delay, slew | 50% in to 50% out; 20-80% of the output swing | architecture section 5 |
-| input | straight ramp, 0-100% in slew / 0.6 | architecture section 5 |
+| delay, slew | 50% in to 50% out; 20-80% of the output swing | char/char.tcl |
+| input | straight ramp, 0-100% in slew / 0.6 | char/char.tcl |
 | time step | at most ramp / 25, 0.25 to 2 ps (a rerun: 10% less a try, 3 tries) | this probe |
 | runs | one transient an input edge and load, from the operating point before it; ends 20 ns/pF after the ramp, output within 1% of its rail | this probe |
 | limit | within 5.0% or 2.0 ps of ngspice, whichever is looser | signoff help models, check arcs; between points: the Liberty issue |

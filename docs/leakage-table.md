@@ -5,8 +5,7 @@ extracts, gmin 1e-15). Power P = -sum(V x I) over every voltage source: VDD, VSS
 and each input's driver (design review R4); standby current I = P / VDD of the corner.
 Outputs open; a state is the Liberty `when` of the inputs; "-": no input.
 
-Corners as the specification locks them; BIAS at half the supply, a bench parameter
-(architecture, section 6).
+Corners as the specification locks them; BIAS at half the supply, a bench parameter.
 
 | corner | models | VDD (V) | T (C) | BIAS (V) |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Review table
 
-One row for each finding of the design review of the plan (R1 to R12, and the second review's R13 and R14), naming the test
+One row for each finding of the first design review (R1 to R12, and the second review's R13 and R14), naming the test
 or run that covers it now, or the row of `signoff/pending` that holds it until the part
 that covers it is built. The second review's cases are in `doc/design_review.rst`.
 
@@ -17,6 +17,6 @@ that covers it is built. The second review's cases are in `doc/design_review.rst
 | R9 the rail width blocks the first Metal1 track | Metal1 tracks at 0.21 + k x 0.42, first signal wire M1.e clear of each rail; Metal2 tracks blocked where the bias line crosses | `tests/test_template.py`: `test_widest_rail_that_clears_the_first_signal_track`, `test_track_partly_under_a_rail_is_the_rails`, the `rail_w_M1_e` and `bias_y_*`/`pin_track_min_*` limit cases; the bias line is a full-width BIAS pin in every cell's LEF (signoff `lef` passes). The block: `block/flow.tcl` makes the horizontal tracks at 0.21 + k x 0.42 from each row's VSS rail and the vertical ones at the site centres, read from the template; the detailed router ends with 0 violations and signoff `routed` drc passes | covered |
 | R10 ANTP's well spacing bound to the wrong rule | separate names nplus_to_nwell (NW.d) and ntap_in_nwell (NW.e); mdr - 0.005 fault in both matrices | pending `plan:rules:mdr`, `plan:variants:antp`, `plan:fault:variant-mdr-minus` | open |
 | R11 a bias line moved across the row escapes DRC and LVS | the template check on every cell's GDS; the across-row shift is caught only by the project's own check | `checks/template_cells.py` on every row cell in `make test`, with `tests/test_template_cells.py` (each band edge one grid step in and out, the bias line one step along and across); faults `fill1_bias_across` (template check fails) and `fill1_bias_along_abutment`, `fill1_bias_along_array` (abutment M2.b, bias_array lvs), all caught in signoff's faults check. With the across-row patch applied by hand, `signoff run --only drc,lvs,abutment` passed all three (2026-12-19): the 5 nm jog is legal to the kit's deck and the net stays whole, so only the project's template check catches it. fill4's two faults wait for fill4: pending `plan:fault:bias-*-fill4` | covered on fill1 |
-| R12 a well label can make a missing tie look whole | no well label in any cell; the tap fault planted against `routed` and the tie-off check on the block | `cells/common.tcl` draws the NWell with no label, and so do tap and biasend (`row_ties`); signoff `lvs` passes every row cell with VDD/VSS bodies. The tap faults (`tests/faults/tap_no_substrate_contact.patch`, `tap_no_nwell_contact.patch`) are caught by the tie contact check (`checks/tie_contacts.py`, reading the GDS) on the tap and per instance on the routed block, in signoff's faults check. `routed` cannot see either (`doc/design_review.rst`, case 1); nor, against the plan, does drc's LU.a see the NWell one: listed in `signoff/pending` as `isotap:faults:tap_no_nwell_contact_drc` | covered by the tie contact check; the drc catch is a listed miss |
+| R12 a well label can make a missing tie look whole | no well label in any cell; the tap fault planted against `routed` and the tie-off check on the block | `cells/common.tcl` draws the NWell with no label, and so do tap and biasend (`row_ties`); signoff `lvs` passes every row cell with VDD/VSS bodies. The tap faults (`tests/faults/tap_no_substrate_contact.patch`, `tap_no_nwell_contact.patch`) are caught by the tie contact check (`checks/tie_contacts.py`, reading the GDS) on the tap and per instance on the routed block, in signoff's faults check. `routed` cannot see either (`doc/design_review.rst`, case 1); nor does drc's LU.a see the NWell one, though that fault was expected to fail it: listed in `signoff/pending` as `isotap:faults:tap_no_nwell_contact_drc` | covered by the tie contact check; the drc catch is a listed miss |
 | R13 biasend ties hide a tap without its contact (second review) | each ntap1 and ptap1 reaches its rail through its own contacts, on the tap and on the block; both contacts planted | `checks/tie_contacts.py` (KLayout, the kit's tie derivation) in `make checks` on every cell, `bias_array` and every tap and biasend instance of the routed block, tests `tests/test_tie_contacts.py`; faults `tap_no_substrate_contact`, `tap_no_substrate_contact_block`, `tap_no_nwell_contact`, `tap_no_nwell_contact_block` caught in signoff's faults check; the tapless row is not needed (`doc/design_review.rst`, case 1) | covered; `tap_no_nwell_contact_drc` listed as a miss |
 | R14 nothing joins the supply rails of different rows (second review) | Metal4 VDD and VSS straps with Via1-Via3 stacks to every rail, block pins, a database test that each supply is one net through metal alone | `block/flow.tcl`: pdngen Metal1 followpins, 1.2 um Metal4 straps at 24 um with Via1-Via3 stacks, block pins on Metal4; `checks/routed_db.py` finds VDD and VSS one piece each (48 and 60 vias), and `tests/test_routed_db.py` fails a copy with every Metal4 VDD strap removed (VDD in 12 pieces); signoff `routed` lvs passes | covered |
