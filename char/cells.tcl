@@ -1,3 +1,6 @@
+# ==========================================================================
+# cells.tcl   Liberty function, arcs and grids of each cell
+# ==========================================================================
 # What the characteriser knows of each cell: its Liberty function and arcs, and the grid of
 # its NLDM tables. Pins and their order come from the extracted netlist; the function is
 # checked against the transistors by signoff's logic check.
@@ -30,5 +33,29 @@ set char_cell(tap)     [dict create kind physical]
 set char_cell(fill1)   [dict create kind physical filler 1]
 set char_cell(biasend) [dict create kind physical]
 
-# Liberty order of the cells
-set char_cells {tap fill1 biasend tiehi tielo inv_1 buf_2}
+# Library cells
+source [file join [file dirname [info script]] .. cells library.tcl]
+
+# Liberty order: physical, tie, then logic cells, each kind in library order. Stop on a
+# library cell with no entry here, which no Liberty would hold, and on an entry for a cell
+# the library does not have.
+set char_cells [apply {{cells} {
+    upvar #0 char_cell char_cell
+    set kinds {physical tie logic}
+    foreach name [array names char_cell] {
+        if {$name ni $cells} { error "char/cells.tcl: char_cell($name): $name is not in cells/library.tcl" }
+    }
+    foreach name $cells {
+        if {![info exists char_cell($name)]} { error "char/cells.tcl: library cell $name has no char_cell entry" }
+        if {![dict exists $char_cell($name) kind] || [dict get $char_cell($name) kind] ni $kinds} {
+            error "char/cells.tcl: char_cell($name): kind is not one of $kinds"
+        }
+    }
+    set order {}
+    foreach kind $kinds {
+        foreach name $cells {
+            if {[dict get $char_cell($name) kind] eq $kind} { lappend order $name }
+        }
+    }
+    return $order
+}} $library_cells]

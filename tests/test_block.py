@@ -1,5 +1,8 @@
+# ==========================================================================
+# test_block.py   Proof block netlist, logic and GDS stream
+# ==========================================================================
 """Tests of the proof block's sources (block/): the committed netlist is its generator's output,
-its logic does what the plan says before and after routing, and the GDS streamer refuses a
+its logic holds before and after routing (y = a, hi = 1, lo = 0), and the GDS streamer refuses a
 placed cell it has no GDS for. The routed database's own test is tests/test_routed_db.py."""
 
 import os
@@ -9,8 +12,10 @@ import sys
 
 import pytest
 
+from cell_library import read_library
+
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = ["tap", "fill1", "inv_1", "tiehi", "tielo", "buf_2", "biasend"]
+CELLS = read_library(REPO)[0]
 BENCH = os.path.join(REPO, "tests", "data", "block", "tb.v")
 ROUTED = os.path.join(REPO, "build", "block", "isotap_block")
 TECH_LEF = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell",

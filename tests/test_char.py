@@ -1,9 +1,12 @@
+# ==========================================================================
+# test_char.py   Characteriser: corners, Liberty writer, stops
+# ==========================================================================
 """Tests of the characteriser (char/): the corner reader, the Liberty writer's mapping of
 edges and senses, and the runs that must stop: a missing or wrong netlist, an ngspice error,
 an output that does not settle, a missing figure file.
 
-Each case copies char/, signoff/ and lef/ into a temporary tree, so nothing under build/
-is touched."""
+Each case copies char/, signoff/, lef/ and cells/library.tcl into a temporary tree, so
+nothing under build/ is touched."""
 
 import re
 import shutil
@@ -20,6 +23,8 @@ SLEWS = [0.01, 0.025, 0.05, 0.12, 0.3, 0.8, 2.0]
 def tree(tmp_path):
     for name in ("char", "signoff", "lef"):
         shutil.copytree(ROOT / name, tmp_path / name)
+    (tmp_path / "cells").mkdir()
+    shutil.copy2(ROOT / "cells" / "library.tcl", tmp_path / "cells")
     (tmp_path / "build" / "extracted").mkdir(parents=True)
     return tmp_path
 

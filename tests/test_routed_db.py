@@ -13,6 +13,8 @@ from pathlib import Path
 
 import pytest
 
+from cell_library import read_library
+
 ROOT = Path(__file__).resolve().parents[1]
 CHECK = ROOT / "checks" / "routed_db.py"
 DUMP_TCL = ROOT / "block" / "db_dump.tcl"
@@ -26,14 +28,8 @@ from check_template import read_template  # noqa: E402
 TPL = read_template()
 
 
-def makefile_cells():
-    """The row masters, from the Makefile's CELLS: the list the block must place."""
-    m = re.search(r"^CELLS\s*:=\s*(.+)$", (ROOT / "Makefile").read_text(), re.M)
-    assert m, "Makefile: no CELLS line"
-    return m.group(1).split()
-
-
-MASTERS = makefile_cells()
+# the row masters the block must place
+MASTERS = read_library(ROOT)[0]
 
 
 # ----------------------------------------------------------------------------- the routed block

@@ -1,3 +1,6 @@
+# ==========================================================================
+# bias_array.tcl   Every row cell once, abutted between row ends
+# ==========================================================================
 # bias_array: every row cell once, abutted in one row between two biasends, as a cell that
 # signoff judges on its own (row = false): the bias line's continuity across every cell
 # edge is one LVS net, BIAS, labelled on both biasends' Metal4 pins so a break splits it.
@@ -7,7 +10,11 @@ source [file join [file dirname [info script]] .. common.tcl]
 foreach v {ISOTAP_GDS ISOTAP_LEF ISOTAP_OUT} {
     if {![info exists env($v)]} {isotap_fail "bias_array: $v is not set"}
 }
-set order {biasend tap fill1 inv_1 tiehi tielo buf_2 biasend}
+# row order: row end, the other library cells, row end
+source [file join $isotap_root cells library.tcl]
+set endcap $tpl(endcap_cell)
+if {$endcap ni $library_cells} {isotap_fail "bias_array: row-end cell $endcap is not in cells/library.tcl"}
+set order [list $endcap {*}[lsearch -all -inline -exact -not $library_cells $endcap] $endcap]
 # keep each cell's GDS as built (Magic would drop the pSD bands it holds as mask hints)
 gds readonly true
 foreach c [lsort -unique $order] {
