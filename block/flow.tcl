@@ -1,22 +1,22 @@
-# The isotap proof block (architecture section 8): OpenROAD places and routes
-# block/isotap_block.v in rows of isotap_site, with the template's tracks, taps and row ends,
-# a VDD/VSS grid a user can copy, and BIAS joined at the core edges.
-#   openroad -no_init -exit block/flow.tcl      (make block; run from the repository root)
-# Environment: PDK_ROOT; BLOCK_OUT (default build/block) for the database, DEF and reports.
-# Every template number comes from template/isotap.tcl.
+# ==========================================================================
+# flow.tcl   Proof block: place and route the row cells
+# ==========================================================================
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root template isotap.tcl]
+source [file join $root cells library.tcl]
 proc fail {msg} {puts stderr "block/flow.tcl: $msg"; exit 1}
-if {![info exists env(PDK_ROOT)]} {fail "PDK_ROOT is not set"}
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+    fail "PDK_ROOT is not set: it names the folder that holds the ihp-sg13g2 kit"
+}
 set out [expr {[info exists env(BLOCK_OUT)] ? $env(BLOCK_OUT) : [file join $root build block]}]
 file mkdir $out
 
-# Row cells: the committed LEF and tt Liberty are the library a user gets
-set cells {tap fill1 inv_1 tiehi tielo buf_2 biasend}
+# --- Library -----------------------------------------------------------------
+# The committed LEF and tt Liberty are the library a user gets.
 read_lef [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
 read_lef [file join $root lef isotap_site.lef]
-foreach c $cells {read_lef [file join $root lef $c.lef]}
+foreach c $library_cells {read_lef [file join $root lef $c.lef]}
 read_liberty [file join $root lib isotap_tt_1p20V_25C.lib]
 read_verilog [file join $root block isotap_block.v]
 link_design isotap_block
@@ -152,15 +152,31 @@ filler_placement fill1
 connect_rails
 check_placement -verbose
 global_route
+# Every output goes under a temporary name until the violation check has passed, so an
+# interrupted or failed run leaves nothing that make takes as up to date.
 detailed_route \
-    -output_drc [file join $out drt.rpt] -verbose 1 -droute_end_iter 64
+    -output_drc [file join $out drt.rpt.tmp] -verbose 1 -droute_end_iter 64
 connect_rails
-
-# under temporary names first, so that a reader never meets a half-written database
-foreach {ext cmd} {odb write_db def write_def v write_verilog} {
-    $cmd [file join $out isotap_block.$ext.tmp]
+foreach {ext command} {odb write_db def write_def v write_verilog} {
+    $command [file join $out isotap_block.$ext.tmp]
 }
-foreach ext {odb def v} {
+
+# --- Router violations -------------------------------------------------------
+# The router writes an empty report when it leaves no violation.
+set report [file join $out drt.rpt.tmp]
+if {![file exists $report]} {fail "the detailed router wrote no report"}
+if {[file size $report] > 0} {
+    set fh [open $report r]; set text [read $fh]; close $fh
+    set count [regexp -all -line {^\s*violation type:} $text]
+    file rename -force $report [file join $out drt.rpt]
+    set what [expr {$count > 0 ? "$count violations" : "violations"}]
+    fail "detailed routing left $what, see [file join $out drt.rpt]"
+}
+
+# --- Outputs into place ------------------------------------------------------
+# The database goes last: its presence means the whole run passed.
+file rename -force $report [file join $out drt.rpt]
+foreach ext {v def odb} {
     file rename -force [file join $out isotap_block.$ext.tmp] [file join $out isotap_block.$ext]
 }
 puts "block/flow.tcl: wrote [file join $out isotap_block.odb]"

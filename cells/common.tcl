@@ -1,38 +1,20 @@
-# Shared row-cell frame for the isotap Magic 8.3 layout scripts.
-# Run inside magic with the kit's ihp-sg13g2.magicrc; every template number comes from
-# template/isotap.tcl, so a cell script only draws its own devices.
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-#         cells/CELL/CELL.tcl   (with ISOTAP_OUT set to the folder for CELL.gds and CELL.lef)
+# ==========================================================================
+# common.tcl   Row-cell frame for the Magic layout scripts
+# ==========================================================================
 
 set isotap_root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $isotap_root template isotap.tcl]
 
-# Fail loudly: a batch magic run must not leave a half-built view behind.
+# Stop the run: a Tcl error that cells/run.tcl reports with the script's name, so a
+# batch magic run never leaves a half-built view behind.
 proc isotap_fail {msg} {
-    puts stderr "isotap layout: $msg"
-    exit 1
+    return -code error -errorcode ISOTAP $msg
 }
 
-# The kit's layout grid, read from its rule values, never retyped.
-if {![info exists env(PDK_ROOT)]} {isotap_fail "PDK_ROOT is not set"}
-set rulefile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc rule_decks sg13g2_tech_default.json]
-if {[catch {package require json} err]} {isotap_fail "tcllib json: $err"}
-if {[catch {set fh [open $rulefile r]; set rules [dict get [json::json2dict [read $fh]] drc_rules]; close $fh} err]} {
-    isotap_fail "$rulefile: $err"
-}
-if {![dict exists $rules grid]} {isotap_fail "$rulefile: no rule 'grid'"}
-set kit_grid [dict get $rules grid]
-
-foreach key {row_h site_w rail_w bias_w bias_y nwell_y0 nwell_y1 psd_vss_y0 psd_vss_y1
-             psd_p_y0 psd_p_y1 nwell_x_ext ptie_y0 ptie_y1 ntie_y0 ntie_y1} {
-    if {![info exists tpl($key)] || ![string is double -strict $tpl($key)]} {
-        isotap_fail "template/isotap.tcl: key $key missing or not a number"
-    }
-    set steps [expr {$tpl($key) / $kit_grid}]
-    if {abs($steps - round($steps)) > 1e-6} {
-        isotap_fail "template/isotap.tcl: key $key = $tpl($key) is off the kit's $kit_grid um grid"
-    }
-}
+# Template keys on the kit's grid
+source [file join $isotap_root template grid.tcl]
+if {[catch {template_grid_fault} fault]} {isotap_fail $fault}
+if {$fault ne ""} {isotap_fail $fault}
 
 # A box in microns, painted with one Magic type.
 proc rect {type x0 y0 x1 y1} {

@@ -4,7 +4,7 @@
 #   tclsh char/char.tcl CELL CORNER OUT.dat
 #
 # Run folder build/char/run/CORNER/CELL (one per make worker); one ngspice thread each.
-# Definitions (architecture section 5):
+# Definitions:
 #   delay 50% in to 50% out; slew 20-80% of the swing; the input is a straight ramp whose
 #     20-80% time is the table's slew, as signoff's arcs check drives it
 #   leakage: -sum(V x I) over every source (VDD, VSS, BIAS, each input driver), DC
@@ -24,6 +24,9 @@ proc fail {msg} {
 
 if {[llength $argv] != 3} { fail "usage: tclsh char/char.tcl CELL CORNER OUT.dat" }
 lassign $argv cell corner out
+if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+    fail "PDK_ROOT is not set: it names the folder that holds the ihp-sg13g2 kit"
+}
 set out [file normalize $out]
 if {![info exists char_cell($cell)]} { fail "no cell $cell in char/cells.tcl" }
 set info $char_cell($cell)

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 def tree(tmp_path):
     for name in ("Makefile",):
         shutil.copy(ROOT / name, tmp_path / name)
-    for name in ("template", "cells"):
+    for name in ("template", "cells", "scripts"):
         shutil.copytree(ROOT / name, tmp_path / name)
     return tmp_path
 

@@ -31,6 +31,7 @@ def test_pass_and_open_pass(tmp_path, last):
     r = run(tmp_path, f"PASS drc\n{last}\n\n")
     assert r.returncode == 0, r.stderr
     assert "plan:x" in r.stdout
+    assert r.stdout.strip().splitlines()[-1] == last
 
 
 @pytest.mark.parametrize("last,rc", [("SIGNOFF FAIL lib (not signed off)", 1),

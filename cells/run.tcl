@@ -1,0 +1,40 @@
+# ==========================================================================
+# run.tcl   Magic batch driver for one layout script
+# ==========================================================================
+
+# --- Script to run ---------------------------------------------------------
+if {![info exists env(ISOTAP_SCRIPT)] || ![file readable $env(ISOTAP_SCRIPT)]} {
+    puts stderr "cells/run.tcl: ISOTAP_SCRIPT names no readable layout script"
+    exit 1
+}
+set script $env(ISOTAP_SCRIPT)
+set root   [file normalize [file join [file dirname [info script]] ..]]
+
+# Path as the repository names it
+proc repository_path {path} {
+    global root
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}
+
+# --- Source and report ------------------------------------------------------
+# Magic goes on after a Tcl error and exits 0, so every error is caught here and
+# turned into one line and exit 1. The innermost file frame of the error gives
+# the line; a deliberate stop (isotap_fail) needs none.
+if {[catch {source $script} message options]} {
+    set name [repository_path $script]
+    if {[dict get $options -errorcode] eq "ISOTAP"} {
+        puts stderr "$name: $message"
+    } elseif {[regexp {\(file "([^"]+)" line ([0-9]+)\)} $::errorInfo -> file line]} {
+        set where "[repository_path $file]:$line"
+        if {[repository_path $file] ne $name} {append message " (sourced by $name)"}
+        puts stderr "$where: $message"
+    } else {
+        puts stderr "$name: $message"
+    }
+    exit 1
+}
+quit -noprompt

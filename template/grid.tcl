@@ -1,0 +1,66 @@
+# ==========================================================================
+# grid.tcl   Template keys on the kit's layout grid
+# ==========================================================================
+
+# --- Keys drawn as layout edges --------------------------------------------
+set template_grid_keys {
+    row_h      site_w     rail_w     bias_w     bias_y     nwell_x_ext
+    nwell_y0   nwell_y1   psd_vss_y0 psd_vss_y1 psd_p_y0   psd_p_y1
+    ptie_y0    ptie_y1    ntie_y0    ntie_y1
+}
+
+# --- Kit grid --------------------------------------------------------------
+# Read from the kit's rule values, never retyped; every fault is a Tcl error
+# whose message names the cause.
+proc template_kit_grid {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set: it names the folder that holds the ihp-sg13g2 kit"
+    }
+    set rulefile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc rule_decks \
+                      sg13g2_tech_default.json]
+    if {![file readable $rulefile]} {
+        error "PDK_ROOT=$env(PDK_ROOT) holds no ihp-sg13g2 kit: $rulefile not found"
+    }
+    if {[catch {package require json} err]} {error "tcllib json: $err"}
+    if {[catch {
+        set fh [open $rulefile r]
+        set rules [dict get [json::json2dict [read $fh]] drc_rules]
+        close $fh
+    } err]} {
+        error "$rulefile: $err"
+    }
+    if {![dict exists $rules grid]} {error "$rulefile: no rule 'grid'"}
+    return [dict get $rules grid]
+}
+
+# --- First key off the grid ------------------------------------------------
+# Returns the fault's message, or "" when every key lies on the grid.
+proc template_grid_fault {} {
+    global tpl template_grid_keys
+    set grid [template_kit_grid]
+    foreach key $template_grid_keys {
+        if {![info exists tpl($key)] || ![string is double -strict $tpl($key)]} {
+            return "template/isotap.tcl: key $key missing or not a number"
+        }
+        set steps [expr {$tpl($key) / $grid}]
+        if {abs($steps - round($steps)) > 1e-6} {
+            return "template/isotap.tcl: key $key = $tpl($key) is off the kit's $grid um grid"
+        }
+    }
+    return ""
+}
+
+# --- Run as a script -------------------------------------------------------
+# Prints nothing and exits 0 when the template is sound; else one line, exit 1.
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {source [file join [file dirname [info script]] isotap.tcl]} err]} {
+        puts stderr "template/isotap.tcl: $err"
+        exit 1
+    }
+    if {[catch {template_grid_fault} fault] || $fault ne ""} {
+        puts stderr $fault
+        exit 1
+    }
+    exit 0
+}
