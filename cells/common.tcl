@@ -11,9 +11,10 @@ proc isotap_fail {msg} {
     return -code error -errorcode ISOTAP $msg
 }
 
-# Template keys on the kit's grid
+# Kit grid and the template on it
 source [file join $isotap_root template grid.tcl]
-if {[catch {template_grid_fault} fault]} {isotap_fail $fault}
+if {[catch {template_kit_grid} kit_grid]} {isotap_fail $kit_grid}
+set fault [template_grid_fault $kit_grid]
 if {$fault ne ""} {isotap_fail $fault}
 
 # A box in microns, painted with one Magic type.

@@ -36,9 +36,8 @@ proc template_kit_grid {} {
 
 # --- First key off the grid ------------------------------------------------
 # Returns the fault's message, or "" when every key lies on the grid.
-proc template_grid_fault {} {
+proc template_grid_fault {grid} {
     global tpl template_grid_keys
-    set grid [template_kit_grid]
     foreach key $template_grid_keys {
         if {![info exists tpl($key)] || ![string is double -strict $tpl($key)]} {
             return "template/isotap.tcl: key $key missing or not a number"
@@ -58,7 +57,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "template/isotap.tcl: $err"
         exit 1
     }
-    if {[catch {template_grid_fault} fault] || $fault ne ""} {
+    if {[catch {template_grid_fault [template_kit_grid]} fault] || $fault ne ""} {
         puts stderr $fault
         exit 1
     }
