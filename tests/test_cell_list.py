@@ -15,7 +15,7 @@ import pytest
 from cell_library import NAME, ListError, read_library, tcl
 
 REPO = Path(__file__).resolve().parent.parent
-COPIED = ("Makefile", "block", "cells", "char", "lef", "signoff", "template")
+COPIED = ("Makefile", "README.md", "block", "cells", "char", "lef", "signoff", "template")
 
 
 # --- Readers, one per file kind --------------------------------------------
@@ -106,6 +106,33 @@ def read_flow(root):
     raise ListError("neither a list of its own nor cells/library.tcl's")
 
 
+def read_readme(root):
+    """Rows of the README's cell table: name, sites and area as written."""
+    text = (root / "README.md").read_text()
+    section = re.search(r"^## 4\. Cells\n(.*?)(?=^## )", text, flags=re.M | re.S)
+    if not section:
+        raise ListError("no section '4. Cells'")
+    rows = {}
+    for line in section.group(1).splitlines():
+        cols = [c.strip() for c in line.strip().strip("|").split("|")]
+        if not line.startswith("|") or cols[0] in ("cell", "") or set(cols[0]) <= set("-"):
+            continue
+        if len(cols) != 5:
+            raise ListError(f"can't read {line!r}")
+        rows[cols[0]] = (cols[3], cols[4])
+    if not rows:
+        raise ListError("section '4. Cells' has no table")
+    return rows
+
+
+def read_lef_size(path):
+    """Width and height of a LEF macro's SIZE."""
+    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", path.read_text(), flags=re.M)
+    if not size:
+        raise ListError(f"{path.name}: no SIZE")
+    return float(size.group(1)), float(size.group(2))
+
+
 # --- Disagreements ---------------------------------------------------------
 
 def disagreements(root):
@@ -193,6 +220,21 @@ def disagreements(root):
                 found.append(f"block/isotap_block.v (block/netlist.tcl): no instance of {unused}")
             if unknown:
                 found.append(f"block/isotap_block.v (block/netlist.tcl): {unknown} not in cells/library.tcl")
+
+    # README cell table
+    readme = read("README.md", read_readme, root)
+    if readme is not None:
+        differ("README.md cell table", list(readme), everything)
+        site = read("lef/isotap_site.lef", read_lef_size, root / "lef" / "isotap_site.lef")
+        for name in cells:
+            if name not in readme or site is None or not (root / "lef" / f"{name}.lef").is_file():
+                continue
+            size = read(f"lef/{name}.lef", read_lef_size, root / "lef" / f"{name}.lef")
+            if size is None:
+                continue
+            want = (f"{round(size[0] / site[0])}", f"{size[0] * size[1]:.3f}")
+            if readme[name] != want:
+                found.append(f"README.md cell table {name}: sites, area {readme[name]}, LEF {want}")
     return found
 
 
@@ -246,6 +288,10 @@ CASES = [
     pytest.param(lambda t: (t / "lef/tielo.lef").unlink(), "lef/tielo.lef missing", id="lef-missing"),
     pytest.param(lambda t: edit(t / "signoff/isotap.toml", 'bench = "fill1_standby"\n'),
                  "fill1: no signal pin and no bench", id="physical-cell-without-bench"),
+    pytest.param(lambda t: drop_line(t / "README.md", "| tielo |"), "README.md cell table",
+                 id="readme-row-missing"),
+    pytest.param(lambda t: edit(t / "README.md", "| 5 | 12.096 |", "| 4 | 12.096 |"),
+                 "README.md cell table buf_2: sites, area", id="readme-sites-wrong"),
     pytest.param(lambda t: (t / "cells/library.tcl").unlink(), "cells/library.tcl: can't read",
                  id="library-missing"),
     pytest.param(lambda t: edit(t / "cells/library.tcl", "{bias_array}", "{bias_array"),

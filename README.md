@@ -1,87 +1,155 @@
 # isotap
 
-A standby-leakage support library for a differential (CML) row template on IHP SG13G2:
-the row template, the support cells that a CML row needs around the user's own cells
-(tap, fills, ties, inverter, buffer, decaps, bias decap, antenna diodes, spare gates),
-every view of them, a leakage study and a routed proof block.
+Standby-leakage support library for a differential (CML) row template on IHP SG13G2.
 
-Built so far: the template (`template/isotap.tcl`); the row cells `tap`, `fill1`, `inv_1`,
-`tiehi`, `tielo`, `buf_2` and the row-end cell `biasend`, with their layout scripts,
-hand-written CDL, generated LEF, Verilog models and Liberty at the two specified corners
-(`tt`, `ss_hot`) from our own ngspice characterisation; `bias_array` (every row cell once,
-abutted); the leakage study (`docs/leakage-table.md`); the tie-off, template and leakage
-agreement checks; standby benches for the cells with no logic; the routed proof block
-(`block/`: OpenROAD places and routes the row cells on a VDD/VSS grid with BIAS joined at
-the core edges); the tie contact check; planted faults. What the plan still holds is listed,
-a row each with its reason, in `signoff/pending`.
+## 1. The library
 
-## Two commands
+isotap is the row template and the support cells that a CML row needs around its user's own
+cells: a well tap, fillers, tie-high and tie-low cells, an inverter, a buffer and the row-end
+cell, each with every view (Magic layout script, CDL schematic, LEF, Verilog, Liberty at two
+corners), a leakage study of every cell and a routed proof block. The row is 5.04 um high,
+twelve Metal1 tracks of 0.42 um, on the site `isotap_site` (0.48 x 5.04 um). VSS runs on a
+0.48 um Metal1 rail along the row's lower edge and VDD along its upper edge, half in each
+abutting cell; a 0.30 um Metal2 bias line, the CML tail bias shared by the row, crosses every
+cell 0.84 um above VSS. Rows flip in pairs, so the bias line always lies next to VSS.
+OpenROAD's `tapcell` places a `tap` every 28.8 um in each row, alternate rows offset by
+14.4 um, and a `biasend` at both ends of every row, which lifts the bias line to a Metal4 pin
+where the block joins the rows. Every template number is kept in `template/isotap.tcl` and
+read from there by every other script.
 
-    make          # build every view (GDS and LEF into build/) and the proof block, then run signoff
-    make test     # characterise (make liberty), place and route the block (make block),
-                  # pytest, the own checks (make checks), then
-                  # signoff run on every configuration; prints signoff/pending and fails on
-                  # SIGNOFF FAIL or ERROR
+The decaps, the bias decap, the antenna diodes, nand2_1, nor2_1 and the spare-gate cell are
+not built yet; `signoff/pending` holds a row for each, and for each check and planted fault
+that waits for them.
 
-`.ci/run` installs what these use and calls `make test`.
+## 2. Two commands
 
-## Tools it needs
+The two commands below set up everything they use (Python runs in a virtual environment that
+make creates under `build/venv`) and need only the tools of section 6 and `PDK_ROOT`.
 
-- The kit `ihp-sg13g2` under `$PDK_ROOT`; Magic 8.3 with the kit's tech file, Netgen,
-  KLayout, ngspice, OpenROAD (`openroad`), OpenSTA (`sta`), Yosys, Icarus Verilog; tclsh
-  with tcllib; python3 with pytest and the klayout module.
-- `signoff`, the project's sign-off command. Only a run whose last line is
-  `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is on the
-  pending list: the library is not signed off then, and no release is made while
-  `signoff/pending` holds a row.
+    make          # every view signoff judges, then signoff run; the verdict is the last line
+    make test     # make's views, pytest, the own checks, then signoff run; fails on FAIL or ERROR
 
-## Layout
+`.ci/run` installs the Debian packages these use (make, tcl, tcllib, patch, python3,
+python3-venv) and calls `make test`.
+
+The table below lists what each command writes and how long it took on a fresh clone with an
+empty HOME, on 2 cores (run of 2026-12-20, `taskset -c 0,1`, commit c867afa's sources).
+
+| command | writes | time |
+|---|---|---|
+| `make` | `build/gds/CELL.gds`, `build/lef/CELL.lef` (Magic, one run folder `build/run/CELL` a cell); `build/extracted/CELL.spice` (signoff extract); `build/char/` and `build/lib/*.lib` (ngspice, both corners); `build/study/leakage.csv` and `leakage-table.md`; `build/block/isotap_block.odb`, `.def`, `.v`, `.gds`, `drt.rpt`, `flow.log`; `build/venv`; `build/signoff/isotap/` and `build/signoff-isotap.out` (signoff's report) | MAKE_TIME |
+| `make test` after `make` | the same where out of date, then `build/block-db/` (routed-database dump), pytest's folders under the system's temporary folder, and signoff's report again, with `signoff/pending` printed before the verdict | TEST_TIME |
+| `.ci/run` on a fresh clone | all of the above | CI_TIME |
+
+The other targets refresh the committed, generated files; `make help` lists every target.
+
+| command | writes |
+|---|---|
+| `make lef` | `lef/*.lef` from the layouts (signoff's `rebuilt` check compares them with a fresh build) |
+| `make lib` | `lib/isotap_tt_1p20V_25C.lib`, `lib/isotap_ss_1p08V_125C.lib` from a fresh characterisation (`CHAR_JOBS` workers, default 2) |
+| `make leakage-table` | `docs/leakage-table.md` and `.csv` from the leakage study |
+| `make block-sta` | `docs/block-sta.md`: the proof block's paths at both corners (OpenRCX, OpenSTA) |
+| `make midpoints` | `docs/char-midpoints.md`: the Liberty tables between grid points against ngspice (a probe, not in `make test`) |
+| `make checks` | nothing committed: the tie-off, template, leakage agreement, tie contact and routed-database checks |
+
+A missing kit, a template key off the kit's grid or an error in a layout script stops the
+build with one line that names the cause: `PDK_ROOT is not set`, `template/isotap.tcl: key
+rail_w = 0.483 is off the kit's 0.005 um grid`, or `cells/tap/tap.tcl:4: invalid command name
+"rowties"`. The proof block's database is moved into place only after the flow's
+router-violation check has passed, so an interrupted or failed run leaves none.
+
+## 3. The verdict
+
+`signoff` is the project's sign-off command. Only a run whose last line is `SIGNOFF PASS`
+is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`; the
+verdict stays OPEN while `signoff/pending` holds a row, and no release is made then. Today
+the verdict is OPEN: `signoff/pending` holds 30 rows, the cells, checks, study items and
+planted faults not yet built and one measured miss, each with its reason. `make` and
+`make test` exit 0 on PASS or OPEN and 1 on FAIL or ERROR.
+
+## 4. Cells
+
+The table below lists the library's cells in `cells/library.tcl`'s order, with the array
+that signoff judges as a cell of its own. Areas are the LEF's size; a site is 0.48 x 5.04 um.
+
+| cell | function | ports | sites | area (um2) |
+|---|---|---|---|---|
+| tap | well tap: NWell tie (ntap1) under VDD, substrate tie (ptap1) under VSS | VDD VSS BIAS | 1 | 2.419 |
+| fill1 | filler: rails, bias line and wells, no device | VDD VSS BIAS | 1 | 2.419 |
+| inv_1 | inverter, Y = !A | A Y VDD VSS BIAS | 3 | 7.258 |
+| tiehi | tie-high, HI = 1, through a device (no gate on a rail) | HI VDD VSS BIAS | 3 | 7.258 |
+| tielo | tie-low, LO = 0, through a device (no gate on a rail) | LO VDD VSS BIAS | 3 | 7.258 |
+| buf_2 | buffer, X = A | A X VDD VSS BIAS | 5 | 12.096 |
+| biasend | row end: both ties and a Via1-Via3 stack from the bias line to a Metal4 BIAS pin | VDD VSS BIAS | 1 | 2.419 |
+| bias_array | every row cell once, abutted between two biasends (LVS of the bias line's continuity) | VDD VSS BIAS and each cell's signal pins | 18 | 43.546 |
+
+## 5. Adding a cell
+
+A new cell is named in the files below and nowhere else; `tests/test_cell_list.py` fails
+while any of them disagrees with `cells/library.tcl`.
+
+1. Add its name to `library_cells` in `cells/library.tcl`. The Makefile, the block flow,
+   `bias_array`'s layout and the tests read the list from there.
+2. Write `cells/NAME/NAME.tcl` (Magic, on the frame of `cells/common.tcl`),
+   `cells/NAME/NAME.spice` (the CDL schematic, not derived from the layout) and
+   `cells/NAME/NAME.v` (Verilog, with specify for a cell with arcs).
+3. Give it an entry in `char/cells.tcl`: kind `logic` (function, arcs, slews and loads),
+   `tie` (the constant) or `physical` (no signal pin).
+4. Name it in `signoff/isotap.toml`: in `[library] cells` and in a `[[cell]]` entry with its
+   ports; a cell with no signal pin also takes `bench` and `reason`, and a `[[bench]]` deck in
+   `benches/` with its `[[spec]]` rows.
+5. Add its instance to `cells/bias_array/bias_array.spice` (and its signal pins to
+   `bias_array`'s ports in the toml and in `benches/array_standby.sp`).
+6. Use it in `block/netlist.tcl` and write the netlist again:
+   `tclsh block/netlist.tcl block/isotap_block.v`.
+7. Run `make lef lib leakage-table` and commit the refreshed files, then add its row to the
+   table of section 4.
+
+## 6. Tools
+
+The build needs the tools below on PATH; the versions are those found on this machine on
+2026-12-20.
+
+| tool | version | used for |
+|---|---|---|
+| ihp-sg13g2 kit under `$PDK_ROOT` | as installed (no version file) | tech files, models, rule values, DRC and LVS decks |
+| Magic | 8.3.629 | layout scripts, GDS and LEF |
+| Netgen | 1.5.321 | LVS (through signoff) |
+| KLayout and its Python module | 0.30.8 | DRC (through signoff), GDS checks, block stream-out |
+| ngspice | 45 | characterisation, leakage study, benches |
+| OpenROAD | 26Q2 | proof block, OpenRCX |
+| OpenSTA (`sta`) | 3.1.0 | block timing |
+| Yosys | 0.69 | Liberty read-back |
+| Icarus Verilog | 13.0 | model and block simulation |
+| tclsh with tcllib | 8.6.16, json 1.3.6 | template, characteriser, study |
+| python3 with venv | 3.13.5 (Debian); pytest 8.4.2 in `build/venv` | checks and tests |
+| GNU Make | 4.4.1 | the build |
+| signoff | 1.6c | sign-off |
+
+## 7. Repository
+
+The table below says where each part of the library lives.
 
 | path | what |
 |---|---|
-| `template/isotap.tcl` | the row template: every template number, sourced by every other script |
-| `template/site_lef.tcl` | writes `lef/isotap_site.lef` (the SITE) from the template |
-| `template/check_template.py` | checks the template against the kit's rule values and tapcell's tap placement |
-| `cells/common.tcl` | the row-cell frame every layout script draws: rails, bias line, NWell, pSD bands, ports |
-| `cells/CELL/CELL.tcl` | Magic 8.3 layout script of one cell |
-| `cells/CELL/CELL.spice` | the cell's CDL schematic, written by hand |
-| `cells/tie_pair.tcl` | the cross-coupled two-transistor pair that tiehi and tielo draw |
-| `cells/CELL/CELL.v` | the cell's Verilog model (specify for the cells with arcs) |
-| `cells/bias_array/` | every row cell's GDS placed once in one abutted row (signoff `row = false`) |
-| `char/` | the characteriser: `char.tcl` (one cell at one corner, ngspice), `liberty.tcl` (writes a corner's Liberty), `cells.tcl` (functions, arcs, grids), `corners.tcl` (reads the locked corners), `midpoints.tcl` (a probe of the tables between grid points) |
-| `lib/` | the Liberty files `isotap_tt_1p20V_25C.lib`, `isotap_ss_1p08V_125C.lib`, generated by `make lib` and committed with their generator |
-| `study/leakage.tcl` | the leakage study: standby power per cell, state and corner, its own decks; writes `docs/leakage-table.md` and `.csv` (`make leakage-table`) |
-| `checks/leakage_agreement.py` | every Liberty leakage entry against the study (a factor of 2 fails; beyond 20% fails unless listed in `signoff/pending`) |
-| `benches/` | `[[bench]]` decks for the cells with no logic (standby currents) |
-| `checks/tieoff.py` | tie-off check of extracted netlists: no MOS gate on a rail, no undriven gate, bodies on their rails (`--tied`) |
-| `checks/template_cells.py` | template check of each row cell's GDS: rails, bias line, pSD bands and NWell against the template |
-| `checks/tie_contacts.py` | tie contact check of layout (KLayout): every ntap1 and ptap1 tie reaches its rail through its own Conts, on each cell's GDS and per instance on the routed block |
-| `block/netlist.tcl` | writes `block/isotap_block.v`, the proof block's netlist (committed with its generator) |
-| `block/flow.tcl` | the proof block's OpenROAD flow (`make block`): floorplan on `isotap_site` with the template's tracks, tapcell with `tap` and `biasend`, supply grid, BIAS straps, place, fill, route; database, DEF and netlist into `build/block/` |
-| `block/stream.py` | streams the routed block to GDS (KLayout) with each row cell's own GDS |
-| `tests/faults/` | planted faults, each a patch that signoff's faults check applies to a copy |
-| `lef/` | LEF views generated from the layouts (`make lef`), committed with their generator |
-| `signoff/isotap.toml` | signoff configuration (kind cells) with the locked `isotap.limits.toml` |
-| `signoff/pending` | everything of the plan not built or not met, with its reason |
-| `scripts/signoff_verdict.sh` | runs signoff on every configuration for `make` and `make test`, and fails unless each verdict is PASS or OPEN |
-| `docs/review.md` | the design review's findings and what covers each |
-
-`make checks` runs the own checks on the built cells: the tie-off check on the netlists that
-`signoff extract` writes, the template check on the cells' GDS, the leakage agreement
-check of the committed Liberty against a fresh run of the study, and the tie contact check
-on the cells, `bias_array` and the routed block.
-
-`make block` places and routes the proof block from the committed LEF, tt Liberty and
-netlist, as a user would, and streams its GDS with the cells as built; signoff's `routed`
-check runs the kit's DRC and LVS on it. The flow fails on any violation the detailed router
-leaves. The supply grid is the one to copy: Metal1 followpins on every rail, vertical Metal4
-VDD and VSS straps with Via1-Via3 stacks to every rail of their net and block pins on
-Metal4, and BIAS a special net joined at each core edge by a Metal4 strap over the
-biasends' Metal4 pins, the left one running to the BIAS block pin.
-
-`make liberty` characterises every cell at both corners into `build/lib/` (one ngspice job
-a cell and corner, `CHAR_JOBS` workers, default 2); `make lib` copies the result into `lib/`,
-and signoff's `rebuilt` check fails when the committed files differ from a fresh build.
-
-`make lef` rebuilds the committed LEF views; signoff's `rebuilt` check fails when they
-differ from a fresh build.
+| `template/isotap.tcl` | the row template: every template number |
+| `template/grid.tcl` | the template's keys on the kit's layout grid, checked before anything is built |
+| `template/site_lef.tcl` | writes `lef/isotap_site.lef` (the SITE) |
+| `template/check_template.py` | the template against the kit's rule values and tapcell's tap placement |
+| `cells/library.tcl` | the one list of row cells |
+| `cells/common.tcl` | the row-cell frame: rails, bias line, NWell, pSD bands, ports |
+| `cells/run.tcl`, `scripts/magic_run.sh` | one Magic batch run of a layout script, its errors named by file and line |
+| `cells/CELL/` | a cell's layout script, CDL schematic and Verilog |
+| `cells/tie_pair.tcl` | the cross-coupled pair that tiehi and tielo draw |
+| `cells/bias_array/` | every row cell's GDS placed once in one abutted row |
+| `char/` | the characteriser (ngspice) and Liberty writer |
+| `lib/`, `lef/` | the generated Liberty and LEF views, committed with their generators |
+| `study/leakage.tcl` | the leakage study; writes `docs/leakage-table.md` and `.csv` |
+| `benches/` | signoff's `[[bench]]` decks for the cells with no logic |
+| `checks/` | the own checks: tie-off, template, tie contacts, leakage agreement, routed database |
+| `block/` | the proof block: netlist generator, OpenROAD flow, stream-out, timing |
+| `signoff/isotap.toml` | signoff's configuration, with the locked `isotap.limits.toml` |
+| `signoff/pending` | everything not built or not met, a row each with its reason |
+| `scripts/signoff_verdict.sh` | signoff on every configuration, `signoff/pending` first and the verdict last |
+| `tests/` | pytest; `tests/faults/` the planted faults that signoff's faults check applies; `tests/cases/` test inputs |
+| `docs/` | the study table, the block's timing, the grid probe and the review |
