@@ -142,6 +142,17 @@ $(PY_READY):
 	@touch $@
 
 # --- Own checks ------------------------------------------------------------
+# One OpenROAD or OpenSTA Tcl run: $(1) environment and command, $(2) script, $(3) log, $(4) the
+# script's closing line. Both tools exit 0 after a Tcl error, so the closing line is looked for,
+# and the tool's last error line names the cause.
+define tool_run
+@$(1) $(strip $(2)) >$(3) 2>&1; rc=$$?; \
+  if [ $$rc -ne 0 ] || ! grep -q "^$(4)" $(3); then \
+    cause=$$(grep -E "^($(strip $(2)): |Error|\[ERROR)" $(3) | tail -n 1); \
+    echo "$${cause:-$(strip $(2)): stopped with exit $$rc before its closing line} (log: $(3))" >&2; \
+    exit 1; fi
+endef
+
 tieoff: extract | $(PY_READY)
 	$(PYTHON) checks/tieoff.py $(CELLS:%=build/extracted/%.spice)
 	$(PYTHON) checks/tieoff.py --tied build/extracted/bias_array.spice
@@ -161,14 +172,11 @@ tie-contacts: views | $(PY_READY)
 tie-contacts-block: $(BLOCK).gds | $(PY_READY)
 	$(PYTHON) checks/tie_contacts.py --expect-ties tap,biasend --block $(BLOCK).gds --top isotap_block
 
-# openroad exits 0 after a Tcl error: the closing "db_dump: wrote" line is looked for.
 BLOCK_DB := build/block-db
 routed-db-check: $(BLOCK).odb | $(PY_READY)
 	@rm -rf $(BLOCK_DB) && mkdir -p $(BLOCK_DB)
-	@DB_IN=$(BLOCK).odb DUMP_OUT=$(BLOCK_DB)/isotap_block.dump \
-	  openroad -no_init -exit block/db_dump.tcl >$(BLOCK_DB)/db_dump.log 2>&1; \
-	  rc=$$?; if [ $$rc -ne 0 ] || ! grep -q "^db_dump: wrote" $(BLOCK_DB)/db_dump.log; then \
-	    tail -20 $(BLOCK_DB)/db_dump.log >&2; echo "block/db_dump.tcl failed (exit $$rc), see $(BLOCK_DB)/db_dump.log" >&2; exit 1; fi
+	$(call tool_run,DB_IN=$(BLOCK).odb DUMP_OUT=$(BLOCK_DB)/isotap_block.dump openroad -no_init -exit,\
+		block/db_dump.tcl,$(BLOCK_DB)/db_dump.log,db_dump: wrote)
 	$(PYTHON) checks/routed_db.py $(BLOCK_DB)/isotap_block.dump --masters $(CELLS)
 
 checks: tieoff template-check leakage-check tie-contacts tie-contacts-block routed-db-check
@@ -198,18 +206,13 @@ block-gds: views | $(PY_READY)
 	$(PYTHON) block/stream.py $(BLOCK).def $(BLOCK).gds --lef $(TECH_LEF) lef/isotap_site.lef \
 		$(CELLS:%=lef/%.lef) --cells $(CELLS:%=build/gds/%.gds)
 
-# openroad and sta exit 0 after a Tcl error: the closing DONE line is looked for.
 BLOCK_STA := build/block-sta
 block-sta: $(BLOCK).odb $(BLOCK).v | $(PY_READY)
 	@rm -rf $(BLOCK_STA) && mkdir -p $(BLOCK_STA)
-	@DB_IN=$(BLOCK).odb SPEF_OUT=$(BLOCK_STA)/isotap_block.spef \
-	  openroad -no_init -exit block/rcx.tcl >$(BLOCK_STA)/rcx.log 2>&1; \
-	  rc=$$?; if [ $$rc -ne 0 ] || ! grep -q "^block/rcx.tcl: DONE" $(BLOCK_STA)/rcx.log; then \
-	    tail -20 $(BLOCK_STA)/rcx.log >&2; echo "block/rcx.tcl failed (exit $$rc), see $(BLOCK_STA)/rcx.log" >&2; exit 1; fi
-	@VERILOG_IN=$(BLOCK).v SPEF_IN=$(BLOCK_STA)/isotap_block.spef STA_OUT=$(BLOCK_STA) \
-	  sta -no_init -no_splash -exit block/sta.tcl >$(BLOCK_STA)/sta.log 2>&1; \
-	  rc=$$?; if [ $$rc -ne 0 ] || ! grep -q "^block/sta.tcl: DONE" $(BLOCK_STA)/sta.log; then \
-	    tail -20 $(BLOCK_STA)/sta.log >&2; echo "block/sta.tcl failed (exit $$rc), see $(BLOCK_STA)/sta.log" >&2; exit 1; fi
+	$(call tool_run,DB_IN=$(BLOCK).odb SPEF_OUT=$(BLOCK_STA)/isotap_block.spef openroad -no_init -exit,\
+		block/rcx.tcl,$(BLOCK_STA)/rcx.log,block/rcx.tcl: DONE)
+	$(call tool_run,VERILOG_IN=$(BLOCK).v SPEF_IN=$(BLOCK_STA)/isotap_block.spef STA_OUT=$(BLOCK_STA) \
+		sta -no_init -no_splash -exit,block/sta.tcl,$(BLOCK_STA)/sta.log,block/sta.tcl: DONE)
 	$(PYTHON) block/sta_report.py $(BLOCK_STA) docs/block-sta.md
 
 # --- Sign-off --------------------------------------------------------------
