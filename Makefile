@@ -149,8 +149,8 @@ define tool_run
 @$(1) $(strip $(2)) >$(3) 2>&1; rc=$$?; \
   if [ $$rc -ne 0 ] || ! grep -q "^$(4)" $(3); then \
     cause=$$(grep -E "^($(strip $(2)): |Error|\[ERROR)" $(3) | tail -n 1); \
-    echo "$${cause:-$(strip $(2)): stopped with exit $$rc before its closing line} (log: $(3))" >&2; \
-    exit 1; fi
+    [ $$rc -eq 0 ] && end="ended without its closing line" || end="stopped with exit $$rc"; \
+    echo "$${cause:-$(strip $(2)): $$end} (log: $(3))" >&2; exit 1; fi
 endef
 
 tieoff: extract | $(PY_READY)

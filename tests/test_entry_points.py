@@ -244,3 +244,24 @@ def test_interrupted_block_leaves_nothing_behind(tmp_path):
     assert make.returncode != 0
     left = sorted(p.name for p in block.iterdir() if p.name != "flow.log")
     assert left == [], left
+
+
+# --- OpenROAD and OpenSTA script runs --------------------------------------
+@pytest.mark.parametrize("body,says", [
+    ('puts "Error: probe.tcl, 3 invalid command name \\"frobnicate\\""', 'Error: probe.tcl, 3 invalid command'),
+    ('puts stderr "probe.tcl: DB_IN is not set"; exit 1', "probe.tcl: DB_IN is not set"),
+    ("", "probe.tcl: ended without its closing line"),
+    ("exit 3", "probe.tcl: stopped with exit 3"),
+    ('puts "probe: done"', None),
+], ids=["tool-error", "script-stop", "no-closing-line", "exit-code", "closing-line"])
+def test_tool_run_names_the_cause(tmp_path, body, says):
+    top = tree(tmp_path, copies=["Makefile", "template", "cells/library.tcl"])
+    (top / "probe.tcl").write_text(body + "\n")
+    recipe = "probe: ; $(call tool_run,tclsh,probe.tcl,probe.log,probe: done)"
+    result = run(["make", "--no-print-directory", "--eval", recipe, "probe"], cwd=top)
+    if says is None:
+        assert result.returncode == 0, result.stderr
+        return
+    assert result.returncode != 0
+    assert says in cause(result.stderr), result.stderr
+    assert "exit 0" not in result.stderr
