@@ -32,13 +32,14 @@ make creates under `build/venv`) and need only the tools of section 6 and `PDK_R
 `.ci/run` installs the Debian packages these use (make, tcl, tcllib, patch, python3,
 python3-venv) and calls `make test`.
 
-The table below lists what each command writes and how long it took on a fresh clone with an
-empty HOME, on 2 cores (run of 2026-12-20, `taskset -c 0,1`, commit c867afa's sources).
+The table below lists what each command writes and how long it took on a fresh clone, with an
+empty HOME and the PATH `/usr/local/bin:/usr/bin:/bin`, on 2 cores (runs of 2026-12-20 under
+`taskset`, while a second such run used two other cores of the machine).
 
 | command | writes | time |
 |---|---|---|
-| `make` | `build/gds/CELL.gds`, `build/lef/CELL.lef` (Magic, one run folder `build/run/CELL` a cell); `build/extracted/CELL.spice` (signoff extract); `build/char/` and `build/lib/*.lib` (ngspice, both corners); `build/study/leakage.csv` and `leakage-table.md`; `build/block/isotap_block.odb`, `.def`, `.v`, `.gds`, `drt.rpt`, `flow.log`; `build/venv`; `build/signoff/isotap/` and `build/signoff-isotap.out` (signoff's report) | MAKE_TIME |
-| `make test` after `make` | the same where out of date, then `build/block-db/` (routed-database dump), pytest's folders under the system's temporary folder, and signoff's report again, with `signoff/pending` printed before the verdict | TEST_TIME |
+| `make` | `build/gds/CELL.gds`, `build/lef/CELL.lef` (Magic, one run folder `build/run/CELL` a cell); `build/extracted/CELL.spice` (signoff extract); `build/char/` and `build/lib/*.lib` (ngspice, both corners); `build/study/leakage.csv` and `leakage-table.md`; `build/block/isotap_block.odb`, `.def`, `.v`, `.gds`, `drt.rpt`, `flow.log`; `build/venv`; `build/signoff/isotap/` and `build/signoff-isotap.out` (signoff's report) | 5 min 18 s (commit b70843f) |
+| `make test` after `make` | the same where out of date, then `build/block-db/` (routed-database dump), pytest's folders under the system's temporary folder, and signoff's report again, with `signoff/pending` printed before the verdict | 4 min 14 s (commit b70843f; 534 tests) |
 | `.ci/run` on a fresh clone | all of the above | CI_TIME |
 
 The other targets refresh the committed, generated files; `make help` lists every target.
@@ -83,6 +84,10 @@ that signoff judges as a cell of its own. Areas are the LEF's size; a site is 0.
 | biasend | row end: both ties and a Via1-Via3 stack from the bias line to a Metal4 BIAS pin | VDD VSS BIAS | 1 | 2.419 |
 | bias_array | every row cell once, abutted between two biasends (LVS of the bias line's continuity) | VDD VSS BIAS and each cell's signal pins | 18 | 43.546 |
 
+bias_array has no LEF: its sites and area are those of the row it fills (8.64 x 5.04 um).
+signoff reports 51.71 um2 for it, the extent of its drawn shapes (9.12 x 5.67 um): the NWell
+reaches 0.24 um past each end of the row and 0.39 um above it, and the VSS rail 0.24 um below.
+
 ## 5. Adding a cell
 
 A new cell is named in the files below and nowhere else; `tests/test_cell_list.py` fails
@@ -115,14 +120,14 @@ The build needs the tools below on PATH; the versions are those found on this ma
 | ihp-sg13g2 kit under `$PDK_ROOT` | as installed (no version file) | tech files, models, rule values, DRC and LVS decks |
 | Magic | 8.3.629 | layout scripts, GDS and LEF |
 | Netgen | 1.5.321 | LVS (through signoff) |
-| KLayout and its Python module | 0.30.8 | DRC (through signoff), GDS checks, block stream-out |
+| KLayout | 0.30.8 (its Python module: 0.30.8 beside Debian's python3, 0.30.12 beside the python3 that the full PATH finds first) | DRC (through signoff), GDS checks, block stream-out |
 | ngspice | 45 | characterisation, leakage study, benches |
 | OpenROAD | 26Q2 | proof block, OpenRCX |
 | OpenSTA (`sta`) | 3.1.0 | block timing |
 | Yosys | 0.69 | Liberty read-back |
 | Icarus Verilog | 13.0 | model and block simulation |
 | tclsh with tcllib | 8.6.16, json 1.3.6 | template, characteriser, study |
-| python3 with venv | 3.13.5 (Debian); pytest 8.4.2 in `build/venv` | checks and tests |
+| python3 with venv | 3.13.5 (Debian's, on the minimal PATH of `.ci/run`'s trial) or 3.11.7 (first on the full PATH); pytest 8.4.2 in `build/venv` | checks and tests |
 | GNU Make | 4.4.1 | the build |
 | signoff | 1.6c | sign-off |
 
