@@ -40,7 +40,7 @@ empty HOME and the PATH `/usr/local/bin:/usr/bin:/bin`, on 2 cores (runs of 2026
 |---|---|---|
 | `make` | `build/gds/CELL.gds`, `build/lef/CELL.lef` (Magic, one run folder `build/run/CELL` a cell); `build/extracted/CELL.spice` (signoff extract); `build/char/` and `build/lib/*.lib` (ngspice, both corners); `build/study/leakage.csv` and `leakage-table.md`; `build/block/isotap_block.odb`, `.def`, `.v`, `.gds`, `drt.rpt`, `flow.log`; `build/venv`; `build/signoff/isotap/` and `build/signoff-isotap.out` (signoff's report) | 5 min 18 s (commit b70843f) |
 | `make test` after `make` | the same where out of date, then `build/block-db/` (routed-database dump), pytest's folders under the system's temporary folder, and signoff's report again, with `signoff/pending` printed before the verdict | 4 min 14 s (commit b70843f; 534 tests) |
-| `.ci/run` on a fresh clone | all of the above | CI_TIME |
+| `.ci/run` on a fresh clone | all of the above | 7 min 26 s (commit d2755aa; 539 tests) |
 
 The other targets refresh the committed, generated files; `make help` lists every target.
 
