@@ -146,7 +146,7 @@ $(PY_READY):
 # script's closing line. Both tools exit 0 after a Tcl error, so the closing line is looked for,
 # and the tool's last error line names the cause.
 define tool_run
-@$(1) $(strip $(2)) >$(3) 2>&1; rc=$$?; \
+$(1) $(strip $(2)) >$(3) 2>&1; rc=$$?; \
   if [ $$rc -ne 0 ] || ! grep -q "^$(4)" $(3); then \
     cause=$$(grep -E "^($(strip $(2)): |Error|\[ERROR)" $(3) | tail -n 1); \
     [ $$rc -eq 0 ] && end="ended without its closing line" || end="stopped with exit $$rc"; \
@@ -175,7 +175,7 @@ tie-contacts-block: $(BLOCK).gds | $(PY_READY)
 BLOCK_DB := build/block-db
 routed-db-check: $(BLOCK).odb | $(PY_READY)
 	@rm -rf $(BLOCK_DB) && mkdir -p $(BLOCK_DB)
-	$(call tool_run,DB_IN=$(BLOCK).odb DUMP_OUT=$(BLOCK_DB)/isotap_block.dump openroad -no_init -exit,\
+	@$(call tool_run,DB_IN=$(BLOCK).odb DUMP_OUT=$(BLOCK_DB)/isotap_block.dump openroad -no_init -exit,\
 		block/db_dump.tcl,$(BLOCK_DB)/db_dump.log,db_dump: wrote)
 	$(PYTHON) checks/routed_db.py $(BLOCK_DB)/isotap_block.dump --masters $(CELLS)
 
@@ -191,11 +191,7 @@ $(BLOCK).odb $(BLOCK).def $(BLOCK).v &: block/flow.tcl block/isotap_block.v temp
 		cells/library.tcl lef/isotap_site.lef $(CELLS:%=lef/%.lef) lib/isotap_tt_1p20V_25C.lib
 	@rm -rf build/block && mkdir -p build/block
 	@trap 'rm -f build/block/*.tmp' EXIT; \
-	  ( cd build/block && openroad -no_init -exit $(CURDIR)/block/flow.tcl >flow.log 2>&1 ); rc=$$?; \
-	  if [ $$rc -ne 0 ] || ! grep -q "^block/flow.tcl: wrote" build/block/flow.log || [ ! -f $(BLOCK).odb ]; then \
-	    cause=$$(grep -E "^block/flow.tcl: " build/block/flow.log | tail -n 1); \
-	    echo "$${cause:-block/flow.tcl: openroad stopped with exit $$rc before the flow ended} (log: build/block/flow.log)" >&2; \
-	    exit 1; fi
+	  $(call tool_run,openroad -no_init -exit,block/flow.tcl,build/block/flow.log,block/flow.tcl: wrote)
 	@echo "built $(BLOCK).odb ($$(grep "^COMPONENTS" $(BLOCK).def))"
 
 $(BLOCK).gds: $(BLOCK).def block/stream.py $(CELLS:%=build/gds/%.gds) | $(PY_READY)
@@ -209,9 +205,9 @@ block-gds: views | $(PY_READY)
 BLOCK_STA := build/block-sta
 block-sta: $(BLOCK).odb $(BLOCK).v | $(PY_READY)
 	@rm -rf $(BLOCK_STA) && mkdir -p $(BLOCK_STA)
-	$(call tool_run,DB_IN=$(BLOCK).odb SPEF_OUT=$(BLOCK_STA)/isotap_block.spef openroad -no_init -exit,\
+	@$(call tool_run,DB_IN=$(BLOCK).odb SPEF_OUT=$(BLOCK_STA)/isotap_block.spef openroad -no_init -exit,\
 		block/rcx.tcl,$(BLOCK_STA)/rcx.log,block/rcx.tcl: DONE)
-	$(call tool_run,VERILOG_IN=$(BLOCK).v SPEF_IN=$(BLOCK_STA)/isotap_block.spef STA_OUT=$(BLOCK_STA) \
+	@$(call tool_run,VERILOG_IN=$(BLOCK).v SPEF_IN=$(BLOCK_STA)/isotap_block.spef STA_OUT=$(BLOCK_STA) \
 		sta -no_init -no_splash -exit,block/sta.tcl,$(BLOCK_STA)/sta.log,block/sta.tcl: DONE)
 	$(PYTHON) block/sta_report.py $(BLOCK_STA) docs/block-sta.md
 
