@@ -96,14 +96,19 @@ def read_makefile(root):
 
 
 def read_flow(root):
-    """Row cells block/flow.tcl reads: its own list, or None when it takes library_cells."""
+    """Row cells block/flow.tcl reads: cells/library.tcl's, never a list of its own."""
     text = (root / "block" / "flow.tcl").read_text()
-    own = re.search(r"^\s*set cells\s+\{([^}]*)\}", text, flags=re.M)
-    if own:
-        return own.group(1).split()
-    if re.search(r"^\s*source .*cells library\.tcl\]", text, flags=re.M) and "$library_cells" in text:
-        return None
-    raise ListError("neither a list of its own nor cells/library.tcl's")
+    if re.search(r"^\s*set cells\s", text, flags=re.M):
+        raise ListError("holds a list of cells of its own")
+    if not (re.search(r"^\s*source .*cells library\.tcl\]", text, flags=re.M) and "$library_cells" in text):
+        raise ListError("does not read cells/library.tcl's library_cells")
+
+
+def read_makefile_source(root):
+    """The Makefile takes CELLS from cells/library.tcl, never from a list of its own."""
+    assignments = re.findall(r"^CELLS\s*:?=(.*)$", (root / "Makefile").read_text(), flags=re.M)
+    if len(assignments) != 1 or "cells/library.tcl" not in assignments[0]:
+        raise ListError("CELLS is not read from cells/library.tcl")
 
 
 def read_readme(root):
@@ -165,7 +170,8 @@ def disagreements(root):
 
     # Build lists
     differ("Makefile CELLS", read("Makefile", read_makefile, root), cells)
-    differ("block/flow.tcl cells", read("block/flow.tcl", read_flow, root), cells)
+    read("block/flow.tcl", read_flow, root)
+    read("Makefile", read_makefile_source, root)
 
     # Cell folders and views
     for folder in sorted(p for p in (root / "cells").iterdir() if p.is_dir()):
@@ -288,6 +294,12 @@ CASES = [
     pytest.param(lambda t: (t / "lef/tielo.lef").unlink(), "lef/tielo.lef missing", id="lef-missing"),
     pytest.param(lambda t: edit(t / "signoff/isotap.toml", 'bench = "fill1_standby"\n'),
                  "fill1: no signal pin and no bench", id="physical-cell-without-bench"),
+    pytest.param(lambda t: edit(t / "block/flow.tcl", "foreach c $library_cells",
+                                "set cells {tap fill1 inv_1 tiehi tielo buf_2 biasend}\nforeach c $cells"),
+                 "block/flow.tcl: can't read: holds a list of cells of its own", id="flow-own-list"),
+    pytest.param(lambda t: edit(t / "Makefile", "CELLS := $(shell",
+                                "CELLS := tap fill1 inv_1 tiehi tielo buf_2 biasend\nCELLS_UNUSED := $(shell"),
+                 "Makefile: can't read: CELLS is not read from cells/library.tcl", id="makefile-own-list"),
     pytest.param(lambda t: drop_line(t / "README.md", "| tielo |"), "README.md cell table",
                  id="readme-row-missing"),
     pytest.param(lambda t: edit(t / "README.md", "| 5 | 12.096 |", "| 4 | 12.096 |"),
