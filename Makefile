@@ -29,9 +29,9 @@ help:
 	@echo "make liberty         characterise every cell at both corners into build/lib (CHAR_JOBS workers)"
 	@echo "make lib             refresh the committed Liberty files in lib/"
 	@echo "make study           the leakage study into build/study"
-	@echo "make leakage-table   refresh docs/leakage-table.md and .csv from the study"
+	@echo "make leakage-table   refresh doc/leakage-table.md and .csv from the study"
 	@echo "make block           place and route the proof block into build/block"
-	@echo "make block-sta       the proof block's paths at both corners into docs/block-sta.md"
+	@echo "make block-sta       the proof block's paths at both corners into doc/block-sta.md"
 	@echo "make midpoints       probe the Liberty tables between grid points (not in make test)"
 	@echo "make checks          the own checks on the built views"
 	@echo "make signoff         signoff run on every configuration; the verdict is the last line"
@@ -100,7 +100,7 @@ $(EXTRACTED) &: $(GDS) $(foreach c,$(CELLS),cells/$(c)/$(c).spice) cells/bias_ar
 
 # --- Characterisation ------------------------------------------------------
 # One ngspice job a cell and corner, each in its own run folder build/char/run/CORNER/CELL
-build/char/%.dat: char/char.tcl char/cells.tcl char/corners.tcl cells/library.tcl \
+build/char/%.dat: char/char.tcl char/cells.tcl char/corners.tcl char/states.tcl cells/library.tcl \
 		signoff/isotap.limits.toml build/extracted/$$(notdir $$*).spice
 	@mkdir -p $(dir $@)
 	tclsh char/char.tcl $(notdir $*) $(patsubst %/,%,$(dir $*)) $@
@@ -117,26 +117,27 @@ lib: liberty
 # Exit 3: the probe ran and some points miss.
 midpoints: extract
 	tclsh char/midpoints.tcl -j $(CHAR_JOBS) build/midpoints/report
-	cp build/midpoints/report/char-midpoints.md docs/char-midpoints.md
+	cp build/midpoints/report/char-midpoints.md doc/char-midpoints.md
 
 # --- Leakage study ---------------------------------------------------------
 study: build/study/leakage.csv
 
-build/study/leakage.csv: study/leakage.tcl char/corners.tcl signoff/isotap.limits.toml $(EXTRACTED) \
+build/study/leakage.csv: study/leakage.tcl char/corners.tcl char/states.tcl signoff/isotap.limits.toml \
+		$(EXTRACTED) \
 		$(foreach c,$(CELLS),cells/$(c)/$(c).v)
 	tclsh study/leakage.tcl build/study $(CELLS)
 
 leakage-table: study
-	cp build/study/leakage.csv docs/leakage-table.csv
-	cp build/study/leakage-table.md docs/leakage-table.md
+	cp build/study/leakage.csv doc/leakage-table.csv
+	cp build/study/leakage-table.md doc/leakage-table.md
 
 # --- Python for the checks and tests ---------------------------------------
 # A virtual environment under build/, since Debian's python refuses pip (PEP 668); it sees the
 # system's packages, so the klayout module that comes with KLayout is used where there is one.
-$(PY_READY):
+$(PY_READY): requirements.txt
 	@rm -rf $(VENV)
 	python3 -m venv --system-site-packages $(VENV)
-	$(PYTHON) -m pip install -q --disable-pip-version-check pytest==8.4.2
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -c "import klayout.db" 2>/dev/null || \
 		$(PYTHON) -m pip install -q --disable-pip-version-check klayout==0.30.8
 	@touch $@
@@ -177,7 +178,7 @@ routed-db-check: $(BLOCK).odb | $(PY_READY)
 	@rm -rf $(BLOCK_DB) && mkdir -p $(BLOCK_DB)
 	@$(call tool_run,DB_IN=$(BLOCK).odb DUMP_OUT=$(BLOCK_DB)/isotap_block.dump openroad -no_init -exit,\
 		block/db_dump.tcl,$(BLOCK_DB)/db_dump.log,db_dump: wrote)
-	$(PYTHON) checks/routed_db.py $(BLOCK_DB)/isotap_block.dump --masters $(CELLS)
+	$(PYTHON) checks/routed_db.py $(BLOCK_DB)/isotap_block.dump
 
 checks: tieoff template-check leakage-check tie-contacts tie-contacts-block routed-db-check
 
@@ -209,7 +210,7 @@ block-sta: $(BLOCK).odb $(BLOCK).v | $(PY_READY)
 		block/rcx.tcl,$(BLOCK_STA)/rcx.log,block/rcx.tcl: DONE)
 	@$(call tool_run,VERILOG_IN=$(BLOCK).v SPEF_IN=$(BLOCK_STA)/isotap_block.spef STA_OUT=$(BLOCK_STA) \
 		sta -no_init -no_splash -exit,block/sta.tcl,$(BLOCK_STA)/sta.log,block/sta.tcl: DONE)
-	$(PYTHON) block/sta_report.py $(BLOCK_STA) docs/block-sta.md
+	$(PYTHON) block/sta_report.py $(BLOCK_STA) doc/block-sta.md
 
 # --- Sign-off --------------------------------------------------------------
 signoff: views liberty study block

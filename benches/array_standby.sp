@@ -1,8 +1,11 @@
-* bias_array standby: every row cell once, abutted, with the signal inputs low
-* The array stands in for logic and arcs (it has no Liberty of its own: its cells have
-* theirs). What it adds is the row: the support cells must take no DC current from the
-* shared bias line, which a CML tail mirror drives. BIAS at half the supply, as in the
-* characteriser and the leakage study. Currents in pA (magnitudes); power in pW, signed.
+* ==========================================================================
+* array_standby.sp   Bias array standby currents
+* ==========================================================================
+* Design: the array has no Liberty of its own (its cells have theirs); it adds the row,
+* whose support cells must take no DC current from the shared bias line, which a CML
+* tail mirror drives.
+* Rails at the corner's levels; BIAS at half the supply, as in char/ and study/
+* Signal inputs low
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vbias BIAS 0 {vdd / 2}
@@ -10,6 +13,8 @@ vinv inv_1_A 0 0
 vbuf buf_2_A 0 0
 xdut VDD VSS BIAS inv_1_A inv_1_Y tiehi_HI tielo_LO buf_2_A buf_2_X bias_array
 .option gmin=1e-15
+* One DC operating point
+* Current: magnitude in pA; power in pW, signed
 .control
 op
 let p = -(v(VDD) * i(vdd) + v(BIAS) * i(vbias) + v(inv_1_A) * i(vinv) + v(buf_2_A) * i(vbuf))

@@ -1,13 +1,16 @@
-* biasend standby: the supply current of a cell with no logic (design review R7)
-* VDD, VSS and BIAS held at the corner's levels (BIAS at half the supply, as in the
-* characteriser and the leakage study); one DC operating point. Currents are magnitudes in
-* pA; power in pW is -sum(V x I) over every source, as the Liberty's leakage, and keeps its
-* sign: a negative power would mean a wrong sense, and fails the row's min.
+* ==========================================================================
+* biasend_standby.sp   Row end standby currents
+* ==========================================================================
+* Rails at the corner's levels; BIAS at half the supply, as in char/ and study/
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vbias BIAS 0 {vdd / 2}
 xdut VDD VSS BIAS biasend
 .option gmin=1e-15
+* One DC operating point
+* Currents: magnitudes in pA
+* Power in pW: -sum(V x I) over every source, as the Liberty's leakage
+* Keep the power's sign: a negative power means a wrong sense, and fails the row's min.
 .control
 op
 let p = -(v(VDD) * i(vdd) + v(BIAS) * i(vbias))

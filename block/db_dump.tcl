@@ -1,26 +1,30 @@
-# Dump of a routed isotap block database for checks/routed_db.py (design review R1, R2, R14):
-# the rows, every instance, and every metal shape of VDD, VSS and BIAS.
-#   DB_IN=build/block/isotap_block.odb DUMP_OUT=FILE openroad -no_init -exit block/db_dump.tcl
-# openroad exits 0 after some Tcl errors: the last line printed is "db_dump: wrote FILE (N lines)"
-# and the dump's own last line is "end isotap_db_dump N"; without both the dump is no good.
-#
-# One record a line, fields split by blanks, lengths in dbu:
-#   isotap_db_dump 1                          format and version, first line
-#   dbu N | block NAME | die X0 Y0 X1 Y1
-#   layer NAME TYPE                           every tech layer (ROUTING, CUT, MASTERSLICE, ...)
-#   row NAME X Y ORIENT SITES SPACING X0 Y0 X1 Y1
-#   inst NAME MASTER STATUS ORIENT X0 Y0 X1 Y1
-#   net NAME  (or nonet NAME: the block has no such net), then the net's shapes, each with the
-#   id of its conductor (shapes that are one piece of metal by construction share an id):
-#     wire NET ID SHAPETYPE LAYER X0 Y0 X1 Y1      a special-wire box, its own conductor
-#     via NET ID VIANAME LAYER X0 Y0 X1 Y1         one box of a special-wire via (cut boxes too);
-#                                                  a via's boxes share an id
-#     bpin NET ID BTERM LAYER X0 Y0 X1 Y1          a block-pin box, its own conductor
-#     ipin NET ID INST PIN LAYER X0 Y0 X1 Y1       the master's pin geometry placed in the block;
-#                                                  the shapes of one instance pin share an id
-#   endnet NAME SHAPES
-#   end isotap_db_dump LINES                  LINES counts every line before this one
+# ==========================================================================
+# db_dump.tcl   Supply and bias metal of the routed block
+# ==========================================================================
 
+# --- Environment ----------------------------------------------------------
+# DB_IN      routed OpenROAD database, read
+# DUMP_OUT   text dump for checks/routed_db.py, written
+
+# --- Dump records ---------------------------------------------------------
+# One record a line, fields split by blanks, lengths in dbu. Shapes that are one piece of
+# metal by construction (a via's boxes, one instance pin's shapes) share a conductor ID.
+#   isotap_db_dump 2                            format and version, first line
+#   dbu N
+#   layer NAME TYPE                             every tech layer (ROUTING, CUT, MASTERSLICE, ...)
+#   row NAME X0 Y0 X1 Y1
+#   inst NAME MASTER
+#   net NAME | nonet NAME                       a net's section opens; nonet: no such net
+#     wire NET ID SHAPETYPE LAYER X0 Y0 X1 Y1   special-wire box, its own conductor
+#     via NET ID VIANAME LAYER X0 Y0 X1 Y1      special-wire via box, cut boxes too
+#     bpin NET ID BTERM LAYER X0 Y0 X1 Y1       block-pin box, its own conductor
+#     ipin NET ID INST PIN LAYER X0 Y0 X1 Y1    master's pin shape placed in the block
+#   endnet NAME SHAPES
+#   end isotap_db_dump LINES                    LINES counts every line before this one
+# openroad exits 0 after some Tcl errors: a dump is good only with its end record and the
+# closing line "db_dump: wrote FILE (N lines)".
+
+# --- Database -------------------------------------------------------------
 set nets {VDD VSS BIAS}
 proc fail {msg} {puts stderr "block/db_dump.tcl: $msg"; exit 1}
 foreach v {DB_IN DUMP_OUT} {
@@ -32,18 +36,19 @@ read_db $env(DB_IN)
 set block [ord::get_db_block]
 if {$block eq "NULL"} {fail "$env(DB_IN): no block"}
 
+# --- Geometry -------------------------------------------------------------
 set lines {}
 proc out {args} {lappend ::lines [join $args " "]}
 proc box {b} {list [$b xMin] [$b yMin] [$b xMax] [$b yMax]}
 
-# A master's point in the block: the instance's orientation, then its origin. Rows hold only
-# unrotated cells; a rotated one stops the dump rather than being placed wrong.
+# Master point in the block: the instance's orientation, then its origin. A rotated
+# instance stops the dump rather than being placed wrong: rows hold only unrotated cells.
 proc place {orient ox oy x y} {
     switch $orient {
-        R0   {list [expr {$ox + $x}] [expr {$oy + $y}]}
-        MX   {list [expr {$ox + $x}] [expr {$oy - $y}]}
-        MY   {list [expr {$ox - $x}] [expr {$oy + $y}]}
-        R180 {list [expr {$ox - $x}] [expr {$oy - $y}]}
+        R0      {list [expr {$ox + $x}] [expr {$oy + $y}]}
+        MX      {list [expr {$ox + $x}] [expr {$oy - $y}]}
+        MY      {list [expr {$ox - $x}] [expr {$oy + $y}]}
+        R180    {list [expr {$ox - $x}] [expr {$oy - $y}]}
         default {fail "orientation $orient not handled"}
     }
 }
@@ -53,55 +58,54 @@ proc place_rect {orient ox oy r} {
     lassign [place $orient $ox $oy $x1 $y1] bx by
     list [expr {min($ax, $bx)}] [expr {min($ay, $by)}] [expr {max($ax, $bx)}] [expr {max($ay, $by)}]
 }
-# The boxes of a via (tech or block) placed at x y: [list layer rect ...]
-proc via_boxes {v x y} {
+# Via boxes at x y, as layer rect pairs
+proc via_boxes {via x y} {
     set r {}
-    foreach vb [$v getBoxes] {
+    foreach vb [$via getBoxes] {
         lappend r [[$vb getTechLayer] getName] [place_rect R0 $x $y [box $vb]]
     }
     return $r
 }
 
-out isotap_db_dump 1
+# --- Layers, rows, instances ----------------------------------------------
+out isotap_db_dump 2
 out dbu [$block getDbUnitsPerMicron]
-out block [$block getName]
-out die {*}[box [$block getDieArea]]
 foreach l [[ord::get_db_tech] getLayers] {out layer [$l getName] [$l getType]}
-foreach r [$block getRows] {
-    lassign [$r getOrigin] x y
-    out row [$r getName] $x $y [$r getOrient] [$r getSiteCount] [$r getSpacing] {*}[box [$r getBBox]]
-}
-foreach i [$block getInsts] {
-    out inst [$i getName] [[$i getMaster] getName] [$i getPlacementStatus] [$i getOrient] \
-        {*}[box [$i getBBox]]
-}
+foreach r [$block getRows] {out row [$r getName] {*}[box [$r getBBox]]}
+foreach i [$block getInsts] {out inst [$i getName] [[$i getMaster] getName]}
 
+# --- Nets -----------------------------------------------------------------
 set id 0
 foreach n $nets {
     set net [$block findNet $n]
     if {$net eq "NULL"} {out nonet $n; continue}
-    # regular routing is not read here: a net with any would be dumped short of its metal
-    if {[$net getWire] ne "NULL"} {fail "$n has regular (non-special) routing, which this dump does not read"}
+    # Refuse regular routing: the net would be dumped short of its metal
+    if {[$net getWire] ne "NULL"} {
+        fail "$n has regular (non-special) routing, which this dump does not read"
+    }
     out net $n
     set start [llength $lines]
+    # Special wires and vias
     foreach sw [$net getSWires] {
         foreach b [$sw getWires] {
             incr id
             if {[$b isVia]} {
-                set v [$b getBlockVia]
-                if {$v eq "NULL"} {
-                    set v [$b getTechVia]
-                } elseif {[$v isViaRotated]} {
-                    fail "$n: via [$v getName] is rotated, which this dump does not handle"
+                set via [$b getBlockVia]
+                if {$via eq "NULL"} {
+                    set via [$b getTechVia]
+                } elseif {[$via isViaRotated]} {
+                    fail "$n: via [$via getName] is rotated, which this dump does not handle"
                 }
                 lassign [$b getViaXY] x y
-                foreach {layer r} [via_boxes $v $x $y] {out via $n $id [$v getName] $layer {*}$r}
+                foreach {layer r} [via_boxes $via $x $y] {
+                    out via $n $id [$via getName] $layer {*}$r
+                }
             } else {
                 out wire $n $id [$b getWireShapeType] [[$b getTechLayer] getName] {*}[box $b]
             }
         }
     }
-    # each block-pin box is its own conductor: boxes of one pin join only where their metal does
+    # Block-pin boxes, each its own conductor: one pin's boxes join where their metal does
     foreach bt [$net getBTerms] {
         foreach bp [$bt getBPins] {
             foreach b [$bp getBoxes] {
@@ -111,6 +115,7 @@ foreach n $nets {
             }
         }
     }
+    # Instance pins, the master's shapes placed
     foreach it [$net getITerms] {
         incr id
         set inst [$it getInst]
@@ -123,10 +128,10 @@ foreach n $nets {
             if {[llength [$mp getPolygonGeometry]] > 0} {fail "$pin: polygon pin shapes not handled"}
             foreach g [$mp getGeometry] {
                 if {[$g isVia]} {
-                    set v [$g getTechVia]
-                    if {$v eq "NULL"} {fail "$pin: pin via without a tech via"}
+                    set via [$g getTechVia]
+                    if {$via eq "NULL"} {fail "$pin: pin via without a tech via"}
                     lassign [$g getViaXY] x y
-                    set shapes [via_boxes $v $x $y]
+                    set shapes [via_boxes $via $x $y]
                 } else {
                     set shapes [list [[$g getTechLayer] getName] [box $g]]
                 }
@@ -138,7 +143,7 @@ foreach n $nets {
             }
         }
         if {$got eq ""} {fail "$pin: no pin shapes"}
-        # the placed shapes must span the pin's box as the database places it
+        # Placed shapes against the database's pin box
         set bb [list [::tcl::mathfunc::min {*}[lmap r $got {lindex $r 0}]] \
                      [::tcl::mathfunc::min {*}[lmap r $got {lindex $r 1}]] \
                      [::tcl::mathfunc::max {*}[lmap r $got {lindex $r 2}]] \
@@ -150,6 +155,8 @@ foreach n $nets {
 }
 out end isotap_db_dump [llength $lines]
 
+# --- Output ---------------------------------------------------------------
+# Write under a temporary name, so that an interrupted run leaves no dump
 set tmp "$env(DUMP_OUT).tmp"
 set fh [open $tmp w]
 puts $fh [join $lines "\n"]

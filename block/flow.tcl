@@ -2,6 +2,11 @@
 # flow.tcl   Proof block: place and route the row cells
 # ==========================================================================
 
+# --- Environment ----------------------------------------------------------
+# PDK_ROOT    folder holding the ihp-sg13g2 kit
+# BLOCK_OUT   output folder; default build/block
+
+# Template and cell list
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root template isotap.tcl]
 source [file join $root cells library.tcl]
@@ -12,8 +17,8 @@ if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
 set out [expr {[info exists env(BLOCK_OUT)] ? $env(BLOCK_OUT) : [file join $root build block]}]
 file mkdir $out
 
-# --- Library -----------------------------------------------------------------
-# The committed LEF and tt Liberty are the library a user gets.
+# --- Library --------------------------------------------------------------
+# Read the committed LEF and tt Liberty: they are the library a user gets.
 read_lef [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
 read_lef [file join $root lef isotap_site.lef]
 foreach c $library_cells {read_lef [file join $root lef $c.lef]}
@@ -21,10 +26,11 @@ read_liberty [file join $root lib isotap_tt_1p20V_25C.lib]
 read_verilog [file join $root block isotap_block.v]
 link_design isotap_block
 
-# Floorplan: 8 rows (so 4 VDD and 5 VSS rails must be joined) of 200 sites. The core's origin
-# lies on whole rows and sites, so the template's tracks, counted from the core, are the
-# die's too. Margins leave room for the block pins and the NWell past the row ends.
-set rows 8
+# --- Floorplan ------------------------------------------------------------
+# 8 rows of 200 sites, so 4 VDD and 5 VSS rails must be joined. The core's origin lies on
+# whole rows and sites, so the template's tracks, counted from the core, are the die's
+# too. Margins leave room for the block pins and the NWell past the row ends.
+set rows  8
 set sites 200
 set cx0 [expr {10 * $tpl(site_w)}]
 set cy0 $tpl(row_h)
@@ -32,20 +38,24 @@ set cx1 [expr {$cx0 + $sites * $tpl(site_w)}]
 set cy1 [expr {$cy0 + $rows * $tpl(row_h)}]
 set dx1 [expr {$cx1 + $cx0}]
 set dy1 [expr {$cy1 + $cy0}]
-initialize_floorplan -site $tpl(site_name) -die_area "0 0 $dx1 $dy1" -core_area "$cx0 $cy0 $cx1 $cy1"
-if {[llength [[ord::get_db_block] getRows]] != $rows} {fail "floorplan made [llength [[ord::get_db_block] getRows]] rows, not $rows"}
+initialize_floorplan -site $tpl(site_name) -die_area "0 0 $dx1 $dy1" \
+    -core_area "$cx0 $cy0 $cx1 $cy1"
+set made [llength [[ord::get_db_block] getRows]]
+if {$made != $rows} {fail "floorplan made $made rows, not $rows"}
 
-# Tracks (design review R9): horizontal layers at m1_offset + k x track from each row's VSS
-# rail, vertical ones at the site centres (m2_offset + k x m2_pitch)
+# --- Tracks ---------------------------------------------------------------
+# Horizontal at m1_offset + k x track from each row's VSS rail, vertical at the site
+# centres (m2_offset + k x m2_pitch). make_tracks takes both grids for every layer; the
+# router uses each layer's own direction.
 set hy [expr {$cy0 + $tpl(m1_offset)}]
 set vx [expr {$cx0 + $tpl(m2_offset)}]
-# (make_tracks takes both grids for every layer; the router uses each layer's own direction)
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
     make_tracks $layer -x_offset $vx -x_pitch $tpl(m2_pitch) -y_offset $hy -y_pitch $tpl(track)
 }
 
-# Supplies and bias: global connections, made again after every insertion; the three nets
-# are special, or the detailed router would try to route the abutted rail and bias pins
+# --- Supplies and bias ----------------------------------------------------
+# Connect again after every insertion. Mark the three nets special, or the detailed router
+# tries to route the abutted rail and bias pins.
 set block [ord::get_db_block]
 foreach n {VDD VSS BIAS} {
     if {[$block findNet $n] eq "NULL"} {odb::dbNet_create $block $n}
@@ -60,28 +70,33 @@ proc connect_rails {} {
 }
 connect_rails
 
-# Taps and row ends (design review R8): tapcell puts a tap every 2 x distance in a row,
-# alternate rows offset by distance; biasend at both ends of every row
+# --- Taps and row ends ----------------------------------------------------
+# tapcell puts a tap every 2 x distance in a row, alternate rows offset by distance, and
+# biasend at both ends of every row
 tapcell -distance $tpl(tap_distance) -tapcell_master $tpl(tap_cell) -endcap_master $tpl(endcap_cell)
 connect_rails
 
-# Supply grid (R14): Metal1 followpins on every rail, vertical Metal4 VDD and VSS straps
-# with Via1-Via3 stacks to every rail of their net, promoted to block pins at the die edge
+# --- Supply grid ----------------------------------------------------------
+# Metal1 followpins on every rail; vertical Metal4 VDD and VSS straps with Via1-Via3 stacks
+# to every rail of their net, promoted to block pins at the die edge
 set_voltage_domain -name CORE -power VDD -ground VSS
 define_pdn_grid -name core -voltage_domains CORE -pins Metal4
 add_pdn_stripe -grid core -layer Metal1 -width $tpl(rail_w) -followpins
-# 1.2 um straps take three cuts a via across each 0.48 um rail; a VDD/VSS pair every 24 um
-# (four in the 96 um core), the first 10 um in, clear of the BIAS straps over the row ends
-add_pdn_stripe -grid core -layer Metal4 -width 1.20 -spacing 1.20 -pitch 24.0 -offset 10.0 -extend_to_boundary
+# Straps of 1.2 um take three cuts a via across each 0.48 um rail; a VDD and VSS pair every
+# 24 um (four in the 96 um core), the first 10 um in, clear of the BIAS straps at the row ends
+add_pdn_stripe -grid core -layer Metal4 -width 1.20 -spacing 1.20 -pitch 24.0 -offset 10.0 \
+    -extend_to_boundary
 add_pdn_connect -grid core -layers {Metal1 Metal4}
 pdngen
 connect_rails
 
-# BIAS (R1): every biasend lifts its row's bias line to a Metal4 pad; one Metal4 strap over
-# each core edge's column of pads joins them, the left one running on to a block pin at the
-# die's top edge. The straps have the pads' own width and x, so they add no new edge.
+# --- Bias straps ----------------------------------------------------------
+# Every biasend lifts its row's bias line to a Metal4 pad; one Metal4 strap over each core
+# edge's column of pads joins them, the left one running on to a block pin at the die's top
+# edge. The straps have the pads' own width and x, so they add no new edge.
 set m4 [[ord::get_db_tech] findLayer Metal4]
 set bias [$block findNet BIAS]
+# Pad in the master
 set pad ""
 foreach pin [[[ord::get_db] findMaster $tpl(endcap_cell)] getMTerms] {
     if {[$pin getName] ne "BIAS"} continue
@@ -92,18 +107,20 @@ foreach pin [[[ord::get_db] findMaster $tpl(endcap_cell)] getMTerms] {
     }
 }
 if {$pad eq ""} {fail "$tpl(endcap_cell) has no Metal4 BIAS pin"}
+# Pads in the block
 set ends {}
 foreach inst [$block getInsts] {
     if {[[$inst getMaster] getName] ne $tpl(endcap_cell)} continue
-    # the pad in the instance's frame: rows flip about x only (R0, MX; MY and R180 at the ends)
+    # Pad in the instance's frame: rows flip about x only (R0, MX; MY and R180 at the ends)
     set bb [$inst getBBox]
     set w [expr {[$bb xMax] - [$bb xMin]}]; set h [expr {[$bb yMax] - [$bb yMin]}]
     lassign $pad px0 py0 px1 py1
     switch [$inst getOrient] {
-        R0   {set r [list $px0 $py0 $px1 $py1]}
-        MX   {set r [list $px0 [expr {$h - $py1}] $px1 [expr {$h - $py0}]]}
-        MY   {set r [list [expr {$w - $px1}] $py0 [expr {$w - $px0}] $py1]}
-        R180 {set r [list [expr {$w - $px1}] [expr {$h - $py1}] [expr {$w - $px0}] [expr {$h - $py0}]]}
+        R0      {set r [list $px0 $py0 $px1 $py1]}
+        MX      {set r [list $px0 [expr {$h - $py1}] $px1 [expr {$h - $py0}]]}
+        MY      {set r [list [expr {$w - $px1}] $py0 [expr {$w - $px0}] $py1]}
+        R180    {set r [list [expr {$w - $px1}] [expr {$h - $py1}] \
+                             [expr {$w - $px0}] [expr {$h - $py0}]]}
         default {fail "[$inst getName]: orientation [$inst getOrient]"}
     }
     set r [list [expr {[$bb xMin] + [lindex $r 0]}] [expr {[$bb yMin] + [lindex $r 1]}] \
@@ -111,6 +128,7 @@ foreach inst [$block getInsts] {
     lappend ends $r
 }
 if {[llength $ends] != 2 * $rows} {fail "[llength $ends] row ends, not [expr {2 * $rows}]"}
+# One strap a core edge
 set sw [odb::dbSWire_create $bias ROUTED]
 set dbu [$block getDbUnitsPerMicron]
 set top [expr {round($dy1 * $dbu)}]
@@ -131,20 +149,23 @@ foreach side {left right} {
         $bt setIoType INOUT
         $bt setSigType ANALOG
         set bp [odb::dbBPin_create $bt]
-        # the pin: the strap's last 0.54 um (twice its width) at the die's top edge
+        # Pin: the strap's last 0.54 um, twice its width, at the die's top edge
         odb::dbBox_create $bp $m4 $x0 [expr {$top - ($x1 - $x0) * 2}] $x1 $top
         $bp setPlacementStatus FIRM
     }
 }
 
-# Block pins of the signals, after the grid so that none lands on a strap's via stack: on the
-# left and right edges (Metal3); the top and bottom edges hold the Metal4 supply and bias pins
+# --- Signal pins ----------------------------------------------------------
+# Place them after the grid, so that none lands on a strap's via stack: Metal3 on the left
+# and right edges; the top and bottom edges hold the Metal4 supply and bias pins.
 place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 0.84 \
     -exclude top:* -exclude bottom:*
 
-# Place, fill, route: signals on Metal2-Metal5 (Metal1 holds the cells and rails)
+# --- Place, fill, route ---------------------------------------------------
+# Signals on Metal2-Metal5: Metal1 holds the cells and rails
 set_routing_layers -signal Metal2-Metal5
-# density 0.7: the cells need 0.63 of the free area, and the router wants the rest spread
+# Density 0.7: the cells need 0.63 of the free area (GPL-1004 in build/block/flow.log), and
+# the router wants the rest spread
 global_placement -density 0.7 -skip_io
 detailed_placement
 check_placement -verbose
@@ -152,7 +173,7 @@ filler_placement fill1
 connect_rails
 check_placement -verbose
 global_route
-# Every output goes under a temporary name until the violation check has passed, so an
+# Write every output under a temporary name until the violation check has passed, so an
 # interrupted or failed run leaves nothing that make takes as up to date.
 detailed_route \
     -output_drc [file join $out drt.rpt.tmp] -verbose 1 -droute_end_iter 64
@@ -161,7 +182,7 @@ foreach {ext command} {odb write_db def write_def v write_verilog} {
     $command [file join $out isotap_block.$ext.tmp]
 }
 
-# --- Router violations -------------------------------------------------------
+# --- Router violations ----------------------------------------------------
 # The router writes an empty report when it leaves no violation.
 set report [file join $out drt.rpt.tmp]
 if {![file exists $report]} {fail "the detailed router wrote no report"}
@@ -173,8 +194,8 @@ if {[file size $report] > 0} {
     fail "detailed routing left $what, see [file join $out drt.rpt]"
 }
 
-# --- Outputs into place ------------------------------------------------------
-# The database goes last: its presence means the whole run passed.
+# --- Outputs into place ---------------------------------------------------
+# Move the database last: its presence means the whole run passed.
 file rename -force $report [file join $out drt.rpt]
 foreach ext {v def odb} {
     file rename -force [file join $out isotap_block.$ext.tmp] [file join $out isotap_block.$ext]

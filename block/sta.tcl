@@ -1,29 +1,41 @@
-# Static timing of the routed proof block: OpenSTA with our Liberty at every corner of the
-# locked specification, one scene a corner, wire parasitics from block/rcx.tcl.
-#   VERILOG_IN=build/block/isotap_block.v SPEF_IN=build/block-sta/isotap_block.spef \
-#     STA_OUT=build/block-sta sta -no_init -no_splash -exit block/sta.tcl
-# Environment: VERILOG_IN (routed netlist), SPEF_IN (SPEF, or "none" for pin loads only),
-# STA_OUT (report folder); LIMITS overrides signoff/isotap.limits.toml, whose [[corner]]
-# tables name the corners and their Liberty files (paths relative to the repository root).
-# Written to STA_OUT: CORNER_max.rpt and CORNER_min.rpt (full paths), CORNER_max_end.rpt
-# (worst endpoints), CORNER_max_fine.rpt (the worst path to 0.01 ps), setup.rpt,
-# parasitics.rpt (with SPEF), run.txt; block/sta_report.py reads them.
-# OpenSTA 3.x scenes (mode + corner + parasitics): define_corners and read_liberty -corner
-# are kept only for compatibility there. sta exits 0 after a Tcl error, so everything runs
-# under catch and the last line is a marker the callers look for.
+# ==========================================================================
+# sta.tcl   Static timing of the routed proof block
+# ==========================================================================
+
+# --- Environment ----------------------------------------------------------
+# VERILOG_IN   routed netlist
+# SPEF_IN      SPEF from block/rcx.tcl, or "none" for pin loads only
+# STA_OUT      report folder
+# LIMITS       corner tables; default signoff/isotap.limits.toml
+
+# --- Reports in STA_OUT ---------------------------------------------------
+# Read by block/sta_report.py; keep their names and forms.
+# CORNER_max.rpt, CORNER_min.rpt   full paths
+# CORNER_max_end.rpt               worst endpoints
+# CORNER_max_fine.rpt              worst path to 0.01 ps
+# setup.rpt                        check_setup
+# parasitics.rpt                   annotation, with SPEF only
+# run.txt                          inputs and choices
+
+# OpenSTA 3.x times scenes (mode, corner, parasitics); define_corners and read_liberty
+# -corner stay only for compatibility there. sta exits 0 after a Tcl error, so everything
+# runs under catch, and the script ends with the closing line "block/sta.tcl: DONE".
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 proc fail {msg} {puts stderr "block/sta.tcl: ERROR: $msg"; exit 1}
 
-# Constraints (stated in docs/block-sta.md): the block is combinational, so one virtual
-# clock whose period only sets the slack; arrivals are what we report.
+# --- Constraints ----------------------------------------------------------
+# Stated in doc/block-sta.md. The block is combinational: one virtual clock, whose period
+# only sets the slack; the arrivals are the result.
 set period    10.0   ;# ns
 set in_slew   0.05   ;# ns, every input
 set out_load  0.010  ;# pF (Liberty capacitive_load_unit), every output
-# The supply and bias ports: no cell model has these pins (no pg_pin in our Liberty), so
-# they carry no timing and no parasitics are expected on them.
-set supplies {VDD VSS BIAS}
+# Supply and bias ports: no cell model has these pins (the library's Liberty has no
+# pg_pin), so they carry no timing and no parasitics are expected on them.
+set supplies  {VDD VSS BIAS}
 
+# --- Helpers --------------------------------------------------------------
+# Value of a set environment variable
 proc need_env {v} {
     if {![info exists ::env($v)] || $::env($v) eq ""} {fail "$v is not set"}
     return $::env($v)
@@ -40,10 +52,11 @@ proc report_to {path args} {
 }
 
 if {[catch {
+    # --- Inputs -----------------------------------------------------------
     set verilog [need_env VERILOG_IN]
     set spef    [need_env SPEF_IN]
     set out     [need_env STA_OUT]
-    # A failed run leaves none of the reports behind, so no old one is taken for new
+    # Delete old reports first, so that a failed run leaves none to be taken for new
     foreach f [glob -nocomplain -directory $out run.txt setup.rpt parasitics.rpt *_max.rpt \
                    *_min.rpt *_max_end.rpt *_max_fine.rpt] {
         file delete $f
@@ -53,7 +66,8 @@ if {[catch {
     source [file join $root char corners.tcl]
     set corners [corners::read $limits]
 
-    # Liberty: one file a corner; a file that is missing or reads to no library stops here
+    # --- Liberty ----------------------------------------------------------
+    # One file a corner; a file that is missing or reads to no library stops here
     set libname [dict create]
     foreach c $corners {
         set libs [corners::get $c lib]
@@ -70,8 +84,9 @@ if {[catch {
         dict set libfile $c $lib
     }
 
-    # Netlist. Warning 201 is the routed netlist's BIAS connection on every cell, a pin the
-    # Liberty does not have; it is silenced, and every pin the Liberty has must be connected.
+    # --- Netlist ----------------------------------------------------------
+    # Silence warning 201, the routed netlist's BIAS connection on every cell, a pin the
+    # Liberty does not have; every pin the Liberty has must be connected.
     if {![file readable $verilog]} {fail "cannot read $verilog"}
     suppress_msg 201
     read_verilog $verilog
@@ -93,7 +108,8 @@ if {[catch {
     }
     if {$ninst == 0} {fail "$verilog: no instances"}
 
-    # Parasitics: one extraction serves every scene (the rules are typical only: block/rcx.tcl)
+    # --- Parasitics -------------------------------------------------------
+    # One extraction serves every scene: the rules are typical only (block/rcx.tcl)
     file mkdir $out
     if {$spef eq "none"} {
         set spef_note "none: pin capacitances only, no wire R or C"
@@ -103,8 +119,9 @@ if {[catch {
         set spef_note [file normalize $spef]
     }
 
-    # One mode, one scene a corner. The scenes come before the constraints: in this sta
-    # (3.1.0) a set_load made before define_scene is lost, the outputs then load nothing.
+    # --- Scenes -----------------------------------------------------------
+    # One mode, one scene a corner. Define the scenes before the constraints: in this sta
+    # (3.1.0) a set_load made before define_scene is lost, and the outputs load nothing.
     set_mode func
     foreach c $corners {
         if {$spef eq "none"} {
@@ -114,7 +131,8 @@ if {[catch {
         }
     }
 
-    # The constraints, on the signal ports (all_inputs/all_outputs hold the supply inouts too)
+    # --- Constraints ------------------------------------------------------
+    # Signal ports only: all_inputs and all_outputs hold the supply inouts too
     set ins  [lmap p [all_inputs]  {if {[get_name $p] in $supplies} continue; set p}]
     set outs [lmap p [all_outputs] {if {[get_name $p] in $supplies} continue; set p}]
     if {![llength $ins] || ![llength $outs]} {fail "no signal inputs or outputs"}
@@ -124,7 +142,7 @@ if {[catch {
     set_input_transition $in_slew $ins
     set_load $out_load $outs
 
-    # The output load must be there in every scene
+    # Output load in every scene
     foreach c $corners {
         foreach p $outs {
             set name [get_name $p]
@@ -134,13 +152,14 @@ if {[catch {
             set text [sta::redirect_string_end]
             if {![regexp {Pin capacitance: ([-0-9.e]+)} $text -> pc] ||
                 abs($pc - $out_load) > 1e-6} {
-                fail "scene $c: output $name loads [expr {[info exists pc] ? $pc : "?"}] pF, not $out_load"
+                set got [expr {[info exists pc] ? $pc : "?"}]
+                fail "scene $c: output $name loads $got pF, not $out_load"
             }
         }
     }
 
     if {$spef ne "none"} {
-        # Every driver but the supply ports must be annotated, fully
+        # Every driver but the supply ports fully annotated
         set text [report_to [file join $out parasitics.rpt] \
             report_parasitic_annotation -name blk -report_unannotated]
         if {![regexp {Found (\d+) unannotated drivers} $text -> nun] ||
@@ -160,6 +179,7 @@ if {[catch {
         }
     }
 
+    # --- Reports ----------------------------------------------------------
     # check_setup lists the ports and endpoints it finds wrong, one a line; only the supply
     # ports may be there
     set text [report_to [file join $out setup.rpt] check_setup -verbose]
@@ -175,7 +195,7 @@ if {[catch {
             -format end -digits 3 > ${base}_max_end.rpt
         report_checks -scenes $c -path_delay min -group_path_count 5 -endpoint_path_count 1 \
             -fields {slew capacitance input_pin fanout} -digits 3 > ${base}_min.rpt
-        # the worst path again at 0.01 ps, for the hand check against the Liberty tables
+        # Worst path again at 0.01 ps, for a second calculation from the Liberty tables
         report_checks -scenes $c -path_delay max -group_path_count 1 \
             -fields {slew capacitance input_pin fanout} -digits 5 > ${base}_max_fine.rpt
         foreach f [list ${base}_max.rpt ${base}_min.rpt] {
@@ -184,7 +204,8 @@ if {[catch {
         }
     }
 
-    # What the report names: inputs and choices
+    # --- Run record -------------------------------------------------------
+    # Inputs and choices, named in the report
     set fh [open [file join $out run.txt] w]
     puts $fh "date [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d %H:%M UTC}]"
     puts $fh "sta_version [sta::version]"

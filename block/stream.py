@@ -1,13 +1,7 @@
 #!/usr/bin/env python3
-"""Stream the routed proof block to GDS (KLayout Python).
-
-    python3 block/stream.py DEF OUT.gds --lef FILE ... --cells GDS ...
-
-The DEF's routing, special routing, vias and block pins (with their labels) are mapped to
-the kit's GDS layers by the kit's own stream map (libs.tech/klayout/tech/sg13g2.map). Every
-placed macro is the cell's own GDS as built, never its LEF abstract, so the block holds the
-row cells exactly as drawn. Exits 1 when a macro has no GDS or a file can't be read.
-"""
+# ==========================================================================
+# stream.py   Routed proof block to GDS
+# ==========================================================================
 
 import argparse
 import os
@@ -15,7 +9,14 @@ import sys
 
 import klayout.db as db
 
+DESCRIPTION = ("Stream the routed proof block to GDS (KLayout Python). The DEF's routing, "
+               "special routing, vias and block pins with their labels go to the kit's GDS "
+               "layers by the kit's stream map (libs.tech/klayout/tech/sg13g2.map); every "
+               "placed macro is the cell's own GDS as built, never its LEF abstract. Exits 1 "
+               "when a macro has no GDS or a file can't be read.")
 
+
+# --- Helpers --------------------------------------------------------------
 def fail(msg):
     print(f"block/stream.py: {msg}", file=sys.stderr)
     sys.exit(1)
@@ -33,13 +34,15 @@ def lef_macros(files):
     return found
 
 
+# --- Stream ---------------------------------------------------------------
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description=DESCRIPTION)
     ap.add_argument("def_file")
     ap.add_argument("out")
     ap.add_argument("--lef", nargs="+", required=True)
     ap.add_argument("--cells", nargs="+", required=True, help="the row cells' GDS")
     a = ap.parse_args(argv)
+    # Inputs
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         fail("PDK_ROOT is not set")
@@ -48,10 +51,12 @@ def main(argv=None):
         if not os.path.isfile(f):
             fail(f"{f}: not found")
 
+    # Row cells as built
     macros = db.Layout()
     for f in a.cells:
         macros.read(f)
 
+    # DEF reader, kit layers only
     cfg = db.LEFDEFReaderConfiguration()
     cfg.map_file = layer_map
     cfg.lef_files = [os.path.abspath(f) for f in a.lef]
@@ -71,6 +76,7 @@ def main(argv=None):
     opts = db.LoadLayoutOptions()
     opts.lefdef_config = cfg
 
+    # Block
     ly = db.Layout()
     try:
         ly.read(a.def_file, opts)
@@ -80,20 +86,20 @@ def main(argv=None):
     if len(tops) != 1:
         fail(f"{a.def_file}: {len(tops)} top cells")
     top = tops[0]
-    # each placed macro must have come in from its GDS: a cell with no shapes would be one
-    # that no GDS supplied
+    # Placed macros from their GDS: a cell with no shapes would be one that no GDS supplied
     names = {macros.cell(i).name for i in range(macros.cells())}
     for ci in top.each_child_cell():
         c = ly.cell(ci)
         if c.name in names and c.bbox().empty():
             fail(f"{c.name}: placed, but empty after the merge")
-    # the placed cells that are LEF macros (the rest are the DEF's vias) must each have a GDS
+    # Every placed LEF macro with a GDS; the other placed cells are the DEF's vias
     placed = {ly.cell(i.cell_index).name for i in top.each_inst()}
     missing = sorted((placed & lef_macros(a.lef)) - names)
     if missing:
         fail(f"placed cells with no GDS: {', '.join(missing)}")
     ly.write(a.out)
-    print(f"block/stream.py: wrote {a.out} ({top.name}, {sum(1 for _ in top.each_inst())} instances)")
+    count = sum(1 for _ in top.each_inst())
+    print(f"block/stream.py: wrote {a.out} ({top.name}, {count} instances)")
 
 
 if __name__ == "__main__":

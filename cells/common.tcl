@@ -2,28 +2,31 @@
 # common.tcl   Row-cell frame for the Magic layout scripts
 # ==========================================================================
 
+# --- Template and kit grid -------------------------------------------------
 set isotap_root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $isotap_root template isotap.tcl]
 
-# Stop the run: a Tcl error that cells/run.tcl reports with the script's name, so a
-# batch magic run never leaves a half-built view behind.
+# Stop the run with a message
+# Raise error code ISOTAP: cells/run.tcl prints the message after the script's name and
+# exits 1, so a batch magic run never leaves a half-built view behind.
 proc isotap_fail {msg} {
     return -code error -errorcode ISOTAP $msg
 }
 
-# Kit grid and the template on it
+# Template keys on the kit grid
 source [file join $isotap_root template grid.tcl]
 if {[catch {template_kit_grid} kit_grid]} {isotap_fail $kit_grid}
 set fault [template_grid_fault $kit_grid]
 if {$fault ne ""} {isotap_fail $fault}
 
-# A box in microns, painted with one Magic type.
+# --- Drawing ---------------------------------------------------------------
+# Box in microns, one Magic type
 proc rect {type x0 y0 x1 y1} {
     box ${x0}um ${y0}um ${x1}um ${y1}um
     paint $type
 }
 
-# A port: a label over the given metal box, numbered in the schematic's order.
+# Port over a metal box, in schematic order
 proc pin {name type x0 y0 x1 y1 index use {shape ""} {class inout}} {
     box ${x0}um ${y0}um ${x1}um ${y1}um
     label $name FreeSans 0.1um 0 0 0 c $type
@@ -33,8 +36,8 @@ proc pin {name type x0 y0 x1 y1 index use {shape ""} {class inout}} {
     if {$shape ne ""} {port shape $shape}
 }
 
-# Open a new cell of `sites` sites and draw what every row cell carries:
-# rails, bias line, NWell and the two pSD bands. Returns the cell width in um.
+# --- Row-cell frame --------------------------------------------------------
+# New cell: rails, bias line, NWell, pSD bands; returns the width in um
 proc row_cell_begin {name sites} {
     global tpl
     if {![string is integer -strict $sites] || $sites < 1} {
@@ -49,17 +52,17 @@ proc row_cell_begin {name sites} {
     rect metal1 0 [expr {$h - $r}] $w [expr {$h + $r}]
     rect metal2 0 [expr {$tpl(bias_y) - $b}] $w [expr {$tpl(bias_y) + $b}]
     rect nwell [expr {-$tpl(nwell_x_ext)}] $tpl(nwell_y0) [expr {$w + $tpl(nwell_x_ext)}] $tpl(nwell_y1)
-    # pSD has no Magic type of its own: the template bands go out as mask hints.
+    # Write the pSD bands as mask hints: pSD has no Magic type of its own.
     property MASKHINTS_PSD [list 0 $tpl(psd_vss_y0) $w $tpl(psd_vss_y1) \
                                 0 $tpl(psd_p_y0) $w $tpl(psd_p_y1)]
     return $w
 }
 
-# The row's well ties, across the whole cell under the rails (tap and biasend only): an
-# NWell tie (N+ Activ, Magic nsd+nsc) under VDD and a substrate tie (P+ Activ, psd+psc)
-# under VSS, each with one Cont at the cell's middle. Full width, so ties abut on merged
-# Activ and every neighbour's wells enclose them (NW.e, pSD.b). Magic's ntap/ptap types
-# would write nBuLay and SubCut, so they are not used.
+# Well ties under the rails (tap, biasend)
+# NWell tie (N+ Activ, nsd + nsc) under VDD, substrate tie (P+ Activ, psd + psc) under
+# VSS, one Cont each at the cell's middle. Draw them full width, so abutted ties merge
+# and every neighbour's wells enclose them (NW.e, pSD.b); draw them as nsd and psd, not
+# Magic's ntap and ptap, which would write nBuLay and SubCut.
 proc row_ties {w} {
     global tpl
     set c 0.16                                 ;# Cont (Cnt.a)
@@ -72,7 +75,7 @@ proc row_ties {w} {
     rect psc $cx0 [expr {-$c / 2.0}] $cx1 [expr {$c / 2.0}]
 }
 
-# Label the frame's ports: VDD, VSS, BIAS with the given indices.
+# Frame ports VDD, VSS, BIAS
 proc row_cell_ports {w ivdd ivss ibias} {
     global tpl
     set h $tpl(row_h)
@@ -83,8 +86,10 @@ proc row_cell_ports {w ivdd ivss ibias} {
     pin BIAS metal2 0 [expr {$tpl(bias_y) - $b}] $w [expr {$tpl(bias_y) + $b}] $ibias analog abutment
 }
 
-# Fix the abstract, then write GDS and LEF under temporary names and move them,
-# so a failed run never leaves a stale view looking current.
+# --- Views -----------------------------------------------------------------
+# Abstract, GDS and LEF
+# Write each view under a temporary name and move it into place, so a failed run never
+# leaves a stale view looking current.
 proc row_cell_end {name w {class CORE}} {
     global tpl env
     if {![info exists env(ISOTAP_OUT)]} {isotap_fail "$name: ISOTAP_OUT is not set"}
@@ -103,7 +108,7 @@ proc row_cell_end {name w {class CORE}} {
     foreach f [list $gds $lef] {
         if {![file exists $f.tmp] || [file size $f.tmp] == 0} {isotap_fail "$name: $f not written"}
     }
-    # the committed LEF says where it comes from
+    # Generator note on the LEF
     set fh [open $lef.tmp r]; set body [read $fh]; close $fh
     set fh [open $lef.tmp w]
     puts -nonewline $fh "# Generated by cells/$name/$name.tcl (Magic lef write, make lef); do not edit.\n$body"

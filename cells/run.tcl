@@ -20,10 +20,10 @@ proc repository_path {path} {
     return $path
 }
 
-# --- Source and report ------------------------------------------------------
-# Magic goes on after a Tcl error and exits 0, so every error is caught here and
-# turned into one line and exit 1. The innermost file frame of the error gives
-# the line; a deliberate stop (isotap_fail) needs none.
+# --- Source and report -----------------------------------------------------
+# Catch every error and print it as one line with exit 1: Magic goes on after a
+# Tcl error and exits 0. The innermost file frame gives the line; a deliberate
+# stop (isotap_fail) needs none.
 if {[catch {source $script} message options]} {
     set name [repository_path $script]
     if {[dict get $options -errorcode] eq "ISOTAP"} {

@@ -1,20 +1,24 @@
-# tie_pair: the two-transistor tie of tiehi and tielo, our own topology (the kit's ties
-# use four transistors with diode-connected devices). Cross-coupled, so no gate sits on a rail:
-#   MN: drain LO,  gate HI, source VSS      MP: drain HI, gate LO, source VDD
-# The only stable state is HI = VDD, LO = VSS: with both devices off, MN's leakage pulls LO
-# down and MP's pulls HI up, which turns both on. tiehi exports HI, tielo exports LO.
-# Draws into the open 3-site row cell; returns the geometry a cell script (or a test patch)
-# needs, as a dict.
+# ==========================================================================
+# tie_pair.tcl   Cross-coupled tie pair of tiehi and tielo
+# ==========================================================================
+# Design: two cross-coupled transistors, so no gate sits on a rail (the kit's ties use
+# four, with diode-connected devices):
+#   MN: drain LO, gate HI, source VSS      MP: drain HI, gate LO, source VDD
+# The only stable state is HI = VDD, LO = VSS: with both devices off, MN's leakage pulls
+# LO down and MP's pulls HI up, which turns both on. tiehi exports HI, tielo exports LO.
+
+# Pair in the open 3-site cell
+# Returns as a dict the geometry that the cell scripts and fault patches use.
 proc tie_pair {wn wp} {
     global tpl
     set h $tpl(row_h)
-    # x: left contact column | gate | right contact column (Cnt.c, Cnt.f, Gat.a), as inv_1
+    # x: left Cont column | gate | right Cont column (Cnt.c, Cnt.f, Gat.a), as inv_1
     set ax0 0.315; set ax1 1.125
     set lx0 0.385; set lx1 0.545
     set gx0 0.655; set gx1 0.785
     set rx0 0.895; set rx1 1.055
-    # y: the gap between the diffusions holds two poly contacts one above the other,
-    # each Cnt.e (0.14) from its Activ and Gat.b apart: py0 - ny1 = 0.92
+    # y: two poly contacts stacked in the gap, each Cnt.e (0.14) from its Activ and Gat.b
+    # apart, so py0 - ny1 = 0.92
     set ny1 2.02; set ny0 [expr {$ny1 - $wn}]
     set py0 2.94; set py1 [expr {$py0 + $wp}]
     if {$ny0 < $tpl(nmos_y0) || $py1 > $tpl(pmos_y1)} {
@@ -22,7 +26,7 @@ proc tie_pair {wn wp} {
     }
     rect ndiff $ax0 $ny0 $ax1 $ny1
     rect pdiff $ax0 $py0 $ax1 $py1
-    # NMOS: source left (VSS), drain right (LO); PMOS: drain left (HI), source right (VDD)
+    # NMOS source left (VSS), drain right (LO); PMOS drain left (HI), source right (VDD)
     rect ndc $lx0 [expr {$ny0 + 0.07}] $lx1 [expr {$ny1 - 0.07}]
     rect ndc $rx0 [expr {$ny0 + 0.07}] $rx1 [expr {$ny1 - 0.07}]
     rect pdc $lx0 [expr {$py0 + 0.07}] $lx1 [expr {$py1 - 0.07}]
@@ -30,22 +34,22 @@ proc tie_pair {wn wp} {
     rect metal1 $lx0 0 $lx1 [expr {$ny1 - 0.07}]
     rect metal1 $rx0 [expr {$py0 + 0.07}] $rx1 $h
 
-    # MN's gate: poly up from the NMOS, a pad over the left column just above the NMOS
+    # MN's gate: poly up, pad over the left column
     set nc0 [expr {$ny1 + 0.14}]; set nc1 [expr {$nc0 + 0.16}]
     rect poly $gx0 [expr {$ny0 - 0.18}] $gx1 [expr {$nc1 + 0.07}]
     rect poly $ax0 [expr {$nc0 - 0.07}] $gx1 [expr {$nc1 + 0.07}]
     rect pc $lx0 $nc0 $lx1 $nc1
     rect metal1 [expr {$lx0 - 0.05}] $nc0 [expr {$lx1 + 0.05}] $nc1   ;# M1.c1 on the sides
-    # MP's gate: poly down from the PMOS, a pad over the right column just below the PMOS
+    # MP's gate: poly down, pad over the right column
     set pc1 [expr {$py0 - 0.14}]; set pc0 [expr {$pc1 - 0.16}]
     rect poly $gx0 [expr {$pc0 - 0.07}] $gx1 [expr {$py1 + 0.18}]
     rect poly $gx0 [expr {$pc0 - 0.07}] $ax1 [expr {$pc1 + 0.07}]
     rect pc $rx0 $pc0 $rx1 $pc1
     rect metal1 [expr {$rx0 - 0.05}] $pc0 [expr {$rx1 + 0.05}] $pc1
 
-    # HI: MP's drain down the left column to MN's gate contact
+    # HI: MP's drain to MN's gate
     rect metal1 $lx0 $nc0 $lx1 [expr {$py0 + 0.07}]
-    # LO: MN's drain up the right column to MP's gate contact
+    # LO: MN's drain to MP's gate
     rect metal1 $rx0 [expr {$ny1 - 0.07}] $rx1 $pc1
     return [dict create ny1 $ny1 py0 $py0 lx0 $lx0 lx1 $lx1 rx0 $rx0 rx1 $rx1 \
                 nc0 $nc0 pc0 $pc0 pc1 $pc1]

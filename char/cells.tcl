@@ -1,24 +1,29 @@
 # ==========================================================================
 # cells.tcl   Liberty function, arcs and grids of each cell
 # ==========================================================================
-# What the characteriser knows of each cell: its Liberty function and arcs, and the grid of
-# its NLDM tables. Pins and their order come from the extracted netlist; the function is
-# checked against the transistors by signoff's logic check.
-#
-# kind logic:    inputs, outputs {PIN FUNCTION ...}, arcs {{FROM TO SENSE} ...},
-#                slews (ns, 20-80%) and loads (pF) of the 7 x 7 tables
-# kind tie:      outputs {PIN FUNCTION}: a constant, no input, no arc
-# kind physical: no signal pin; area and leakage only (tap, fill, row end)
-#
-# Grids: the slews span the kit's sg13g2_inv_1 tables (18.6 ps to 2.5 ns) closely enough
-# for a row's nets, with a point at 50 ps; the loads reach the kit's max_capacitance for
-# the same drive (inv_1 0.3 pF, buf_2 0.6 pF) with a point at 10 fF. Above 50 ps the slews
-# step by about 2x: with 2.5x steps, inv_1's delay between the points 0.3, 0.8 and 2 ns
-# was up to 5.9% off ngspice (the grid probe, char/midpoints.tcl, first run). Below 50 ps
-# the delay is near linear in the slew, so one 5x step serves.
 
+# --- Entries ---------------------------------------------------------------
+# Each cell's Liberty function and arcs and the grid of its NLDM tables; char/char.tcl holds
+# the pins against the extracted netlist's ports, signoff's logic check the function against
+# the transistors.
+#
+#   kind logic      inputs, outputs {PIN FUNCTION ...}, arcs {{FROM TO SENSE} ...},
+#                   slews (ns, 20-80%) and loads (pF) of the 7 x 7 tables
+#   kind tie        outputs {PIN FUNCTION}: a constant, no input, no arc
+#   kind physical   no signal pin; area and leakage only (tap, fill, row end)
+
+# --- Grids -----------------------------------------------------------------
+# The slews span the kit's sg13g2_inv_1 tables (18.6 ps to 2.5 ns) closely enough for a
+# row's nets, with a point at 50 ps; the loads reach the kit's max_capacitance for the same
+# drive (inv_1 0.3 pF, buf_2 0.6 pF) with a point at 10 fF. Step the slews by about 2x
+# above 50 ps: with the 2.5x steps 0.12, 0.3, 0.8, 2 ns, inv_1's tt cell_rise between
+# points was 5.9% off ngspice, outside the arcs tolerance of `signoff help models` (5% or
+# 2 ps), as `make liberty` with those slews and then `tclsh char/midpoints.tcl -lib
+# build/lib OUTDIR` show. Below 50 ps the delay is near linear in the slew, so one 5x
+# step serves.
 set char_slews {0.01 0.05 0.1 0.2 0.45 1.0 2.0}
 
+# --- Cells -----------------------------------------------------------------
 set char_cell(inv_1) [dict create kind logic inputs {A} outputs {Y "!A"} \
     arcs {{A Y negative_unate}} slews $char_slews \
     loads {0.001 0.004 0.01 0.025 0.06 0.14 0.3}]
@@ -33,12 +38,12 @@ set char_cell(tap)     [dict create kind physical]
 set char_cell(fill1)   [dict create kind physical filler 1]
 set char_cell(biasend) [dict create kind physical]
 
+# --- Liberty order ---------------------------------------------------------
 # Library cells
 source [file join [file dirname [info script]] .. cells library.tcl]
 
-# Liberty order: physical, tie, then logic cells, each kind in library order. Stop on a
-# library cell with no entry here, which no Liberty would hold, and on an entry for a cell
-# the library does not have.
+# Physical, tie, then logic cells, each kind in library order. Stop on a library cell with
+# no entry here, which no Liberty would hold, and on an entry for a cell the library lacks.
 set char_cells [apply {{cells} {
     upvar #0 char_cell char_cell
     set kinds {physical tie logic}

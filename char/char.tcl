@@ -1,27 +1,27 @@
-# Characterise one cell at one corner with ngspice, on the netlist that signoff extract
-# writes (build/extracted/CELL.spice), and write the figures as a Tcl dict for liberty.tcl.
-#
-#   tclsh char/char.tcl CELL CORNER OUT.dat
-#
-# Run folder build/char/run/CORNER/CELL (one per make worker); one ngspice thread each.
-# Definitions:
-#   delay 50% in to 50% out; slew 20-80% of the swing; the input is a straight ramp whose
-#     20-80% time is the table's slew, as signoff's arcs check drives it
-#   leakage: -sum(V x I) over every source (VDD, VSS, BIAS, each input driver), DC
-#     operating point at gmin 1e-15 (design review R4)
-#   energy: from the supplies over the edge's window, less the leakage of the state it ends
-#     in and, for a rising output, the load's C x V^2
-#   pin capacitance: input charge over the swing, less the input's standing current
+# ==========================================================================
+# char.tcl   Characterise one cell at one corner
+# ==========================================================================
+# Definitions
+#   delay        50% in to 50% out
+#   slew         20-80% of the swing; the input is a straight ramp whose 20-80% time is
+#                the table's slew, as signoff's arcs check drives it
+#   leakage      -sum(V x I) over every source (VDD, VSS, BIAS, each input driver), DC
+#                operating point at gmin 1e-15
+#   energy       from the supplies over the edge's window, less the leakage of the state
+#                it ends in and, for a rising output, the load's C x V^2
+#   capacitance  input charge over the swing, less the input's standing current
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char corners.tcl]
 source [file join $root char cells.tcl]
+source [file join $root char states.tcl]
 
 proc fail {msg} {
     puts stderr "char: $msg"
     exit 1
 }
 
+# --- Cell and corner -------------------------------------------------------
 if {[llength $argv] != 3} { fail "usage: tclsh char/char.tcl CELL CORNER OUT.dat" }
 lassign $argv cell corner out
 if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
@@ -36,6 +36,7 @@ set temp [corners::get $corner temp]
 set mlib [corners::model_lib $corner]
 set vb   [corners::bias_v $corner]
 
+# Ports of the extracted netlist
 set netlist [file join $root build extracted $cell.spice]
 if {![file readable $netlist]} { fail "$netlist missing: run make extract" }
 set f [open $netlist]
@@ -44,6 +45,7 @@ close $f
 if {![regexp -line "^\\.subckt\\s+$cell\\s+(.*)\$" $ntext -> ports]} { fail "$netlist: no .subckt $cell" }
 set ports [string trim $ports]
 
+# Pins of char/cells.tcl against the ports
 set inputs  [expr {[dict exists $info inputs] ? [dict get $info inputs] : {}}]
 set outputs [expr {[dict exists $info outputs] ? [dict get $info outputs] : {}}]
 set signals [concat $inputs [dict keys $outputs]]
@@ -54,12 +56,14 @@ foreach p [concat {VDD VSS BIAS} $signals] {
     if {$p ni $ports} { fail "$cell: pin $p is not a port of $netlist" }
 }
 
+# Run folder, one a make worker
 set rundir [file join $root build char run $corner $cell]
 file delete -force $rundir
 file mkdir $rundir
 file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $rundir
 
-# Deck head: models, corner, supplies and the cell; sources named v<PORT>.
+# --- Decks -----------------------------------------------------------------
+# Deck head, sources named v<PORT>
 proc head {title} {
     global mlib netlist temp vdd vb cell ports
     set d "* $title\n"
@@ -72,7 +76,7 @@ proc head {title} {
     return $d
 }
 
-# Run one deck in the run folder; return ngspice's output, failing on any error.
+# One ngspice run in the run folder
 proc ngspice {name deck} {
     global rundir
     set f [open [file join $rundir $name.sp] w]
@@ -82,7 +86,7 @@ proc ngspice {name deck} {
     set f [open [file join $rundir $name.log]]
     set log [read $f]
     close $f
-    # the log's own words first, they say why; then a bare non-zero exit
+    # Report the log's own words before a bare non-zero exit: they say why.
     foreach pat {{[Ee]rror} {failed} {[Tt]imestep too small} {singular matrix}} {
         if {[regexp -line "^.*$pat.*\$" $log line]} {
             fail "$name: ngspice: [string trim $line] (see [file join $rundir $name.log])"
@@ -94,31 +98,14 @@ proc ngspice {name deck} {
 
 cd $rundir
 
-# All input states in Verilog/Liberty order: list of {when {pin value ...}}
-proc states {inputs} {
-    set n [llength $inputs]
-    set out {}
-    for {set k 0} {$k < (1 << $n)} {incr k} {
-        set when {}
-        set vals {}
-        for {set i 0} {$i < $n} {incr i} {
-            set b [expr {($k >> ($n - 1 - $i)) & 1}]
-            set p [lindex $inputs $i]
-            lappend when [expr {$b ? $p : "!$p"}]
-            lappend vals $p $b
-        }
-        lappend out [list [join $when &] $vals]
-    }
-    return $out
-}
-
-# ---- leakage: one operating point per input state ----
+# --- Leakage ---------------------------------------------------------------
+# One operating point an input state
 set sources {VDD VSS BIAS}
 foreach p $inputs { lappend sources $p }
 set deck [head "$cell leakage at $corner"]
 foreach p $inputs { append deck "v$p $p 0 0\n" }
 append deck ".control\nset num_threads=1\n"
-set st [states $inputs]
+set st [states::enumerate $inputs]
 set i 0
 foreach s $st {
     lassign $s when vals
@@ -142,24 +129,24 @@ foreach s $st {
         }
         set p [expr {$p - $v * $cur}]
     }
-    # pW
+    # Power in pW
     lappend leak [lindex $s 0] [expr {$p * 1e12}]
     incr i
 }
 set result [dict create cell $cell corner $corner vdd $vdd temp $temp leakage $leak]
 
-# ---- timing, energy and pin capacitance: one deck per arc and slew, the loads unrolled ----
+# --- Timing, energy and pin capacitance ------------------------------------
+# One deck an arc and slew, the loads unrolled
 proc fmt {x} { return [format %.6g $x] }
 
-# Time step: the largest step is a twentieth of the input ramp, from 0.5 to 5 ps: the
-# supply-current spike of a fast edge needs it for the energy integral (a 5 ps step gave
-# 3 fJ of error on inv_1 at 25 ps slew), while slow edges go fast.
+# Cap the time step at a twentieth of the input ramp, 0.5 to 5 ps: the supply-current
+# spike of a fast edge needs a fine step for the energy integral; slow edges go fast.
 proc tmax {tr_ns} {
     set t [expr {$tr_ns * 1e-9 / 20}]
     return [expr {$t < 0.5e-12 ? 0.5e-12 : $t > 5e-12 ? 5e-12 : $t}]
 }
-# Settling window after each edge: long enough for the load at the slow corner; the
-# characteriser fails if the output is not within 1% of its rail at the window's end.
+# Settling window after each edge, long enough for the load at the slow corner; a run
+# fails if the output is not within 1% of its rail at the window's end.
 proc window {tr_ns load_pf} { return [expr {1.0e-9 + 3 * $tr_ns * 1e-9 + $load_pf * 80e-9}] }
 
 if {[dict get $info kind] eq "logic"} {
@@ -178,7 +165,7 @@ if {[dict get $info kind] eq "logic"} {
             append deck ".control\nset num_threads=1\n"
             set j 0
             foreach load $loads {
-                # input rises at t1 and falls at t2; each window ends as the next edge starts
+                # Input rises at t1, falls at t2
                 set t1 0.2e-9
                 set th [window $tr $load]
                 set t2 [expr {$t1 + $tr * 1e-9 + $th}]
@@ -202,8 +189,7 @@ if {[dict get $info kind] eq "logic"} {
                         append deck "meas tran $name TRIG v($to) VAL=$v8 FALL=1 TARG v($to) VAL=$v2 FALL=1\n"
                     }
                 }
-                # charge from each supply and the input over each window, and the currents
-                # the window ends with (the state's leakage)
+                # Charge over each window, end currents
                 set ta [fmt $t1]
                 set tb [fmt [expr {$t2 - 1e-12}]]
                 set tc [fmt [expr {$t3 - 1e-12}]]
@@ -239,14 +225,14 @@ if {[dict get $info kind] eq "logic"} {
                 lassign $vals d_ir d_if s_ir s_if qrd qfd ird ifd qrb qfb irb ifb qri qfi iri ifi vro vfo
                 set th [window $tr $load]
                 set w [expr {$tr * 1e-9 + $th - 1e-12}]
-                # the output must have settled within 1% of its rail before the next edge
+                # Output settled within 1%
                 set want_r [expr {$sense eq "negative_unate" ? 0 : $vdd}]
                 set want_f [expr {$sense eq "negative_unate" ? $vdd : 0}]
                 if {abs($vro - $want_r) > 0.01 * $vdd || abs($vfo - $want_f) > 0.01 * $vdd} {
                     fail "$tag: load $load: output not settled by the window's end ($vro, $vfo)"
                 }
                 set cl [expr {$load * 1e-12}]
-                # energy delivered by the supplies (a source's current is negative when it delivers)
+                # Energy from the supplies
                 set er [expr {-($vdd * ($qrd - $ird * $w) + $vb * ($qrb - $irb * $w))}]
                 set ef [expr {-($vdd * ($qfd - $ifd * $w) + $vb * ($qfb - $ifb * $w))}]
                 if {$sense eq "negative_unate"} {
@@ -256,7 +242,7 @@ if {[dict get $info kind] eq "logic"} {
                 }
                 set cr [expr {-($qri - $iri * $w) / $vdd}]
                 set cf [expr {($qfi - $ifi * $w) / $vdd}]
-                # ns, pJ, pF
+                # Units ns, pJ, pF
                 dict lappend tab d_ir [expr {$d_ir * 1e9}]
                 dict lappend tab d_if [expr {$d_if * 1e9}]
                 dict lappend tab s_ir [expr {$s_ir * 1e9}]
@@ -275,6 +261,7 @@ if {[dict get $info kind] eq "logic"} {
     dict set result loads $loads
 }
 
+# --- Figures ---------------------------------------------------------------
 set f [open $out.tmp w]
 puts $f "# written by char/char.tcl: $cell at $corner"
 puts $f $result

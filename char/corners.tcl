@@ -1,24 +1,22 @@
-# Operating conditions of every ngspice run of the project: the characteriser (char/),
-# the leakage study (study/) and the benches. The corners are the locked specification's
-# (signoff/isotap.limits.toml); nothing here retypes them.
-#
-#   source char/corners.tcl
-#   corners::read signoff/isotap.limits.toml   -> list of corner names, in file order
-#   corners::get tt vdd                         -> 1.2  (keys: name process vdd temp lib)
-#   corners::model_lib tt                       -> "mos_tt" (section of the kit's cornerMOSlv.lib)
-#   corners::bias_v tt                          -> BIAS voltage at that corner
+# ==========================================================================
+# corners.tcl   Operating conditions of every ngspice run
+# ==========================================================================
+# The characteriser (char/), the leakage study (study/) and the benches all take their
+# corners from the locked specification, signoff/isotap.limits.toml; nothing here retypes
+# them.
 
 namespace eval corners {
     variable c
     array set c {}
     variable names {}
-    # BIAS, the shared CML tail-bias rail, is held at half the supply in every run: a stated
+    # Hold BIAS, the shared CML tail-bias rail, at half the supply in every run: a stated
     # bench parameter, the same as signoff's [library] bias key.
     variable bias_frac 0.5
 }
 
-# A small reader for the [[corner]] tables of a limits file: key = number or "string" or
-# ["list"]. Any other line inside a [[corner]] table is an error, never skipped.
+# --- Limits file -----------------------------------------------------------
+# The [[corner]] tables, key = number or "string" or ["list"]; returns the corner names in
+# file order. Any other line inside a [[corner]] table is an error, never skipped.
 proc corners::read {path} {
     variable c
     variable names
@@ -75,19 +73,22 @@ proc corners::read {path} {
     return $out
 }
 
+# --- Corner keys -----------------------------------------------------------
+# Keys name process vdd temp lib, and any other of the table
 proc corners::get {name key} {
     variable c
     if {![info exists c($name,$key)]} { error "corners: no corner $name or no key $key" }
     return $c($name,$key)
 }
 
-# The kit's MOS corner section; only the processes the kit's cornerMOSlv.lib holds.
+# Section of the kit's cornerMOSlv.lib, e.g. mos_tt
 proc corners::model_lib {name} {
     set p [get $name process]
     if {$p ni {tt ss ff sf fs}} { error "corners: corner $name: process $p not in cornerMOSlv.lib" }
     return "mos_$p"
 }
 
+# BIAS voltage
 proc corners::bias_v {name} {
     variable bias_frac
     return [expr {$bias_frac * [get $name vdd]}]

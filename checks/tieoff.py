@@ -1,37 +1,35 @@
 #!/usr/bin/env python3
-"""Tie-off check of extracted SPICE netlists (flat, one .subckt each, as `signoff extract`
-writes them; a routed block's netlist too).
-
-    python3 checks/tieoff.py [--tied] [--power NAME ...] [--ground NAME ...] NETLIST [NETLIST ...]
-
-Fails on
-  1. a MOS gate on a supply net (--power, default VDD; --ground, default VSS);
-  2. a MOS gate net with no driver and no port: the net, after joining nets through wires
-     (R, kit resistors, ntap1/ptap1 ties), touches no MOS source or drain and is no port;
-  3. with --tied only (blocks and arrays whose ties are inside): a MOS body that reaches no
-     rail: an nmos body must be on a ground net, a pmos body on a power net.
-Prints one line per finding and one "tieoff: ok CELL (N MOS)" per clean subckt; exits 0 when
-all pass, 1 on any finding, 2 when an input can't be read (file and line on stderr).
-Python 3 standard library only.
-"""
+# ==========================================================================
+# tieoff.py   MOS gates and bodies of extracted netlists
+# ==========================================================================
 
 import argparse
 import re
 import sys
 
-# The kit's MOS models: the kind decides which rail the body must reach.
-MOS = {"sg13_lv_nmos": "n", "sg13_hv_nmos": "n", "sg13_lv_pmos": "p", "sg13_hv_pmos": "p"}
-# Other kit models an extracted netlist holds: (what it is, allowed node counts).
-# Ties join nets (they are how a well reaches its rail); resistors join their two ends;
-# antenna diodes are neither a wire nor a driver.
-OTHER = {"ntap1": ("wire", (2,)), "ptap1": ("wire", (2,)),
-         "dantenna": ("diode", (2,)), "dpantenna": ("diode", (2,)),
-         "rsil": ("wire", (2, 3)), "rppd": ("wire", (2, 3)), "rhigh": ("wire", (2, 3))}
+# Check gates here: signoff leaves them out ("Not checked: ... gates that float in the
+# schematic too", `signoff help drawn`).
 
-# Node names as Magic writes them: label1x, w_n48_504#, a/b.c, bus[3].
+DESCRIPTION = ("Tie-off check of extracted SPICE netlists (flat, one .subckt each). Fails on a "
+               "MOS gate on a power or ground net; on a gate net that, joined through R, kit "
+               "resistors and ntap1, ptap1 ties, reaches no MOS source or drain and no port; and "
+               "with --tied, on a MOS body off its rail (nmos: ground, pmos: power). Exit 0 when "
+               "all pass, 1 on any finding, 2 when an input can't be read.")
+
+# --- Kit models -----------------------------------------------------------
+# MOS kind, which decides the rail a body must reach
+MOS = {"sg13_lv_nmos": "n", "sg13_hv_nmos": "n", "sg13_lv_pmos": "p", "sg13_hv_pmos": "p"}
+# Other models: what each is, allowed node counts. Ties join a well to its rail, resistors
+# their two ends; antenna diodes are neither a wire nor a driver.
+OTHER = {"ntap1":    ("wire", (2,)),   "ptap1":     ("wire", (2,)),   "rsil": ("wire", (2, 3)),
+         "dantenna": ("diode", (2,)),  "dpantenna": ("diode", (2,)),  "rppd": ("wire", (2, 3)),
+         "rhigh":    ("wire", (2, 3))}
+
+# Node names as Magic writes them: label1x, w_n48_504#, a/b.c, bus[3]
 NODE = re.compile(r"^[A-Za-z0-9_#/.\[\]<>:!-]+$")
 
 
+# --- Reading --------------------------------------------------------------
 class ReadError(Exception):
     """The netlist can't be read: the check must not pass or skip it."""
 
@@ -51,7 +49,7 @@ def logical_lines(text, path):
     out = []  # [line number, text]
     for n, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
-        # an inline comment starts with a $ token (Magic: "C16 a sub 0.27f $ **FLOATING")
+        # Inline comment: a $ token onward (Magic: "C16 a sub 0.27f $ **FLOATING")
         line = re.sub(r"(^|\s)\$.*", "", line).strip()
         if not line or line.startswith("*"):
             continue
@@ -62,7 +60,7 @@ def logical_lines(text, path):
         else:
             out.append([n, line])
     for n, line in out:
-        # "w = 1u" is "w=1u": keep a parameter one token
+        # Parameter as one token: "w = 1u" is "w=1u"
         yield n, re.sub(r"\s*=\s*", "=", line).split()
 
 
@@ -81,7 +79,7 @@ def parse(text, path="<text>"):
                 raise ReadError(path, n, f".subckt inside .subckt {cur.name} (no .ends)")
             if len(tok) < 2:
                 raise ReadError(path, n, ".subckt without a name")
-            # parameters after the ports (key=value, "params:") are no ports
+            # Ports, without the parameters after them (key=value, "params:")
             ports = [t for t in tok[2:] if "=" not in t and t.lower() != "params:"]
             nodes(ports, path, n)
             cur = Subckt(tok[1], ports, path, n)
@@ -106,6 +104,18 @@ def parse(text, path="<text>"):
     return subckts
 
 
+def read(path):
+    try:
+        with open(path, "rb") as f:
+            data = f.read()
+    except OSError as err:
+        raise ReadError(path, None, f"cannot read: {err.strerror}")
+    try:
+        return parse(data.decode("utf-8"), path)
+    except UnicodeDecodeError as err:
+        raise ReadError(path, data[:err.start].count(b"\n") + 1, "not a text file")
+
+
 def nodes(names, path, n):
     for name in names:
         if not NODE.match(name):
@@ -117,20 +127,15 @@ def element(cur, tok, path, n):
     """Add one C, R, D, M or X line to the subckt."""
     kind = tok[0][0].lower()
     pos = [t for t in tok[1:] if "=" not in t]  # nodes, then value or model
-    if kind == "c":
-        # two nodes and a value: a capacitance joins no nets
+    if kind in "cd":
+        # C and D: two nodes, then a value or model; neither joins nor drives a net
         if len(pos) < 3:
-            raise ReadError(path, n, f"{tok[0]}: a C needs two nodes and a value")
+            raise ReadError(path, n, f"{tok[0]}: needs two nodes and a value or model")
         nodes(pos[:2], path, n)
     elif kind == "r":
         if len(pos) < 2:
             raise ReadError(path, n, f"{tok[0]}: an R needs two nodes")
         cur.wires.append(tuple(nodes(pos[:2], path, n)))
-    elif kind == "d":
-        # a diode is no driver and no wire: check its nodes only
-        if len(pos) < 3:
-            raise ReadError(path, n, f"{tok[0]}: a D needs two nodes and a model")
-        nodes(pos[:2], path, n)
     else:  # M or X: nodes, then the model
         if len(pos) < 2:
             raise ReadError(path, n, f"{tok[0]}: no nodes and model")
@@ -138,7 +143,8 @@ def element(cur, tok, path, n):
         m = model.lower()
         if m in MOS:
             if len(ns) != 4:
-                raise ReadError(path, n, f"{tok[0]} {model}: {len(ns)} nodes, a MOS has 4 (d g s b)")
+                raise ReadError(path, n, f"{tok[0]} {model}: {len(ns)} nodes, "
+                                         "a MOS has 4 (d g s b)")
             cur.mos.append((tok[0], model, MOS[m], *ns))
         elif kind == "x" and m in OTHER:
             what, counts = OTHER[m]
@@ -151,11 +157,11 @@ def element(cur, tok, path, n):
             raise ReadError(path, n, f"{tok[0]}: unknown model {model}")
 
 
+# --- Check ----------------------------------------------------------------
 def check(sub, power=("VDD",), ground=("VSS",), tied=False):
     """Return the findings of one subckt as strings "INSTANCE MODEL what is wrong"."""
     parent = {}
-
-    # SPICE names are case-insensitive: VDD and vdd are one net
+    # Net union; SPICE names are case-insensitive, so VDD and vdd are one net
     def find(a):
         a = a.lower()
         parent.setdefault(a, a)
@@ -167,8 +173,7 @@ def check(sub, power=("VDD",), ground=("VSS",), tied=False):
     for a, b in sub.wires:
         parent[find(a)] = find(b)
 
-    def rail(node, names):
-        """The first of names on node's net, or None."""
+    def rail(node, names):  # the first of names on node's net, or None
         return next((r for r in names if find(r) == find(node)), None)
 
     def net(node, r):
@@ -188,60 +193,46 @@ def check(sub, power=("VDD",), ground=("VSS",), tied=False):
         want, wrong = (ground, power) if kind == "n" else (power, ground)
         bad = rail(b, wrong)
         if bad:
-            need = "an nmos body must reach a ground" if kind == "n" else \
-                "a pmos body must reach a power"
+            need = ("an nmos body must reach a ground" if kind == "n"
+                    else "a pmos body must reach a power")
             found.append(f"{who} body on {net(b, bad)}: {need} net")
         elif not rail(b, want):
             found.append(f"{who} body on {b} reaches no rail")
     return found
 
 
-def read(path):
-    try:
-        with open(path, "rb") as f:
-            data = f.read()
-    except OSError as err:
-        raise ReadError(path, None, f"cannot read: {err.strerror}")
-    try:
-        text = data.decode("utf-8")
-    except UnicodeDecodeError as err:
-        raise ReadError(path, data[:err.start].count(b"\n") + 1, "not a text file")
-    return parse(text, path)
-
-
+# --- Command line ---------------------------------------------------------
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="Tie-off check of extracted SPICE netlists.")
+    ap = argparse.ArgumentParser(description=DESCRIPTION)
     ap.add_argument("--tied", action="store_true",
                     help="also check that every MOS body reaches its rail (blocks, arrays)")
-    ap.add_argument("--power", action="append", metavar="NAME",
-                    help="a power net name (repeatable; default VDD)")
-    ap.add_argument("--ground", action="append", metavar="NAME",
-                    help="a ground net name (repeatable; default VSS)")
+    for option, default in (("--power", "VDD"), ("--ground", "VSS")):
+        ap.add_argument(option, action="append", metavar="NAME",
+                        help=f"a {option[2:]} net name (repeatable; default {default})")
     ap.add_argument("netlist", nargs="+")
     args = ap.parse_args(argv)
     power, ground = args.power or ["VDD"], args.ground or ["VSS"]
 
-    # read every input first: a run with an unreadable input prints no ok line
+    # Read every input first: a run with an unreadable input prints no ok line
     subckts, errors = [], []
     for path in args.netlist:
         try:
             subckts += read(path)
         except ReadError as err:
             errors.append(err)
-    for err in errors:
-        print(f"tieoff: ERROR {err}", file=sys.stderr)
     if errors:
+        print("\n".join(f"tieoff: ERROR {err}" for err in errors), file=sys.stderr)
         return 2
 
     failed = False
     for sub in subckts:
         found = check(sub, power, ground, args.tied)
-        for f in found:
-            print(f"tieoff: FAIL {sub.name}: {f}")
         failed = failed or bool(found)
+        for line in found:
+            print(f"tieoff: FAIL {sub.name}: {line}")
         if not found:
-            print(f"tieoff: ok {sub.name} ({len(sub.mos)} MOS"
-                  f"{': no MOS to check' if not sub.mos else ''})")
+            empty = ": no MOS to check" if not sub.mos else ""
+            print(f"tieoff: ok {sub.name} ({len(sub.mos)} MOS{empty})")
     return 1 if failed else 0
 
 

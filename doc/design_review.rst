@@ -1,74 +1,117 @@
-Second design review
-====================
+Design review
+=============
 
-Cases found by reading the design and the specification, with no simulation behind them.
-Each case below held for the design as first written; each stood as a row of
-``signoff/pending`` until the part that carries its rule was built (the block issue built
-both).
-The first review's findings R1 to R12 and what covers each are in ``docs/review.md``.
+1. Findings
+-----------
 
-Case 1: the row-end ties hide a tap that has lost its contact
--------------------------------------------------------------
+The table below holds every finding of the two design reviews of the library: R1 to R12
+from the first, R13 and R14 (cases 1 and 2) from the second. Each row gives the failing
+case, its severity, the fix or the reason there is none yet, and the test or run that
+covers it now. A finding whose part is not built yet stays a row of ``signoff/pending``
+under the key named in its last column.
 
-Every row ends in a ``biasend`` with its own NWell and substrate ties, and every row cell
-carries the template's NWell band, so the NWell of a row is one piece from end to end.
-With the NWell tie's contact taken out of the tap master, each PMOS body still extracts
-as VDD through the end ties, so a body comparison in the routed block passes; a tie-off
-check that asks only whether each well reaches its rail passes too. The same holds for a
-missing substrate contact. A tap could then ship with no working tie, and the middle of a
-long row would lie up to half the row length from a tie, against the 20 um of LU.a and
-LU.b.
+Severity: *high*, a shipped cell or block would be wrong on silicon and no check would
+say so; *medium*, a figure or a check would be wrong or missing, but signoff or a later
+step would still see the fault; *low*, a test would be weaker than it claims.
 
-Rule carried by the parts: the tie contact check (``checks/tie_contacts.py``) requires
-every ntap1 and ptap1 tie to reach its rail through contacts of its own, instance by
-instance, on each cell's GDS and on the routed block's.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 35 35
 
-Why ``routed`` cannot see either fault. signoff's routed check compares, for each
-transistor, the net its body lands on in the block's extracted netlist, and its extraction
-turns every tie into a plain wire between the well and the metal over the tie. A row's
-NWell is one region from end to end, since every row cell carries the template's NWell
-band, and the rows of a flipped pair share it; the biasends at both ends of every row tie
-that region to VDD through their own contacts. So with the tap's NWell contact removed,
-every PMOS body still extracts on VDD. The substrate is one region under the whole block,
-tied to VSS by every biasend, so with the tap's substrate contact removed every NMOS body
-still extracts on VSS. The comparison sees which net a body is on, not how far it lies from
-a working tie, so neither fault changes anything it can see. A row without biasends would
-not help with the substrate case either, because the other rows' ties still hold the one
-substrate region.
-
-How the faults are caught (``tests/faults/tap_no_substrate_contact.patch`` and
-``tap_no_nwell_contact.patch``, signoff's faults check):
-
-=============================  ==========================================================
-fault                          fails
-=============================  ==========================================================
-tap: substrate tie's Cont gone tie contact check on the tap (``make tie-contacts``) and on
-                               the routed block (``make tie-contacts-block``, every tap
-                               instance named); every drawn check of signoff passes it
-tap: NWell tie's Cont gone     signoff drc on the tap (LU.a: signoff places each row cell
-                               between taps); tie contact check on the tap and on the block
-=============================  ==========================================================
-
-Settled: the per-instance rule catches both faults on the block, so the tap-and-inverter
-row without row-end cells is not built and ``plan:block:tapless-row`` is dropped. The check
-reads where a tie's contact is, not how far a device lies from a tie: the routed block's
-distance from each cell to its row's ties is held by the routed-database test
-(``tests/test_routed_db.py``), and LU.a and LU.b by signoff's drc on the routed block.
-
-Case 2: nothing joins the supply rails of different rows
---------------------------------------------------------
-
-The block as first designed gives VDD and VSS only Metal1 followpins; only BIAS gets
-vertical straps and a block pin. In a block of four rows the two VDD rails have no
-connection and their NWells are separate; the VSS rails meet only through substrate ties,
-which an LVS that joins nets through the substrate may accept. One row's ground current
-would then flow through the substrate, and the proof block would show users a supply grid
-they must not copy.
-
-Rule carried by the block: vertical Metal4 VDD and VSS straps with Via1 to Via3 stacks to
-every rail of their net and block pins, and a routed-database test that each supply is
-one net through metal alone. Built in ``block/flow.tcl``: pdngen puts 1.2 um Metal4 straps
-at a 24 um pitch with Via1-Via3 stacks on every rail of their net and promotes them to
-block pins; ``tests/test_routed_db.py`` reads the routed database and finds each of VDD,
-VSS and BIAS one piece through metal and vias, and a copy with every Metal4 VDD strap
-removed falls apart.
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1: the bias lines of the rows are never joined in the block
+     - high
+     - ``biasend`` lifts the bias line through Via1 to Via3 to a Metal4 BIAS pin; the
+       block flow lays a Metal4 strap over each column of biasend pins, the left one a
+       BIAS block pin.
+     - ``bias_array`` in signoff ``lvs`` (BIAS one net); fault ``fill1_bias_along_array``;
+       ``make routed-db-check`` (BIAS one piece through metal and vias) with the copies of
+       ``tests/test_routed_db.py`` that remove one row's biasend stacks.
+   * - R2: filler_placement need not place every support cell
+     - medium
+     - ``block/netlist.tcl`` places one instance of each support cell by name; the decaps,
+       the bias decap and the other fills follow their cells.
+     - signoff ``routed`` ("the block uses every row cell as now drawn"); the cells not
+       drawn yet: ``plan:cell:*``.
+   * - R3: the diode study would measure model artefacts
+     - medium
+     - Not built yet: a single-device scaling probe, two gmin values, a fit of area,
+       perimeter and device terms, and an order check with devices rising while the
+       perimeter falls.
+     - ``plan:study:diode-scaling``, ``plan:check:diode-order``.
+   * - R4: the leakage agreement compared unlike currents
+     - high
+     - Both the characteriser and the study take -sum(V x I) over every source (VDD, VSS,
+       BIAS, each input driver) at gmin 1e-15 on the netlist signoff extracts.
+     - ``tests/test_study.py`` (the inverter at A=0: the input driver's share and a second
+       simulation of its two transistors); signoff ``arcs``.
+   * - R5: no check re-simulates the Liberty's leakage entries
+     - medium
+     - ``checks/leakage_agreement.py`` holds every entry, each state from the Verilog
+       inputs, and cell_leakage_power against the study's mean.
+     - ``make leakage-check`` with ``tests/test_leakage_agreement.py``; faults
+       ``inv_1_leakage_state_doubled`` and ``inv_1_cell_leakage_doubled``; the NAND2 faults:
+       ``plan:fault:nand2-leakage-doubled``.
+   * - R6: the NAND2 swap fault as first written is not caught
+     - low
+     - Not built yet: swap every A=0/A=1 pair at both corners; the lone B=0 swap at tt is a
+       listed miss if not caught.
+     - ``plan:fault:nand2-leakage-swap``.
+   * - R7: cells with no logic are signed off unjudged
+     - medium
+     - A ``[[bench]]`` deck and ``[[spec]]`` rows for every cell with no signal pin, the
+       limit from the kit's fill cells (0 in a 1 pW unit).
+     - signoff ``spec`` on ``tap``, ``fill1``, ``biasend`` and ``bias_array`` at both
+       corners; ``tests/test_benches.py``; the decaps, diodes and other fills:
+       ``plan:cell:*``.
+   * - R8: the tap pitch given to tapcell is doubled
+     - high
+     - ``tap_distance`` is 14.4 um, passed to tapcell as ``-distance``, with ``biasend`` at
+       the row ends.
+     - ``tests/test_template.py`` (the arithmetic bound from LU.a and LU.b, with a case just
+       past it); signoff ``routed`` DRC runs LU.a and LU.b on tapcell's real placement.
+   * - R9: the rail width blocks the first Metal1 track
+     - medium
+     - Metal1 tracks at 0.21 + k x 0.42 um; the rail clears the first signal track by M1.e;
+       the Metal2 tracks under the bias line are the bias line's.
+     - ``tests/test_template.py`` (the widest rail that clears the track, the limit cases
+       of ``rail_w``, ``bias_y`` and ``pin_track_min``); the router ends with 0 violations
+       and signoff ``routed`` DRC passes.
+   * - R10: ANTP's well spacing is bound to the wrong rule
+     - medium
+     - Not built yet: separate names for NW.d and NW.e, and the minus-one-step fault in both
+       matrices.
+     - ``plan:rules:mdr``, ``plan:variants:antp``, ``plan:fault:variant-mdr-minus``.
+   * - R11: a bias line moved across the row escapes DRC and LVS
+     - medium
+     - ``checks/template_cells.py`` holds every band of every row cell's GDS to the
+       template.
+     - ``make template-check`` with ``tests/test_template_cells.py``; faults
+       ``fill1_bias_across``, ``fill1_bias_along_abutment`` and ``fill1_bias_along_array``;
+       fill4's two faults: ``plan:fault:bias-*-fill4``.
+   * - R12: a well label can make a missing tie look whole
+     - high
+     - No cell labels a well; the tap faults are planted against the tie contact check.
+     - signoff ``lvs`` on every row cell; faults ``tap_no_substrate_contact`` and
+       ``tap_no_nwell_contact`` (tie contact check); the expected drc catch does not
+       happen: ``isotap:faults:tap_no_nwell_contact_drc``.
+   * - R13 (case 1): the row-end ties hide a tap that has lost its contact, because the
+       extraction turns every tie into a wire and the biasends tie each row's NWell and the
+       substrate
+     - high
+     - ``checks/tie_contacts.py`` requires every ntap1 and ptap1 tie to reach its rail
+       through Cont shapes of its own, instance by instance.
+     - ``make tie-contacts`` and ``make tie-contacts-block`` with
+       ``tests/test_tie_contacts.py``; faults ``tap_no_substrate_contact``,
+       ``tap_no_substrate_contact_block``, ``tap_no_nwell_contact``,
+       ``tap_no_nwell_contact_block``.
+   * - R14 (case 2): nothing joins the supply rails of different rows
+     - high
+     - pdngen lays 1.2 um Metal4 VDD and VSS straps at a 24 um pitch with Via1 to Via3
+       stacks to every rail of their net, promoted to block pins.
+     - ``make routed-db-check`` (VDD and VSS one piece each through metal and vias) with
+       the copy of ``tests/test_routed_db.py`` that removes every Metal4 VDD strap;
+       signoff ``routed`` LVS.

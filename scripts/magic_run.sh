@@ -19,7 +19,7 @@ rm -rf "$run"
 for v in "${views[@]}"; do rm -f "build/$v/$name.$v"; mkdir -p "build/$v"; done
 mkdir -p "$run/out"
 
-# --- Magic -------------------------------------------------------------------
+# --- Magic -----------------------------------------------------------------
 # The run's limit is a safety net against a hung tool, not a measurement.
 ( cd "$run" && ISOTAP_OUT=$root/$run/out ISOTAP_SCRIPT=$root/$script \
     timeout 300 magic -dnull -noconsole -rcfile "$magicrc" "$root/cells/run.tcl" \
@@ -46,7 +46,7 @@ if [ -n "$cause" ]; then
   exit 1
 fi
 
-# --- Views into place --------------------------------------------------------
+# --- Views into place ------------------------------------------------------
 built=()
 for v in "${views[@]}"; do
   mv "$run/out/$name.$v" "build/$v/$name.$v" || exit 1

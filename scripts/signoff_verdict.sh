@@ -2,20 +2,20 @@
 # ==========================================================================
 # signoff_verdict.sh   Sign off every configuration, verdict last
 # ==========================================================================
-# Exits 1 unless every run's last line is SIGNOFF PASS or SIGNOFF OPEN: a FAIL, an ERROR, a
-# PARTIAL or a run with no verdict line fails. Reports go to build/signoff-NAME.out.
 set -u
 [ $# -ge 1 ] || { echo "scripts/signoff_verdict.sh: needs at least one configuration" >&2; exit 2; }
 command -v signoff >/dev/null || { echo "signoff: not on PATH" >&2; exit 1; }
 mkdir -p build
 fail=0
 
-# --- Open list ---------------------------------------------------------------
-# Printed first, so that each configuration's verdict is what the run ends on.
+# --- Open list -------------------------------------------------------------
+# Print it first, so that the run ends on a configuration's verdict.
 echo "== signoff/pending"
 if [ -f signoff/pending ]; then cat signoff/pending; else echo "signoff/pending: missing" >&2; fail=1; fi
 
-# --- One run a configuration -------------------------------------------------
+# --- One run a configuration -----------------------------------------------
+# Signed off: SIGNOFF PASS or SIGNOFF OPEN with exit 0
+# Anything else fails: FAIL, ERROR, PARTIAL, no verdict line
 for c in "$@"; do
   out=build/signoff-$(basename "$c" .toml).out
   signoff run "$c" >"$out" 2>&1

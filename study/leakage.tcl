@@ -1,29 +1,18 @@
-#!/usr/bin/env tclsh
-# Leakage study: standby leakage of each row cell at each corner of the locked
-# specification, from DC operating points of the netlist signoff extracts.
-#
-#   tclsh study/leakage.tcl [-limits FILE] [-netlists DIR] [-verilog DIR] OUTDIR CELL [CELL ...]
-#
-# Defaults: -limits signoff/isotap.limits.toml, -netlists build/extracted, -verilog cells
-# (relative to the repository). Writes OUTDIR/leakage.csv and OUTDIR/leakage-table.md; one
-# ngspice run folder per cell and corner under OUTDIR/run/, runs one after another.
-#
-# Leakage power is -sum(V x I) over every voltage source: VDD, VSS, BIAS and each input's own
-# driver (design review R4: gate tunnelling current leaves through the input driver). The
-# inputs are the Verilog model's, in declaration order; every one of their 2^n states gets an
-# operating point; outputs are left open. This deck is written here and nowhere else: the
-# study is the independent run that the leakage agreement check holds the Liberty against.
-# Any ngspice error, a missing file or a missing number stops the study with exit 1.
+# ==========================================================================
+# leakage.tcl   Standby leakage of each row cell and corner
+# ==========================================================================
 
 set here [file dirname [file normalize [info script]]]
 set repo [file dirname $here]
 source [file join $repo char corners.tcl]
+source [file join $repo char states.tcl]
 
 proc fail {msg} {
     puts stderr "study/leakage.tcl: $msg"
     exit 1
 }
 
+# Text of a file
 proc slurp {path what} {
     if {[catch {open $path r} f]} { fail "$what $path: can't read" }
     set text [read $f]
@@ -31,54 +20,8 @@ proc slurp {path what} {
     return $text
 }
 
-# The input pins of module CELL in a Verilog model, in declaration order. Plain scalar
-# declarations only (input A; input A, B; or in an ANSI port list); a bus, an inout or
-# a second module is an error, never guessed at.
-proc verilog_inputs {path cell} {
-    set text [slurp $path "Verilog"]
-    regsub -all {/\*.*?\*/} $text " " text
-    regsub -all {//[^\n]*} $text " " text
-    set mods [regexp -all -inline {\mmodule\s+([A-Za-z_][A-Za-z0-9_$]*)} $text]
-    set names {}
-    foreach {- m} $mods { lappend names $m }
-    if {$names ne [list $cell]} { fail "$path: expected one module $cell, found [list $names]" }
-    if {[regexp {\minout\M} $text]} { fail "$path: inout pin: not a leakage state input" }
-    set inputs {}
-    # everything from an input keyword up to the next ; or ) or direction keyword
-    foreach {- decl} [regexp -all -inline {\minput\M([^;)]*)} $text] {
-        regsub {\m(output|inout)\M.*$} $decl "" decl
-        if {[string first {[} $decl] >= 0} { fail "$path: bus input ($decl): not supported" }
-        regsub -all {\m(wire|reg|logic)\M} $decl " " decl
-        foreach name [split $decl ,] {
-            set name [string trim $name]
-            if {$name eq ""} continue
-            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
-                fail "$path: input \"$name\": can't read"
-            }
-            if {$name in $inputs} { fail "$path: input $name declared twice" }
-            lappend inputs $name
-        }
-    }
-    return $inputs
-}
-
-proc verilog_outputs {path} {
-    set text [slurp $path "Verilog"]
-    regsub -all {/\*.*?\*/} $text " " text
-    regsub -all {//[^\n]*} $text " " text
-    set outs {}
-    foreach {- decl} [regexp -all -inline {\moutput\M([^;)]*)} $text] {
-        regsub {\m(input|inout)\M.*$} $decl "" decl
-        regsub -all {\m(wire|reg|logic)\M} $decl " " decl
-        foreach name [split $decl ,] {
-            set name [string trim $name]
-            if {$name ne ""} { lappend outs $name }
-        }
-    }
-    return $outs
-}
-
-# The ports of .subckt CELL in an extracted netlist (+ continuation lines joined).
+# --- Readers ---------------------------------------------------------------
+# Ports of .subckt CELL, continuation lines joined
 proc subckt_ports {path cell} {
     set text [slurp $path "netlist"]
     regsub -all {\n\+} $text " " text
@@ -96,17 +39,37 @@ proc subckt_ports {path cell} {
     return $found
 }
 
-# Liberty when form of state k over the inputs: the first input is the most significant bit.
-proc state_name {inputs k} {
-    set n [llength $inputs]
-    set terms {}
-    for {set i 0} {$i < $n} {incr i} {
-        set bit [expr {($k >> ($n - 1 - $i)) & 1}]
-        lappend terms [expr {$bit ? "" : "!"}][lindex $inputs $i]
-    }
-    return [join $terms &]
+# Path as typed from the repository root
+proc from_repo {path} {
+    global repo
+    set path [file normalize $path]
+    if {[string first $repo/ $path] == 0} { return [string range $path [string length $repo/] end] }
+    return $path
 }
 
+# Commit of the sources, and the files of the work tree that differ from it
+proc source_commit {} {
+    global repo env
+    # Keep git from writing its index: a run copy may point GIT_DIR at another tree's.
+    set env(GIT_OPTIONAL_LOCKS) 0
+    if {[catch {exec git -C $repo rev-parse --short=12 HEAD 2>/dev/null} head]} {
+        return "no commit, outside a git work tree"
+    }
+    if {[catch {exec git -C $repo status --porcelain --untracked-files=all -- \
+            study char cells template signoff 2>/dev/null} status]} {
+        fail "git status: $status"
+    }
+    set dirty {}
+    foreach line [split $status \n] {
+        if {$line ne ""} { lappend dirty [string range $line 3 end] }
+    }
+    if {$dirty eq {}} { return "commit $head" }
+    set shown [join [lrange $dirty 0 7] ", "]
+    if {[llength $dirty] > 8} { append shown " and [expr {[llength $dirty] - 8}] more" }
+    return "commit $head with a work tree that differs in $shown"
+}
+
+# --- Formats ---------------------------------------------------------------
 proc g6 {x} {
     if {$x == 0} { return 0 }
     return [format %.6g $x]
@@ -117,13 +80,18 @@ proc g4 {x} {
     return [format %.4g $x]
 }
 
-# One deck for one cell at one corner: every input state is its own operating point.
-# Returns a list of {state power_pw i_vdd_pa i_vss_pa i_bias_pa i_inputs_pa}.
+# --- Operating points ------------------------------------------------------
+# Keep this deck apart from char/char.tcl's: the study is the independent run that
+# checks/leakage_agreement.py holds the Liberty against. One deck a cell and corner, one
+# operating point an input state; returns {state power_pw i_vdd_pa i_vss_pa i_bias_pa
+# i_inputs_pa} a state.
 proc run_cell {cell corner netlist inputs ports rundir} {
-    set vdd [corners::get $corner vdd]
-    set bias [corners::bias_v $corner]
+    set vdd    [corners::get $corner vdd]
+    set bias   [corners::bias_v $corner]
     set supply [dict create VDD $vdd VSS 0 BIAS $bias]
+    set states [states::enumerate $inputs]
 
+    # Run folder
     file delete -force $rundir
     file mkdir $rundir
     set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
@@ -131,15 +99,17 @@ proc run_cell {cell corner netlist inputs ports rundir} {
     file copy $spiceinit [file join $rundir .spiceinit]
     file copy $netlist [file join $rundir $cell.spice]
 
+    # Deck
     set d {}
     lappend d "* isotap leakage study: $cell at corner $corner (study/leakage.tcl)"
     lappend d ".lib cornerMOSlv.lib [corners::model_lib $corner]"
     lappend d ".include $cell.spice"
-    # default gmin 1e-12 would add 1 pA per volt per junction element: far above a cell's leakage
+    # Lower gmin: the default 1e-12 adds 1 pA per volt per junction element, far above a
+    # cell's leakage.
     lappend d ".option gmin=1e-15"
     lappend d ".temp [corners::get $corner temp]"
     lappend d "xdut $ports $cell"
-    # source names: vsup_<rail> for the rails, vin_<pin> for each input driver
+    # Sources vsup_RAIL and vin_PIN
     set sources {}
     foreach rail {VDD VSS BIAS} {
         lappend d "vsup_$rail $rail 0 dc [dict get $supply $rail]"
@@ -153,19 +123,19 @@ proc run_cell {cell corner netlist inputs ports rundir} {
     lappend d "set num_threads=1"
     lappend d "set rndseed=1"
     lappend d "set numdgt=15"
-    set nstates [expr {1 << [llength $inputs]}]
-    for {set k 0} {$k < $nstates} {incr k} {
-        set n [llength $inputs]
-        for {set i 0} {$i < $n} {incr i} {
-            set bit [expr {($k >> ($n - 1 - $i)) & 1}]
-            lappend d "alter vin_[lindex $inputs $i] dc=[expr {$bit ? $vdd : 0}]"
+    set k 0
+    foreach state $states {
+        foreach {pin bit} [lindex $state 1] {
+            lappend d "alter vin_$pin dc=[expr {$bit ? $vdd : 0}]"
         }
         lappend d "echo @state $k"
-        # no vector of an earlier state may stand in for a failed operating point
+        # Destroy the vectors first, so none of an earlier state stands in for a failed
+        # operating point.
         lappend d "destroy all"
         lappend d "op"
         lappend d "echo @plot \$curplot"
         lappend d "print [join [lmap s $sources {set s "$s#branch"}] { }]"
+        incr k
     }
     lappend d "echo @done"
     lappend d ".endc"
@@ -175,6 +145,7 @@ proc run_cell {cell corner netlist inputs ports rundir} {
     puts $f [join $d \n]
     close $f
 
+    # Run
     set log [file join $rundir ngspice.log]
     set ::env(PDK) ihp-sg13g2
     set here [pwd]
@@ -190,7 +161,7 @@ proc run_cell {cell corner netlist inputs ports rundir} {
         }
     }
 
-    # read back: after "@state k", one "name = value" line per source
+    # Read back: after "@state k", one "name = value" line a source
     set cur -1
     array set val {}
     foreach line [split $text \n] {
@@ -213,8 +184,11 @@ proc run_cell {cell corner netlist inputs ports rundir} {
     }
     if {[string first "@done" $text] < 0} { fail "$cell $corner: ngspice stopped early, see $log" }
 
+    # Power and currents of each state
     set rows {}
-    for {set k 0} {$k < $nstates} {incr k} {
+    set k 0
+    foreach state $states {
+        lassign $state when bits
         if {![info exists val($k,plot)]} {
             fail "$cell $corner: state $k: no operating point, see $log"
         }
@@ -228,28 +202,29 @@ proc run_cell {cell corner netlist inputs ports rundir} {
         foreach rail {VDD VSS BIAS} {
             set p [expr {$p + [dict get $supply $rail] * $val($k,[string tolower vsup_$rail])}]
         }
-        set n [llength $inputs]
-        for {set i 0} {$i < $n} {incr i} {
-            set pin [lindex $inputs $i]
-            set bit [expr {($k >> ($n - 1 - $i)) & 1}]
+        foreach {pin bit} $bits {
             set v [expr {$bit ? $vdd : 0.0}]
             set ii $val($k,[string tolower vin_$pin])
             set p [expr {$p + $v * $ii}]
             set iin [expr {$iin + $ii}]
         }
-        # a source delivering power carries negative current: -sum(V x I) is the power taken
+        # A source that delivers power carries negative current: -sum(V x I) is the power
+        # taken.
         set p [expr {-$p * 1e12}]
-        lappend rows [list [state_name $inputs $k] $p \
+        lappend rows [list $when $p \
             [expr {$val($k,vsup_vdd) * 1e12}] [expr {$val($k,vsup_vss) * 1e12}] \
             [expr {$val($k,vsup_bias) * 1e12}] [expr {$iin * 1e12}]]
+        incr k
     }
     return $rows
 }
 
-# ---------------------------------------------------------------------------- command line
+# --- Command line ----------------------------------------------------------
+set usage "usage: tclsh study/leakage.tcl \[-limits FILE\] \[-netlists DIR\] \[-verilog DIR\] OUTDIR CELL \[CELL ...\]"
 set limits [file join $repo signoff isotap.limits.toml]
 set netdir [file join $repo build extracted]
-set vdir [file join $repo cells]
+set vdir   [file join $repo cells]
+set command {tclsh study/leakage.tcl}
 set args $argv
 while {[llength $args] && [string match -* [lindex $args 0]]} {
     set opt [lindex $args 0]
@@ -257,34 +232,36 @@ while {[llength $args] && [string match -* [lindex $args 0]]} {
     set v [lindex $args 1]
     set args [lrange $args 2 end]
     switch -- $opt {
-        -limits { set limits $v }
+        -limits   { set limits $v }
         -netlists { set netdir $v }
-        -verilog { set vdir $v }
-        default { fail "unknown option $opt" }
+        -verilog  { set vdir $v }
+        default   { fail "unknown option $opt" }
     }
+    lappend command $opt [from_repo $v]
 }
 if {[llength $args] < 2} {
-    puts stderr "usage: tclsh study/leakage.tcl \[-limits FILE\] \[-netlists DIR\]\
-        \[-verilog DIR\] OUTDIR CELL \[CELL ...\]"
+    puts stderr $usage
     exit 1
 }
 set outdir [file normalize [lindex $args 0]]
 set cells [lrange $args 1 end]
+lappend command [from_repo $outdir] {*}$cells
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { fail "PDK_ROOT is not set" }
 if {[auto_execok ngspice] eq ""} { fail "ngspice: not on PATH" }
 if {[catch {corners::read $limits} corner_names]} { fail $corner_names }
 
-# every input is read before the first run: a missing file fails at once
+# --- Cells -----------------------------------------------------------------
+# Read every input before the first run, so that a missing file fails at once
 array set cellinfo {}
 foreach cell $cells {
     set v [file join $vdir $cell $cell.v]
     set net [file join $netdir $cell.spice]
     if {![file readable $v]} { fail "$cell: Verilog $v missing" }
     if {![file readable $net]} { fail "$cell: netlist $net missing" }
-    set inputs [verilog_inputs $v $cell]
-    set outputs [verilog_outputs $v]
+    if {[catch {states::verilog_pins $v $cell} pins]} { fail $pins }
+    lassign $pins inputs outputs
     set ports [subckt_ports $net $cell]
-    # ngspice node names are case-blind: A and a would be one node
+    # Node names of ngspice are case-blind: A and a would be one node.
     if {[llength [lsort -unique [string tolower $ports]]] != [llength $ports]} {
         fail "$net: ports $ports: two differ only in case"
     }
@@ -302,8 +279,9 @@ foreach cell $cells {
     set cellinfo($cell) [list $net $inputs $ports]
 }
 
+# --- Runs ------------------------------------------------------------------
 file mkdir $outdir
-# a failed run leaves no result behind, not even an older one
+# Delete the results first: a failed run leaves none behind, not even an older one.
 file delete -force [file join $outdir leakage.csv] [file join $outdir leakage-table.md]
 set csv {}
 lappend csv "cell,corner,state,power_pw,i_vdd_pa,i_vss_pa,i_bias_pa,i_inputs_pa"
@@ -322,18 +300,36 @@ foreach cell $cells {
 }
 set csvtext [join $csv \n]
 
-# ---------------------------------------------------------------------------- table
+# --- Table -----------------------------------------------------------------
 set ver "ngspice"
 catch {regexp {ngspice-[0-9.]+} [exec ngspice -v </dev/null] ver}
+if {$command eq [list tclsh study/leakage.tcl build/study {*}$cells]} {
+    set run "`make leakage-table`, which runs `$command`"
+    set csvname doc/leakage-table.csv
+} else {
+    set run "`$command`"
+    set csvname [from_repo $outdir]/leakage.csv
+}
 set t {}
 lappend t "# Standby leakage of the row cells"
 lappend t ""
-lappend t "Generated by study/leakage.tcl ($ver, DC operating points of the netlists that signoff"
-lappend t "extracts, gmin 1e-15). Power P = -sum(V x I) over every voltage source: VDD, VSS, BIAS"
-lappend t "and each input's driver (design review R4); standby current I = P / VDD of the corner."
-lappend t "Outputs open; a state is the Liberty \`when\` of the inputs; \"-\": no input."
+lappend t "Generated by study/leakage.tcl with $ver, from the repository root:"
+lappend t "$run."
+lappend t "Sources: [source_commit]. Every figure below is from that run."
 lappend t ""
-lappend t "Corners as the specification locks them; BIAS at half the supply, a bench parameter."
+lappend t "## 1 Definition"
+lappend t ""
+lappend t "Standby leakage is the DC power of a cell with its inputs held at a rail and its outputs"
+lappend t "open, at an operating point of the netlist that signoff extracts, gmin 1e-15. Power"
+lappend t "P = -sum(V x I) over every voltage source: VDD, VSS, BIAS and each input's driver, through"
+lappend t "which gate tunnelling current leaves; standby current I = P / VDD of the corner. A state"
+lappend t "is the Liberty \`when\` of the Verilog model's inputs, first input the most significant;"
+lappend t "\"-\": no input."
+lappend t ""
+lappend t "## 2 Corners"
+lappend t ""
+lappend t "The corners are the specification's (signoff/isotap.limits.toml); BIAS is held at half the"
+lappend t "supply, a bench parameter (char/corners.tcl)."
 lappend t ""
 lappend t "| corner | models | VDD (V) | T (C) | BIAS (V) |"
 lappend t "|---|---|---|---|---|"
@@ -341,6 +337,12 @@ foreach corner $corner_names {
     lappend t "| $corner | [corners::model_lib $corner] | [corners::get $corner vdd] |\
         [corners::get $corner temp] | [corners::bias_v $corner] |"
 }
+lappend t ""
+lappend t "## 3 Leakage by cell and state"
+lappend t ""
+lappend t "The table gives each cell's standby current and power in each input state at every corner,"
+lappend t "the cells in the order of the command line; $csvname holds the same run's currents"
+lappend t "source by source."
 lappend t ""
 set head "| cell | state |"
 set rule "|---|---|"
@@ -362,7 +364,9 @@ foreach cell $cells {
         lappend t $line
     }
 }
-# both files appear together, and only complete
+
+# --- Results ---------------------------------------------------------------
+# Write both files, then move them into place together
 foreach {name text} [list leakage.csv $csvtext leakage-table.md [join $t \n]] {
     set f [open [file join $outdir $name.tmp] w]
     puts $f $text

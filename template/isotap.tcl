@@ -1,8 +1,11 @@
-# isotap row template: the one source of every template number.
-# Sourced by the layout scripts, the LEF and site generators, the block flow and the tests.
-# Lengths in um, y from the VSS rail centre of an unflipped row. A key here is never typed elsewhere.
+# ==========================================================================
+# isotap.tcl   Row template: every template number
+# ==========================================================================
+# Lengths in um; y from the VSS rail centre of an unflipped row. Type no key's value
+# anywhere else: every script reads it from here.
 
-# Rows and routing grid (kit tech LEF: Metal1 pitch 0.42, Metal2 pitch 0.48)
+# --- Rows and routing grid -------------------------------------------------
+# Kit tech LEF: Metal1 pitch 0.42, Metal2 pitch 0.48
 set tpl(track)          0.42
 set tpl(tracks_per_row) 12
 set tpl(row_h)          5.04
@@ -12,14 +15,17 @@ set tpl(m1_offset)      0.21   ;# Metal1 tracks at m1_offset + k * track: the ra
 set tpl(m2_pitch)       0.48
 set tpl(m2_offset)      0.24   ;# vertical Metal2 tracks at site centres
 
-# Supply rails on Metal1, centred on the row's edges, half in each abutting cell
+# --- Supply rails ----------------------------------------------------------
+# Metal1, centred on the row's edges, half in each abutting cell
 set tpl(rail_w)         0.48
 
-# The shared bias line: Metal2 across every row cell, next to VSS (rows flip in pairs)
+# --- Bias line -------------------------------------------------------------
+# Metal2 across every row cell, next to VSS (rows flip in pairs)
 set tpl(bias_w)         0.30
 set tpl(bias_y)         0.84   ;# centre
 
-# Wells and implants: fixed bands in every row cell, so any two cells abut cleanly
+# --- Wells and implants ----------------------------------------------------
+# Fixed bands in every row cell, so any two cells abut cleanly
 set tpl(nwell_y0)       2.52   ;# NWell bottom edge
 set tpl(nwell_y1)       5.43   ;# NWell top edge: past VDD, so it encloses the NWell tie (NW.e)
 set tpl(nwell_x_ext)    0.24   ;# NWell past each cell side: a tie at a tap's side stays enclosed (NW.e)
@@ -28,24 +34,28 @@ set tpl(psd_vss_y1)     0.18
 set tpl(psd_p_y0)       2.52   ;# pSD band over the PMOS area
 set tpl(psd_p_y1)       4.86   ;# stops short of the NWell tie (pSD.d1)
 
-# Tie diffusion (Activ) under the rails: only tap and biasend draw it
+# --- Ties and devices ------------------------------------------------------
+# Tie Activ under the rails, tap and biasend only
 set tpl(ptie_y0)       -0.15
 set tpl(ptie_y1)        0.15
 set tpl(ntie_y0)        4.89
 set tpl(ntie_y1)        5.19
 
-# Where transistor Activ may lie (inclusive)
+# Transistor Activ bands, inclusive
 set tpl(nmos_y0)        0.36
 set tpl(nmos_y1)        2.21
 set tpl(pmos_y0)        2.83
 set tpl(pmos_y1)        4.68
 
-# Signal pins: each pin's Metal1 covers a track at or above this one, where a Via1's Metal2 pad
-# clears the bias line by Mn.b (the Metal2 tracks are blocked where the bias line crosses them)
+# --- Signal pins -----------------------------------------------------------
+# Keep each pin's Metal1 over a track at or above this one: there a Via1's Metal2 pad
+# clears the bias line by Mn.b, and the Metal2 tracks are blocked where the bias line
+# crosses them.
 set tpl(pin_track_min)  1.47
 
-# Taps: passed to OpenROAD's tapcell -distance (it puts a tap every 2 x distance in a row,
-# alternate rows offset by distance); the tap cell's name and the row-end cell's
+# --- Taps ------------------------------------------------------------------
+# tapcell -distance (a tap every 2 x distance in a row, alternate rows offset by
+# distance); tap and row-end cells
 set tpl(tap_distance)   14.4
 set tpl(tap_cell)       tap
 set tpl(endcap_cell)    biasend

@@ -1,28 +1,33 @@
-# Planted faults of the routed block for tests/test_routed_db.py: reads a copy of the database,
-# breaks it one way, writes it elsewhere. Never run on build/block/.
-#   DB_IN=IN.odb DB_OUT=OUT.odb MUTATION="NAME [ROW]" openroad -no_init -exit tests/block_mutate.tcl
-# Mutations:
-#   vdd_straps            every Metal4 VDD strap removed: its special-wire box and the block-pin
-#                         box pdngen lays over it (-pins Metal4), which is metal too; the pin's
-#                         stubs at the die edge stay
-#   vdd_strap_wires       only the straps' special-wire boxes removed (their pin boxes stay)
-#   biasend_nostack ROW   ROW's two biasends swapped to biasend_nostack, a copy of the master
-#                         whose BIAS pin keeps only its Metal2 (no Metal3/Metal4 via-stack pad)
-#   drop_tap ROW          ROW's middle tap removed
-# A mutation that finds nothing to change stops with an error: it must never be a no-op.
-# Prints "block_mutate: done" last.
+# ==========================================================================
+# block_mutate.tcl   Planted faults in a copy of the routed block
+# ==========================================================================
 
+# --- Environment ----------------------------------------------------------
+# DB_IN      routed database copy, read; never build/block/
+# DB_OUT     faulty copy, written
+# MUTATION   NAME [ROW], a mutation below
+
+# --- Mutations ------------------------------------------------------------
+# vdd_straps            every Metal4 VDD strap gone: its special-wire box and the block-pin
+#                       box pdngen lays over it (-pins Metal4); the pin's die-edge stubs stay
+# vdd_strap_wires       only the straps' special-wire boxes gone, their pin boxes stay
+# biasend_nostack ROW   ROW's two biasends swapped to biasend_nostack, a copy of the master
+#                       whose BIAS pin keeps only its Metal2 (no Metal3, Metal4 stack pad)
+# A mutation that finds nothing to change stops with an error, never a silent no-op.
+
+# --- Database -------------------------------------------------------------
 proc fail {msg} {puts stderr "tests/block_mutate.tcl: $msg"; exit 1}
 foreach v {DB_IN DB_OUT MUTATION} {
     if {![info exists env($v)] || $env($v) eq ""} {fail "$v is not set"}
 }
-# A database of its own, outside OpenROAD's: its timer's callbacks crash on swapMaster to a
-# master made after linking (sta::dbNetwork::libertyCell, OpenROAD 26Q2)
+# Read into a database of its own, outside OpenROAD's: the timer's callbacks crash on
+# swapMaster to a master made after linking (sta::dbNetwork::libertyCell, OpenROAD 26Q2).
 set db [odb::dbDatabase_create]
 if {[odb::read_db $db $env(DB_IN)] eq "NULL"} {fail "$env(DB_IN): cannot read"}
 set block [[$db getChip] getBlock]
 lassign $env(MUTATION) mutation row_name
 
+# Instances of a master in a row, left to right
 proc row_insts {block row_name master} {
     set row ""
     foreach r [$block getRows] {if {[$r getName] eq $row_name} {set row $r}}
@@ -31,16 +36,19 @@ proc row_insts {block row_name master} {
     set out {}
     foreach i [$block getInsts] {
         set b [$i getBBox]
-        if {[[$i getMaster] getName] eq $master && [$b yMin] == [$rb yMin] && [$b yMax] == [$rb yMax]} {
+        if {[[$i getMaster] getName] eq $master
+            && [$b yMin] == [$rb yMin] && [$b yMax] == [$rb yMax]} {
             lappend out [list [$b xMin] $i]
         }
     }
     return [lmap e [lsort -integer -index 0 $out] {lindex $e 1}]
 }
 
+# --- Mutation -------------------------------------------------------------
 switch $mutation {
     vdd_straps - vdd_strap_wires {
         set net [$block findNet VDD]
+        # Metal4 strap wires
         set gone {}
         foreach sw [$net getSWires] {
             foreach b [$sw getWires] {
@@ -51,6 +59,7 @@ switch $mutation {
             }
         }
         if {$gone eq ""} {fail "VDD has no Metal4 special-wire box"}
+        # Pin boxes on the straps
         if {$mutation eq "vdd_straps"} {
             set n 0
             foreach bt [$net getBTerms] {
@@ -69,6 +78,7 @@ switch $mutation {
     biasend_nostack {
         set old [$db findMaster biasend]
         if {$old eq "NULL"} {fail "no master biasend"}
+        # Master copy without the stack
         set new [odb::dbMaster_create [$old getLib] biasend_nostack]
         $new setType [$old getType]
         $new setWidth [$old getWidth]
@@ -80,14 +90,18 @@ switch $mutation {
         if {[$old getSymmetryR90]} {$new setSymmetryR90}
         set dropped 0
         foreach mt [$old getMTerms] {
-            set nt [odb::dbMTerm_create $new [$mt getName] [$mt getIoType] [$mt getSigType] [$mt getShape]]
+            set nt [odb::dbMTerm_create $new [$mt getName] [$mt getIoType] [$mt getSigType] \
+                        [$mt getShape]]
             foreach mp [$mt getMPins] {
                 set np [odb::dbMPin_create $nt]
                 foreach g [$mp getGeometry] {
                     if {[$g isVia]} {fail "biasend pin [$mt getName] holds a via"}
                     set layer [$g getTechLayer]
-                    # BIAS keeps only the bias line: the via stack's Metal1, Metal3, Metal4 go
-                    if {[$mt getName] eq "BIAS" && [$layer getName] ne "Metal2"} {incr dropped; continue}
+                    # BIAS keeps only the bias line: the stack's Metal1, Metal3, Metal4 go
+                    if {[$mt getName] eq "BIAS" && [$layer getName] ne "Metal2"} {
+                        incr dropped
+                        continue
+                    }
                     odb::dbBox_create $np $layer [$g xMin] [$g yMin] [$g xMax] [$g yMax]
                 }
             }
@@ -97,18 +111,16 @@ switch $mutation {
             odb::dbBox_create $new [$ob getTechLayer] [$ob xMin] [$ob yMin] [$ob xMax] [$ob yMax]
         }
         $new setFrozen
+        # Row ends swapped
         set ends [row_insts $block $row_name biasend]
         if {[llength $ends] != 2} {fail "$row_name holds [llength $ends] biasends, not 2"}
         foreach i $ends {
             if {![$i swapMaster $new]} {fail "[$i getName]: swapMaster to biasend_nostack refused"}
         }
     }
-    drop_tap {
-        set taps [row_insts $block $row_name tap]
-        if {[llength $taps] < 3} {fail "$row_name holds [llength $taps] taps, fewer than 3"}
-        odb::dbInst_destroy [lindex $taps [expr {[llength $taps] / 2}]]
-    }
     default {fail "unknown mutation '$mutation'"}
 }
+
+# --- Output ---------------------------------------------------------------
 odb::write_db $db $env(DB_OUT)
 puts "block_mutate: done"

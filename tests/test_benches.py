@@ -1,13 +1,6 @@
-"""The standby benches (benches/*_standby.sp) against a hand calculation.
-
-signoff runs each bench on the extracted cell, where tap, fill1 and biasend hold only
-capacitors and every figure is 0. Here each deck runs in ngspice on a stand-in cell of
-resistors whose currents are known by hand, so a figure off by a factor of 2, taken from
-the wrong source or with the wrong sense fails:
-  1 Gohm VDD-VSS and 2 Gohm BIAS-VSS at VDD = 1.2 V, BIAS = 0.6 V:
-  I(VDD) = 1.2 nA, I(BIAS) = 0.3 nA, I(VSS) = 1.5 nA,
-  P = 1.2 V x 1.2 nA + 0.6 V x 0.3 nA = 1.62 nW.
-"""
+# ==========================================================================
+# test_benches.py   Standby benches against a second calculation
+# ==========================================================================
 
 import re
 import shutil
@@ -20,10 +13,19 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 ARRAY_PORTS = "VDD VSS BIAS inv_1_A inv_1_Y tiehi_HI tielo_LO buf_2_A buf_2_X"
 
+# Stand-in cell of resistors
+# Run each deck on resistors, not on the extracted cell: tap, fill1 and biasend hold only
+# capacitors there, so every figure is 0 and a figure off by a factor of 2, taken from the
+# wrong source or with the wrong sense would pass. The second calculation, for 1 Gohm
+# VDD-VSS and 2 Gohm BIAS-VSS at VDD = 1.2 V, BIAS = 0.6 V:
+#   I(VDD) = 1.2 nA, I(BIAS) = 0.3 nA, I(VSS) = 1.5 nA
+#   P = 1.2 V x 1.2 nA + 0.6 V x 0.3 nA = 1.62 nW
+STAND_IN = ["R1 VDD VSS 1g", "R2 BIAS VSS 2g"]
+
 
 def run_bench(tmp_path, deck, cell, ports, body, vdd):
-    """The deck as signoff would run it: its title first, the corner's vdd as a parameter,
-    and the cell (here the stand-in) supplied."""
+    """Figures of the deck run as signoff runs it: title first, the corner's vdd as a
+    parameter, the cell (here the stand-in) supplied."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     lines = (BENCHES / deck).read_text().splitlines()
@@ -38,9 +40,9 @@ def run_bench(tmp_path, deck, cell, ports, body, vdd):
 
 
 @pytest.mark.parametrize("cell", ["tap", "fill1", "biasend"])
-def test_cell_bench_against_hand_calculation(tmp_path, cell):
+def test_cell_bench_against_second_calculation(tmp_path, cell):
     f = run_bench(tmp_path, f"{cell}_standby.sp", cell, "VDD VSS BIAS",
-                  ["R1 VDD VSS 1g", "R2 BIAS VSS 2g"], 1.2)
+                  STAND_IN, 1.2)
     assert f["i_vdd_pa"] == pytest.approx(1200, rel=1e-3)
     assert f["i_bias_pa"] == pytest.approx(300, rel=1e-3)
     assert f["i_vss_pa"] == pytest.approx(1500, rel=1e-3)
@@ -50,7 +52,7 @@ def test_cell_bench_against_hand_calculation(tmp_path, cell):
 def test_bias_follows_the_corner_supply(tmp_path):
     # ss_hot: VDD 1.08 V, so BIAS 0.54 V: 0.27 nA through 2 Gohm
     f = run_bench(tmp_path, "tap_standby.sp", "tap", "VDD VSS BIAS",
-                  ["R1 VDD VSS 1g", "R2 BIAS VSS 2g"], 1.08)
+                  STAND_IN, 1.08)
     assert f["i_bias_pa"] == pytest.approx(270, rel=1e-3)
     assert f["standby_pw"] == pytest.approx(1.08 * 1080 + 0.54 * 270, rel=1e-3)
 
@@ -63,10 +65,10 @@ def test_a_cell_that_feeds_the_supply_gives_negative_power(tmp_path):
     assert f["i_vdd_pa"] == pytest.approx(1000, rel=1e-3)
 
 
-def test_array_bench_against_hand_calculation(tmp_path):
+def test_array_bench_against_second_calculation(tmp_path):
     # the input drivers sit at 0 V: 1 Gohm from VDD to an input draws 1.2 nA more from VDD,
     # which counts, and sinks it in the driver at 0 V, which adds no power
     f = run_bench(tmp_path, "array_standby.sp", "bias_array", ARRAY_PORTS,
-                  ["R1 VDD VSS 1g", "R2 BIAS VSS 2g", "R3 inv_1_A VDD 1g"], 1.2)
+                  [*STAND_IN, "R3 inv_1_A VDD 1g"], 1.2)
     assert f["i_bias_pa"] == pytest.approx(300, rel=1e-3)
     assert f["standby_pw"] == pytest.approx(1620 + 1.2 * 1200, rel=1e-3)

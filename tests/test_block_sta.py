@@ -1,11 +1,6 @@
-"""Static timing of the routed proof block: block/rcx.tcl extracts a SPEF from a copy of
-build/block's database into the test's folder, block/sta.tcl times the routed netlist with
-it at both corners, block/sta_report.py writes its page from the reports.
-
-Checks: both corners reported, ss_hot's worst arrival above tt's; a missing Liberty, a
-garbled or a truncated SPEF and a missing database each fail their script with a non-zero
-exit. build/block must hold the routed views (make block): missing, the test fails, never
-skips. A missing tool fails too. About 4 s."""
+# ==========================================================================
+# test_block_sta.py   Proof block timing: OpenRCX, OpenSTA, timing page
+# ==========================================================================
 
 import os
 import re
@@ -20,7 +15,11 @@ ROOT = Path(__file__).resolve().parents[1]
 BLOCK = ROOT / "build" / "block"
 LIMITS = ROOT / "signoff" / "isotap.limits.toml"
 CORNERS = ("tt", "ss_hot")
+sys.path.insert(0, str(ROOT / "block"))
+import sta_report  # noqa: E402
 
+
+# --- Helpers -------------------------------------------------------------
 
 def need(tool):
     path = shutil.which(tool)
@@ -30,48 +29,85 @@ def need(tool):
 
 
 def run(args, env, cwd):
-    r = subprocess.run(args, env=env, cwd=cwd, capture_output=True, text=True, timeout=120)
-    return r.returncode, r.stdout + r.stderr
+    result = subprocess.run(args, env=env, cwd=cwd, capture_output=True, text=True, timeout=120)
+    return result.returncode, result.stdout + result.stderr
 
 
 def sta(env_extra, tmp):
-    env = {**os.environ, **env_extra}
     return run([need("sta"), "-no_init", "-no_splash", "-exit", str(ROOT / "block" / "sta.tcl")],
-               env, tmp)
+               {**os.environ, **env_extra}, tmp)
 
 
 def rcx(env_extra, tmp):
-    env = {**os.environ, **env_extra}
-    return run([need("openroad"), "-no_init", "-exit", str(ROOT / "block" / "rcx.tcl")], env, tmp)
+    return run([need("openroad"), "-no_init", "-exit", str(ROOT / "block" / "rcx.tcl")],
+               {**os.environ, **env_extra}, tmp)
 
 
-def ok(rc, out, marker):
-    return rc == 0 and re.search(rf"^{re.escape(marker)}", out, re.M) is not None
+def ok(code, out, marker):
+    return code == 0 and re.search(rf"^{re.escape(marker)}", out, re.M) is not None
 
+
+def page(out_dir, md, capsys):
+    """The timing page in this process: exit code and error text."""
+    code = sta_report.main([str(out_dir), str(md)])
+    return code, capsys.readouterr().err
+
+
+def copy_of(timed, tmp_path):
+    """A copy of the reports, for a test to change."""
+    out = tmp_path / "sta"
+    shutil.copytree(timed, out)
+    return out
+
+
+def use_liberty(out, corner, text, tmp_path):
+    """Point run.txt's Liberty of corner at a new file holding text."""
+    path = tmp_path / f"{corner}.lib"
+    path.write_text(text)
+    run_txt = (out / "run.txt").read_text()
+    run_txt = re.sub(rf"^liberty {corner} \S+", f"liberty {corner} {path}", run_txt, flags=re.M)
+    (out / "run.txt").write_text(run_txt)
+
+
+def liberty_of(out, corner):
+    return re.search(rf"^liberty {corner} (\S+)", (out / "run.txt").read_text(), re.M)[1]
+
+
+def scaled_table(text, cell, table, factor):
+    """Liberty text with every value of cell's first table named table times factor."""
+    start = text.index(f"cell ({cell})")
+    start = text.index("values (", text.index(f"{table} (", start))
+    end = text.index(");", start)
+    values = re.sub(r"-?\d+\.?\d*(?:e-?\d+)?", lambda m: repr(float(m[0]) * factor),
+                    text[start:end])
+    return text[:start] + values + text[end:]
+
+
+# --- Runs ----------------------------------------------------------------
 
 @pytest.fixture(scope="module")
 def block(tmp_path_factory):
     """The routed views, copied (flow runs may rewrite build/block), and their SPEF."""
     tmp = tmp_path_factory.mktemp("block_sta")
     for name in ("isotap_block.odb", "isotap_block.v"):
-        src = BLOCK / name
-        if not src.is_file():
-            pytest.fail(f"{src} is missing: run `make block` first", pytrace=False)
-        shutil.copy(src, tmp / name)
+        source = BLOCK / name
+        if not source.is_file():
+            pytest.fail(f"{source} is missing: run `make block` first", pytrace=False)
+        shutil.copy(source, tmp / name)
     spef = tmp / "isotap_block.spef"
-    rc, out = rcx({"DB_IN": str(tmp / "isotap_block.odb"), "SPEF_OUT": str(spef)}, tmp)
+    code, out = rcx({"DB_IN": str(tmp / "isotap_block.odb"), "SPEF_OUT": str(spef)}, tmp)
     (tmp / "rcx.log").write_text(out)
-    assert ok(rc, out, "block/rcx.tcl: DONE"), f"rcx.tcl exit {rc}:\n{out[-3000:]}"
+    assert ok(code, out, "block/rcx.tcl: DONE"), f"rcx.tcl exit {code}:\n{out[-3000:]}"
     return tmp
 
 
 @pytest.fixture(scope="module")
 def timed(block):
     out_dir = block / "sta"
-    rc, out = sta({"VERILOG_IN": str(block / "isotap_block.v"),
-                   "SPEF_IN": str(block / "isotap_block.spef"), "STA_OUT": str(out_dir)}, block)
-    assert ok(rc, out, "block/sta.tcl: DONE"), f"sta.tcl exit {rc}:\n{out[-3000:]}"
-    # the logs next to the reports, as block/sta_report.py wants them
+    code, out = sta({"VERILOG_IN": str(block / "isotap_block.v"),
+                     "SPEF_IN": str(block / "isotap_block.spef"), "STA_OUT": str(out_dir)}, block)
+    assert ok(code, out, "block/sta.tcl: DONE"), f"sta.tcl exit {code}:\n{out[-3000:]}"
+    # Logs beside the reports, as block/sta_report.py reads them
     (out_dir / "sta.log").write_text(out)
     shutil.copy(block / "rcx.log", out_dir / "rcx.log")
     return out_dir
@@ -80,9 +116,9 @@ def timed(block):
 def worst_arrival(out_dir, corner):
     text = (out_dir / f"{corner}_max.rpt").read_text()
     assert f"Corner: {corner}" in text, f"{corner}_max.rpt names no corner {corner}"
-    m = re.search(r"^\s*([0-9.]+)\s+data arrival time", text, re.M)
-    assert m, f"{corner}_max.rpt: no arrival"
-    return float(m.group(1))
+    match = re.search(r"^\s*([0-9.]+)\s+data arrival time", text, re.M)
+    assert match, f"{corner}_max.rpt: no arrival"
+    return float(match.group(1))
 
 
 def test_both_corners(timed):
@@ -94,27 +130,16 @@ def test_both_corners(timed):
     assert arrivals["ss_hot"] > arrivals["tt"], arrivals
 
 
-def test_report_page(timed, tmp_path):
-    md = tmp_path / "block-sta.md"
-    r = subprocess.run([sys.executable, str(ROOT / "block" / "sta_report.py"), str(timed), str(md)],
-                       capture_output=True, text=True)
-    assert r.returncode == 0, r.stdout + r.stderr
-    text = md.read_text()
-    assert text.startswith("<!-- Generated by block/sta_report.py")
-    for c in CORNERS:
-        assert f"### Worst path at {c}:" in text
-
-
 def test_missing_liberty_fails(block, tmp_path):
     limits = LIMITS.read_text().replace("lib/isotap_ss_1p08V_125C.lib",
                                         str(tmp_path / "missing.lib"))
     assert str(tmp_path / "missing.lib") in limits
     (tmp_path / "limits.toml").write_text(limits)
-    rc, out = sta({"VERILOG_IN": str(block / "isotap_block.v"),
-                   "SPEF_IN": str(block / "isotap_block.spef"),
-                   "STA_OUT": str(tmp_path / "sta"), "LIMITS": str(tmp_path / "limits.toml")},
-                  tmp_path)
-    assert rc != 0 and "DONE" not in out, out
+    code, out = sta({"VERILOG_IN": str(block / "isotap_block.v"),
+                     "SPEF_IN": str(block / "isotap_block.spef"),
+                     "STA_OUT": str(tmp_path / "sta"), "LIMITS": str(tmp_path / "limits.toml")},
+                    tmp_path)
+    assert code != 0 and "DONE" not in out, out
     assert "missing.lib" in out
 
 
@@ -125,18 +150,104 @@ def test_garbled_spef_fails(block, tmp_path, how):
         i = text.index("*D_NET ", len(text) // 2)
         text = text[:i] + "*D_NET *x garbled { ]]\n" + text[i:]
     else:
-        # cut at a net's start: the syntax holds, the nets after it have no parasitics
+        # Cut at a net's start: the syntax holds, the nets after it have no parasitics
         text = text[:text.index("*D_NET ", len(text) // 2)]
     spef = tmp_path / "garbled.spef"
     spef.write_text(text)
-    rc, out = sta({"VERILOG_IN": str(block / "isotap_block.v"), "SPEF_IN": str(spef),
-                   "STA_OUT": str(tmp_path / "sta")}, tmp_path)
-    assert rc != 0 and "DONE" not in out, out
+    code, out = sta({"VERILOG_IN": str(block / "isotap_block.v"), "SPEF_IN": str(spef),
+                     "STA_OUT": str(tmp_path / "sta")}, tmp_path)
+    assert code != 0 and "DONE" not in out, out
     assert not (tmp_path / "sta" / "tt_max.rpt").exists()
 
 
 def test_missing_database_fails(tmp_path):
-    rc, out = rcx({"DB_IN": str(tmp_path / "none.odb"), "SPEF_OUT": str(tmp_path / "x.spef")},
-                  tmp_path)
-    assert rc != 0 and "DONE" not in out, out
+    code, out = rcx({"DB_IN": str(tmp_path / "none.odb"), "SPEF_OUT": str(tmp_path / "x.spef")},
+                    tmp_path)
+    assert code != 0 and "DONE" not in out, out
     assert not (tmp_path / "x.spef").exists()
+
+
+# --- Timing page ---------------------------------------------------------
+
+def test_report_page(timed, tmp_path):
+    md = tmp_path / "block-sta.md"
+    result = subprocess.run([sys.executable, str(ROOT / "block" / "sta_report.py"), str(timed),
+                             str(md)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    text = md.read_text()
+    assert text.startswith("<!-- Generated by block/sta_report.py")
+    # Datasheet: numbered sections, design first, every table after its sentence
+    sections = re.findall(r"^## (\d+)\. (.+)$", text, re.M)
+    assert [int(n) for n, _ in sections] == list(range(1, len(sections) + 1))
+    assert sections[0][1] == "Design" and len(sections) == 6
+    for c, number in zip(CORNERS, ("4.1", "4.2")):
+        assert f"### {number} {c}:" in text
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        if line.startswith("|") and not lines[i - 1].startswith("|"):
+            assert lines[i - 1] == "" and lines[i - 2].endswith(":"), lines[i - 2]
+    assert "`make block-sta`" in text and "hand" not in text.lower()
+    assert str(ROOT) not in text and "/work/" not in text
+
+
+def test_interpolation():
+    slews, loads = [0.0, 1.0, 3.0], [0.0, 2.0]
+    # A bilinear function is reproduced exactly, inside and beyond the grid
+    values = [[1 + 2 * s + 3 * c + s * c for c in loads] for s in slews]
+    for slew, load in ((0.5, 1.0), (1.0, 2.0), (2.0, 0.5), (4.0, 3.0), (-1.0, -1.0)):
+        value, around = sta_report.interpolate(slews, loads, values, slew, load)
+        assert value == pytest.approx(1 + 2 * slew + 3 * load + slew * load)
+    assert around["slews"] == (0.0, 1.0) and around["loads"] == (0.0, 2.0)
+    assert sta_report.bracket(slews, 0.99) == 0 and sta_report.bracket(slews, 1.0) == 1
+    assert sta_report.bracket(slews, 9.0) == 1
+
+
+@pytest.mark.parametrize("target,fails", [(-0.051, True), (-0.049, False),
+                                          (0.049, False), (0.051, True)])
+def test_second_calculation_at_the_tolerance(timed, tmp_path, capsys, target, fails):
+    # Scale the last stage's delay table so that OpenSTA's delay lies target off it
+    out = copy_of(timed, tmp_path)
+    library = liberty_of(out, "tt")
+    fine = sta_report.path_stages((out / "tt_max_fine.rpt").read_text(), "tt_max_fine.rpt")
+    last, first = fine["stages"][-1], fine["stages"][0]
+    assert last["cell"] != first["cell"], "the scaled table would move both stages"
+    delay = sta_report.second_calculation(sta_report.Liberty(library), last)[0]
+    factor = delay["sta"] / (delay["second"] * (1 + target))
+    text = scaled_table(Path(library).read_text(), last["cell"], delay["table"], factor)
+    use_liberty(out, "tt", text, tmp_path)
+    code, err = page(out, tmp_path / "page.md", capsys)
+    assert code == (1 if fails else 0), err
+    if fails:
+        assert f"tt {last['inst']} delay: sta" in err and f"({100 * target:+.1f} %)" in err
+
+
+def test_liberty_of_another_corner_fails(timed, tmp_path, capsys):
+    out = copy_of(timed, tmp_path)
+    use_liberty(out, "tt", Path(liberty_of(out, "ss_hot")).read_text(), tmp_path)
+    code, err = page(out, tmp_path / "page.md", capsys)
+    assert code == 1 and "are not corner tt's 1.2 V, 25 C" in err
+
+
+def test_garbled_liberty_fails(timed, tmp_path, capsys):
+    out = copy_of(timed, tmp_path)
+    text = Path(liberty_of(out, "tt")).read_text()
+    use_liberty(out, "tt", text[:text.rindex("}")], tmp_path)
+    code, err = page(out, tmp_path / "page.md", capsys)
+    assert code == 1 and "tt.lib:" in err and "Liberty syntax" in err
+
+
+@pytest.mark.parametrize("change,says", [
+    (lambda out: (out / "tt_max_fine.rpt").unlink(), "tt_max_fine.rpt"),
+    (lambda out: (out / "sta.log").write_text("sta stopped\n"), "no 'block/sta.tcl: DONE' line"),
+    (lambda out: (out / "rcx.log").write_text("block/rcx.tcl: DONE\n"), "rcx.log: no database"),
+    (lambda out: (out / "run.txt").write_text(re.sub(r"(?m)^spef .*$", "spef none: pin loads",
+                                                     (out / "run.txt").read_text())), "no SPEF"),
+    (lambda out: (out / "run.txt").write_text(re.sub(r"(?m)^date .*\n", "",
+                                                     (out / "run.txt").read_text())), "no date"),
+])
+def test_missing_or_garbled_report_fails(timed, tmp_path, capsys, change, says):
+    out = copy_of(timed, tmp_path)
+    change(out)
+    code, err = page(out, tmp_path / "page.md", capsys)
+    assert code == 1 and says in err, err
+    assert not (tmp_path / "page.md").exists()

@@ -1,8 +1,6 @@
-"""Bad input stops the layout build with the file and key named, and leaves no view behind.
-
-Each case copies the Makefile, template and cells into a temporary tree, breaks one thing,
-and runs the real Makefile target there (Magic with the kit's tech file).
-"""
+# ==========================================================================
+# test_build.py   Bad input stops the layout build, leaving no view
+# ==========================================================================
 import os
 import re
 import shutil
@@ -14,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 
+# Copy of the layout build; each case breaks one thing and runs the real target
 def tree(tmp_path):
     for name in ("Makefile",):
         shutil.copy(ROOT / name, tmp_path / name)

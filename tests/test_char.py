@@ -1,12 +1,6 @@
 # ==========================================================================
-# test_char.py   Characteriser: corners, Liberty writer, stops
+# test_char.py   Characteriser: corners, states, Liberty writer, stops
 # ==========================================================================
-"""Tests of the characteriser (char/): the corner reader, the Liberty writer's mapping of
-edges and senses, and the runs that must stop: a missing or wrong netlist, an ngspice error,
-an output that does not settle, a missing figure file.
-
-Each case copies char/, signoff/, lef/ and cells/library.tcl into a temporary tree, so
-nothing under build/ is touched."""
 
 import re
 import shutil
@@ -21,6 +15,8 @@ SLEWS = [0.01, 0.025, 0.05, 0.12, 0.3, 0.8, 2.0]
 
 
 def tree(tmp_path):
+    """char/, signoff/, lef/ and cells/library.tcl in a temporary tree, so nothing under
+    build/ is touched"""
     for name in ("char", "signoff", "lef"):
         shutil.copytree(ROOT / name, tmp_path / name)
     (tmp_path / "cells").mkdir()
@@ -42,7 +38,7 @@ def run(t, *args):
     return subprocess.run(["tclsh", *args], cwd=t, capture_output=True, text=True, timeout=300)
 
 
-# ---- corner reader ----
+# --- Corner reader ---------------------------------------------------------
 
 def test_corners_match_the_locked_specification(tmp_path):
     spec = tomllib.loads((ROOT / "signoff/isotap.limits.toml").read_text())
@@ -89,7 +85,84 @@ def test_corner_reader_fails_on_a_missing_file(tmp_path):
     assert r.returncode != 0 and "can't read" in r.stderr
 
 
-# ---- characteriser runs that must stop ----
+# --- Input states and Verilog pins -----------------------------------------
+
+def states_tcl(tmp_path, verilog, cell="nand_2"):
+    """states::verilog_pins on a Verilog text (None: no file), then states::enumerate of its
+    inputs, one state a line"""
+    path = tmp_path / f"{cell}.v"
+    if verilog is not None:
+        path.write_text(verilog)
+    return tcl("source char/states.tcl\n"
+               f"lassign [states::verilog_pins {path} {cell}] inputs outputs\n"
+               "puts \"inputs $inputs outputs $outputs\"\n"
+               "foreach s [states::enumerate $inputs] { puts $s }\n", tmp_path)
+
+
+NAND = """// two inputs, declared B first in the port list, A first in the declarations
+module nand_2 (Y, B, A);
+  output Y;
+  input A, B;  // A is the most significant bit
+  nand (Y, A, B);
+endmodule
+"""
+
+
+def test_two_inputs_give_four_states_in_liberty_order(tmp_path):
+    r = states_tcl(tmp_path, NAND)
+    assert r.returncode == 0, r.stderr
+    assert r.stdout.splitlines() == [
+        "inputs A B outputs Y",
+        "!A&!B {A 0 B 0}",
+        "!A&B {A 0 B 1}",
+        "A&!B {A 1 B 0}",
+        "A&B {A 1 B 1}"]
+
+
+def test_inputs_follow_the_declaration_order(tmp_path):
+    r = states_tcl(tmp_path, NAND.replace("input A, B;", "input B, A;"))
+    assert r.returncode == 0, r.stderr
+    assert r.stdout.splitlines()[:3] == ["inputs B A outputs Y", "!B&!A {B 0 A 0}",
+                                         "!B&A {B 0 A 1}"]
+
+
+def test_ansi_ports_and_a_cell_without_input(tmp_path):
+    r = states_tcl(tmp_path, "module tiehi (output HI);\n  buf (HI, 1'b1);\nendmodule\n",
+                   cell="tiehi")
+    assert r.returncode == 0, r.stderr
+    # one state, with no `when`
+    assert r.stdout.splitlines() == ["inputs  outputs HI", "{} {}"]
+
+
+def test_library_verilog_inputs_match_char_cells(tmp_path):
+    # The Liberty's states come from char/cells.tcl's inputs, the study's from the Verilog:
+    # both must name the same inputs in the same order.
+    r = tcl("source char/cells.tcl\nsource char/states.tcl\n"
+            "foreach c $char_cells {\n"
+            "  set want [expr {[dict exists $char_cell($c) inputs] ? [dict get $char_cell($c) inputs] : {}}]\n"
+            "  lassign [states::verilog_pins cells/$c/$c.v $c] inputs\n"
+            "  puts \"$c [expr {$inputs eq $want}]\"\n}\n", tmp_path)
+    assert r.returncode == 0, r.stderr
+    assert r.stdout.split() and all(line.endswith(" 1") for line in r.stdout.splitlines())
+
+
+@pytest.mark.parametrize("verilog,says", [
+    (None, "can't read"),
+    (NAND.replace("input A, B;", "input [1:0] A;"), "bus input"),
+    (NAND.replace("input A, B;", "input A, 2B;"), 'input "2B": can\'t read'),
+    (NAND.replace("input A, B;", "input A, A;"), "pin A declared twice"),
+    (NAND.replace("output Y;", "inout Y;"), "inout pin"),
+    (NAND + "module other (Z);\nendmodule\n", "expected one module nand_2"),
+    (NAND.replace("module nand_2", "module nand_3"), "expected one module nand_2"),
+], ids=["missing", "bus", "garbled-name", "twice", "inout", "second-module", "other-module"])
+def test_garbled_or_missing_verilog_fails(tmp_path, verilog, says):
+    r = states_tcl(tmp_path, verilog)
+    assert r.returncode != 0
+    assert says in r.stderr
+    assert "inputs" not in r.stdout
+
+
+# --- Characteriser runs that must stop -------------------------------------
 
 def test_unknown_cell_stops(tmp_path):
     t = tree(tmp_path)
@@ -158,7 +231,7 @@ def test_output_that_does_not_settle_stops(tmp_path):
     assert not (t / "out.dat").exists()
 
 
-# ---- Liberty writer ----
+# --- Liberty writer --------------------------------------------------------
 
 def fake_dat(t, corner, cell, sense, vdd, temp):
     """Figures whose every table entry says which key and which grid point it is:
@@ -250,7 +323,7 @@ def test_writer_stops_on_figures_of_another_corner(tmp_path):
     assert r.returncode == 1 and "not the figures of" in r.stderr
 
 
-# ---- the grid probe (char/midpoints.tcl): runs that must stop before any simulation ----
+# --- Grid probe: runs that stop before any simulation ----------------------
 
 def probe(tmp_path, libdir):
     return subprocess.run(["tclsh", str(ROOT / "char/midpoints.tcl"), "-j", "1", "-lib",
@@ -274,3 +347,13 @@ def test_probe_stops_on_a_garbled_liberty(tmp_path):
     r = probe(tmp_path, libdir)
     assert r.returncode == 1, r.stdout + r.stderr
     assert not (tmp_path / "out/char-midpoints.md").exists()
+
+
+def test_probe_usage(tmp_path):
+    r = subprocess.run(["tclsh", str(ROOT / "char/midpoints.tcl")], cwd=ROOT,
+                       capture_output=True, text=True, timeout=60)
+    assert r.returncode == 1
+    assert r.stderr.splitlines() == ["midpoints: usage: tclsh char/midpoints.tcl [-j N] [-lib DIR] OUTDIR"]
+    r = subprocess.run(["tclsh", str(ROOT / "char/midpoints.tcl"), "-help"], cwd=ROOT,
+                       capture_output=True, text=True, timeout=60)
+    assert r.returncode == 0 and r.stdout.startswith("usage: tclsh char/midpoints.tcl")

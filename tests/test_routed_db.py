@@ -1,9 +1,6 @@
-"""Tests of the routed-database check (block/db_dump.tcl, checks/routed_db.py): the routed block
-as built passes; copies broken by tests/block_mutate.tcl fail (VDD straps gone, one row's BIAS
-via stacks gone, one tap gone); and small dumps written here hold each rule at its limit.
-build/block/isotap_block.odb must exist (make block): a missing database fails, never skips.
-The database is copied first, so a flow rewriting build/block meanwhile can't tear the read."""
-
+# ==========================================================================
+# test_routed_db.py   Supply and bias nets of the routed block
+# ==========================================================================
 import os
 import re
 import shutil
@@ -13,27 +10,16 @@ from pathlib import Path
 
 import pytest
 
-from cell_library import read_library
-
 ROOT = Path(__file__).resolve().parents[1]
 CHECK = ROOT / "checks" / "routed_db.py"
 DUMP_TCL = ROOT / "block" / "db_dump.tcl"
 MUTATE = ROOT / "tests" / "block_mutate.tcl"
 BLOCK_DB = ROOT / "build" / "block" / "isotap_block.odb"
 sys.path.insert(0, str(ROOT / "checks"))
-sys.path.insert(0, str(ROOT / "template"))
 import routed_db as rd  # noqa: E402
-from check_template import read_template  # noqa: E402
-
-TPL = read_template()
 
 
-# the row masters the block must place
-MASTERS = read_library(ROOT)[0]
-
-
-# ----------------------------------------------------------------------------- the routed block
-
+# --- The routed block -----------------------------------------------------
 def openroad(script, tmp, **env):
     exe = shutil.which("openroad")
     assert exe, "openroad not on PATH: the routed database cannot be read"
@@ -56,6 +42,7 @@ def check(*args):
 
 @pytest.fixture(scope="module")
 def block(tmp_path_factory):
+    # Copy the database first, so a flow rewriting build/block meanwhile can't tear the read
     assert BLOCK_DB.is_file(), f"{BLOCK_DB.relative_to(ROOT)} missing: run make block"
     tmp = tmp_path_factory.mktemp("routed_db")
     db = tmp / "isotap_block.odb"
@@ -74,17 +61,17 @@ def mutated(block, mutation):
     r = openroad(MUTATE, db.parent, DB_IN=str(db), DB_OUT=str(out), MUTATION=mutation)
     assert r.returncode == 0 and r.stdout.strip().endswith("block_mutate: done"), \
         r.stdout[-2000:] + r.stderr[-2000:]
-    return check(dump_db(out, db.parent / f"{tag}.dump"), "--masters", *MASTERS)
+    return check(dump_db(out, db.parent / f"{tag}.dump"))
 
 
 def findings(run):
     """The finding lines: everything before the summary's first line."""
     lines = run.stdout.splitlines()
-    return lines[:next(i for i, l in enumerate(lines) if l.startswith("masters: "))]
+    return lines[:next(i for i, line in enumerate(lines) if line.startswith("instances: "))]
 
 
 def test_routed_block_passes(block):
-    r = check(block[1], "--masters", *MASTERS)
+    r = check(block[1])
     assert r.returncode == 0, r.stdout + r.stderr
     for net in rd.NETS:
         assert re.search(rf"^{net}: 1 piece ", r.stdout, re.M), r.stdout
@@ -97,13 +84,13 @@ def test_every_vdd_strap_removed_splits_vdd(block):
     f = findings(r)
     assert len(f) == 1 and re.match(r"VDD: \d+ pieces; the largest, rail Metal1 ", f[0]), f
     assert "others: rail Metal1 y=" in f[0]
-    assert re.search(r"^VSS: 1 piece ", r.stdout, re.M) and re.search(r"^BIAS: 1 piece ", r.stdout, re.M)
+    assert re.search(r"^VSS: 1 piece ", r.stdout, re.M)
+    assert re.search(r"^BIAS: 1 piece ", r.stdout, re.M)
 
 
 def test_strap_pin_boxes_are_metal(block):
-    """pdngen lays a block-pin box over each strap (-pins Metal4), and the kit's stream map
-    writes pin shapes to Metal4 drawing: with only the straps' special-wire boxes removed,
-    those pin boxes still join every rail, and VDD stays whole."""
+    # pdngen lays a block-pin box over each strap (-pins Metal4), and the kit's stream map
+    # writes pin shapes to Metal4 drawing: those boxes alone still join every rail
     r = mutated(block, "vdd_strap_wires")
     assert r.returncode == 0, r.stdout + r.stderr
     assert re.search(r"^VDD: 1 piece \(4 wires, ", r.stdout, re.M), r.stdout
@@ -114,25 +101,11 @@ def test_one_rows_bias_stacks_removed_leaves_its_bias_line_alone(block):
     r = mutated(block, f"biasend_nostack {row}")
     assert r.returncode == 1, r.stdout + r.stderr
     f = findings(r)
-    bias = [l for l in f if l.startswith("BIAS: ")]
-    assert len(bias) == 1 and bias[0].startswith("BIAS: 2 pieces; "), f
+    assert len(f) == 1 and f[0].startswith("BIAS: 2 pieces; "), f
     assert re.search(rf"others: Metal2 x [\d.]+\.\.[\d.]+ y [\d.]+\.\.[\d.]+ in {row} "
-                     r"\(\d+ instance pins", bias[0]), bias[0]
-    # biasend_nostack is not the template's endcap_cell, so that row's ends count as untied too
-    assert all(l.startswith(f"{row}: ") for l in f if l is not bias[0]), f
-    assert re.search(r"^VDD: 1 piece ", r.stdout, re.M) and re.search(r"^VSS: 1 piece ", r.stdout, re.M)
-
-
-def test_a_tap_removed_leaves_cells_past_tap_distance(block):
-    row = dump_rows(block[1])[4]
-    r = mutated(block, f"drop_tap {row}")
-    assert r.returncode == 1, r.stdout + r.stderr
-    f = findings(r)
-    assert f and all(l.startswith(f"{row}: ") and "from a tie" in l for l in f), f
-    m = re.search(r"^worst cell-to-tie distance ([\d.]+) um", r.stdout, re.M)
-    assert m and float(m.group(1)) > 1.9 * TPL["tap_distance"], r.stdout  # a gap of about 4 x
-    for net in rd.NETS:
-        assert re.search(rf"^{net}: 1 piece ", r.stdout, re.M)
+                     r"\(\d+ instance pins", f[0]), f[0]
+    assert re.search(r"^VDD: 1 piece ", r.stdout, re.M)
+    assert re.search(r"^VSS: 1 piece ", r.stdout, re.M)
 
 
 def test_dump_without_its_database_fails(tmp_path):
@@ -147,22 +120,10 @@ def test_unknown_mutation_fails(block, tmp_path):
     assert r.returncode != 0 and "block_mutate: done" not in r.stdout
 
 
-# ----------------------------------------------------------------------------- small dumps
-#
-# One row of 5040 dbu, dbu 1000 (LIMIT is tap_distance in dbu). Each instance gets a
-# Metal1 pin on each net's rail; each net has a Metal1 rail wire across the row and a Metal1
-# block pin at its left end. Extra shapes are added per case.
-
+# --- Small dumps ----------------------------------------------------------
+# One row of 4800 dbu at dbu 1000. Each instance gets a Metal1 pin on each net's rail;
+# each net has a Metal1 rail wire across the row and a Metal1 block pin at its left end.
 DBU = 1000
-LIMIT = round(TPL["tap_distance"] * DBU)
-
-
-def um(v):
-    """dbu as the check prints um"""
-    return f"{v / DBU:.4f}".rstrip("0").rstrip(".")
-
-
-TAIL = f"(tap_distance {um(LIMIT)} um, template/isotap.tcl)"
 RAIL_Y = {"VDD": 5040, "VSS": 0, "BIAS": 840}
 LAYERS = [("Metal1", "ROUTING"), ("Via1", "CUT"), ("Metal2", "ROUTING"), ("Via2", "CUT"),
           ("Metal3", "ROUTING")]
@@ -173,22 +134,21 @@ def rail(net, x0, x1):
     return (x0, y - 240, x1, y + 240)
 
 
-def inst(name, master, x0, x1, row=0, status="PLACED"):
-    return (name, master, status, x0, x1, row)
+def inst(name, master, x0, x1, row=0):
+    return (name, master, x0, x1, row)
 
 
 def write_dump(path, insts, row_w=4800, rows=1, extra=None, nets=rd.NETS, nonets=(),
                no_bpin=(), no_rail=(), end=True):
-    """extra: {net: [(kind, id, label, layer, rect), ...]}; nonets: nets written as absent from
-    the block; no_bpin, no_rail: nets without the block pin, the rail wire."""
+    """extra: {net: [(kind, id, label, layer, rect), ...]}; nonets: nets absent from the
+    block; no_bpin, no_rail: nets without the block pin, the rail wire."""
     extra = extra or {}
-    lines = ["isotap_db_dump 1", f"dbu {DBU}", "block t", f"die 0 0 {row_w} {rows * 5040 + 5040}"]
+    lines = ["isotap_db_dump 2", f"dbu {DBU}"]
     lines += [f"layer {n} {t}" for n, t in LAYERS]
     for r in range(rows):
-        lines.append(f"row ROW_{r} 0 {r * 5040} R0 {row_w // 480} 480 0 {r * 5040} {row_w} {r * 5040 + 5040}")
-    for name, master, status, x0, x1, r in insts:
-        lines.append(f"inst {name} {master} {status} R0 {x0} {r * 5040} {x1} {r * 5040 + 5040}")
-    cid = 0
+        lines.append(f"row ROW_{r} 0 {r * 5040} {row_w} {r * 5040 + 5040}")
+    lines += [f"inst {name} {master}" for name, master, *_ in insts]
+    number = 0
     for net in nets:
         if net in nonets:
             lines.append(f"nonet {net}")
@@ -198,19 +158,20 @@ def write_dump(path, insts, row_w=4800, rows=1, extra=None, nets=rd.NETS, nonets
         for r in range(rows if net not in no_rail else 0):
             dy = r * 5040
             x0, y0, x1, y1 = rail(net, 0, row_w)
-            cid += 1
-            lines.append(f"wire {net} {cid} FOLLOWPIN Metal1 {x0} {y0 + dy} {x1} {y1 + dy}")
+            number += 1
+            lines.append(f"wire {net} {number} FOLLOWPIN Metal1 {x0} {y0 + dy} {x1} {y1 + dy}")
         if rows > 1:  # a Metal1 strap at the left end joins the rows' rails
-            cid += 1
-            lines.append(f"wire {net} {cid} STRIPE Metal1 0 -240 100 {rows * 5040 + 240}")
+            number += 1
+            lines.append(f"wire {net} {number} STRIPE Metal1 0 -240 100 {rows * 5040 + 240}")
         if net not in no_bpin:
-            cid += 1
+            number += 1
             x0, y0, x1, y1 = rail(net, 0, 100)
-            lines.append(f"bpin {net} {cid} {net} Metal1 {x0} {y0} {x1} {y1}")
-        for name, master, status, ix0, ix1, r in insts:
-            cid += 1
+            lines.append(f"bpin {net} {number} {net} Metal1 {x0} {y0} {x1} {y1}")
+        for name, master, ix0, ix1, r in insts:
+            number += 1
             x0, y0, x1, y1 = rail(net, ix0, ix1)
-            lines.append(f"ipin {net} {cid} {name} {net} Metal1 {x0} {y0 + r * 5040} {x1} {y1 + r * 5040}")
+            dy = r * 5040
+            lines.append(f"ipin {net} {number} {name} {net} Metal1 {x0} {y0 + dy} {x1} {y1 + dy}")
         for kind, i, label, layer, rect in extra.get(net, ()):
             label = " ".join(label) if isinstance(label, tuple) else label
             lines.append(f"{kind} {net} {i} {label} {layer} {' '.join(map(str, rect))}")
@@ -221,28 +182,31 @@ def write_dump(path, insts, row_w=4800, rows=1, extra=None, nets=rd.NETS, nonets
     return path
 
 
-# a row tied at both ends, an inverter and a tap between
-GOOD = [inst("E0", "biasend", 0, 480), inst("C0", "inv_1", 480, 1920), inst("T0", "tap", 1920, 2400),
-        inst("E1", "biasend", 4320, 4800)]
+# A row tied at both ends, an inverter and a tap between
+GOOD = [inst("E0", "biasend", 0, 480), inst("C0", "inv_1", 480, 1920),
+        inst("T0", "tap", 1920, 2400), inst("E1", "biasend", 4320, 4800)]
+RAIL = rail("VDD", 0, 4800)  # (0, 4800, 4800, 5280)
 
 
-def run_main(capsys, path, masters=("biasend", "inv_1", "tap")):
-    rc = rd.main([str(path), "--masters", *masters])
+def run_main(capsys, path):
+    rc = rd.main([str(path)])
     out, err = capsys.readouterr()
     return rc, out, err
-
-
-def test_small_good_block_passes(tmp_path, capsys):
-    rc, out, err = run_main(capsys, write_dump(tmp_path / "d", GOOD))
-    assert rc == 0, out + err
-    assert "masters: biasend 2, inv_1 1, tap 1 (4 instances in 1 rows)" in out
 
 
 def vdd_extra(tmp_path, *records):
     return write_dump(tmp_path / "d", GOOD, extra={"VDD": list(records)})
 
 
-RAIL = rail("VDD", 0, 4800)  # (0, 4800, 4800, 5280)
+def test_small_good_block_passes(tmp_path, capsys):
+    rc, out, err = run_main(capsys, write_dump(tmp_path / "d", GOOD))
+    assert rc == 0, out + err
+    assert out.splitlines() == [
+        "instances: 4 in 1 rows",
+        "VDD: 1 piece (1 wires, 0 vias, 1 block-pin shapes, 4 instance pins)",
+        "VSS: 1 piece (1 wires, 0 vias, 1 block-pin shapes, 4 instance pins)",
+        "BIAS: 1 piece (1 wires, 0 vias, 1 block-pin shapes, 4 instance pins)",
+        "routed_db: ok"], out
 
 
 @pytest.mark.parametrize("rect, joined", [
@@ -256,8 +220,9 @@ def test_metal_joins_at_an_edge_not_a_corner_or_gap(tmp_path, capsys, rect, join
     rc, out, _ = run_main(capsys, vdd_extra(tmp_path, ("wire", 900, "STRIPE", "Metal1", rect)))
     assert rc == (0 if joined else 1), out
     if not joined:
-        assert out.startswith("VDD: 2 pieces; the largest, rail Metal1 y=5.04 x 0..4.8, holds 4 of 4 "
-                              "instance pins and 1 of 1 block-pin shapes; others: strap Metal1"), out
+        assert out.startswith("VDD: 2 pieces; the largest, rail Metal1 y=5.04 x 0..4.8, holds 4 "
+                              "of 4 instance pins and 1 of 1 block-pin shapes; others: strap "
+                              "Metal1"), out
 
 
 def test_layers_overlapping_without_a_via_do_not_join(tmp_path, capsys):
@@ -266,8 +231,7 @@ def test_layers_overlapping_without_a_via_do_not_join(tmp_path, capsys):
 
 
 def test_overlapping_cuts_of_two_conductors_do_not_join(tmp_path, capsys):
-    """Nothing joins through a cut layer alone: a Metal1 stub and a Metal2 stub, each with a
-    Via1 box, the two Via1 boxes on top of each other."""
+    # A Metal1 stub and a Metal2 stub, each with a Via1 box, the two boxes on top of each other
     lower = [("via", 901, "half1", "Metal1", (2000, 4900, 2400, 5180)),
              ("via", 901, "half1", "Via1", (2100, 4950, 2300, 5130))]
     upper = [("via", 902, "half2", "Via1", (2100, 4950, 2300, 5130)),
@@ -284,13 +248,13 @@ def test_a_via_joins_its_two_layers(tmp_path, capsys):
     strap = ("wire", 900, "STRIPE", "Metal2", (2000, 0, 2400, 10000))
     rc, out, _ = run_main(capsys, vdd_extra(tmp_path, strap, *via))
     assert rc == 0, out
-    # without the via's Metal1 box its cut alone touches the rail: no join
+    # Without the via's Metal1 box its cut alone touches the rail: no join
     rc, out, _ = run_main(capsys, vdd_extra(tmp_path, strap, *via[1:]))
     assert rc == 1 and out.startswith("VDD: 2 pieces; "), out
 
 
 def test_an_instance_pins_shapes_are_one_conductor(tmp_path, capsys):
-    """A Metal2 island joins the rail through an instance pin whose Metal1 and Metal2 it shares."""
+    # A Metal2 island joins the rail through an instance pin whose Metal1 and Metal2 it shares
     pin = [("ipin", 902, ("C0", "VDD"), "Metal1", (500, 4800, 700, 5280)),
            ("ipin", 902, ("C0", "VDD"), "Metal2", (500, 4800, 700, 5280))]
     island = ("wire", 900, "STRIPE", "Metal2", (600, 5000, 3000, 5200))
@@ -302,10 +266,10 @@ def test_an_instance_pins_shapes_are_one_conductor(tmp_path, capsys):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_largest_piece_is_the_one_with_most_pins_in_either_order(tmp_path, capsys, order):
-    """The rail split in two, each half with a block pin: the half holding 3 of 4 instance pins
-    is the largest whichever half comes first, in the dump and in conductor ids."""
-    ins = [inst("E0", "biasend", 0, 480), inst("C0", "inv_1", 480, 1440), inst("C1", "inv_1", 1440, 1920),
-           inst("E1", "biasend", 4320, 4800)][::order]
+    # The rail split in two, each half with a block pin: the half holding 3 of 4 instance
+    # pins is the largest whichever half comes first, in the dump and in conductor IDs
+    ins = [inst("E0", "biasend", 0, 480), inst("C0", "inv_1", 480, 1440),
+           inst("C1", "inv_1", 1440, 1920), inst("E1", "biasend", 4320, 4800)][::order]
     halves = [[("wire", "FOLLOWPIN", "Metal1", (0, 4800, 2000, 5280)),
                ("bpin", "VDD", "Metal1", (0, 4800, 100, 5280))],
               [("wire", "FOLLOWPIN", "Metal1", (3000, 4800, 4800, 5280)),
@@ -313,83 +277,22 @@ def test_largest_piece_is_the_one_with_most_pins_in_either_order(tmp_path, capsy
     extra = {"VDD": [(k, 900 + n, label, layer, r)
                      for n, (k, label, layer, r) in enumerate(halves[0] + halves[1])]}
     path = write_dump(tmp_path / "d", ins, extra=extra, no_bpin=("VDD",), no_rail=("VDD",))
-    rc, out, _ = run_main(capsys, path, masters=("biasend",))
+    rc, out, _ = run_main(capsys, path)
     assert rc == 1
-    assert out.startswith("VDD: 2 pieces; the largest, rail Metal1 y=5.04 x 0..2, holds 3 of 4 instance "
-                          "pins and 1 of 2 block-pin shapes; others: rail Metal1 y=5.04 x 3..4.8 "
-                          "(1 instance pins, e.g. E1/VDD)"), out
+    assert out.startswith("VDD: 2 pieces; the largest, rail Metal1 y=5.04 x 0..2, holds 3 of 4 "
+                          "instance pins and 1 of 2 block-pin shapes; others: rail Metal1 "
+                          "y=5.04 x 3..4.8 (1 instance pins, e.g. E1/VDD)"), out
 
 
-# tie distance: biasend at [0, 480]; a cell from 480 on, no tie to its right
-@pytest.mark.parametrize("x1, ok", [(480 + LIMIT, True), (480 + LIMIT + 1, False)])
-def test_cell_past_the_last_tie_at_the_limit(tmp_path, capsys, x1, ok):
-    ins = [inst("E0", "biasend", 0, 480), inst("C0", "inv_1", 480, x1)]
-    rc, out, _ = run_main(capsys, write_dump(tmp_path / "d", ins, row_w=40000), masters=("biasend",))
-    assert rc == (0 if ok else 1), out
-    assert f"worst cell-to-tie distance {um(x1 - 480)} um {TAIL}" in out
-    if not ok:
-        assert out.startswith(f"ROW_0: inv_1 C0 x 0.48..{um(x1)} lies up to {um(LIMIT + 1)} um from "
-                              f"a tie (at x={um(x1)}); tap_distance {um(LIMIT)} um"), out
-
-
-@pytest.mark.parametrize("wider", [0, 1, 480])
-def test_gap_between_ties_at_the_limit_and_one_dbu_or_site_past(tmp_path, capsys, wider):
-    """Ties 2 x tap_distance apart (edge to edge) leave the gap's middle exactly tap_distance
-    from both; one dbu wider (the middle half a dbu past) or one site wider and it lies past."""
-    right = 480 + 2 * LIMIT + wider
-    ins = [inst("E0", "biasend", 0, 480), inst("C0", "inv_1", 480, right),
-           inst("T0", "tap", right, right + 480)]
-    rc, out, _ = run_main(capsys, write_dump(tmp_path / "d", ins, row_w=40000), masters=("biasend",))
-    assert rc == (0 if wider == 0 else 1), out
-    # the middle of the gap [480, right]: half a dbu past the limit when one dbu wider
-    assert f"worst cell-to-tie distance {um(LIMIT + wider / 2)} um {TAIL}: " \
-           f"inv_1 C0 in ROW_0 at x={um((480 + right) / 2)}" in out
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_distance_picked_in_either_order(tmp_path, capsys, order):
-    """Two rows, cells 10 and 12 um from their ties: the 12 um one is the worst, listed first or last."""
-    cells = [[inst("E0", "biasend", 0, 480, row=0), inst("A", "inv_1", 480, 10480, row=0)],
-             [inst("E1", "biasend", 0, 480, row=1), inst("B", "inv_1", 480, 12480, row=1)]]
-    ins = cells[::order][0] + cells[::order][1]
-    rc, out, _ = run_main(capsys, write_dump(tmp_path / "d", ins, rows=2, row_w=40000),
-                          masters=("biasend",))
-    assert rc == 0, out
-    assert f"worst cell-to-tie distance 12 um {TAIL}: inv_1 B in ROW_1 at x=12.48" in out
-
-
-@pytest.mark.parametrize("ties, cell, want", [
-    ([(0, 480), (29280, 29760)], (480, 1000), (520, 1000)),       # nearer the left tie
-    ([(0, 480), (29280, 29760)], (28000, 29280), (1280, 28000)),  # nearer the right tie
-    ([(0, 480), (29280, 29760)], (480, 29280), (14400, 14880)),   # spans the gap's middle
-    ([(0, 480), (29281, 29761)], (480, 29281), (14400.5, 14880.5)),  # a gap of odd width
-    ([(29280, 29760)], (480, 1000), (28800, 480)),                # only a tie to the right
-    ([], (480, 1000), (float("inf"), 480)),
-])
-def test_farthest_point_from_the_nearest_tie(ties, cell, want):
-    assert rd.farthest(*cell, ties) == want
-
-
-def test_row_without_ties_fails(tmp_path, capsys):
-    rc, out, _ = run_main(capsys, write_dump(tmp_path / "d", [inst("C0", "inv_1", 480, 1920)]),
-                          masters=("inv_1",))
-    assert rc == 1 and out.startswith("ROW_0: no tap or biasend in the row; 1 cells untied"), out
-    assert "worst cell-to-tie distance no tie" in out
-
-
-def test_master_missing(tmp_path, capsys):
-    rc, out, _ = run_main(capsys, write_dump(tmp_path / "d", GOOD),
-                          masters=("biasend", "inv_1", "tap", "tielo"))
-    assert rc == 1 and out.splitlines()[0] == "master tielo: no placed instance (R2)", out
-    assert "masters: biasend 2, inv_1 1, tap 1, tielo 0 " in out
-
-
-def test_unplaced_instance_is_not_placed(tmp_path, capsys):
-    ins = GOOD[:1] + [inst("C0", "inv_1", 480, 1920, status="UNPLACED")] + GOOD[2:]
-    rc, out, _ = run_main(capsys, write_dump(tmp_path / "d", ins))
-    assert rc == 1
-    assert out.splitlines()[:2] == ["C0 (inv_1): not placed (status UNPLACED)",
-                                    "master inv_1: no placed instance (R2)"], out
+@pytest.mark.parametrize("strays", [rd.MAX_LISTED, rd.MAX_LISTED + 1])
+def test_stray_pieces_listed_up_to_the_limit(tmp_path, capsys, strays):
+    islands = [("wire", 900 + k, "STRIPE", "Metal2", (500 * k, 100, 500 * k + 200, 300))
+               for k in range(strays)]
+    rc, out, _ = run_main(capsys, vdd_extra(tmp_path, *islands))
+    line = out.splitlines()[0]
+    assert rc == 1 and line.startswith(f"VDD: {strays + 1} pieces; "), out
+    assert line.count("strap Metal2") == rd.MAX_LISTED
+    assert line.endswith("; and 1 more") == (strays > rd.MAX_LISTED), line
 
 
 def test_net_missing_from_the_block(tmp_path, capsys):
@@ -400,42 +303,55 @@ def test_net_missing_from_the_block(tmp_path, capsys):
 def test_block_pin_missing(tmp_path, capsys):
     rc, out, _ = run_main(capsys, write_dump(tmp_path / "d", GOOD, no_bpin=rd.NETS))
     assert rc == 1
-    assert [l for l in out.splitlines() if "block pin" in l] == [
+    assert [line for line in out.splitlines() if "block pin" in line] == [
         "VDD: no block pin", "VSS: no block pin", "BIAS: no block pin"], out
 
 
 def test_instance_without_a_pin_on_the_net(tmp_path, capsys):
     path = write_dump(tmp_path / "d", GOOD)
     text = path.read_text().splitlines()
-    drop = next(i for i, l in enumerate(text) if l.startswith("ipin BIAS ") and " T0 " in l)
+    drop = next(i for i, line in enumerate(text)
+                if line.startswith("ipin BIAS ") and " T0 " in line)
     del text[drop]
-    text = [re.sub(r"^endnet BIAS (\d+)$", lambda m: f"endnet BIAS {int(m.group(1)) - 1}", l)
-            for l in text[:-1]]
+    text = [re.sub(r"^endnet BIAS (\d+)$", lambda m: f"endnet BIAS {int(m.group(1)) - 1}", line)
+            for line in text[:-1]]
     text.append(f"end isotap_db_dump {len(text)}")
     path.write_text("\n".join(text) + "\n")
     rc, out, _ = run_main(capsys, path)
     assert rc == 1 and "BIAS: T0 (tap) has no pin on the net" in out.splitlines(), out
 
 
-# ----------------------------------------------------------------------------- unreadable input
-
-def cannot(capsys, path, *, masters=("biasend",), template=None):
-    argv = [str(path), "--masters", *masters] + (["--template", str(template)] if template else [])
-    rc = rd.main(argv)
+# --- Unreadable input -----------------------------------------------------
+def cannot(capsys, path):
+    rc = rd.main([str(path)])
     out, err = capsys.readouterr()
     assert rc == 2 and out == "" and err.startswith("routed_db: cannot check: "), (rc, out, err)
     return err
 
 
+def rewrite(path, edit):
+    """The dump at path with its lines edited, the end marker counted again."""
+    text = path.read_text().splitlines()[:-1]
+    text = edit(text)
+    path.write_text("\n".join(text + [f"end isotap_db_dump {len(text)}"]) + "\n")
+    return path
+
+
 def test_missing_file_exits_2(tmp_path):
-    r = check(tmp_path / "none.dump", "--masters", "tap")
+    r = check(tmp_path / "none.dump")
     assert r.returncode == 2 and "file not found" in r.stderr, r.stderr
+
+
+def test_old_format_exits_2(tmp_path, capsys):
+    path = write_dump(tmp_path / "d", GOOD)
+    path.write_text(path.read_text().replace("isotap_db_dump 2\n", "isotap_db_dump 1\n", 1))
+    assert "not an isotap database dump" in cannot(capsys, path)
 
 
 def test_truncated_dump_exits_2(tmp_path, capsys):
     path = write_dump(tmp_path / "d", GOOD, end=False)
     assert "no end marker" in cannot(capsys, path)
-    # cut in the middle of a net's section
+    # Cut in the middle of a net's section
     full = write_dump(tmp_path / "f", GOOD).read_text().splitlines()
     (tmp_path / "cut").write_text("\n".join(full[:len(full) // 2]) + "\n")
     cannot(capsys, tmp_path / "cut")
@@ -443,28 +359,32 @@ def test_truncated_dump_exits_2(tmp_path, capsys):
 
 def test_end_marker_count_must_match(tmp_path, capsys):
     text = write_dump(tmp_path / "d", GOOD).read_text().splitlines()
-    del text[5]  # a layer line lost, the marker still counting it
+    del text[3]  # a layer line lost, the marker still counting it
     (tmp_path / "d").write_text("\n".join(text) + "\n")
     assert "does not match" in cannot(capsys, tmp_path / "d")
 
 
 @pytest.mark.parametrize("bad", [
-    "ipin VDD 99 C0 VDD Metal1 a 4800 1920 5280",   # not a number
+    "ipin VDD 99 C0 VDD Metal1 a 4800 1920 5280",    # not a number
     "ipin VDD 99 C0 VDD Metal1 1920 4800 480 5280",  # not a rectangle
     "ipin VDD 99 C0 VDD Metal9 480 4800 1920 5280",  # an unknown layer
-    "wire VDD 99 STRIPE Metal1 480 4800 1920",        # a field short
-    "shape VDD 99 STRIPE Metal1 480 4800 1920 5280",  # an unknown record
-    "wire VDD 1 STRIPE Metal1 480 4800 1920 5280",    # the rail's conductor id again
-    "ipin VSS 99 C0 VSS Metal1 480 -240 1920 240",    # another net's shape in VDD's section
+    "wire VDD 99 STRIPE Metal1 480 4800 1920",       # a field short
+    "shape VDD 99 STRIPE Metal1 480 4800 1920 5280", # an unknown record
+    "wire VDD 1 STRIPE Metal1 480 4800 1920 5280",   # the rail's conductor ID again
+    "ipin VSS 99 C0 VSS Metal1 480 -240 1920 240",   # another net's shape in VDD's section
 ])
 def test_garbled_line_exits_2(tmp_path, capsys, bad):
-    text = write_dump(tmp_path / "d", GOOD).read_text().splitlines()
-    at = next(i for i, l in enumerate(text) if l.startswith("endnet VDD"))
-    n = int(text[at].split()[2]) + 1
-    text[at:at + 1] = [bad, f"endnet VDD {n}"]
-    text[-1] = f"end isotap_db_dump {len(text) - 1}"
-    (tmp_path / "d").write_text("\n".join(text) + "\n")
-    cannot(capsys, tmp_path / "d")
+    def edit(text):
+        at = next(i for i, line in enumerate(text) if line.startswith("endnet VDD"))
+        return text[:at] + [bad, f"endnet VDD {int(text[at].split()[2]) + 1}"] + text[at + 1:]
+    cannot(capsys, rewrite(write_dump(tmp_path / "d", GOOD), edit))
+
+
+@pytest.mark.parametrize("record", ["row ", "inst ", "layer "])
+def test_dump_without_a_kind_of_record_exits_2(tmp_path, capsys, record):
+    path = rewrite(write_dump(tmp_path / "d", GOOD),
+                   lambda text: [line for line in text if not line.startswith(record)])
+    cannot(capsys, path)
 
 
 def test_net_section_count_must_match(tmp_path, capsys):
@@ -476,9 +396,5 @@ def test_net_section_count_must_match(tmp_path, capsys):
 
 
 def test_net_section_missing_exits_2(tmp_path, capsys):
-    assert "no section for net BIAS" in cannot(capsys, write_dump(tmp_path / "d", GOOD,
-                                                                  nets=("VDD", "VSS")))
-
-
-def test_missing_template_exits_2(tmp_path, capsys):
-    cannot(capsys, write_dump(tmp_path / "d", GOOD), template=tmp_path / "none.tcl")
+    path = write_dump(tmp_path / "d", GOOD, nets=("VDD", "VSS"))
+    assert "no section for net BIAS" in cannot(capsys, path)

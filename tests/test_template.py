@@ -1,10 +1,11 @@
-"""Tests of template/check_template.py: the real row template, a case just past every limit,
-and the failures of reading (template, rule deck, kit LEF, kit name).
+# ==========================================================================
+# test_template.py   Row template check: limits and unreadable inputs
+# ==========================================================================
 
-Every mutated value is derived from the kit (rule deck JSON, LEF) or the template itself; no rule
-value is typed here.
-"""
+# Every mutated value comes from the kit (rule deck, LEF) or the template; no rule value is
+# typed here.
 
+import json
 import math
 import os
 import re
@@ -16,14 +17,16 @@ import pytest
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(REPO, "template"))
+sys.path.insert(0, os.path.join(REPO, "checks"))
 import check_template as ct  # noqa: E402
+import layout_files as files  # noqa: E402
 
 TEMPLATE = os.path.join(REPO, "template", "isotap.tcl")
 
 
 @pytest.fixture(scope="module")
 def rules():
-    return ct.read_rules()
+    return files.read_rules(ct.RULES)
 
 
 @pytest.fixture(scope="module")
@@ -33,7 +36,7 @@ def kit():
 
 @pytest.fixture(scope="module")
 def tpl():
-    return ct.read_template(TEMPLATE)
+    return files.read_template(TEMPLATE)
 
 
 @pytest.fixture(scope="module")
@@ -58,7 +61,7 @@ def first_free_track(t, kit):
     return next(y for y in ct.metal1_tracks(t) if y - half > t["rail_w"] / 2)
 
 
-# ----------------------------------------------------------------------------- the real template
+# --- The real template -----------------------------------------------------
 
 def test_real_template_passes(baseline):
     assert baseline == []
@@ -79,14 +82,14 @@ def test_widest_rail_that_clears_the_first_signal_track(tpl, rules, kit):
 
 
 def test_track_partly_under_a_rail_is_the_rails(tpl, rules, kit):
-    """The track at m1_offset is partly under the 0.48 um rail: it is blocked by the rail pin,
+    """The track at m1_offset is partly under the rail: it is blocked by the rail pin,
     not a signal track, and the first signal track is the next one."""
     half = kit["Metal1_width"] / 2
     assert tpl["m1_offset"] - half < tpl["rail_w"] / 2 < tpl["m1_offset"] + half
     assert first_free_track(tpl, kit) == pytest.approx(tpl["m1_offset"] + tpl["track"])
 
 
-# ----------------------------------------------------------------------------- one case per key
+# --- One case per key -------------------------------------------------------
 
 def _pin_bias_y(t, kit, rules, track_y):
     """bias_y at which a Via1 pad on track_y clears the bias line by exactly Mn.b."""
@@ -193,136 +196,58 @@ def test_every_key_has_a_limit_case(tpl, rules, kit):
     covered = set()
     for make, _ in MUTATIONS.values():
         covered.update(make(tpl, rules, kit))
-    covered.add("tap_distance")  # its latch-up limit: test_latchup_limit_just_past_fails
-    assert set(ct.REQUIRED_KEYS) <= covered, set(ct.REQUIRED_KEYS) - covered
+    assert set(files.REQUIRED_KEYS) <= covered, set(files.REQUIRED_KEYS) - covered
 
 
-@pytest.mark.parametrize("key", ct.LENGTH_KEYS)
+@pytest.mark.parametrize("key", files.LENGTH_KEYS)
 def test_off_grid_fails(key, tpl, rules, kit, baseline):
     value = round(tpl[key] + rules["grid"] / 5, 6)
     new = new_failures(tpl, rules, kit, baseline, **{key: value})
     assert any(f.startswith("[grid]") and f" {key} = " in f for f in new), new
 
 
-# ----------------------------------------------------------------------------- latch-up
+# --- Latch-up bound ---------------------------------------------------------
 
-def test_latchup_limit_just_past_fails(tpl, rules, kit, baseline):
-    """The largest tap_distance on the grid the model passes, and one grid step more."""
-    largest, smallest_fail = ct.latchup_limit(tpl, rules, kit)
+# rule: (tie edge, device band edge farthest from it), a second calculation of LATCHUP
+ACROSS = {"LU_a": ("ntie_y0", "pmos_y0"), "LU_b": ("nmos_y1", "ptie_y1")}
+
+
+@pytest.mark.parametrize("rule", sorted(ACROSS))
+@pytest.mark.parametrize("move", ["tap_distance", "band"])
+def test_latchup_bound_just_past_fails(tpl, rules, kit, rule, move):
+    """The largest tap_distance on the grid within the rule passes; one grid step more, or the
+    band one grid step farther from its tie, fails. The other rule is relaxed, so only this
+    one can fire."""
+    other = next(name for name in ACROSS if name != rule)
+    relaxed = dict(rules, **{other: 2 * rules[other]})
     grid = rules["grid"]
-    assert largest >= tpl["tap_distance"]
-    assert math.isclose(smallest_fail, largest + grid)
-    ok = new_failures(tpl, rules, kit, baseline, tap_distance=largest)
-    assert not [f for f in ok if f.startswith(("[LU_a]", "[LU_b]"))], ok
-    bad = new_failures(tpl, rules, kit, baseline, tap_distance=smallest_fail)
-    assert [f for f in bad if f.startswith(("[LU_a]", "[LU_b]"))], bad
+    high, low = ACROSS[rule]
+    across = abs(tpl[high] - tpl[low])
+    largest = round(math.floor(math.sqrt(rules[rule] ** 2 - across ** 2) / grid) * grid, 6)
+    inside = ct.check(dict(tpl, tap_distance=largest), relaxed, kit)
+    assert not [f for f in inside if f.startswith("[LU_")], inside
+    past = dict(tpl, tap_distance=round(largest + grid, 6))
+    if move == "band":
+        # The limit reached exactly at tap_distance = largest, then the band a step farther
+        relaxed[rule] = math.hypot(largest, across)
+        past = dict(tpl, tap_distance=largest,
+                    **{low: round(tpl[low] + (grid if low == "nmos_y1" else -grid), 6)})
+        assert not [f for f in ct.check(dict(tpl, tap_distance=largest), relaxed, kit)
+                    if f.startswith("[LU_")]
+    failed = [f for f in ct.check(past, relaxed, kit) if f.startswith("[LU_")]
+    assert failed and all(f.startswith(f"[{rule}]") for f in failed), failed
 
 
-def test_latchup_template_distance_within_rule(tpl, rules, kit):
-    worst = ct.latchup_worst(tpl, kit)
-    assert worst["LU_a"][0] <= rules["LU_a"]
-    assert worst["LU_b"][0] <= rules["LU_b"]
+def test_latchup_reach_of_the_template(tpl, rules, kit):
+    """Second calculation of the reported figure: tap_distance along the row, the band's far
+    edge to the tie across it."""
+    for rule, (high, low) in ACROSS.items():
+        reach, _ = ct.latchup_reach(tpl, rule)
+        assert reach == pytest.approx(math.hypot(tpl["tap_distance"], tpl[high] - tpl[low]))
+        assert reach <= rules[rule]
 
 
-def test_worst_distance_picks_largest_in_both_orders():
-    near, far = 3.25, 11.5
-    assert ct.worst_distance([near, far]) == far
-    assert ct.worst_distance([far, near]) == far
-    assert ct.worst_distance([]) == math.inf  # no tie at all is the worst case
-
-
-def test_tapcell_model_checkerboard(tpl, kit):
-    """Inner R0 rows: first tap at d, then every 2d; inner MX rows: from 2d; edge rows: every d."""
-    dbu = kit["dbu"]
-    d = int(round(tpl["tap_distance"] * dbu))
-    tw = int(round(tpl["site_w"] * dbu))
-    k = 2 * d // tw
-    row_w = 20 * d
-    assert d % tw == 0  # the template's distance is a whole number of sites
-
-    def taps(is_edge, r0):
-        cells = sorted(ct.tapcell_row(row_w, k, tw, tw, tw, is_edge, r0))
-        assert cells[0] == (0, tw) and cells[-1] == (row_w - tw, row_w)  # endcaps
-        return [a for a, _ in cells[1:-1]]
-
-    assert taps(False, True) == list(range(d, row_w - tw, 2 * d))
-    assert taps(False, False) == list(range(2 * d, row_w - tw, 2 * d))
-    assert taps(True, True) == taps(True, False) == list(range(d, row_w - tw, d))
-
-
-def _lef(text, path):
-    with open(path, "w") as fh:
-        fh.write(text)
-    return path
-
-
-def test_tapcell_model_matches_openroad(tpl, rules, kit, tmp_path):
-    """The model against the OpenROAD on this machine: same taps and endcaps in every row."""
-    openroad = shutil.which("openroad")
-    assert openroad, "openroad not on PATH: the tap placement model cannot be checked"
-    w, h = tpl["site_w"], tpl["row_h"]
-    macro = ("MACRO {name}\n  CLASS {cls} ;\n  ORIGIN 0 0 ;\n  SIZE {w:.3f} BY {h:.3f} ;\n"
-             "  SYMMETRY X Y ;\n  SITE {site} ;\nEND {name}\n")
-    lef = _lef("VERSION 5.7 ;\n"
-               f"SITE {tpl['site_name']}\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
-               f"  SIZE {w:.3f} BY {h:.3f} ;\nEND {tpl['site_name']}\n"
-               + macro.format(name=tpl["tap_cell"], cls="CORE WELLTAP", w=w, h=h,
-                              site=tpl["site_name"])
-               + macro.format(name=tpl["endcap_cell"], cls="ENDCAP PRE", w=w, h=h,
-                              site=tpl["site_name"])
-               + "END LIBRARY\n", tmp_path / "cells.lef")
-    _lef("module top ();\nendmodule\n", tmp_path / "top.v")
-    grid = rules["grid"]
-    cases = [(4, 100.8, tpl["tap_distance"]),
-             (5, 57.6, round(tpl["tap_distance"] + 20 * grid, 6)),
-             (3, 30.0, round(1.5 * tpl["tap_distance"] + grid, 6))]
-    dbu = kit["dbu"]
-    x0 = round(w * math.ceil(2 * h / w), 6)  # core origin on both the site and the row grid
-    y0 = round(2 * h, 6)
-    for rows, width, dist in cases:
-        script = tmp_path / f"tap_{rows}.tcl"
-        _lef(f"""read_lef $::env(PDK_ROOT)/ihp-sg13g2/{ct.TECH_LEF}
-read_lef {lef}
-read_verilog {tmp_path / 'top.v'}
-link_design top
-initialize_floorplan -die_area {{0 0 {round(width + 2 * x0, 6)} {round(rows * h + 2 * y0, 6)}}} \\
-    -core_area {{{x0} {y0} {round(x0 + width, 6)} {round(y0 + rows * h, 6)}}} \\
-    -site {tpl['site_name']}
-tapcell -distance {dist} -tapcell_master {tpl['tap_cell']} -endcap_master {tpl['endcap_cell']}
-set block [ord::get_db_block]
-foreach r [$block getRows] {{
-    set b [$r getBBox]
-    puts "ROW [$b yMin] [$b xMin] [$b xMax] [$r getOrient]"
-}}
-foreach i [$block getInsts] {{
-    set b [$i getBBox]
-    puts "INST [$b yMin] [$b xMin] [$b xMax]"
-}}
-""", script)
-        run = subprocess.run([openroad, "-no_init", "-no_splash", "-exit", str(script)],
-                             capture_output=True, text=True, timeout=120, cwd=tmp_path)
-        assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-        got_rows = {}
-        got = {}
-        for line in run.stdout.splitlines():
-            f = line.split()
-            if f[:1] == ["ROW"]:
-                got_rows[int(f[1])] = (int(f[2]), int(f[3]), f[4])
-            elif f[:1] == ["INST"]:
-                got.setdefault(int(f[1]), []).append((int(f[2]), int(f[3])))
-        assert len(got_rows) == rows, run.stdout
-        d = int(round(dist * dbu))
-        tw = int(round(w * dbu))
-        for i, y in enumerate(sorted(got_rows)):
-            llx, urx, orient = got_rows[y]
-            assert orient == ("R0" if i % 2 == 0 else "MX")  # rows flip in pairs, R0 first
-            want = sorted(ct.tapcell_row(urx - llx, 2 * d // tw, tw, tw, tw,
-                                         i in (0, rows - 1), i % 2 == 0))
-            have = sorted((a - llx, b - llx) for a, b in got.get(y, []))
-            assert have == want, (rows, width, dist, i)
-
-
-# ----------------------------------------------------------------------------- reading the template
+# --- Reading the template ---------------------------------------------------
 
 def _write(tmp_path, text, name="t.tcl"):
     path = tmp_path / name
@@ -337,81 +262,80 @@ def _template_text():
 
 def test_missing_template_fails(tmp_path):
     path = str(tmp_path / "nothere.tcl")
-    with pytest.raises(ct.TemplateError, match=re.escape(path)):
-        ct.read_template(path)
+    with pytest.raises(files.TemplateError, match=re.escape(path)):
+        files.read_template(path)
 
 
 def test_garbled_template_fails(tmp_path):
     path = _write(tmp_path, _template_text() + "\nset tpl(row_h) {5.04\n")
-    with pytest.raises(ct.TemplateError, match=re.escape(path) + ".*Tcl error"):
-        ct.read_template(path)
+    with pytest.raises(files.TemplateError, match=re.escape(path) + ".*Tcl error"):
+        files.read_template(path)
 
 
-@pytest.mark.parametrize("key", ct.REQUIRED_KEYS)
+@pytest.mark.parametrize("key", files.REQUIRED_KEYS)
 def test_missing_key_fails(key, tmp_path):
     text, n = re.subn(rf"^set tpl\({key}\)[^\n]*\n", "", _template_text(), flags=re.M)
     assert n == 1
     path = _write(tmp_path, text)
-    with pytest.raises(ct.TemplateError, match=re.escape(path) + rf".*missing.*\b{key}\b"):
-        ct.read_template(path)
+    with pytest.raises(files.TemplateError, match=re.escape(path) + rf".*missing.*\b{key}\b"):
+        files.read_template(path)
 
 
 def test_non_numeric_value_fails(tmp_path):
     text = re.sub(r"^set tpl\(bias_w\)\s+\S+", "set tpl(bias_w) wide", _template_text(), flags=re.M)
     path = _write(tmp_path, text)
-    with pytest.raises(ct.TemplateError, match=re.escape(path) + ".*bias_w"):
-        ct.read_template(path)
+    with pytest.raises(files.TemplateError, match=re.escape(path) + ".*bias_w"):
+        files.read_template(path)
 
 
 def test_unparsed_line_fails(tmp_path):
     path = _write(tmp_path, _template_text() + '\nset tpl(site_name) "a\nb"\n')
-    with pytest.raises(ct.TemplateError, match="unparsed"):
-        ct.read_template(path)
+    with pytest.raises(files.TemplateError, match="unparsed"):
+        files.read_template(path)
 
 
 def test_template_without_tclsh_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(ct.TemplateError, match="tclsh"):
-        ct.read_template(TEMPLATE)
+    with pytest.raises(files.TemplateError, match="tclsh"):
+        files.read_template(TEMPLATE)
 
 
 def test_template_reads_numbers_and_names(tpl):
-    assert all(isinstance(tpl[k], float) for k in ct.NUMBER_KEYS)
-    assert all(isinstance(tpl[k], str) and tpl[k] for k in ct.NAME_KEYS)
+    assert all(isinstance(tpl[k], float) for k in files.NUMBER_KEYS)
+    assert all(isinstance(tpl[k], str) and tpl[k] for k in files.NAME_KEYS)
 
 
-# ----------------------------------------------------------------------------- reading the kit
+# --- Reading the kit --------------------------------------------------------
 
 def test_missing_rule_deck_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(ct.KitError):
-        ct.read_rules()
-    (tmp_path / ct.DEFAULT_KIT).mkdir()
-    with pytest.raises(ct.KitError, match="rule file not found"):
-        ct.read_rules()
-    with pytest.raises(ct.KitError):
+    with pytest.raises(files.KitError):
+        files.read_rules(ct.RULES)
+    (tmp_path / files.DEFAULT_KIT).mkdir()
+    with pytest.raises(files.KitError, match="rule file not found"):
+        files.read_rules(ct.RULES)
+    with pytest.raises(files.KitError):
         ct.read_kit()
 
 
 def test_unset_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(ct.KitError, match="PDK_ROOT"):
-        ct.read_rules()
+    with pytest.raises(files.KitError, match="PDK_ROOT"):
+        files.read_rules(ct.RULES)
 
 
 def _fake_kit(tmp_path, rules_edit=None, lef_edit=None):
     """A copy of the kit files this checker reads, optionally edited."""
-    real = ct.kit_root()
-    root = tmp_path / ct.DEFAULT_KIT
-    for rel in (ct.RULE_DECK, ct.STDCELL_LEF, ct.TECH_LEF):
+    real = files.kit_root()
+    root = tmp_path / files.DEFAULT_KIT
+    for rel in (files.RULE_DECK, ct.STDCELL_LEF, ct.TECH_LEF):
         dst = root / rel
         dst.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(os.path.join(real, rel), dst)
     if rules_edit:
-        import json
-        deck = json.loads((root / ct.RULE_DECK).read_text())
+        deck = json.loads((root / files.RULE_DECK).read_text())
         rules_edit(deck["drc_rules"])
-        (root / ct.RULE_DECK).write_text(json.dumps(deck))
+        (root / files.RULE_DECK).write_text(json.dumps(deck))
     if lef_edit:
         path = root / ct.STDCELL_LEF
         path.write_text(lef_edit(path.read_text()))
@@ -422,14 +346,14 @@ def _fake_kit(tmp_path, rules_edit=None, lef_edit=None):
 def test_missing_rule_fails(rule, monkeypatch, tmp_path):
     _fake_kit(tmp_path, rules_edit=lambda r: r.pop(rule))
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(ct.KitError, match=rf"rule {rule} missing"):
-        ct.read_rules()
+    with pytest.raises(files.KitError, match=rf"rule {rule} missing"):
+        files.read_rules(ct.RULES)
 
 
 def test_fake_kit_copy_reads(monkeypatch, tmp_path, rules, kit):
     _fake_kit(tmp_path)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    assert ct.read_rules() == rules and ct.read_kit() == kit
+    assert files.read_rules(ct.RULES) == rules and ct.read_kit() == kit
 
 
 def test_kit_site_not_simple_fails(monkeypatch, tmp_path):
@@ -437,19 +361,19 @@ def test_kit_site_not_simple_fails(monkeypatch, tmp_path):
                                                    r"\1SIZE 0.48 BY 3.78 BY 1 ;", s, count=1,
                                                    flags=re.S))
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(ct.KitError, match="CoreSite"):
+    with pytest.raises(files.KitError, match="CoreSite"):
         ct.read_kit()
 
 
 def test_kit_name(rules):
-    assert ct.read_rules("ihp-sg13g2") == rules
-    with pytest.raises(ct.KitError, match="nokit"):
-        ct.read_rules("nokit")
-    with pytest.raises(ct.KitError, match="nokit"):
+    assert files.read_rules(ct.RULES, "ihp-sg13g2") == rules
+    with pytest.raises(files.KitError, match="nokit"):
+        files.read_rules(ct.RULES, "nokit")
+    with pytest.raises(files.KitError, match="nokit"):
         ct.read_kit("nokit")
 
 
-# ----------------------------------------------------------------------------- command line
+# --- Command line -----------------------------------------------------------
 
 def test_main_on_real_template_reports():
     run = subprocess.run([sys.executable, os.path.join(REPO, "template", "check_template.py")],
@@ -469,26 +393,3 @@ def test_main_ok_and_failing(tpl, rules, kit, tmp_path, capsys):
     assert ct.main([bad]) == 1
     assert "[Mn_a]" in capsys.readouterr().out
     assert ct.main([str(tmp_path / "missing.tcl")]) == 2
-
-
-def test_latchup_worst_matches_hand_calculation(tpl, rules, kit):
-    """Second opinion on the reported figure. One edge row of 62 sites: endcaps at both ends,
-    taps every d (edge rows), so ties at [0, 1 site], [d, d + 1 site], ...; the widest gap is
-    from the first endcap to the first tap, its middle lies half of it from each tie, and the
-    PMOS band's lowest edge lies ntie_y0 - pmos_y0 below the tie."""
-    site = tpl["site_w"]
-    d = tpl["tap_distance"]
-    half_gap = (d - site) / 2
-    dy = tpl["ntie_y0"] - tpl["pmos_y0"]
-    hand = math.hypot(half_gap, dy)
-    worst = ct.latchup_worst(tpl, kit)
-    assert worst["LU_a"][0] == pytest.approx(hand, abs=1e-3)
-    assert "1 row(s) x 29.76 um core" in worst["LU_a"][1]
-
-
-def test_nearest_tie_on_either_side():
-    """The distance to the nearest tie line picks the nearer side, left or right."""
-    assert ct._dx_to_line([5], [(0, 1), (7, 8)]) == [2]   # right tie nearer
-    assert ct._dx_to_line([5], [(0, 4), (9, 10)]) == [1]  # left tie nearer
-    assert ct._dx_to_line([5], [(4, 6)]) == [0]           # under a tie
-    assert ct._dx_to_line([5], []) == [math.inf]          # no tie at all

@@ -1,7 +1,10 @@
-"""checks/template_cells.py: synthetic cells drawn from the template pass, and every shape one
-grid step off fails. GDS files are written at test time with KLayout's Python module; the
-CLI runs in this same interpreter, which therefore needs klayout (no skip: the import fails).
-"""
+# ==========================================================================
+# test_template_cells.py   Row cells against the template: one grid step off
+# ==========================================================================
+
+# GDS files are written at test time with KLayout's Python module; the command line runs in
+# this same interpreter, which therefore needs klayout (no skip: the import fails).
+
 import os
 import subprocess
 import sys
@@ -13,8 +16,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CLI = ROOT / "checks" / "template_cells.py"
 sys.path.insert(0, str(ROOT / "checks"))
+sys.path.insert(0, str(ROOT / "template"))
+import layout_files as files  # noqa: E402
 import template_cells as tc  # noqa: E402
-from check_template import read_kit, read_rules, read_template  # noqa: E402
+from check_template import read_kit  # noqa: E402
 
 LABEL = {"vss": "VSS rail", "vdd": "VDD rail", "bias": "bias line",
          "psd_vss": "pSD VSS band", "psd_p": "pSD PMOS band"}
@@ -23,21 +28,17 @@ LABEL = {"vss": "VSS rail", "vdd": "VDD rail", "bias": "bias line",
 @pytest.fixture(scope="module")
 def kit():
     dbu = 1.0 / read_kit()["dbu"]  # the kit's database unit (tech LEF DATABASE MICRONS)
-    tpl = read_template()
-    grid = read_rules()["grid"]
-    return {"dbu": dbu, "t": tc.template_dbu(tpl, dbu), "layers": tc.read_layers(),
-            "g": tc.to_dbu(grid, dbu, "grid"), "step": um(grid)}
+    template = files.read_template()
+    grid = files.read_rules(("grid",))["grid"]
+    return {"dbu": dbu, "t": tc.template_dbu(template, dbu), "layers": files.read_layers(tc.LAYERS),
+            "site_w": tc.to_dbu(template["site_w"], dbu, "site_w"),
+            "g": tc.to_dbu(grid, dbu, "grid"), "step": files.um(grid)}
 
 
-def um(v):
-    """A length as the check prints it."""
-    return f"{v:.4f}".rstrip("0").rstrip(".")
-
-
-def frame(kit, sites=1, width=None):
+def frame(kit, sites=1):
     """Every row cell's template shapes, [layer, [x0, y0, x1, y1]] in dbu, mutable."""
     t = kit["t"]
-    w = sites * t["site_w"] if width is None else width
+    w = sites * kit["site_w"]
     h, r, b = t["row_h"], t["rail_w"] // 2, t["bias_w"] // 2
     ext = t["nwell_x_ext"]
     return {
@@ -79,19 +80,20 @@ def cli(*args, **env):
                           text=True, timeout=120, env=dict(os.environ, **env))
 
 
-# ----------------------------------------------------------------------------- passing cells
+# --- Passing cells ----------------------------------------------------------
 
 @pytest.mark.parametrize("sites", [1, 3])
 def test_clean_cell_passes(kit, check, sites):
     rc, out = check(frame(kit, sites))
     assert rc == 0, out
-    assert f"cell: ok, {sites} site(s)" in out
+    width = files.um(sites * kit["site_w"] * kit["dbu"])
+    assert f"cell: ok, width {width} um: rails, bias line, pSD bands and NWell match" in out
 
 
 def test_device_shapes_beside_bands_pass(kit, check):
     t, g = kit["t"], kit["g"]
     s = frame(kit, 3)
-    w, r, h = 3 * t["site_w"], t["rail_w"] // 2, t["row_h"]
+    w, r, h = 3 * kit["site_w"], t["rail_w"] // 2, t["row_h"]
     bias = s["bias"][1]
     extra = [
         ("Metal1", [20 * g, r, 40 * g, r + 300 * g]),           # strap up from VSS
@@ -106,7 +108,7 @@ def test_device_shapes_beside_bands_pass(kit, check):
     assert rc == 0, out
 
 
-# ----------------------------------------------------------------------------- bands
+# --- Bands ------------------------------------------------------------------
 
 @pytest.mark.parametrize("band", list(LABEL))
 @pytest.mark.parametrize("edge,index", [("bottom", 1), ("top", 3)])
@@ -171,7 +173,7 @@ def test_metal1_past_rail_outer_edge_fails(kit, check, rail, index, step, word):
     assert rc == 1 and f"{word} the rail's outer edge" in out, out
 
 
-# ----------------------------------------------------------------------------- NWell, boundary
+# --- NWell, boundary --------------------------------------------------------
 
 @pytest.mark.parametrize("edge,index", [("left", 0), ("bottom", 1), ("right", 2), ("top", 3)])
 @pytest.mark.parametrize("step", [-1, 1])
@@ -182,30 +184,37 @@ def test_nwell_edge_one_step_off_fails(kit, check, edge, index, step):
     assert rc == 1 and f"cell: NWell {edge} edge" in out and f"{kit['step']} um" in out, out
 
 
-def test_width_not_whole_sites_fails(kit, check):
-    # every band drawn to the odd width too, so only the boundary rule fires
-    s = frame(kit, width=kit["t"]["site_w"] + kit["g"])
-    rc, out = check(s)
-    width = um((kit["t"]["site_w"] + kit["g"]) * kit["dbu"])
-    assert rc == 1 and f"cell: boundary (prBoundary): width {width} " in out, out
-    assert all(line.startswith(("cell: boundary", "template_cells:"))
-               for line in out.splitlines()), out
-
-
-@pytest.mark.parametrize("step", [-1, 1])
-def test_height_one_step_off_fails(kit, check, step):
+def test_nwell_not_one_rectangle_fails(kit, check):
+    # a second NWell piece one grid step past the right edge
     s = frame(kit)
-    s["boundary"][1][3] += step * kit["g"]
-    rc, out = check(s)
-    assert rc == 1 and "cell: boundary (prBoundary): height" in out, out
+    _, y0, x1, y1 = s["nwell"][1]
+    g = kit["g"]
+    rc, out = check(s, [("NWell", [x1 + g, y0, x1 + 2 * g, y1])])
+    assert rc == 1 and "cell: NWell: 2 polygon(s), not the template rectangle" in out, out
+    outside = files.um(2 * g * kit["dbu"])
+    assert "cell: NWell right edge: " in out and f"({outside} um outside)" in out, out
 
 
-def test_origin_off_fails(kit, check):
+def test_bands_follow_the_boundary(kit, check):
+    # the boundary one grid step right of the drawn shapes: the bands miss its right end and
+    # the metal passes its left side
     s = frame(kit)
     s["boundary"][1][0] += kit["g"]
     s["boundary"][1][2] += kit["g"]
     rc, out = check(s)
-    assert rc == 1 and f"origin at {kit['step']},0" in out, out
+    step = kit["step"]
+    assert rc == 1 and "VSS rail (Metal1): does not cover" in out, out
+    assert f"right end short by {step}" in out, out
+    assert f"left end: Metal1 reaches {step} um past the cell's left side" in out, out
+    assert "cell: NWell left edge: " in out and f"({step} um outside)" in out, out
+
+
+def test_boundary_not_one_rectangle_fails(kit, check):
+    s = frame(kit)
+    w, h = s["boundary"][1][2], s["boundary"][1][3]
+    rc, out = check(s, [("prBoundary", [w, 0, 2 * w, h])])
+    assert rc == 1 and "cell: boundary (prBoundary): " in out, out
+    assert "cell: bands and NWell: not checked: no usable cell width from the boundary" in out
 
 
 @pytest.mark.parametrize("layer", ["Metal1", "Metal2", "pSD", "NWell", "prBoundary"])
@@ -215,7 +224,7 @@ def test_missing_layer_fails(kit, check, layer):
     assert rc == 1 and f"no {layer} (" in out, out
 
 
-# ----------------------------------------------------------------------------- cannot run: exit 2
+# --- Cannot run: exit 2 -----------------------------------------------------
 
 def test_missing_file_exits_2(tmp_path):
     r = cli(tmp_path / "nothere.gds")
@@ -250,6 +259,36 @@ def test_no_kit_exits_2(kit, tmp_path):
     assert r.returncode == 2 and "kit folder not found" in r.stderr, r.stderr
 
 
+def test_template_value_off_the_dbu_grid_exits_2(kit, tmp_path):
+    # half a database unit: no whole number of database units to compare
+    path = write(kit, tmp_path / "cell.gds", frame(kit))
+    text = (ROOT / "template" / "isotap.tcl").read_text()
+    value = files.um((kit["t"]["bias_y"] + 0.5) * kit["dbu"], 1.0)
+    tpl = tmp_path / "isotap.tcl"
+    tpl.write_text("".join(f"set tpl(bias_y) {value}\n" if l.startswith("set tpl(bias_y)")
+                           else l for l in text.splitlines(True)))
+    r = cli("--template", tpl, path)
+    assert r.returncode == 2, r.stdout + r.stderr
+    assert (f"cell.gds: cannot check: template key bias_y = {value} um is not a whole number "
+            "of database units") in r.stderr, r.stderr
+
+
+@pytest.mark.parametrize("damage", ["cut", "empty"])
+def test_garbled_layer_properties_exit_2(kit, tmp_path, damage):
+    # a kit copy whose .lyp is cut short or empty; its rule deck is the real one
+    real = Path(files.kit_root())
+    fake = tmp_path / "pdk" / files.DEFAULT_KIT
+    for rel in (files.RULE_DECK, files.LAYER_PROPERTIES):
+        (fake / rel).parent.mkdir(parents=True, exist_ok=True)
+    (fake / files.RULE_DECK).write_bytes((real / files.RULE_DECK).read_bytes())
+    text = (real / files.LAYER_PROPERTIES).read_text()
+    (fake / files.LAYER_PROPERTIES).write_text(text[:len(text) // 2] if damage == "cut" else "")
+    path = write(kit, tmp_path / "cell.gds", frame(kit))
+    r = cli(path, PDK_ROOT=str(tmp_path / "pdk"))
+    assert r.returncode == 2, r.stdout + r.stderr
+    assert "sg13g2.lyp: cannot read" in r.stderr, r.stderr
+
+
 def test_one_bad_cell_among_clean_ones_exits_1(kit, tmp_path):
     good = write(kit, tmp_path / "good.gds", frame(kit), cell="good")
     s = frame(kit)
@@ -259,7 +298,7 @@ def test_one_bad_cell_among_clean_ones_exits_1(kit, tmp_path):
     assert r.returncode == 1 and "good: ok" in r.stdout and "bad: VDD rail" in r.stdout, r.stdout
 
 
-# ----------------------------------------------------------------------------- real cells
+# --- Built cells ------------------------------------------------------------
 
 def test_built_cells_pass():
     # make test builds the views before pytest; none built is a failure, not a skip

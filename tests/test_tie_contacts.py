@@ -1,8 +1,10 @@
-"""Tests of checks/tie_contacts.py: ties drawn in GDS files written here with KLayout's Python
-module (layer numbers from the kit), each finding and its limit, the own-contact rule in a
-block where a contactless tap's Activ merges with a good biasend's, the built cells passing,
-and every input that can't be read exiting 2. Most cases call main() in this interpreter,
-which therefore needs klayout (no skip: the import fails)."""
+# ==========================================================================
+# test_tie_contacts.py   Tie contact check on drawn ties, cells and blocks
+# ==========================================================================
+
+# Ties are drawn in GDS files written here with KLayout's Python module, layer numbers from
+# the kit. Most cases call main() in this interpreter, which therefore needs klayout (no skip:
+# the import fails).
 
 import os
 import subprocess
@@ -16,13 +18,12 @@ ROOT = Path(__file__).resolve().parents[1]
 CLI = ROOT / "checks" / "tie_contacts.py"
 GDS = ROOT / "build" / "gds"
 sys.path.insert(0, str(ROOT / "checks"))
-sys.path.insert(0, str(ROOT / "template"))
+import layout_files as files  # noqa: E402
 import tie_contacts as tc  # noqa: E402
-from check_template import read_rules  # noqa: E402
 
-LAYERS = tc.read_layers()
+LAYERS = files.read_layers(tc.LAYERS)
 DBU = 0.001
-STEP = round(read_rules()["grid"] / DBU)  # one kit grid step in dbu (5 nm)
+STEP = round(files.read_rules(("grid",))["grid"] / DBU)  # one kit grid step in dbu
 
 # A 1-site tie cell as row_ties draws it (dbu): NWell tie under VDD, substrate tie under VSS.
 W = 480
@@ -92,7 +93,7 @@ def fails(out):
     return [line for line in out.splitlines() if "FAIL" in line and "file(s)" not in line]
 
 
-# ----------------------------------------------------------------------------- a cell
+# --- A cell -----------------------------------------------------------------
 
 def test_tie_cell_passes(tmp_path, capsys):
     code, out, _ = check_cell(tmp_path, capsys, *tie_cell(), "t", "--expect-ties", "t")
@@ -321,7 +322,7 @@ def test_a_label_names_only_metal_under_it(tmp_path, capsys, y, code):
     assert code == 0 or "no VSS label on metal" in err
 
 
-# ----------------------------------------------------------------------------- a block
+# --- A block ----------------------------------------------------------------
 
 GOOD = tie_cell()
 NO_PCONT = tie_cell(pcont=False)
@@ -417,7 +418,7 @@ def test_block_expected_cell_absent_fails(tmp_path, capsys):
     assert "tie_contacts: FAIL blk: expected cell biasend with ties: not in blk" in out
 
 
-# ----------------------------------------------------------------------------- the built cells
+# --- The built cells --------------------------------------------------------
 
 def test_built_tap_and_biasend_pass():
     r = subprocess.run([sys.executable, str(CLI), "--expect-ties", "tap,biasend", "--cell",
@@ -435,7 +436,7 @@ def test_built_bias_array_passes_as_a_block(capsys):
     assert "tie_contacts: ok bias_array (3 instances, 6 ties)" in out
 
 
-# ----------------------------------------------------------------------------- unreadable inputs
+# --- Unreadable inputs ------------------------------------------------------
 
 def test_missing_file(tmp_path, capsys):
     code, _, err = run(capsys, "--cell", tmp_path / "none.gds")
@@ -476,13 +477,13 @@ def test_missing_label_layer(tmp_path, capsys):
 
 def test_missing_kit_layer(tmp_path):
     # a kit whose layer properties lack Cont.drawing
-    lyp = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / tc.template_cells.LYP
+    lyp = Path(files.kit_root()) / files.LAYER_PROPERTIES
     fake = tmp_path / "pdk"
-    (fake / "ihp-sg13g2" / tc.template_cells.LYP).parent.mkdir(parents=True)
+    (fake / files.DEFAULT_KIT / files.LAYER_PROPERTIES).parent.mkdir(parents=True)
     text = lyp.read_text()
     cut = text.replace("<name>Cont.drawing</name>", "<name>Cont.gone</name>")
     assert cut != text
-    (fake / "ihp-sg13g2" / tc.template_cells.LYP).write_text(cut)
+    (fake / files.DEFAULT_KIT / files.LAYER_PROPERTIES).write_text(cut)
     path = write_cell(tmp_path / "t.gds", *GOOD)
     env = dict(os.environ, PDK_ROOT=str(fake))
     r = subprocess.run([sys.executable, str(CLI), "--cell", path], capture_output=True, text=True,

@@ -1,6 +1,6 @@
-"""Tests of checks/tieoff.py: each finding on a netlist written for the test, the real extracted
-cells passing, and every input that can't be read exiting 2."""
-
+# ==========================================================================
+# test_tieoff.py   Tie-off check of extracted netlists
+# ==========================================================================
 import os
 import subprocess
 import sys
@@ -8,12 +8,13 @@ import sys
 import pytest
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DATA = os.path.join(REPO, "tests", "data", "tieoff")
+CASES = os.path.join(REPO, "tests", "cases", "tieoff")
 SCRIPT = os.path.join(REPO, "checks", "tieoff.py")
 sys.path.insert(0, os.path.join(REPO, "checks"))
 import tieoff  # noqa: E402
 
 
+# --- Helpers --------------------------------------------------------------
 def cell(*lines, ports="A Y VDD VSS BIAS"):
     """A one-subckt netlist of the given element lines."""
     return "\n".join(["* written for the test", f".subckt t {ports}", *lines, ".ends t", ""])
@@ -40,7 +41,7 @@ INV_N = "X1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u"
 INV_P = "X0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u"
 
 
-# ----------------------------------------------------------------------------- findings
+# --- Findings -------------------------------------------------------------
 
 def test_gate_on_vdd(tmp_path):
     code, out, _ = run(tmp_path, cell(INV_N, "X2 Y VDD VSS VSS sg13_lv_nmos"))
@@ -71,7 +72,7 @@ def test_undriven_gate_joined_to_driver_through_r_passes():
 
 
 def test_diode_connected_mos_passes():
-    # gate on its own drain, which nothing else drives
+    # Gate on its own drain, which nothing else drives
     assert findings(cell(INV_N, "X2 n4 n4 VSS VSS sg13_lv_nmos")) == []
 
 
@@ -80,7 +81,7 @@ def test_body_off_rail_with_tied(tmp_path):
     code, out, _ = run(tmp_path, text, "--tied")
     assert code == 1
     assert "tieoff: FAIL t: X0 sg13_lv_pmos body on w_n48_504# reaches no rail" in out
-    # the same body without --tied passes: the cell's ties are placed by the row
+    # Without --tied the same body passes: the row places the cell's ties
     assert run(tmp_path, text)[0] == 0
 
 
@@ -90,6 +91,21 @@ def test_nmos_body_on_vdd_with_tied(tmp_path):
     assert code == 1
     assert "X1 sg13_lv_nmos body on VDD: an nmos body must reach a ground net" in out
     assert run(tmp_path, text)[0] == 0
+
+
+def test_pmos_body_on_vss_with_tied(tmp_path):
+    text = cell(INV_N, "X0 Y A VDD VSS sg13_lv_pmos")
+    code, out, _ = run(tmp_path, text, "--tied")
+    assert code == 1
+    assert out.splitlines() == [
+        "tieoff: FAIL t: X0 sg13_lv_pmos body on VSS: a pmos body must reach a power net"]
+    assert run(tmp_path, text)[0] == 0
+
+
+def test_pmos_body_joined_to_ground_through_tie_with_tied():
+    text = cell(INV_N, "X0 Y A VDD w_n48_504# sg13_lv_pmos", "X9 w_n48_504# VSS ptap1")
+    assert findings(text, tied=True) == [
+        "X0 sg13_lv_pmos body on w_n48_504# (joined to VSS): a pmos body must reach a power net"]
 
 
 def test_tie_joins_well_to_rail_with_tied():
@@ -106,8 +122,8 @@ def test_two_findings_in_one_file_both_printed(tmp_path):
 
 
 def test_raw_magic_netlist_fails():
-    # before renaming, Magic's netlist has no ports and its bodies are on w_n48_504# and sub
-    code, out, _ = cli("--tied", os.path.join(DATA, "inv_1_magic_raw.spice"))
+    # Before renaming, Magic's netlist has no ports and its bodies are on w_n48_504# and sub
+    code, out, _ = cli("--tied", os.path.join(CASES, "inv_1_magic_raw.spice"))
     assert code == 1
     assert out.splitlines() == [
         "tieoff: FAIL flat: X0 sg13_lv_pmos gate net label0x has no driver and is no port",
@@ -117,10 +133,10 @@ def test_raw_magic_netlist_fails():
     ]
 
 
-# ----------------------------------------------------------------------------- clean netlists
+# --- Clean netlists -------------------------------------------------------
 
 def test_real_cells_pass():
-    files = [os.path.join(DATA, f) for f in ("inv_1.spice", "tap.spice", "fill1.spice")]
+    files = [os.path.join(CASES, f) for f in ("inv_1.spice", "tap.spice", "fill1.spice")]
     code, out, _ = cli("--tied", *files)
     assert code == 0
     assert out.splitlines() == ["tieoff: ok inv_1 (2 MOS)",
@@ -129,7 +145,7 @@ def test_real_cells_pass():
 
 
 def test_cross_coupled_tie_cell_passes():
-    code, out, _ = cli("--tied", os.path.join(DATA, "tie_cross.spice"))
+    code, out, _ = cli("--tied", os.path.join(CASES, "tie_cross.spice"))
     assert (code, out) == (0, "tieoff: ok tie_cross (2 MOS)\n")
 
 
@@ -138,7 +154,7 @@ def test_power_and_ground_names_replaced(tmp_path):
     assert run(tmp_path, text)[0] == 0  # VPWR is a port, no rail by default
     code, out, _ = run(tmp_path, text, "--power", "VPWR")
     assert code == 1 and "X2 sg13_lv_nmos gate on VPWR" in out
-    # the given names replace the defaults: VSS is no rail with --ground VGND
+    # Given names replace the defaults: VSS is no rail with --ground VGND
     assert findings(text, power=("VPWR",), ground=("VGND",)) == ["X2 sg13_lv_nmos gate on VPWR"]
 
 
@@ -158,17 +174,20 @@ def test_parsing_continuations_comments_and_params():
     assert tieoff.check(sub, tied=True) == []
 
 
-# ----------------------------------------------------------------------------- can't run: exit 2
+# --- Unreadable input: exit 2 ---------------------------------------------
 
 BAD = {
-    "empty": ("", ":1: empty file"),
-    "no_subckt": ("* only a comment\n", "no .subckt"),
-    "garbled": ("* x\n.subckt t A\nthis is not spice\n.ends\n", ":3: unparsed line"),
-    "unknown_model": ("* x\n.subckt t A VSS\nX1 A VSS nokit_cap\n.ends\n", ":3: X1: unknown model"),
+    "empty":           ("", ":1: empty file"),
+    "no_subckt":       ("* only a comment\n", "no .subckt"),
+    "garbled":         ("* x\n.subckt t A\nthis is not spice\n.ends\n", ":3: unparsed line"),
+    "unknown_model":   ("* x\n.subckt t A VSS\nX1 A VSS nokit_cap\n.ends\n",
+                        ":3: X1: unknown model"),
     "mos_three_nodes": ("* x\n.subckt t A VSS\nX1 A A VSS sg13_lv_nmos w=1u\n.ends\n",
                         ":3: X1 sg13_lv_nmos: 3 nodes"),
-    "no_ends": ("* x\n.subckt t A VSS\nX1 A A VSS VSS sg13_lv_nmos\n", ":2: .subckt t has no .ends"),
-    "binary": (b"\x00\xff\xfe".decode("latin-1"), "not a text file"),
+    "capacitor_short": ("* x\n.subckt t A VSS\nC1 A 1f\n.ends\n", ":3: C1: needs two nodes"),
+    "no_ends":         ("* x\n.subckt t A VSS\nX1 A A VSS VSS sg13_lv_nmos\n",
+                        ":2: .subckt t has no .ends"),
+    "binary":          (b"\x00\xff\xfe".decode("latin-1"), "not a text file"),
 }
 
 
@@ -184,6 +203,6 @@ def test_unreadable_exits_2(tmp_path, name):
 
 
 def test_missing_file_exits_2(tmp_path):
-    code, out, err = cli(os.path.join(DATA, "inv_1.spice"), str(tmp_path / "none.spice"))
+    code, out, err = cli(os.path.join(CASES, "inv_1.spice"), str(tmp_path / "none.spice"))
     assert code == 2 and out == ""
     assert "none.spice: cannot read" in err

@@ -1,6 +1,6 @@
-"""scripts/signoff_verdict.sh, which gates `make test`: it passes only on SIGNOFF PASS or
-SIGNOFF OPEN with exit 0, and fails on anything else, a missing report line included.
-A stand-in `signoff` on PATH prints the case's report."""
+# ==========================================================================
+# test_verdict.py   Verdict gate of make test
+# ==========================================================================
 import os
 import shutil
 import subprocess
@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 
+# Stand-in signoff on PATH, printing the case's report
 def run(tmp_path, report, rc=0, pending=True, configs=("signoff/a.toml",)):
     (tmp_path / "bin").mkdir()
     fake = tmp_path / "bin/signoff"
@@ -19,21 +20,23 @@ def run(tmp_path, report, rc=0, pending=True, configs=("signoff/a.toml",)):
     (tmp_path / "report").write_text(report)
     if pending:
         (tmp_path / "signoff").mkdir()
-        (tmp_path / "signoff/pending").write_text("plan:x  not built\n")
+        (tmp_path / "signoff/pending").write_text("isotap:drc:x  not met yet\n")
     env = dict(os.environ, PATH=f"{tmp_path / 'bin'}:{os.environ['PATH']}",
                FAKE_REPORT=str(tmp_path / "report"), FAKE_RC=str(rc))
     return subprocess.run([str(ROOT / "scripts/signoff_verdict.sh"), *configs], cwd=tmp_path,
                           env=env, capture_output=True, text=True, timeout=60)
 
 
+# Signed off: PASS or OPEN with exit 0
 @pytest.mark.parametrize("last", ["SIGNOFF PASS lib", "SIGNOFF OPEN lib (not signed off): x"])
 def test_pass_and_open_pass(tmp_path, last):
     r = run(tmp_path, f"PASS drc\n{last}\n\n")
     assert r.returncode == 0, r.stderr
-    assert "plan:x" in r.stdout
+    assert "isotap:drc:x" in r.stdout
     assert r.stdout.strip().splitlines()[-1] == last
 
 
+# Anything else fails
 @pytest.mark.parametrize("last,rc", [("SIGNOFF FAIL lib (not signed off)", 1),
                                      ("SIGNOFF ERROR lib: bad key", 2),
                                      ("SIGNOFF PARTIAL lib", 0),

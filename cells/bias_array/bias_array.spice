@@ -1,6 +1,7 @@
-* bias_array: every row cell once, abutted between two biasends (cells/bias_array/bias_array.tcl).
-* BIAS is one net through every cell's bias line; each signal pin is a port of its own,
-* named CELL_PIN. CDL written by hand.
+* ==========================================================================
+* bias_array.spice   Every row cell once, between row ends
+* ==========================================================================
+* BIAS: one net through every cell's bias line; signal pins as ports CELL_PIN
 .subckt bias_array VDD VSS BIAS inv_1_A inv_1_Y tiehi_HI tielo_LO buf_2_A buf_2_X
 XE1 VDD VSS BIAS biasend
 XT VDD VSS BIAS tap

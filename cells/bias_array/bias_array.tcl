@@ -1,29 +1,34 @@
 # ==========================================================================
 # bias_array.tcl   Every row cell once, abutted between row ends
 # ==========================================================================
-# bias_array: every row cell once, abutted in one row between two biasends, as a cell that
-# signoff judges on its own (row = false): the bias line's continuity across every cell
-# edge is one LVS net, BIAS, labelled on both biasends' Metal4 pins so a break splits it.
-# Reads the cells' GDS from ISOTAP_GDS and their LEF (for the width) from ISOTAP_LEF;
-# writes ISOTAP_OUT/bias_array.gds.
+# Design: signoff judges the array as a cell of its own (row = false). BIAS is labelled
+# only on the two biasends' Metal4 pins, so a break in the bias line at any cell edge
+# splits the net in lvs.
 source [file join [file dirname [info script]] .. common.tcl]
+# Cells' GDS, their LEF, output folder
 foreach v {ISOTAP_GDS ISOTAP_LEF ISOTAP_OUT} {
     if {![info exists env($v)]} {isotap_fail "bias_array: $v is not set"}
 }
-# row order: row end, the other library cells, row end
+
+# --- Row order -------------------------------------------------------------
+# Row end, the other library cells, row end
 source [file join $isotap_root cells library.tcl]
 set endcap $tpl(endcap_cell)
 if {$endcap ni $library_cells} {isotap_fail "bias_array: row-end cell $endcap is not in cells/library.tcl"}
 set order [list $endcap {*}[lsearch -all -inline -exact -not $library_cells $endcap] $endcap]
-# keep each cell's GDS as built (Magic would drop the pSD bands it holds as mask hints)
+
+# Cells' GDS as built
+# Read them read-only: Magic would drop the pSD bands it holds as mask hints.
 gds readonly true
 foreach c [lsort -unique $order] {
     set f [file join $env(ISOTAP_GDS) $c.gds]
     if {![file exists $f]} {isotap_fail "bias_array: $f not built"}
     gds read $f
 }
+
+# --- Placement -------------------------------------------------------------
+# Each cell by its origin, after the last one's LEF width
 load bias_array -silent
-# place each cell by its origin, next to the last one's LEF size
 set x 0.0
 set sig {}
 set m4 {}
@@ -33,11 +38,12 @@ foreach c $order {
     if {![regexp {SIZE\s+([0-9.]+)\s+BY} $t -> cw]} {isotap_fail "bias_array: no SIZE in $lef"}
     box ${x}um 0um ${x}um 0um
     getcell $c child 0 0 parent ${x}um 0um
-    # each signal pin becomes a port CELL_PIN on the first Metal1 rectangle of its LEF pin,
-    # so no input of the array is left undriven and unported (the tie-off check)
+    # Signal pins as ports CELL_PIN
+    # Port each on the first Metal1 rectangle of its LEF pin, so no input of the array is
+    # left undriven and unported (the tie-off check).
     foreach {- pn body} [regexp -all -inline {PIN (\S+)\n(.*?)END \1\n} $t] {
         if {$pn eq "BIAS" && [regexp {LAYER Metal4 ;\s+RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $body -> x0 y0 x1 y1]} {
-            # a biasend's Metal4 pin: BIAS is labelled at both ends of the row
+            # BIAS on a biasend's Metal4 pin
             lappend m4 [expr {$x + $x0}] $y0 [expr {$x + $x1}] $y1
         }
         if {$pn in {VDD VSS BIAS}} continue
@@ -51,7 +57,9 @@ foreach c $order {
 set w $x
 set h $tpl(row_h)
 set r [expr {$tpl(rail_w) / 2.0}]
-# ports: the rails, BIAS at both ends, then the cells' signal pins
+
+# --- Ports -----------------------------------------------------------------
+# Rails, BIAS at both row ends, the cells' signal pins
 pin VDD metal1 0 [expr {$h - $r}] $w [expr {$h + $r}] 1 power
 pin VSS metal1 0 [expr {-$r}] $w $r 2 ground
 if {[llength $m4] != 8} {isotap_fail "bias_array: expected a Metal4 BIAS pin at each end, found [expr {[llength $m4] / 4}]"}
@@ -62,6 +70,8 @@ set i 3
 foreach {name x0 y0 x1 y1} $sig {
     pin $name metal1 $x0 $y0 $x1 $y1 [incr i] signal
 }
+
+# --- GDS -------------------------------------------------------------------
 select top cell
 set out $env(ISOTAP_OUT)
 if {[catch {gds write [file join $out bias_array.gds.tmp]} err]} {isotap_fail "bias_array: gds write: $err"}

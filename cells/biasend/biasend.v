@@ -1,6 +1,7 @@
-// biasend: a physical row cell with no logic. VDD, VSS and BIAS are the row's rails and
-// shared bias line, joined by abutment and by the block's global connections, so the
-// model has no port.
+// ==========================================================================
+// biasend.v   Row end model, no logic
+// ==========================================================================
+// No port: VDD, VSS and BIAS join by abutment and the block's global connections
 `timescale 1ns/1ps
 module biasend ();
 endmodule

@@ -1,19 +1,23 @@
-# buf_2: two inverters sized for the kit's sg13g2_buf_2 drive: input stage NMOS W 0.64,
-# PMOS W 1.00; output stage two fingers of NMOS W 0.74 and PMOS W 1.12 (1.48 and 2.24 in
-# all), L 0.13. 5 sites, the kit's width in sites. One diffusion per type, the input stage
-# sharing its source column with the output stage:
+# ==========================================================================
+# buf_2.tcl   Buffer x2 layout
+# ==========================================================================
+# Design: one diffusion per type, the input stage sharing its source column with the
+# output stage, whose two fingers flank X:
 #   net1 | G1 | rail | G2a | X | G2b | rail
 # The diffusion steps down to the input stage's width inside the shared column.
 source [file join [file dirname [info script]] .. common.tcl]
-set w [row_cell_begin buf_2 5]
+set w [row_cell_begin buf_2 5]                     ;# kit's sg13g2_buf_2 width in sites
 set h $tpl(row_h)
 
-# contact columns c0..c3 and gates, 0.51 apart (Cnt.a + 2 x Cnt.f + Gat.a)
+# --- Devices ---------------------------------------------------------------
+# x: contact columns c0..c3 and gates, 0.51 apart (Cnt.a + 2 x Cnt.f + Gat.a)
 set cx {0.355 0.865 1.375 1.885}
 set gx {0.625 1.135 1.645}
-set ax0 0.285; set ax1 2.115; set step 0.905      ;# Activ ends; width step Act.c left of G2a
-set ny1 2.14; set ny0a 1.50; set ny0b 1.40         ;# NMOS: input stage 0.64, output 0.74
-set py0 2.90; set py1a 3.90; set py1b 4.02         ;# PMOS: input stage 1.00, output 1.12
+# Activ ends; width step Act.c left of G2a
+set ax0 0.285; set ax1  2.115; set step 0.905
+# y: kit's sg13g2_buf_2 widths, L 0.13; output stage 1.48 and 2.24 in all
+set ny1 2.14;  set ny0a 1.50;  set ny0b 1.40       ;# NMOS: input stage 0.64, output 0.74
+set py0 2.90;  set py1a 3.90;  set py1b 4.02       ;# PMOS: input stage 1.00, output 1.12
 if {$ny0b < $tpl(nmos_y0) || $py1b > $tpl(pmos_y1)} {
     isotap_fail "buf_2: a diffusion leaves the template's device band"
 }
@@ -22,6 +26,7 @@ rect ndiff $step $ny0b $ax1 $ny1
 rect pdiff $ax0 $py0 $step $py1a
 rect pdiff $step $py0 $ax1 $py1b
 
+# Contact columns
 proc col {i} {global cx; return [lindex $cx $i]}
 foreach i {0 1 2 3} {
     set x0 [col $i]; set x1 [expr {$x0 + 0.16}]
@@ -30,39 +35,43 @@ foreach i {0 1 2 3} {
     set pt [expr {$i < 2 ? $py1a : $py1b}]
     rect ndc $x0 [expr {$nb + 0.07}] $x1 [expr {$ny1 - 0.07}]
     rect pdc $x0 [expr {$py0 + 0.07}] $x1 [expr {$pt - 0.07}]
-    # Magic centres the cuts; Metal1 0.05 past each column's ends keeps M1.c1 at any height
+    # Extend Metal1 0.05 past each column's ends: Magic centres the cuts, and M1.c1 then
+    # holds at any height.
     rect metal1 $x0 [expr {$nb + 0.02}] $x1 [expr {$nb + 0.07}]
     rect metal1 $x0 [expr {$ny1 - 0.07}] $x1 [expr {$ny1 - 0.02}]
     rect metal1 $x0 [expr {$py0 + 0.02}] $x1 [expr {$py0 + 0.07}]
     rect metal1 $x0 [expr {$pt - 0.07}] $x1 [expr {$pt - 0.02}]
 }
-# rails: c1 and c3 are sources
+
+# --- Wiring ----------------------------------------------------------------
+# Sources c1 and c3 to the rails
 foreach i {1 3} {
     set x0 [col $i]; set x1 [expr {$x0 + 0.16}]
     rect metal1 $x0 0 $x1 [expr {$ny1 - 0.07}]
     rect metal1 $x0 [expr {$py0 + 0.07}] $x1 $h
 }
-# net1 (c0) and X (c2): drains joined across the gap
+# Drains net1 (c0) and X (c2) across the gap
 foreach i {0 2} {
     set x0 [col $i]; set x1 [expr {$x0 + 0.16}]
     rect metal1 $x0 [expr {$ny1 - 0.07}] $x1 [expr {$py0 + 0.07}]
 }
 
-# gates: G1 runs up past the PMOS to A's contact; G2a and G2b joined by a bar in the gap
+# Gates: G1 up past the PMOS to A's contact; G2a and G2b joined in the gap
 set g1 [lindex $gx 0]
 rect poly $g1 [expr {$ny0a - 0.18}] [expr {$g1 + 0.13}] 4.56
 foreach g [lrange $gx 1 2] {
     rect poly $g [expr {$ny0b - 0.18}] [expr {$g + 0.13}] [expr {$py1b + 0.18}]
 }
-rect poly 0.935 2.37 [expr {[lindex $gx 2] + 0.13}] 2.67   ;# Gat.b from G1
-rect pc 1.005 2.44 1.165 2.60
-rect metal1 [col 0] 2.39 1.165 2.65                        ;# net1 to the output gates (M1.c1 in y)
+rect poly   0.935   2.37 [expr {[lindex $gx 2] + 0.13}] 2.67   ;# Gat.b from G1
+rect pc     1.005   2.44 1.165 2.60
+rect metal1 [col 0] 2.39 1.165 2.65                          ;# net1 to the output gates (M1.c1 in y)
 
-# A: a contact above the input stage's PMOS, over c0, clear of the VDD rail (M1.b)
-rect poly $ax0 4.26 [expr {$g1 + 0.13}] 4.56
-rect pc 0.355 4.33 0.515 4.49
-rect metal1 0.305 4.25 0.635 4.57                          ;# M1.d: 0.106 um2
+# Input A above the input stage's PMOS, over c0, clear of the VDD rail (M1.b)
+rect poly   $ax0    4.26 [expr {$g1 + 0.13}] 4.56
+rect pc     0.355   4.33 0.515 4.49
+rect metal1 0.305   4.25 0.635 4.57                          ;# M1.d: 0.106 um2
 
+# --- Ports and views -------------------------------------------------------
 pin A metal1 0.305 4.25 0.635 4.57 1 signal "" input
 pin X metal1 [col 2] [expr {$ny1 - 0.07}] [expr {[col 2] + 0.16}] [expr {$py0 + 0.07}] 2 signal "" output
 row_cell_ports $w 3 4 5

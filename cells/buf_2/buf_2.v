@@ -1,6 +1,8 @@
-// buf_2: X = A. VDD, VSS and BIAS are rails joined by abutment, not ports of the model.
-// The specify delays are the tt Liberty's at 50 ps input slew and 10 fF load (rise, fall);
-// the Liberty tables are the timing, these are for a plain simulation.
+// ==========================================================================
+// buf_2.v   Buffer x2 model
+// ==========================================================================
+// Rails join by abutment: no port of the model
+// Specify for plain simulation: tt Liberty (make liberty), 50 ps slew, 10 fF load
 `timescale 1ns/1ps
 module buf_2 (X, A);
   output X;

@@ -1,3 +1,5 @@
-* fill1: rails, bias line and wells only; no devices. CDL written by hand.
+* ==========================================================================
+* fill1.spice   Filler x1 schematic, no devices
+* ==========================================================================
 .subckt fill1 VDD VSS BIAS
 .ends fill1

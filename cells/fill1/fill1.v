@@ -1,6 +1,7 @@
-// fill1: a physical row cell with no logic. VDD, VSS and BIAS are the row's rails and
-// shared bias line, joined by abutment and by the block's global connections, so the
-// model has no port.
+// ==========================================================================
+// fill1.v   Filler x1 model, no logic
+// ==========================================================================
+// No port: VDD, VSS and BIAS join by abutment and the block's global connections
 `timescale 1ns/1ps
 module fill1 ();
 endmodule

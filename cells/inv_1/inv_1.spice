@@ -1,5 +1,7 @@
-* inv_1: CMOS inverter sized for the kit's sg13g2_inv_1 drive. Bodies on the rails: the
-* wells are tied only by tap and biasend. BIAS passes through. CDL written by hand.
+* ==========================================================================
+* inv_1.spice   Inverter x1 schematic
+* ==========================================================================
+* Bodies on the rails: only tap and biasend tie the wells; BIAS passes through
 .subckt inv_1 A Y VDD VSS BIAS
 MN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1

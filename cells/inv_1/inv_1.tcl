@@ -1,17 +1,20 @@
-# inv_1: sized for the kit's sg13g2_inv_1 drive (NMOS W 0.74, PMOS W 1.12, L 0.13), 3 sites.
-# Devices sit by the middle of the row, so the output wire is short and both pins lie above
-# pin_track_min, clear of the bias line.
+# ==========================================================================
+# inv_1.tcl   Inverter x1 layout
+# ==========================================================================
+# Design: the devices sit by the row's middle, so the output wire is short and both pins
+# lie above pin_track_min, clear of the bias line.
 source [file join [file dirname [info script]] .. common.tcl]
 set w [row_cell_begin inv_1 3]
 set h $tpl(row_h)
 set r [expr {$tpl(rail_w) / 2.0}]
 
-# x across the devices: source contacts | gate | drain contacts (Cnt.c, Cnt.f, Gat.a)
+# --- Devices ---------------------------------------------------------------
+# x: source Cont | gate | drain Cont (Cnt.c, Cnt.f, Gat.a)
 set ax0 0.315; set ax1 1.125          ;# Activ
 set sx0 0.385; set sx1 0.545          ;# source Cont column
 set gx0 0.655; set gx1 0.785          ;# GatPoly, L = 0.13
 set dx0 0.895; set dx1 1.055          ;# drain Cont column
-# y of the two diffusions, inside the template's device bands
+# y: kit's sg13g2_inv_1 widths, inside the template's device bands
 set ny0 1.40; set ny1 2.14            ;# NMOS, W = 0.74
 set py0 2.90; set py1 4.02            ;# PMOS, W = 1.12
 if {$ny0 < $tpl(nmos_y0) || $ny1 > $tpl(nmos_y1) || $py0 < $tpl(pmos_y0) || $py1 > $tpl(pmos_y1)} {
@@ -26,16 +29,18 @@ rect ndc $dx0 [expr {$ny0 + 0.07}] $dx1 [expr {$ny1 - 0.07}]
 rect pdc $sx0 [expr {$py0 + 0.07}] $sx1 [expr {$py1 - 0.07}]
 rect pdc $dx0 [expr {$py0 + 0.07}] $dx1 [expr {$py1 - 0.07}]
 
-# input: a poly pad left of the gate, in the gap between the diffusions
+# --- Wiring ----------------------------------------------------------------
+# Input pad left of the gate, between the diffusions
 rect poly 0.27 2.37 $gx0 2.67
 rect pc 0.34 2.44 0.50 2.60
 rect metal1 0.22 2.25 0.60 2.79
 
-# sources to the rails, drains joined into the output
+# Sources to the rails, drains to the output
 rect metal1 $sx0 0 $sx1 [expr {$ny0 + 0.07}]
 rect metal1 $sx0 [expr {$py1 - 0.07}] $sx1 $h
 rect metal1 $dx0 [expr {$ny1 - 0.07}] $dx1 [expr {$py0 + 0.07}]
 
+# --- Ports and views -------------------------------------------------------
 pin A metal1 0.22 2.25 0.60 2.79 1 signal "" input
 pin Y metal1 $dx0 [expr {$ny1 - 0.07}] $dx1 [expr {$py0 + 0.07}] 2 signal "" output
 row_cell_ports $w 3 4 5

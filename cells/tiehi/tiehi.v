@@ -1,4 +1,7 @@
-// tiehi: HI is held at VDD through a transistor; no input, so no path in specify.
+// ==========================================================================
+// tiehi.v   Tie-high model
+// ==========================================================================
+// HI held at VDD through a transistor; no input, no specify path
 `timescale 1ns/1ps
 module tiehi (HI);
   output HI;

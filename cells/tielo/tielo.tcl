@@ -1,9 +1,10 @@
-# tielo: a logic 0 through MN's channel, for unused inputs; no gate on VDD or VSS.
-# MN (W 0.88, the kit's sg13g2_tielo output width) drives LO; MP (W 0.50) only holds
-# MN's gate high. The same pair as tiehi (cells/tie_pair.tcl), other sizes, other pin. 3 sites.
+# ==========================================================================
+# tielo.tcl   Tie-low layout, no gate on a rail
+# ==========================================================================
 source [file join [file dirname [info script]] .. common.tcl]
 source [file join [file dirname [info script]] .. tie_pair.tcl]
 set w [row_cell_begin tielo 3]
+# MN W 0.88 (kit's sg13g2_tielo output) drives LO; MP W 0.50 holds HI high
 set g [tie_pair 0.88 0.50]
 # LO on the right column strap, between MN's drain and MP's gate contact
 pin LO metal1 [dict get $g rx0] [expr {[dict get $g ny1] - 0.07}] [dict get $g rx1] [dict get $g pc1] 1 signal "" output

@@ -1,4 +1,7 @@
-// tielo: LO is held at VSS through a transistor; no input, so no path in specify.
+// ==========================================================================
+// tielo.v   Tie-low model
+// ==========================================================================
+// LO held at VSS through a transistor; no input, no specify path
 `timescale 1ns/1ps
 module tielo (LO);
   output LO;

@@ -1,5 +1,8 @@
-// Bench of the proof block's logic (tests/test_block.py): every chain carries an even number
-// of inversions, so y = a; tiehi chains give 1 and tielo chains 0 on every output.
+// ==========================================================================
+// tb.v   Bench of the proof block's logic
+// ==========================================================================
+// Every chain carries an even number of inversions, so y = a; tiehi chains give 1 and
+// tielo chains 0 on every output.
 `timescale 1ns/1ps
 module tb;
   reg [7:0] a;
@@ -12,7 +15,7 @@ module tb;
     .lo0(lo[0]), .lo1(lo[1]), .lo2(lo[2]), .lo3(lo[3]), .lo4(lo[4]), .lo5(lo[5]), .lo6(lo[6]), .lo7(lo[7]));
   initial begin
     errors = 0;
-    // walking ones and zeros, then all-equal words: each chain seen at both levels
+    // Walking ones and zeros, then all-equal words: each chain seen at both levels
     for (i = 0; i < 18; i = i + 1) begin
       a = (i < 8) ? (8'h01 << i) : (i < 16) ? ~(8'h01 << (i - 8)) : (i == 16 ? 8'h00 : 8'hff);
       #10;

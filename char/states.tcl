@@ -1,0 +1,69 @@
+# ==========================================================================
+# states.tcl   Cell pins from Verilog, input states
+# ==========================================================================
+
+namespace eval states {}
+
+# --- Verilog pins ----------------------------------------------------------
+# Plain scalar declarations only (input A; input A, B; or in an ANSI port list). Fail on a
+# bus, an inout or a second module rather than guess at them.
+proc states::verilog_pins {path cell} {
+    if {[catch {open $path r} f]} { error "Verilog $path: can't read" }
+    set text [read $f]
+    close $f
+    # Strip comments
+    regsub -all {/\*.*?\*/} $text " " text
+    regsub -all {//[^\n]*} $text " " text
+    # One module, the cell's
+    set names {}
+    foreach {- name} [regexp -all -inline {\mmodule\s+([A-Za-z_][A-Za-z0-9_$]*)} $text] {
+        lappend names $name
+    }
+    if {$names ne [list $cell]} { error "$path: expected one module $cell, found [list $names]" }
+    if {[regexp {\minout\M} $text]} { error "$path: inout pin: not a leakage state input" }
+    # Declarations in order
+    set pins [dict create input {} output {}]
+    foreach direction {input output} {
+        set other [expr {$direction eq "input" ? "output" : "input"}]
+        # from the keyword up to the next ; or ) or direction keyword
+        foreach {- declaration} [regexp -all -inline "\\m$direction\\M(\[^;)\]*)" $text] {
+            regsub "\\m($other|inout)\\M.*\$" $declaration "" declaration
+            if {[string first {[} $declaration] >= 0} {
+                error "$path: bus $direction ([string trim $declaration]): not supported"
+            }
+            regsub -all {\m(wire|reg|logic)\M} $declaration " " declaration
+            foreach name [split $declaration ,] {
+                set name [string trim $name]
+                if {$name eq ""} continue
+                if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+                    error "$path: $direction \"$name\": can't read"
+                }
+                if {$name in [dict get $pins input] || $name in [dict get $pins output]} {
+                    error "$path: pin $name declared twice"
+                }
+                dict lappend pins $direction $name
+            }
+        }
+    }
+    return [list [dict get $pins input] [dict get $pins output]]
+}
+
+# --- Input states ----------------------------------------------------------
+# Verilog/Liberty order: the first input is the most significant bit, so two inputs give
+# !A&!B, !A&B, A&!B, A&B. Each state is {WHEN {PIN BIT ...}}; no input gives one state, "".
+proc states::enumerate {inputs} {
+    set count [llength $inputs]
+    set out {}
+    for {set k 0} {$k < (1 << $count)} {incr k} {
+        set terms {}
+        set bits {}
+        for {set i 0} {$i < $count} {incr i} {
+            set bit [expr {($k >> ($count - 1 - $i)) & 1}]
+            set pin [lindex $inputs $i]
+            lappend terms [expr {$bit ? $pin : "!$pin"}]
+            lappend bits $pin $bit
+        }
+        lappend out [list [join $terms &] $bits]
+    }
+    return $out
+}

@@ -48,14 +48,14 @@ The other targets refresh the committed, generated files; `make help` lists ever
 |---|---|
 | `make lef` | `lef/*.lef` from the layouts (signoff's `rebuilt` check compares them with a fresh build) |
 | `make lib` | `lib/isotap_tt_1p20V_25C.lib`, `lib/isotap_ss_1p08V_125C.lib` from a fresh characterisation (`CHAR_JOBS` workers, default 2) |
-| `make leakage-table` | `docs/leakage-table.md` and `.csv` from the leakage study |
-| `make block-sta` | `docs/block-sta.md`: the proof block's paths at both corners (OpenRCX, OpenSTA) |
-| `make midpoints` | `docs/char-midpoints.md`: the Liberty tables between grid points against ngspice (a probe, not in `make test`) |
+| `make leakage-table` | `doc/leakage-table.md` and `.csv` from the leakage study |
+| `make block-sta` | `doc/block-sta.md`: the proof block's paths at both corners (OpenRCX, OpenSTA) |
+| `make midpoints` | `doc/char-midpoints.md`: the Liberty tables between grid points against ngspice (a probe, not in `make test`) |
 | `make checks` | nothing committed: the tie-off, template, leakage agreement, tie contact and routed-database checks |
 
 A missing kit, a template key off the kit's grid or an error in a layout script stops the
 build with one line that names the cause: `PDK_ROOT is not set`, `template/isotap.tcl: key
-rail_w = 0.483 is off the kit's 0.005 um grid`, or `cells/tap/tap.tcl:4: invalid command name
+rail_w = 0.483 is off the kit's 0.005 um grid`, or `cells/tap/tap.tcl:7: invalid command name
 "rowties"`. The proof block's database is moved into place only after the flow's
 router-violation check has passed, so an interrupted or failed run leaves none.
 
@@ -124,10 +124,10 @@ The build needs the tools below on PATH; the versions are those found on this ma
 | ngspice | 45 | characterisation, leakage study, benches |
 | OpenROAD | 26Q2 | proof block, OpenRCX |
 | OpenSTA (`sta`) | 3.1.0 | block timing |
-| Yosys | 0.69 | Liberty read-back |
+| Yosys | 0.69 | Liberty read-back (through signoff) |
 | Icarus Verilog | 13.0 | model and block simulation |
 | tclsh with tcllib | 8.6.16, json 1.3.6 | template, characteriser, study |
-| python3 with venv | 3.13.5 (Debian's, on the minimal PATH of `.ci/run`'s trial) or 3.11.7 (first on the full PATH); pytest 8.4.2 in `build/venv` | checks and tests |
+| python3 with venv | 3.13.5 (Debian's, on the minimal PATH of `.ci/run`'s trial) or 3.11.7 (first on the full PATH); the packages of `requirements.txt` (pytest 8.4.2, liberty-parser 0.0.29 with lark 1.3.1) in `build/venv` | checks and tests |
 | GNU Make | 4.4.1 | the build |
 | signoff | 1.6c | sign-off |
 
@@ -140,7 +140,7 @@ The table below says where each part of the library lives.
 | `template/isotap.tcl` | the row template: every template number |
 | `template/grid.tcl` | the template's keys on the kit's layout grid, checked before anything is built |
 | `template/site_lef.tcl` | writes `lef/isotap_site.lef` (the SITE) |
-| `template/check_template.py` | the template against the kit's rule values and tapcell's tap placement |
+| `template/check_template.py` | the template against the kit's rule values, and the tap distance against LU.a and LU.b |
 | `cells/library.tcl` | the one list of row cells |
 | `cells/common.tcl` | the row-cell frame: rails, bias line, NWell, pSD bands, ports |
 | `cells/run.tcl`, `scripts/magic_run.sh` | one Magic batch run of a layout script, its errors named by file and line |
@@ -149,7 +149,7 @@ The table below says where each part of the library lives.
 | `cells/bias_array/` | every row cell's GDS placed once in one abutted row |
 | `char/` | the characteriser (ngspice) and Liberty writer |
 | `lib/`, `lef/` | the generated Liberty and LEF views, committed with their generators |
-| `study/leakage.tcl` | the leakage study; writes `docs/leakage-table.md` and `.csv` |
+| `study/leakage.tcl` | the leakage study; writes `doc/leakage-table.md` and `.csv` |
 | `benches/` | signoff's `[[bench]]` decks for the cells with no logic |
 | `checks/` | the own checks: tie-off, template, tie contacts, leakage agreement, routed database |
 | `block/` | the proof block: netlist generator, OpenROAD flow, stream-out, timing |
@@ -157,4 +157,4 @@ The table below says where each part of the library lives.
 | `signoff/pending` | everything not built or not met, a row each with its reason |
 | `scripts/signoff_verdict.sh` | signoff on every configuration, `signoff/pending` first and the verdict last |
 | `tests/` | pytest; `tests/faults/` the planted faults that signoff's faults check applies; `tests/cases/` test inputs |
-| `docs/` | the study table, the block's timing, the grid probe and the review |
+| `doc/` | the study table, the block's timing, the grid probe and the design review table |
