@@ -154,10 +154,8 @@ Grid values in the order (slew 1, load 1), (slew 1, load 2), (slew 2, load 1), (
 
 ## 6. Run
 
-This page was written on 2026-12-20 02:11 UTC from commit ec1e31296e4d with a work tree that
-differs in block/db_dump.tcl, block/flow.tcl, block/isotap_block.v, block/netlist.tcl,
-block/rcx.tcl, block/sta.tcl, block/sta_report.py, block/stream.py and 12 more, with OpenSTA
-3.1.0. `make block-sta` runs block/rcx.tcl (OpenRCX), block/sta.tcl (OpenSTA) and
+This page was written on 2026-12-20 02:21 UTC from commit 05243fce1ffc, with OpenSTA 3.1.0.
+`make block-sta` runs block/rcx.tcl (OpenRCX), block/sta.tcl (OpenSTA) and
 `python3 block/sta_report.py build/block-sta doc/block-sta.md` from the repository root, on
 these inputs (sha256, first 12 digits):
 
@@ -166,6 +164,6 @@ these inputs (sha256, first 12 digits):
 | routed database (OpenRCX) | build/block/isotap_block.odb | 22239ac61f81 |
 | extraction rules | $PDK_ROOT/ihp-sg13g2/libs.tech/librelane/openrcx/IHP_rcx_patterns.rules | ffda02d57a6e |
 | routed netlist | build/block/isotap_block.v | 0cfde6e7675d |
-| parasitics (SPEF) | build/block-sta/isotap_block.spef | 89734f4e51a5 |
+| parasitics (SPEF) | build/block-sta/isotap_block.spef | 6aefdfa7410a |
 | Liberty tt | lib/isotap_tt_1p20V_25C.lib | b5e16561479e |
 | Liberty ss_hot | lib/isotap_ss_1p08V_125C.lib | 26daf60bafdc |
