@@ -38,9 +38,10 @@ help:
 	@echo "make clean           remove build/"
 
 # --- Environment -----------------------------------------------------------
-# Checked while the Makefile is read, so that a missing kit or a bad template stops every goal
-# but help and clean with one line naming the cause, before anything is built.
+# Check the tools, kit, template and cell list while the Makefile is read, so that a fault
+# stops every goal but help and clean with one line naming it, before anything is built.
 ifneq ($(filter-out help clean,$(or $(MAKECMDGOALS),all)),)
+# Tools and kit
 ifeq ($(shell command -v tclsh),)
 $(error tclsh is not on PATH: the template, the cell list and the characteriser run in it)
 endif
@@ -50,10 +51,12 @@ endif
 ifeq ($(wildcard $(MAGICRC)),)
 $(error PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2 kit: $(MAGICRC) not found)
 endif
+# Template on the kit grid
 TEMPLATE_FAULT := $(shell tclsh template/grid.tcl 2>&1)
 ifneq ($(TEMPLATE_FAULT),)
 $(error $(TEMPLATE_FAULT))
 endif
+# Row cells
 CELLS := $(shell tclsh <<<'source cells/library.tcl; puts $$library_cells' 2>/dev/null)
 ifeq ($(CELLS),)
 $(error cells/library.tcl: no list of row cells (library_cells) could be read)
@@ -69,37 +72,42 @@ CHARDAT   := $(foreach c,$(CORNERS),$(CELLS:%=build/char/$(c)/%.dat))
 FRAME     := $(filter-out cells/library.tcl,$(wildcard cells/*.tcl)) template/isotap.tcl \
 	template/grid.tcl scripts/magic_run.sh
 
+# Cell views
 views: $(GDS) $(BUILTLEF)
 
-# One Magic run a cell in its own folder build/run/CELL, so `make -j` workers never share one
+# Run each cell's Magic in its own folder build/run/CELL, so that `make -j` workers never
+# share one.
 build/gds/%.gds build/lef/%.lef &: cells/$$*/$$*.tcl cells/$$*/$$*.spice $(FRAME)
 	@scripts/magic_run.sh $* gds lef
 
-# bias_array: the row cells' GDS as built, abutted in one row
+# Abutted row of every cell
 build/gds/bias_array.gds: cells/bias_array/bias_array.tcl cells/bias_array/bias_array.spice \
 		cells/library.tcl $(FRAME) $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef)
 	@ISOTAP_GDS=$(CURDIR)/build/gds ISOTAP_LEF=$(CURDIR)/build/lef scripts/magic_run.sh bias_array gds
 
-# A cell folder without its schematic stops the build with the file's name.
+# Missing schematic
 cells/%.spice:
 	@echo "$@: schematic missing" >&2; exit 1
 
+# Site
 build/lef/isotap_site.lef: template/site_lef.tcl template/isotap.tcl
 	@mkdir -p build/lef
 	tclsh template/site_lef.tcl $@
 
+# Committed LEF
 lef: views
 	cp $(BUILTLEF) lef/
 
-# Old netlists go first, so a failed match leaves none.
+# Extracted netlists
 extract: views $(EXTRACTED)
 
+# Remove the old netlists first, so that a failed match leaves none.
 $(EXTRACTED) &: $(GDS) $(foreach c,$(CELLS),cells/$(c)/$(c).spice) cells/bias_array/bias_array.spice
 	@rm -f $(EXTRACTED)
 	signoff extract $(CONFIGS) $(CELLS) bias_array
 
 # --- Characterisation ------------------------------------------------------
-# One ngspice job a cell and corner, each in its own run folder build/char/run/CORNER/CELL
+# One ngspice job per cell and corner
 build/char/%.dat: char/char.tcl char/cells.tcl char/corners.tcl char/states.tcl cells/library.tcl \
 		signoff/isotap.limits.toml build/extracted/$$(notdir $$*).spice
 	@mkdir -p $(dir $@)
@@ -107,14 +115,16 @@ build/char/%.dat: char/char.tcl char/cells.tcl char/corners.tcl char/states.tcl 
 
 chardat: $(CHARDAT)
 
+# Both corners' Liberty
 liberty: views
 	$(MAKE) --no-print-directory -j$(CHAR_JOBS) chardat
 	@$(foreach c,$(CORNERS),tclsh char/liberty.tcl $(c) build/lib build/char/$(c) &&) true
 
+# Committed Liberty
 lib: liberty
 	cp build/lib/*.lib lib/
 
-# Exit 3: the probe ran and some points miss.
+# Grid probe, exit 3 on misses
 midpoints: extract
 	tclsh char/midpoints.tcl -j $(CHAR_JOBS) build/midpoints/report
 	cp build/midpoints/report/char-midpoints.md doc/char-midpoints.md
@@ -127,13 +137,14 @@ build/study/leakage.csv: study/leakage.tcl char/corners.tcl char/states.tcl sign
 		$(foreach c,$(CELLS),cells/$(c)/$(c).v)
 	tclsh study/leakage.tcl build/study $(CELLS)
 
+# Committed table
 leakage-table: study
 	cp build/study/leakage.csv doc/leakage-table.csv
 	cp build/study/leakage-table.md doc/leakage-table.md
 
 # --- Python for the checks and tests ---------------------------------------
-# A virtual environment under build/, since Debian's python refuses pip (PEP 668); it sees the
-# system's packages, so the klayout module that comes with KLayout is used where there is one.
+# Make the environment under build/: Debian's python refuses pip (PEP 668). It sees the
+# system's packages, so KLayout's own klayout module is used where there is one.
 $(PY_READY): requirements.txt
 	@rm -rf $(VENV)
 	python3 -m venv --system-site-packages $(VENV)
@@ -154,25 +165,30 @@ $(1) $(strip $(2)) >$(3) 2>&1; rc=$$?; \
     echo "$${cause:-$(strip $(2)): $$end} (log: $(3))" >&2; exit 1; fi
 endef
 
+# Tie-off
 tieoff: extract | $(PY_READY)
 	$(PYTHON) checks/tieoff.py $(CELLS:%=build/extracted/%.spice)
 	$(PYTHON) checks/tieoff.py --tied build/extracted/bias_array.spice
 
+# Template bands
 template-check: views | $(PY_READY)
 	$(PYTHON) checks/template_cells.py $(CELLS:%=build/gds/%.gds)
 
+# Leakage agreement
 leakage-check: study | $(PY_READY)
 	$(PYTHON) checks/leakage_agreement.py --study build/study/leakage.csv --pending signoff/pending \
 		--verilog-dir cells $(LIBS)
 
-# signoff extract drops ntap1/ptap1, so ties are read from the GDS.
+# Read the ties from the GDS: signoff extract drops ntap1 and ptap1.
 tie-contacts: views | $(PY_READY)
 	$(PYTHON) checks/tie_contacts.py --expect-ties tap,biasend --cell $(GDS)
 	$(PYTHON) checks/tie_contacts.py --expect-ties tap,biasend --block build/gds/bias_array.gds --top bias_array
 
+# Tie contacts in the block
 tie-contacts-block: $(BLOCK).gds | $(PY_READY)
 	$(PYTHON) checks/tie_contacts.py --expect-ties tap,biasend --block $(BLOCK).gds --top isotap_block
 
+# Routed supply nets
 BLOCK_DB := build/block-db
 routed-db-check: $(BLOCK).odb | $(PY_READY)
 	@rm -rf $(BLOCK_DB) && mkdir -p $(BLOCK_DB)
@@ -183,10 +199,11 @@ routed-db-check: $(BLOCK).odb | $(PY_READY)
 checks: tieoff template-check leakage-check tie-contacts tie-contacts-block routed-db-check
 
 # --- Proof block -----------------------------------------------------------
-# The flow reads the committed LEF and tt Liberty, as a user would, and moves its outputs into
-# place only after the router-violation check; openroad exits 0 after a Tcl error, so the
-# flow's closing line is looked for. Temporary files of an interrupted run are removed.
 block: $(BLOCK).gds
+
+# Place and route from the committed LEF and tt Liberty, as a user would. The flow moves its
+# outputs into place only after its router-violation check; an interrupted run's temporary
+# files are removed.
 
 $(BLOCK).odb $(BLOCK).def $(BLOCK).v &: block/flow.tcl block/isotap_block.v template/isotap.tcl \
 		cells/library.tcl lef/isotap_site.lef $(CELLS:%=lef/%.lef) lib/isotap_tt_1p20V_25C.lib
@@ -195,14 +212,16 @@ $(BLOCK).odb $(BLOCK).def $(BLOCK).v &: block/flow.tcl block/isotap_block.v temp
 	  $(call tool_run,openroad -no_init -exit,block/flow.tcl,build/block/flow.log,block/flow.tcl: wrote)
 	@echo "built $(BLOCK).odb ($$(grep "^COMPONENTS" $(BLOCK).def))"
 
+# Block GDS
 $(BLOCK).gds: $(BLOCK).def block/stream.py $(CELLS:%=build/gds/%.gds) | $(PY_READY)
 	$(MAKE) --no-print-directory block-gds
 
-# Streams again from the routed DEF, e.g. after a cell's GDS changed (the tap faults)
+# Stream again from the routed DEF
 block-gds: views | $(PY_READY)
 	$(PYTHON) block/stream.py $(BLOCK).def $(BLOCK).gds --lef $(TECH_LEF) lef/isotap_site.lef \
 		$(CELLS:%=lef/%.lef) --cells $(CELLS:%=build/gds/%.gds)
 
+# Block timing
 BLOCK_STA := build/block-sta
 block-sta: $(BLOCK).odb $(BLOCK).v | $(PY_READY)
 	@rm -rf $(BLOCK_STA) && mkdir -p $(BLOCK_STA)
@@ -213,9 +232,11 @@ block-sta: $(BLOCK).odb $(BLOCK).v | $(PY_READY)
 	$(PYTHON) block/sta_report.py $(BLOCK_STA) doc/block-sta.md
 
 # --- Sign-off --------------------------------------------------------------
+# Verdict
 signoff: views liberty study block
 	scripts/signoff_verdict.sh $(CONFIGS)
 
+# Tests, checks, verdict
 test: views liberty study block | $(PY_READY)
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory checks

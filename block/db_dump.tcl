@@ -21,29 +21,31 @@
 #     ipin NET ID INST PIN LAYER X0 Y0 X1 Y1    master's pin shape placed in the block
 #   endnet NAME SHAPES
 #   end isotap_db_dump LINES                    LINES counts every line before this one
-# openroad exits 0 after some Tcl errors: a dump is good only with its end record and the
-# closing line "db_dump: wrote FILE (N lines)".
 
 # --- Database -------------------------------------------------------------
-set nets {VDD VSS BIAS}
+set nets {VDD VSS BIAS}   ;# supply and bias
 proc fail {msg} {puts stderr "block/db_dump.tcl: $msg"; exit 1}
+# Required variables
 foreach v {DB_IN DUMP_OUT} {
     if {![info exists env($v)] || $env($v) eq ""} {fail "$v is not set"}
 }
 if {![file isfile $env(DB_IN)]} {fail "$env(DB_IN): no such database"}
 file delete -force $env(DUMP_OUT)
+# Read the database
 read_db $env(DB_IN)
 set block [ord::get_db_block]
 if {$block eq "NULL"} {fail "$env(DB_IN): no block"}
 
 # --- Geometry -------------------------------------------------------------
+# Record lines and boxes
 set lines {}
 proc out {args} {lappend ::lines [join $args " "]}
 proc box {b} {list [$b xMin] [$b yMin] [$b xMax] [$b yMax]}
 
-# Master point in the block: the instance's orientation, then its origin. A rotated
-# instance stops the dump rather than being placed wrong: rows hold only unrotated cells.
+# Master point in the block
 proc place {orient ox oy x y} {
+    # Orientation, then origin. Stop on a rotated instance rather than place it wrong: rows
+    # hold only unrotated cells.
     switch $orient {
         R0      {list [expr {$ox + $x}] [expr {$oy + $y}]}
         MX      {list [expr {$ox + $x}] [expr {$oy - $y}]}
@@ -52,13 +54,14 @@ proc place {orient ox oy x y} {
         default {fail "orientation $orient not handled"}
     }
 }
+# Placed rectangle
 proc place_rect {orient ox oy r} {
     lassign $r x0 y0 x1 y1
     lassign [place $orient $ox $oy $x0 $y0] ax ay
     lassign [place $orient $ox $oy $x1 $y1] bx by
     list [expr {min($ax, $bx)}] [expr {min($ay, $by)}] [expr {max($ax, $bx)}] [expr {max($ay, $by)}]
 }
-# Via boxes at x y, as layer rect pairs
+# Via boxes at x y
 proc via_boxes {via x y} {
     set r {}
     foreach vb [$via getBoxes] {
@@ -68,6 +71,7 @@ proc via_boxes {via x y} {
 }
 
 # --- Layers, rows, instances ----------------------------------------------
+# Header records
 out isotap_db_dump 2
 out dbu [$block getDbUnitsPerMicron]
 foreach l [[ord::get_db_tech] getLayers] {out layer [$l getName] [$l getType]}
@@ -75,6 +79,7 @@ foreach r [$block getRows] {out row [$r getName] {*}[box [$r getBBox]]}
 foreach i [$block getInsts] {out inst [$i getName] [[$i getMaster] getName]}
 
 # --- Nets -----------------------------------------------------------------
+# Conductor IDs, block-wide
 set id 0
 foreach n $nets {
     set net [$block findNet $n]
@@ -89,6 +94,7 @@ foreach n $nets {
     foreach sw [$net getSWires] {
         foreach b [$sw getWires] {
             incr id
+            # Via boxes or wire box
             if {[$b isVia]} {
                 set via [$b getBlockVia]
                 if {$via eq "NULL"} {
@@ -105,7 +111,7 @@ foreach n $nets {
             }
         }
     }
-    # Block-pin boxes, each its own conductor: one pin's boxes join where their metal does
+    # Give each block-pin box its own conductor: a pin's boxes join where their metal does.
     foreach bt [$net getBTerms] {
         foreach bp [$bt getBPins] {
             foreach b [$bp getBoxes] {
@@ -115,7 +121,7 @@ foreach n $nets {
             }
         }
     }
-    # Instance pins, the master's shapes placed
+    # Instance pins, master shapes placed
     foreach it [$net getITerms] {
         incr id
         set inst [$it getInst]
@@ -143,7 +149,7 @@ foreach n $nets {
             }
         }
         if {$got eq ""} {fail "$pin: no pin shapes"}
-        # Placed shapes against the database's pin box
+        # Against the database's pin box
         set bb [list [::tcl::mathfunc::min {*}[lmap r $got {lindex $r 0}]] \
                      [::tcl::mathfunc::min {*}[lmap r $got {lindex $r 1}]] \
                      [::tcl::mathfunc::max {*}[lmap r $got {lindex $r 2}]] \
@@ -153,10 +159,13 @@ foreach n $nets {
     }
     out endnet $n [expr {[llength $lines] - $start}]
 }
+# Closing record
 out end isotap_db_dump [llength $lines]
 
 # --- Output ---------------------------------------------------------------
-# Write under a temporary name, so that an interrupted run leaves no dump
+# Write under a temporary name, so that an interrupted run leaves no dump. openroad exits 0
+# after some Tcl errors: a dump is good only with its end record and the closing line
+# "db_dump: wrote FILE (N lines)".
 set tmp "$env(DUMP_OUT).tmp"
 set fh [open $tmp w]
 puts $fh [join $lines "\n"]

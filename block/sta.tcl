@@ -12,36 +12,34 @@
 # Read by block/sta_report.py; keep their names and forms.
 # CORNER_max.rpt, CORNER_min.rpt   full paths
 # CORNER_max_end.rpt               worst endpoints
-# CORNER_max_fine.rpt              worst path to 0.01 ps
+# CORNER_max_fine.rpt              worst path to 0.01 ps, for a second calculation
 # setup.rpt                        check_setup
 # parasitics.rpt                   annotation, with SPEF only
 # run.txt                          inputs and choices
 
 # OpenSTA 3.x times scenes (mode, corner, parasitics); define_corners and read_liberty
-# -corner stay only for compatibility there. sta exits 0 after a Tcl error, so everything
-# runs under catch, and the script ends with the closing line "block/sta.tcl: DONE".
+# -corner stay only for compatibility there. Run everything under catch and end on the
+# closing line "block/sta.tcl: DONE": sta exits 0 after a Tcl error.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 proc fail {msg} {puts stderr "block/sta.tcl: ERROR: $msg"; exit 1}
 
 # --- Constraints ----------------------------------------------------------
-# Stated in doc/block-sta.md. The block is combinational: one virtual clock, whose period
-# only sets the slack; the arrivals are the result.
-set period    10.0   ;# ns
-set in_slew   0.05   ;# ns, every input
-set out_load  0.010  ;# pF (Liberty capacitive_load_unit), every output
-# Supply and bias ports: no cell model has these pins (the library's Liberty has no
-# pg_pin), so they carry no timing and no parasitics are expected on them.
-set supplies  {VDD VSS BIAS}
+# The block is combinational: one virtual clock, whose period only sets the slack; the
+# arrivals are the result (doc/block-sta.md).
+set period    10.0           ;# ns
+set in_slew   0.05           ;# ns, every input
+set out_load  0.010          ;# pF, every output
+set supplies  {VDD VSS BIAS} ;# no pg_pin: untimed, unextracted
 
 # --- Helpers --------------------------------------------------------------
-# Value of a set environment variable
+# Required environment variable
 proc need_env {v} {
     if {![info exists ::env($v)] || $::env($v) eq ""} {fail "$v is not set"}
     return $::env($v)
 }
 
-# Lines of a report command's output, written to a file too
+# Report to file and string
 proc report_to {path args} {
     sta::redirect_file_begin $path
     set rc [catch {uplevel 1 $args} err]
@@ -53,21 +51,23 @@ proc report_to {path args} {
 
 if {[catch {
     # --- Inputs -----------------------------------------------------------
+    # Required inputs
     set verilog [need_env VERILOG_IN]
     set spef    [need_env SPEF_IN]
     set out     [need_env STA_OUT]
-    # Delete old reports first, so that a failed run leaves none to be taken for new
+    # Delete old reports first
     foreach f [glob -nocomplain -directory $out run.txt setup.rpt parasitics.rpt *_max.rpt \
                    *_min.rpt *_max_end.rpt *_max_fine.rpt] {
         file delete $f
     }
+    # Corners of the limits file
     set limits [expr {[info exists ::env(LIMITS)] && $::env(LIMITS) ne "" ? $::env(LIMITS)
                       : [file join $root signoff isotap.limits.toml]}]
     source [file join $root char corners.tcl]
     set corners [corners::read $limits]
 
     # --- Liberty ----------------------------------------------------------
-    # One file a corner; a file that is missing or reads to no library stops here
+    # One Liberty a corner
     set libname [dict create]
     foreach c $corners {
         set libs [corners::get $c lib]
@@ -75,6 +75,7 @@ if {[catch {
         set lib [lindex $libs 0]
         if {[file pathtype $lib] ne "absolute"} {set lib [file join $root $lib]}
         if {![file readable $lib]} {fail "corner $c: cannot read Liberty $lib"}
+        # Library the file adds
         set before [lmap l [get_libs -quiet *] {get_name $l}]
         read_liberty $lib
         set new [lmap l [get_libs -quiet *] {
@@ -91,6 +92,7 @@ if {[catch {
     suppress_msg 201
     read_verilog $verilog
     if {![link_design -no_black_boxes isotap_block]} {fail "link_design isotap_block failed"}
+    # Cells and pins checked
     set ninst 0
     foreach inst [get_cells *] {
         incr ninst
@@ -111,6 +113,7 @@ if {[catch {
     # --- Parasitics -------------------------------------------------------
     # One extraction serves every scene: the rules are typical only (block/rcx.tcl)
     file mkdir $out
+    # SPEF or pin loads only
     if {$spef eq "none"} {
         set spef_note "none: pin capacitances only, no wire R or C"
     } else {
@@ -132,10 +135,11 @@ if {[catch {
     }
 
     # --- Constraints ------------------------------------------------------
-    # Signal ports only: all_inputs and all_outputs hold the supply inouts too
+    # Drop the supply ports: all_inputs and all_outputs hold the inouts too.
     set ins  [lmap p [all_inputs]  {if {[get_name $p] in $supplies} continue; set p}]
     set outs [lmap p [all_outputs] {if {[get_name $p] in $supplies} continue; set p}]
     if {![llength $ins] || ![llength $outs]} {fail "no signal inputs or outputs"}
+    # Virtual clock and port constraints
     create_clock -name vclk -period $period
     set_input_delay 0 -clock vclk $ins
     set_output_delay 0 -clock vclk $outs
@@ -159,13 +163,14 @@ if {[catch {
     }
 
     if {$spef ne "none"} {
-        # Every driver but the supply ports fully annotated
+        # Every driver annotated
         set text [report_to [file join $out parasitics.rpt] \
             report_parasitic_annotation -name blk -report_unannotated]
         if {![regexp {Found (\d+) unannotated drivers} $text -> nun] ||
             ![regexp {Found (\d+) partially unannotated drivers} $text -> npart]} {
             fail "report_parasitic_annotation: unexpected output"
         }
+        # Unannotated drivers listed
         set un {}
         set listing 0
         foreach line [split $text \n] {
@@ -180,13 +185,13 @@ if {[catch {
     }
 
     # --- Reports ----------------------------------------------------------
-    # check_setup lists the ports and endpoints it finds wrong, one a line; only the supply
-    # ports may be there
+    # check_setup: supply ports only
     set text [report_to [file join $out setup.rpt] check_setup -verbose]
     foreach line [split $text \n] {
         if {[string match "Warning:*" $line] || [string trim $line] eq ""} continue
         if {[string trim $line] ni $supplies} {fail "check_setup: $line"}
     }
+    # Path reports of each corner
     foreach c $corners {
         set base [file join $out $c]
         report_checks -scenes $c -path_delay max -group_path_count 5 -endpoint_path_count 1 \
@@ -195,9 +200,10 @@ if {[catch {
             -format end -digits 3 > ${base}_max_end.rpt
         report_checks -scenes $c -path_delay min -group_path_count 5 -endpoint_path_count 1 \
             -fields {slew capacitance input_pin fanout} -digits 3 > ${base}_min.rpt
-        # Worst path again at 0.01 ps, for a second calculation from the Liberty tables
+        # Worst path again, 0.01 ps
         report_checks -scenes $c -path_delay max -group_path_count 1 \
             -fields {slew capacitance input_pin fanout} -digits 5 > ${base}_max_fine.rpt
+        # Each report holds a path
         foreach f [list ${base}_max.rpt ${base}_min.rpt] {
             set fh [open $f r]; set t [read $fh]; close $fh
             if {![string match "*data arrival time*" $t]} {fail "$f: no path reported"}
@@ -205,7 +211,7 @@ if {[catch {
     }
 
     # --- Run record -------------------------------------------------------
-    # Inputs and choices, named in the report
+    # Inputs and choices
     set fh [open [file join $out run.txt] w]
     puts $fh "date [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d %H:%M UTC}]"
     puts $fh "sta_version [sta::version]"

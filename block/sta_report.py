@@ -53,6 +53,7 @@ def run_info(out):
             info["liberty"][corner] = (path, name)
         else:
             info[key] = value
+    # Required keys
     missing = [key for key in ("date", "corners", "verilog", "spef", "sta_version", "sta_out",
                                "limits", "clock", "input_transition", "output_load", "instances")
                if key not in info]
@@ -71,7 +72,7 @@ def check_log(path, marker):
 
 # --- Path reports --------------------------------------------------------
 
-# Path line: numbers, an edge, a pin and (cell) or (in)/(out)
+# Numbers, edge, pin, (cell)
 LINE = re.compile(r"^\s*(?P<numbers>(?:-?[0-9.]+\s+)+)(?P<edge>[\^v])\s+(?P<pin>\S+)\s+"
                   r"\((?P<cell>[^)]+)\)\s*$")
 
@@ -149,9 +150,10 @@ def corner_results(out, corner, spec, info):
         raise ReportError(f"corner {corner} is not in {info['limits']}")
     lib_path, lib_name = info["liberty"][corner]
     liberty = Liberty(lib_path)
-    # Liberty of the corner: its nominal voltage and temperature
+    # Liberty's nominal corner
     if off := liberty.off_corner(spec[corner]):
         raise ReportError(f"{lib_path}: {off}")
+    # Paths and endpoints
     fine, shortest = (path_stages((out / f"{corner}_{kind}.rpt").read_text(),
                                   f"{corner}_{kind}.rpt") for kind in ("max_fine", "min"))
     if fine["head"].get("Corner") != corner:
@@ -164,6 +166,7 @@ def corner_results(out, corner, spec, info):
     in_slew = float(info["input_transition"].split()[0])
     if abs(fine["start"][0][2] - in_slew) > 1e-4:
         raise ReportError(f"{corner}: input slew {fine['start'][0][2]}, constraint {in_slew}")
+    # Two stages, second calculation
     checks = []
     for tag, stage, why in (("a", fine["stages"][-1], "last stage, driving the output port"),
                             ("b", fine["stages"][0], "first stage, from the input port")):
@@ -285,7 +288,7 @@ def git_state():
             raise ReportError(f"git {' '.join(args)}: {result.stderr.strip()}")
         return result.stdout.rstrip("\n")
     head = git("rev-parse", "--short=12", "HEAD")
-    # Sources of this run: scripts, Liberty, corners, the block's views
+    # Dirty sources of this run
     dirty = [line[3:] for line in git("status", "--porcelain", "--untracked-files=all", "--",
                                       "block", "lib", "lef", "signoff", "char", "template",
                                       "checks/library_files.py").splitlines()]
@@ -355,7 +358,8 @@ def page(info, results, corners, spec, md_path, rcx, database, rules):
         sta_version=info["sta_version"], sta_out=shown(info["sta_out"]), page=shown(md_path),
         input_rows="\n".join(row(what, shown(path), hashlib.sha256(Path(path).read_bytes())
                                   .hexdigest()[:12]) for what, path in inputs))
-    # Prose at the width of the other pages, code spans unbroken; tables and headings as they are
+    # Wrap prose to the other pages' width, tables and headings left as they are; hold each code
+    # span's spaces as NUL while wrapping, so that no span breaks
     return "\n\n".join(
         part.strip("\n") if part.lstrip().startswith(("|", "#", "<!--")) else "\n".join(
             textwrap.wrap(re.sub(r"`[^`]*`", lambda span: span[0].replace(" ", "\0"), " ".join(
@@ -371,6 +375,7 @@ def build(out, md_path):
     # Figures without wires: no page
     if info["spef"].startswith("none"):
         raise ReportError("the run has no SPEF: the page's figures need the wires")
+    # SPEF that OpenRCX wrote
     rcx = check_log(out / "rcx.log", "block/rcx.tcl: DONE")
     found = dict(re.findall(r"^block/rcx.tcl: (read|rules|wrote) ([^\s,]+)", rcx, re.M))
     if len(found) != 3:

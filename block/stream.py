@@ -62,13 +62,15 @@ def main(argv=None):
     cfg.lef_files = [os.path.abspath(f) for f in a.lef]
     cfg.read_lef_with_def = False
     cfg.macro_layouts = [macros]
-    cfg.macro_resolution_mode = 2          # a macro is its GDS, never LEF geometry
-    cfg.create_other_layers = False        # only what the kit's map names
+    cfg.macro_resolution_mode = 2          # GDS, never LEF geometry
+    cfg.create_other_layers = False        # kit map layers only
+    # Shapes to write
     cfg.produce_routing = True
     cfg.produce_special_routing = True
     cfg.produce_via_geometry = True
     cfg.produce_pins = True
     cfg.produce_labels = True
+    # Shapes to leave out
     for off in ("produce_obstructions", "produce_blockages", "produce_cell_outlines",
                 "produce_regions", "produce_placement_blockages", "produce_fills",
                 "produce_lef_pins", "produce_lef_labels"):
@@ -86,17 +88,18 @@ def main(argv=None):
     if len(tops) != 1:
         fail(f"{a.def_file}: {len(tops)} top cells")
     top = tops[0]
-    # Placed macros from their GDS: a cell with no shapes would be one that no GDS supplied
+    # Fail an empty placed macro: no GDS supplied it
     names = {macros.cell(i).name for i in range(macros.cells())}
     for ci in top.each_child_cell():
         c = ly.cell(ci)
         if c.name in names and c.bbox().empty():
             fail(f"{c.name}: placed, but empty after the merge")
-    # Every placed LEF macro with a GDS; the other placed cells are the DEF's vias
+    # Require a GDS for every placed LEF macro: the other placed cells are the DEF's vias
     placed = {ly.cell(i.cell_index).name for i in top.each_inst()}
     missing = sorted((placed & lef_macros(a.lef)) - names)
     if missing:
         fail(f"placed cells with no GDS: {', '.join(missing)}")
+    # Write the GDS
     ly.write(a.out)
     count = sum(1 for _ in top.each_inst())
     print(f"block/stream.py: wrote {a.out} ({top.name}, {count} instances)")

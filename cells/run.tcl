@@ -10,7 +10,7 @@ if {![info exists env(ISOTAP_SCRIPT)] || ![file readable $env(ISOTAP_SCRIPT)]} {
 set script $env(ISOTAP_SCRIPT)
 set root   [file normalize [file join [file dirname [info script]] ..]]
 
-# Path as the repository names it
+# Repository-relative path
 proc repository_path {path} {
     global root
     set path [file normalize $path]
@@ -22,17 +22,19 @@ proc repository_path {path} {
 
 # --- Source and report -----------------------------------------------------
 # Catch every error and print it as one line with exit 1: Magic goes on after a
-# Tcl error and exits 0. The innermost file frame gives the line; a deliberate
-# stop (isotap_fail) needs none.
+# Tcl error and exits 0.
 if {[catch {source $script} message options]} {
     set name [repository_path $script]
     if {[dict get $options -errorcode] eq "ISOTAP"} {
+        # isotap_fail stop, no line
         puts stderr "$name: $message"
     } elseif {[regexp {\(file "([^"]+)" line ([0-9]+)\)} $::errorInfo -> file line]} {
+        # Innermost file frame's line
         set where "[repository_path $file]:$line"
         if {[repository_path $file] ne $name} {append message " (sourced by $name)"}
         puts stderr "$where: $message"
     } else {
+        # No file frame
         puts stderr "$name: $message"
     }
     exit 1

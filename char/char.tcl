@@ -22,12 +22,14 @@ proc fail {msg} {
 }
 
 # --- Cell and corner -------------------------------------------------------
+# Arguments and kit
 if {[llength $argv] != 3} { fail "usage: tclsh char/char.tcl CELL CORNER OUT.dat" }
 lassign $argv cell corner out
 if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
     fail "PDK_ROOT is not set: it names the folder that holds the ihp-sg13g2 kit"
 }
 set out [file normalize $out]
+# Cell entry and corner
 if {![info exists char_cell($cell)]} { fail "no cell $cell in char/cells.tcl" }
 set info $char_cell($cell)
 if {[catch {corners::read [file join $root signoff isotap.limits.toml]} err]} { fail $err }
@@ -45,7 +47,7 @@ close $f
 if {![regexp -line "^\\.subckt\\s+$cell\\s+(.*)\$" $ntext -> ports]} { fail "$netlist: no .subckt $cell" }
 set ports [string trim $ports]
 
-# Pins of char/cells.tcl against the ports
+# Cell pins against the ports
 set inputs  [expr {[dict exists $info inputs] ? [dict get $info inputs] : {}}]
 set outputs [expr {[dict exists $info outputs] ? [dict get $info outputs] : {}}]
 set signals [concat $inputs [dict keys $outputs]]
@@ -56,7 +58,7 @@ foreach p [concat {VDD VSS BIAS} $signals] {
     if {$p ni $ports} { fail "$cell: pin $p is not a port of $netlist" }
 }
 
-# Run folder, one a make worker
+# Run folder, one a job
 set rundir [file join $root build char run $corner $cell]
 file delete -force $rundir
 file mkdir $rundir
@@ -76,7 +78,7 @@ proc head {title} {
     return $d
 }
 
-# One ngspice run in the run folder
+# One ngspice run
 proc ngspice {name deck} {
     global rundir
     set f [open [file join $rundir $name.sp] w]
@@ -99,7 +101,7 @@ proc ngspice {name deck} {
 cd $rundir
 
 # --- Leakage ---------------------------------------------------------------
-# One operating point an input state
+# One operating point a state
 set sources {VDD VSS BIAS}
 foreach p $inputs { lappend sources $p }
 set deck [head "$cell leakage at $corner"]
@@ -118,6 +120,7 @@ foreach s $st {
 }
 append deck ".endc\n.end\n"
 set log [ngspice leakage $deck]
+# Power of each state
 set leak {}
 set i 0
 foreach s $st {
@@ -136,7 +139,7 @@ foreach s $st {
 set result [dict create cell $cell corner $corner vdd $vdd temp $temp leakage $leak]
 
 # --- Timing, energy and pin capacitance ------------------------------------
-# One deck an arc and slew, the loads unrolled
+# Number in a deck
 proc fmt {x} { return [format %.6g $x] }
 
 # Cap the time step at a twentieth of the input ramp, 0.5 to 5 ps: the supply-current
@@ -145,8 +148,8 @@ proc tmax {tr_ns} {
     set t [expr {$tr_ns * 1e-9 / 20}]
     return [expr {$t < 0.5e-12 ? 0.5e-12 : $t > 5e-12 ? 5e-12 : $t}]
 }
-# Settling window after each edge, long enough for the load at the slow corner; a run
-# fails if the output is not within 1% of its rail at the window's end.
+# Size the settling window after each edge for the load at the slow corner; a run fails if
+# the output is not within 1% of its rail at the window's end.
 proc window {tr_ns load_pf} { return [expr {1.0e-9 + 3 * $tr_ns * 1e-9 + $load_pf * 80e-9}] }
 
 if {[dict get $info kind] eq "logic"} {
@@ -157,15 +160,17 @@ if {[dict get $info kind] eq "logic"} {
         lassign $arc from to sense
         set tab {}
         foreach key {d_ir s_ir d_if s_if e_ir e_if q_ir q_if} { dict set tab $key {} }
+        # One deck a slew
         foreach slew $slews {
             set tr [expr {$slew / 0.6}]
             set deck [head "$cell $from->$to at $corner, slew $slew ns"]
             append deck "vin_$from $from 0 0\n"
             append deck "cload $to 0 1f\n"
             append deck ".control\nset num_threads=1\n"
+            # Loads unrolled in the deck
             set j 0
             foreach load $loads {
-                # Input rises at t1, falls at t2
+                # Input edges at t1, t2
                 set t1 0.2e-9
                 set th [window $tr $load]
                 set t2 [expr {$t1 + $tr * 1e-9 + $th}]
@@ -175,6 +180,7 @@ if {[dict get $info kind] eq "logic"} {
                 append deck "alter @vin_$from\[pwl\] = \[ $pwl \]\n"
                 append deck "alter cload = [fmt [expr {$load * 1e-12}]]\n"
                 append deck "tran 1p [fmt $t3] 0 [fmt [tmax $tr]]\n"
+                # Delay and slew measures
                 set vh [fmt [expr {$vdd / 2}]]
                 set v8 [fmt [expr {0.8 * $vdd}]]
                 set v2 [fmt [expr {0.2 * $vdd}]]
@@ -189,7 +195,7 @@ if {[dict get $info kind] eq "logic"} {
                         append deck "meas tran $name TRIG v($to) VAL=$v8 FALL=1 TARG v($to) VAL=$v2 FALL=1\n"
                     }
                 }
-                # Charge over each window, end currents
+                # Charge and end currents
                 set ta [fmt $t1]
                 set tb [fmt [expr {$t2 - 1e-12}]]
                 set tc [fmt [expr {$t3 - 1e-12}]]
@@ -214,6 +220,7 @@ if {[dict get $info kind] eq "logic"} {
             append deck ".endc\n.end\n"
             set tag [string map {. p} "${from}_${to}_$slew"]
             set log [ngspice $tag $deck]
+            # Figures of each load
             set j 0
             foreach load $loads {
                 if {![regexp -line "^T $j (.*)\$" $log -> vals] || [llength $vals] != 18} {
@@ -240,6 +247,7 @@ if {[dict get $info kind] eq "logic"} {
                 } else {
                     set er [expr {$er - $cl * $vdd * $vdd}]
                 }
+                # Input capacitance
                 set cr [expr {-($qri - $iri * $w) / $vdd}]
                 set cf [expr {($qfi - $ifi * $w) / $vdd}]
                 # Units ns, pJ, pF

@@ -1,8 +1,8 @@
 # ==========================================================================
 # corners.tcl   Operating conditions of every ngspice run
 # ==========================================================================
-# The characteriser (char/), the leakage study (study/) and the benches all take their
-# corners from the locked specification, signoff/isotap.limits.toml; nothing here retypes
+# Take every corner from the locked specification, signoff/isotap.limits.toml, and retype
+# none here: the characteriser (char/), the leakage study (study/) and the benches read
 # them.
 
 namespace eval corners {
@@ -15,16 +15,17 @@ namespace eval corners {
 }
 
 # --- Limits file -----------------------------------------------------------
-# The [[corner]] tables, key = number or "string" or ["list"]; returns the corner names in
-# file order. Any other line inside a [[corner]] table is an error, never skipped.
+# Corner names, in file order
 proc corners::read {path} {
     variable c
     variable names
     array unset c
     set names {}
+    # Read the file
     if {[catch {open $path r} f]} { error "corners: can't read $path: $f" }
     set text [::read $f]
     close $f
+    # Corner tables, line by line
     set cur ""
     set n 0
     foreach line [split $text \n] {
@@ -38,9 +39,11 @@ proc corners::read {path} {
         }
         if {[string match {[*} $line]} { set cur ""; continue }
         if {$cur eq ""} continue
+        # Fail on any other line inside a [[corner]] table, never skip it.
         if {![regexp {^([a-z_]+)\s*=\s*(.+)$} $line -> key val]} {
             error "corners: $path:$n: can't read \"$line\""
         }
+        # String, list or number
         if {[regexp {^"([^"]*)"$} $val -> s]} {
             set val $s
         } elseif {[regexp {^\[(.*)\]$} $val -> items]} {
@@ -57,6 +60,7 @@ proc corners::read {path} {
         set c($cur,$key) $val
         if {$key eq "name"} { lset names $cur $val }
     }
+    # Required keys, then by name
     set out {}
     for {set i 0} {$i < [llength $names]} {incr i} {
         foreach key {name process vdd temp lib} {
@@ -74,14 +78,14 @@ proc corners::read {path} {
 }
 
 # --- Corner keys -----------------------------------------------------------
-# Keys name process vdd temp lib, and any other of the table
+# One key of a corner
 proc corners::get {name key} {
     variable c
     if {![info exists c($name,$key)]} { error "corners: no corner $name or no key $key" }
     return $c($name,$key)
 }
 
-# Section of the kit's cornerMOSlv.lib, e.g. mos_tt
+# cornerMOSlv.lib section, e.g. mos_tt
 proc corners::model_lib {name} {
     set p [get $name process]
     if {$p ni {tt ss ff sf fs}} { error "corners: corner $name: process $p not in cornerMOSlv.lib" }

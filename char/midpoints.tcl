@@ -19,6 +19,7 @@ against ngspice; write OUTDIR/char-midpoints.md and .csv.
   -j N      ngspice runs at once (default 4), one folder build/midpoints/wK each
   -lib DIR  Liberty files, named as the specification names them (default lib/)
 Exit 0: every point within the limit; 3: some miss; 1: could not run, nothing written."
+# Options and OUTDIR
 set njobs 4
 set libdir [file join $root lib]
 set rest {}
@@ -38,6 +39,7 @@ if {[llength $rest] != 1 || ![string is integer -strict $njobs] || $njobs < 1} {
 set outdir [file normalize [lindex $rest 0]]
 
 # --- Tools -----------------------------------------------------------------
+# Kit and ngspice version
 if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { fail "PDK_ROOT is not set" }
 set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
 if {![file readable $spiceinit]} { fail "the kit's .spiceinit not found: $spiceinit" }
@@ -45,13 +47,15 @@ if {[catch {exec ngspice -v} ver] && ![string match *ngspice* $ver]} { fail "ngs
 if {![regexp {ngspice-[0-9A-Za-z.+-]+} $ver ngver]} { fail "ngspice -v: can't read \"$ver\"" }
 
 # --- Limit -----------------------------------------------------------------
-# The arcs tolerance of `signoff help models`: 5% or 2 ps, whichever is looser
-set tol_pct 5.0
-set tol_ps  2.0
+# Tolerance, `signoff help models`
+set tol_pct 5.0   ;# % of ngspice, or
+set tol_ps  2.0   ;# ps, whichever is looser
 
 # --- Liberty reader --------------------------------------------------------
-# Tokens, then statements: NAME : VALUE ; | NAME ( ARGS ) ; | NAME ( ARGS ) { ... }.
-# Anything else, an unclosed group or a stray brace is an error, never skipped.
+# Statements NAME : VALUE ; | NAME ( ARGS ) ; | NAME ( ARGS ) { ... }. Fail on anything
+# else, an unclosed group or a stray brace; never skip it.
+
+# Tokens, comments dropped
 proc lib_tokens {text path} {
     regsub -all {/\*.*?\*/} $text " " text
     regsub -all {\\\n} $text " " text
@@ -70,7 +74,7 @@ proc lib_tokens {text path} {
     return $toks
 }
 
-# Statements and the next token: {attr NAME VALUE} or {group NAME ARGS BODY}
+# Statements and next token index
 proc lib_parse {toks i path {depth 0}} {
     set out {}
     set n [llength $toks]
@@ -119,7 +123,7 @@ proc lib_parse {toks i path {depth 0}} {
 
 proc unquote {s} { return [string trim $s "\""] }
 
-# Groups NAME of a body, optionally with argument ARG
+# Groups NAME of a body
 proc groups {body name {arg *}} {
     return [lmap s $body {
         if {[lindex $s 0] ne "group" || [lindex $s 1] ne $name} continue
@@ -143,20 +147,20 @@ proc numbers {s path what} {
     }]
 }
 
-# Body of the one group NAME (ARG) of a body
+# Body of the one group
 proc one {body name arg where} {
     set g [groups $body $name $arg]
     if {[llength $g] != 1} { fail "$where: [llength $g] $name ($arg) groups" }
     return [lindex $g 0 3]
 }
 
-# Four tables of arc FROM -> TO of CELL, on char/cells.tcl's grid: dict TABLE {index_1
-# index_2 rows}
+# Four tables of one arc
 proc lib_tables {path cell from to sense slews loads} {
     if {[catch {open $path r} f]} { fail "Liberty $path: can't read" }
     set text [read $f]
     close $f
     lassign [lib_parse [lib_tokens $text $path] 0 $path] top
+    # The arc's timing group
     set pin [one [one [one $top library * $path] cell $cell $path] pin $to "$path: $cell"]
     set arc [lmap t [groups $pin timing] {
         if {[unquote [attr [lindex $t 3] related_pin $path]] ne $from} continue
@@ -171,12 +175,14 @@ proc lib_tables {path cell from to sense slews loads} {
         set tb [one $body $name * "$path: $cell $from->$to"]
         set i1 [numbers [lindex [attr $tb index_1 $path] 0] $path "$cell $name index_1"]
         set i2 [numbers [lindex [attr $tb index_2 $path] 0] $path "$cell $name index_2"]
+        # Indices as char/cells.tcl's grid
         foreach {got want what} [list $i1 $slews index_1 $i2 $loads index_2] {
             if {[llength $got] != [llength $want]} { fail "$path: $cell $name $what is not char/cells.tcl's grid" }
             foreach g $got w $want {
                 if {abs($g - $w) > 1e-9 * abs($w)} { fail "$path: $cell $name $what is not char/cells.tcl's grid (stale?)" }
             }
         }
+        # Rows of values
         set rows [attr $tb values $path]
         if {[llength $rows] != [llength $i1]} { fail "$path: $cell $name: [llength $rows] rows" }
         set vals {}
@@ -191,13 +197,17 @@ proc lib_tables {path cell from to sense slews loads} {
 }
 
 # --- Bilinear interpolation ------------------------------------------------
-# Linear in each index, as OpenSTA's table lookup; outside the grid, the end segment
+# Interpolate linearly in each index, as OpenSTA's table lookup does; outside the grid,
+# extend the end segment.
+
+# Segment holding x
 proc segment {xs x} {
     for {set i 0} {$i < [llength $xs] - 2} {incr i} {
         if {$x <= [lindex $xs $i+1]} break
     }
     return $i
 }
+# Table value at x1, x2
 proc interp {tab x1 x2} {
     lassign $tab i1 i2 vals
     set i [segment $i1 $x1]
@@ -208,10 +218,10 @@ proc interp {tab x1 x2} {
                   + $u * (1 - $v) * [lindex $vals $i+1 $j] + $u * $v * [lindex $vals $i+1 $j+1]}]
 }
 
+# Six significant digits
 proc fmt {x} { return [format %.6g $x] }
 
-# Midpoints: the geometric mean of neighbouring indices, the middle of each step as a
-# geometric grid sees it
+# Geometric midpoints of neighbours
 proc mids {xs} {
     set out {}
     foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] { lappend out [fmt [expr {sqrt($a * $b)}]] }
@@ -219,12 +229,14 @@ proc mids {xs} {
 }
 
 # --- Decks -----------------------------------------------------------------
-# The probe's own decks, not char/char.tcl's text, on the same netlist and definitions.
-# One transient an input edge and load, each from the operating point of the state before
-# the edge, so the output starts settled; the run ends K ns per pF after the ramp, and the
-# output must end within 1% of its rail, so both slew crossings lie inside it. Keep the
-# runs short and single-edge: long two-edge runs stopped with "timestep too small" where
-# a breakpoint fell late in the run.
+# Write the probe's own decks, not char/char.tcl's text, on the same netlist and
+# definitions. Start each transient from the operating point of the state before its edge,
+# so the output starts settled. Keep the runs short and single-edge, one an input edge and
+# load: long two-edge runs stopped with "timestep too small" where a breakpoint fell late
+# in the run.
+
+# End each run settle_ns_per_pf after the ramp; the output must end within 1% of its rail,
+# so both slew crossings lie inside the run.
 set settle_ns_per_pf 20
 # Cap the time step at a 25th of the input ramp, 0.25 to 2 ps: finer than char/char.tcl's,
 # so a grid point that differs points at its step.
@@ -233,14 +245,17 @@ proc tmax {tr_ns} {
     return [expr {$t < 0.25e-12 ? 0.25e-12 : $t > 2e-12 ? 2e-12 : $t}]
 }
 
+# One job's deck
 proc deck {cell corner from to sense slew loads {step_scale 1.0}} {
     global netlist_of settle_ns_per_pf
+    # Ramp and thresholds
     set vdd [corners::get $corner vdd]
     set tr [expr {$slew / 0.6 * 1e-9}]
     set vh [fmt [expr {$vdd / 2}]]
     set v2 [fmt [expr {0.2 * $vdd}]]
     set v8 [fmt [expr {0.8 * $vdd}]]
     lassign $netlist_of($cell) path ports
+    # Head and sources
     set d "* midpoints probe: $cell $from->$to at $corner, input slew $slew ns (20-80%)\n"
     append d ".lib cornerMOSlv.lib [corners::model_lib $corner]\n"
     append d ".include $path\n"
@@ -251,10 +266,11 @@ proc deck {cell corner from to sense slew loads {step_scale 1.0}} {
         if {$p ni [list VDD VSS BIAS $from $to]} { fail "$cell: port $p has no source in this probe" }
     }
     append d "xdut $ports $cell\n"
-    # No DC value: the operating point takes the ramp's value at time 0.
+    # Give vdrv no DC value: the operating point takes the ramp's value at time 0.
     append d "vdrv $from 0 pwl(0 0 1e-9 0)\n"
     append d "cload $to 0 1f\n"
     append d ".control\nset num_threads=1\n"
+    # Loads in a .control loop
     set fl [lmap l $loads {fmt [expr {$l * 1e-12}]}]
     set t1 0.2e-9
     append d "foreach cl $fl\n"
@@ -268,6 +284,7 @@ proc deck {cell corner from to sense slew loads {step_scale 1.0}} {
         set tag [expr {$oe eq "RISE" ? "R" : "F"}]
         append d "  alter @vdrv\[pwl\] = \[ 0 $v0 [fmt $t1] $v0 [fmt [expr {$t1 + $tr}]] $v1 \]\n"
         append d "  tran 1p \$&tstop 0 [fmt [expr {$step_scale * [tmax [expr {$tr * 1e9}]]}]]\n"
+        # Delay, slew, end value
         append d "  meas tran dly TRIG v($from) VAL=$vh $ie=1 TARG v($to) VAL=$vh $oe=1\n"
         lassign [expr {$oe eq "RISE" ? [list $v2 $v8] : [list $v8 $v2]}] va vb
         append d "  meas tran slw TRIG v($to) VAL=$va $oe=1 TARG v($to) VAL=$vb $oe=1\n"
@@ -280,12 +297,14 @@ proc deck {cell corner from to sense slew loads {step_scale 1.0}} {
 }
 
 # --- Cells and netlists ----------------------------------------------------
+# Corners and logic cells
 if {[catch {corners::read [file join $root signoff isotap.limits.toml]} corner_names]} { fail $corner_names }
 set logic [lmap cell $char_cells {if {[dict get $char_cell($cell) kind] ne "logic"} continue; set cell}]
 if {$logic eq {}} { fail "char/cells.tcl has no logic cell" }
 set grid_corner tt
 if {$grid_corner ni $corner_names} { fail "no corner $grid_corner in the limits file" }
 
+# Ports of each netlist
 foreach cell $logic {
     set path [file join $root build extracted $cell.spice]
     if {[catch {open $path r} f]} { fail "$path: can't read (run make extract)" }
@@ -296,9 +315,9 @@ foreach cell $logic {
 }
 
 # --- Tables and jobs -------------------------------------------------------
-# One job a cell, corner, arc, set and slew, all its loads in a .control loop
 set jobs {}
 foreach corner $corner_names {
+    # Liberty file of the corner
     set lib [file join $libdir [file tail [lindex [corners::get $corner lib] 0]]]
     set libfile($corner) $lib
     foreach cell $logic {
@@ -307,10 +326,12 @@ foreach corner $corner_names {
             lassign $arc from to sense
             set tables($cell,$corner,$from,$to) \
                 [lib_tables $lib $cell $from $to $sense [dict get $info slews] [dict get $info loads]]
+            # Midpoints, and grid at tt
             set sets [list mid [mids [dict get $info slews]] [mids [dict get $info loads]]]
             if {$corner eq $grid_corner} {
                 lappend sets grid [dict get $info slews] [dict get $info loads]
             }
+            # One job a slew
             foreach {set slews loads} $sets {
                 foreach slew $slews {
                     set name [string map {. p} "${corner}_${cell}_${from}_${to}_${set}_$slew"]
@@ -322,13 +343,14 @@ foreach corner $corner_names {
 }
 
 # --- Runs ------------------------------------------------------------------
-# A pool of njobs ngspice processes, one folder a worker
+# One folder a worker
 set rundir [file join $root build midpoints]
 file delete -force $rundir
 for {set k 0} {$k < $njobs} {incr k} {
     file mkdir [file join $rundir w$k]
     file copy $spiceinit [file join $rundir w$k]
 }
+# Drop old reports
 file delete -force [file join $outdir char-midpoints.md] [file join $outdir char-midpoints.csv]
 
 # Run a deck that stops with "timestep too small" again with a 10% smaller time step, at
@@ -344,10 +366,12 @@ proc on_read {ch k job file} {
     set rc [catch {close $ch} err]
     lassign $job name
     set try [lindex $job 9]
+    # Log of the run
     set f [open [file join $::rundir w$k $file.log] w]
     puts -nonewline $f $buf($ch)
     close $f
     dict unset running $k
+    # Rerun, or keep the log
     if {[regexp -line {^.*[Tt]imestep too small.*$} $buf($ch) line] && $try + 1 < $max_tries} {
         lappend queue [lreplace $job 9 9 [expr {$try + 1}]]
         lappend retried "$file: [string trim $line]"
@@ -360,6 +384,7 @@ proc on_read {ch k job file} {
     set ::tick $k
 }
 
+# Start runs on free workers
 set here [pwd]
 set t0 [clock milliseconds]
 set running {}
@@ -388,7 +413,7 @@ while {[llength $queue] > 0 || [dict size $running] > 0} {
 set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
 
 # --- Figures ---------------------------------------------------------------
-# Any error or missing figure stops here, before anything is written
+# Check all before writing
 set rows {}
 set by_table {}
 set failed 0
@@ -397,11 +422,13 @@ foreach job $jobs {
     if {![info exists logtext($name)]} { puts stderr "midpoints: $name: no log"; incr failed; continue }
     set log $logtext($name)
     set where [file join build midpoints $worker_of($name)]
+    # ngspice errors in the log
     set cause [expr {[info exists logtext($name,rc)] ? "ngspice exited with an error" : ""}]
     foreach pat {{[Ee]rror} {failed} {[Tt]imestep too small} {singular matrix}} {
         if {$cause eq "" && [regexp -line "^.*$pat.*\$" $log line]} { set cause "ngspice: [string trim $line]" }
     }
     if {$cause ne ""} { puts stderr "midpoints: $name: $cause (see $where)"; incr failed; continue }
+    # Figures of each load
     set vdd [corners::get $corner vdd]
     foreach load $loads {
         set cl [fmt [expr {$load * 1e-12}]]
@@ -413,7 +440,7 @@ foreach job $jobs {
             if {[llength $hits] != 2 || [llength $vals] != 3 || 0 in [lmap v $vals {string is double -strict $v}]} {
                 set why "figures \"$vals\""
             } elseif {abs([lindex $vals 2] - $rail) > 0.01 * $vdd} {
-                # Output ends within 1% of its rail, so both slew crossings were inside the run
+                # Output not settled
                 set why "output ends at [lindex $vals 2] V, not settled"
             }
             if {$why ne ""} { puts stderr "midpoints: $name: load $load pF, output $edge: $why"; break }
@@ -421,6 +448,7 @@ foreach job $jobs {
         }
         if {[llength $got] != 4} { incr failed; continue }
         lassign $got d_or s_or d_of s_of
+        # Liberty against ngspice
         foreach {table sim} [list cell_rise $d_or cell_fall $d_of rise_transition $s_or fall_transition $s_of] {
             if {$sim <= 0} { puts stderr "midpoints: $name: load $load: $table $sim"; incr failed; continue }
             set sim_ns [expr {$sim * 1e9}]
@@ -435,11 +463,13 @@ foreach job $jobs {
     }
 }
 if {$failed} { fail "$failed run(s) or figure(s) failed: nothing written" }
+# Every figure present
 set want 0
 foreach job $jobs { incr want [expr {4 * [llength [lindex $job 8]]}] }
 if {[llength $rows] != $want} { fail "[llength $rows] figures, $want expected" }
 
 # --- Points ----------------------------------------------------------------
+# One row a figure
 file mkdir $outdir
 set f [open [file join $outdir char-midpoints.csv] w]
 puts $f "set,cell,corner,arc,table,slew_ns,load_pf,liberty_ns,ngspice_ns,error_ps,error_pct,allowed_ps,pass"
@@ -451,15 +481,17 @@ foreach r $rows {
 close $f
 
 # --- Report ----------------------------------------------------------------
-# Command as run from the repository, paths relative to it where they lie inside
+# Path from the repository
 proc from_root {path} {
     return [expr {[string first $::root/ $path] == 0 ? [string range $path [string length $::root/] end] : $path}]
 }
+# Command as run
 set out [expr {[string first $root/ $outdir] == 0 ? [from_root $outdir] : "OUTDIR"}]
 set cmd "tclsh char/midpoints.tcl"
 if {$njobs != 4} { append cmd " -j $njobs" }
 if {$libdir ne [file join $root lib]} { append cmd " -lib [from_root $libdir]" }
 append cmd " $out"
+# Title and run
 set nruns [expr {[llength $jobs] + [llength $retried]}]
 set md "# NLDM tables between grid points\n\n"
 append md "Generated by `$cmd`, run from the repository.\n"
@@ -468,6 +500,7 @@ append md "$out/char-midpoints.csv. $ngver; [llength $jobs] decks, [llength $row
 append md "($njobs at once, [llength $retried] run again after \"timestep too small\"); wall time [format %.0f $wall] s.\n"
 append md "Every figure below is from that run.\n\n"
 
+# Method and parameters
 append md "## 1 Method\n\n"
 append md "Each figure is a second simulation of the extracted netlist, held against what bilinear\n"
 append md "interpolation of the Liberty table gives at the same point (OpenSTA reads the tables\n"
@@ -490,11 +523,13 @@ append md "| time step | at most ramp / 25, 0.25 to 2 ps (a rerun: 10% less a tr
 append md "| runs | one transient an input edge and load, from the operating point before it; ends $settle_ns_per_pf ns/pF after the ramp, output within 1% of its rail | char/midpoints.tcl |\n"
 append md "| limit | within $tol_pct% or $tol_ps ps of ngspice, whichever is looser | arcs tolerance, `signoff help models` |\n\n"
 
+# One miss, as a row
 proc miss_line {r} {
     lassign $r set cell corner arc table slew load lib sim eps epct lim
     return [list $set $cell $corner $table $slew $load [fmt $lib] [fmt $sim] [format %+.2f $eps] [format %+.2f $epct] [format %.2f $lim]]
 }
 
+# Midpoint and grid sections
 set misses {}
 set section 2
 foreach {set title intro} {
@@ -513,7 +548,7 @@ characteriser's tables; the columns are those of section 2."
     dict for {key rs} $by_table {
         lassign $key points corner cell table
         if {$points ne $set} continue
-        # Worst by % and by ps, share of the limit, misses
+        # Worst errors, limit share, misses
         lassign [list [lindex $rs 0] [lindex $rs 0] 0.0 {}] wp wa share missed
         foreach r $rs {
             if {abs([lindex $r 10]) > abs([lindex $wp 10])} { set wp $r }
@@ -530,6 +565,7 @@ characteriser's tables; the columns are those of section 2."
     append md "\n"
     incr section
 }
+# Misses section
 append md "## $section Misses\n\n"
 if {$misses eq {}} {
     append md "None: every point is within the limit.\n"
@@ -544,9 +580,11 @@ puts -nonewline $f $md
 close $f
 
 # --- Verdict ---------------------------------------------------------------
+# Reruns and summary
 foreach r $retried { puts "midpoints: run again: $r" }
 puts "midpoints: [llength $jobs] decks, $nruns ngspice runs, [llength $rows] figures, wall time [format %.0f $wall] s"
 puts "midpoints: report [file join $outdir char-midpoints.md]"
+# Misses, exit 3
 if {$misses ne {}} {
     foreach r $misses {
         lassign [miss_line $r] set cell corner table slew load lib sim eps epct lim

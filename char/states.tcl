@@ -5,9 +5,10 @@
 namespace eval states {}
 
 # --- Verilog pins ----------------------------------------------------------
-# Plain scalar declarations only (input A; input A, B; or in an ANSI port list). Fail on a
-# bus, an inout or a second module rather than guess at them.
+# Fail on a bus, an inout or a second module rather than guess at them: only plain scalar
+# declarations are read (input A; input A, B; or in an ANSI port list).
 proc states::verilog_pins {path cell} {
+    # Read the file
     if {[catch {open $path r} f]} { error "Verilog $path: can't read" }
     set text [read $f]
     close $f
@@ -25,13 +26,14 @@ proc states::verilog_pins {path cell} {
     set pins [dict create input {} output {}]
     foreach direction {input output} {
         set other [expr {$direction eq "input" ? "output" : "input"}]
-        # from the keyword up to the next ; or ) or direction keyword
+        # Text after each keyword
         foreach {- declaration} [regexp -all -inline "\\m$direction\\M(\[^;)\]*)" $text] {
             regsub "\\m($other|inout)\\M.*\$" $declaration "" declaration
             if {[string first {[} $declaration] >= 0} {
                 error "$path: bus $direction ([string trim $declaration]): not supported"
             }
             regsub -all {\m(wire|reg|logic)\M} $declaration " " declaration
+            # Each pin name, once
             foreach name [split $declaration ,] {
                 set name [string trim $name]
                 if {$name eq ""} continue
@@ -57,6 +59,7 @@ proc states::enumerate {inputs} {
     for {set k 0} {$k < (1 << $count)} {incr k} {
         set terms {}
         set bits {}
+        # Bits of state k
         for {set i 0} {$i < $count} {incr i} {
             set bit [expr {($k >> ($count - 1 - $i)) & 1}]
             set pin [lindex $inputs $i]

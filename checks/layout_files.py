@@ -22,7 +22,7 @@ RULE_DECK        = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.js
 LAYER_PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
 
 # --- Template keys ----------------------------------------------------------
-# Lengths in um, on the kit grid
+# Lengths in um, on grid
 LENGTH_KEYS = (
     "track", "row_h", "site_w", "m1_offset", "m2_pitch", "m2_offset", "rail_w", "bias_w",
     "bias_y", "nwell_y0", "nwell_y1", "nwell_x_ext", "psd_vss_y0", "psd_vss_y1", "psd_p_y0",
@@ -67,11 +67,12 @@ def read_template(path=DEFAULT_TEMPLATE):
         message = run.stderr.strip().splitlines()
         raise TemplateError(f"{path}: Tcl error: "
                             f"{message[0] if message else 'exit %d' % run.returncode}")
+    # Parse the tclsh lines
     template = {}
     for line in run.stdout.splitlines():
         key, tab, value = line.partition("\t")
         if not tab or not key:
-            # A value with a newline in it, or anything else unexpected, is never a pass.
+            # Refuse a value with a newline in it, or any other unexpected line: never a pass.
             raise TemplateError(f"{path}: unparsed line from tclsh: {line!r}")
         template[key] = value = value.strip()
         try:
@@ -81,6 +82,7 @@ def read_template(path=DEFAULT_TEMPLATE):
                 raise TemplateError(f"{path}: key {key}: {value!r} is not a number") from None
         if key in NUMBER_KEYS and not math.isfinite(template[key]):
             raise TemplateError(f"{path}: key {key}: {value!r} is not a finite number")
+    # Required keys
     missing = [key for key in REQUIRED_KEYS if key not in template]
     if missing:
         raise TemplateError(f"{path}: required key(s) missing: {', '.join(missing)}")
@@ -102,6 +104,7 @@ def kit_root(kit=DEFAULT_KIT):
 
 def read_rules(names=(), kit=DEFAULT_KIT):
     """The kit's DRC rule values (drc_rules of its deck); each of names must be a number."""
+    # Read the deck
     path = os.path.join(kit_root(kit), RULE_DECK)
     try:
         with open(path, encoding="utf-8") as handle:
@@ -113,6 +116,7 @@ def read_rules(names=(), kit=DEFAULT_KIT):
     rules = deck.get("drc_rules") if isinstance(deck, dict) else None
     if not isinstance(rules, dict):
         raise KitError(f"{path}: top key drc_rules missing")
+    # Named rules as numbers
     for name in names:
         if name not in rules:
             raise KitError(f"{path}: rule {name} missing")
@@ -130,12 +134,14 @@ def read_layers(names, kit=DEFAULT_KIT):
         raise KitError(f"{path}: layer properties file not found") from None
     except (OSError, ElementTree.ParseError) as err:
         raise KitError(f"{path}: cannot read: {err}") from None
+    # Every name's layer pairs
     found = {}
     for entry in tree.getroot().iter("properties"):
         name = (entry.findtext("name") or "").strip()
         source = re.match(r"\s*(\d+)/(\d+)", entry.findtext("source") or "")
         if name and source:
             found.setdefault(name, set()).add((int(source.group(1)), int(source.group(2))))
+    # One pair per key
     layers = {}
     for key, name in names.items():
         if len(found.get(name, ())) != 1:
@@ -146,8 +152,7 @@ def read_layers(names, kit=DEFAULT_KIT):
 
 # --- GDS --------------------------------------------------------------------
 def load_gds(path, top=None):
-    """(layout, top cell) of a GDS; the top cell defaults to the file's stem. Messages leave
-    the path to the caller."""
+    """(layout, top cell) of a GDS, top cell by default its stem; messages omit the path."""
     try:
         import klayout.db as db
     except ImportError:
@@ -155,11 +160,13 @@ def load_gds(path, top=None):
     path = Path(path)
     if not path.is_file():
         raise CannotCheck("file not found")
+    # Read the file
     layout = db.Layout()
     try:
         layout.read(str(path))
     except RuntimeError as err:
         raise CannotCheck(f"cannot read as GDS: {str(err).splitlines()[0]}") from None
+    # Top cell
     name = top or path.stem
     tops = [cell.name for cell in layout.top_cells()]
     if name not in tops:

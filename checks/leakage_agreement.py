@@ -12,16 +12,15 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from library_files import (Liberty, ReadError, WhenError, all_states, corner_of,  # noqa: E402
                            number, parse_state, read_corners, read_text, verilog_inputs)
 
-# Signoff leaves this bound to the project: `signoff help models` says "Yours to test: constraints,
-# energy and leakage to your own bound and definition", and its arcs check holds only "three
-# leakage states" within "a factor of 1.35".
-# Specification's leakage agreement: every entry within 20% of the independent run
+# Hold every entry within 20% of the independent run, the library specification's bar for
+# leakage agreement. signoff leaves it to the project (`signoff help models`: "Yours to test:
+# constraints, energy and leakage to your own bound and definition"), and its arcs check
+# holds only "three leakage states" within "a factor of 1.35".
 BAR    = 0.20
-# Doubled or halved: fails, listed or not
-FACTOR = 2.0
+FACTOR = 2.0    # fails either way, even listed
 # Treat two values closer than this as equal whatever their ratio: it lies below the Liberty's
-# printed precision and far below a real cell's leakage (tens of pW), and the cells with no
-# device (tap, fill1, biasend) leak nothing on both sides.
+# printed precision and far below a real cell's leakage (tens of pW, `make study`), and the
+# cells with no device (tap, fill1, biasend) leak nothing on both sides.
 FLOOR_PW   = 0.01
 TAG        = "leakage agreement"
 CSV_HEADER = ["cell", "corner", "state", "power_pw", "i_vdd_pa", "i_vss_pa", "i_bias_pa",
@@ -43,6 +42,7 @@ not read."""
 
 def read_study(path, corner_names):
     """{(cell, corner): {state: (pW, line)}}; every row must read."""
+    # Header, one row per state
     rows = list(csv.reader(read_text(path, "study").splitlines()))
     if not rows or rows[0] != CSV_HEADER:
         raise ReadError(path, 1, f"header is not {','.join(CSV_HEADER)}")
@@ -80,7 +80,7 @@ def read_pending(path):
 class Result:
     def __init__(self):
         self.lines, self.failed, self.listed, self.entries = [], 0, 0, 0
-        # Worst (|deviation|, where); pending keys of deviating entries
+        # Worst deviation, pending keys used
         self.worst, self.used = (-1.0, None), set()
 
     def fail(self, text):
@@ -92,22 +92,25 @@ def compare(result, cell, corner, label, liberty_pw, study_pw, listed):
     """Judge one entry against the study."""
     where = f"{cell} {corner} {label}"
     key = f"plan:leakage:{cell}/{corner}/{label}"
+    # Negative or non-finite leakage
     for side, value in (("liberty", liberty_pw), ("study", study_pw)):
         if not math.isfinite(value) or value < 0:
             return result.fail(f"{where}: {side} leakage {value:g} pW is negative or not finite")
     result.entries += 1
+    # Deviation and ratio
     within_floor = abs(liberty_pw - study_pw) < FLOOR_PW
     if study_pw == 0:
         deviation = ratio = 0.0 if within_floor else math.inf
     else:
         deviation, ratio = (liberty_pw - study_pw) / study_pw, liberty_pw / study_pw
-    # Worst: a real cell's only, not a device-less cell within the floor
+    # Leave a device-less cell within the floor out of the worst: rank real cells only
     if not (within_floor and study_pw < 1.0) and abs(deviation) > result.worst[0]:
         result.worst = (abs(deviation), where)
     if within_floor:
         deviation, ratio = 0.0, 1.0
     shown = "inf" if math.isinf(deviation) else f"{deviation * 100:+.1f}%"
     said = f"liberty {liberty_pw:.6g} pW, study {study_pw:.6g} pW, {shown}"
+    # Factor off, beyond the bar
     if ratio >= FACTOR or ratio <= 1 / FACTOR:
         result.used.add(key)
         return result.fail(f"{where}: {said} (a factor of {FACTOR:g} fails, listed or not)")
@@ -137,6 +140,7 @@ def check_cell(result, cell, corner, inputs, states, listed, study):
     """Every entry of one Liberty cell against the study."""
     before, name = result.failed, cell.name
     expected = all_states(inputs) if inputs else [""]
+    # State of each entry
     seen = {}
     for index, (when, value) in enumerate(cell.entries, 1):
         state = entry_state(result, name, corner, inputs, when, index)
@@ -145,10 +149,12 @@ def check_cell(result, cell, corner, inputs, states, listed, study):
                         f"{state or '(no when)'} (leakage_power {seen[state][1]}, {index})")
         elif state is not None:
             seen[state] = (value, index)
+    # Study states against the inputs
     for state, (_, line) in states.items():
         if state not in expected:
             raise ReadError(study, line, f"{name} {corner}: state \"{state}\" is no state of "
                                          f"{name}'s inputs ({', '.join(inputs) or 'none'})")
+    # Each state against the study
     for state in expected:
         if state not in states:
             raise ReadError(study, 0, f"{name} {corner}: state \"{state}\" absent from the study")
@@ -157,6 +163,7 @@ def check_cell(result, cell, corner, inputs, states, listed, study):
                         f"{'state ' + state if state else 'the cell (without when)'}")
         else:
             compare(result, name, corner, state or "-", seen[state][0], states[state][0], listed)
+    # Total against the study's mean
     if cell.leakage is None:
         result.fail(f"{name} {corner}: no cell_leakage_power")
     else:
@@ -168,6 +175,7 @@ def check_cell(result, cell, corner, inputs, states, listed, study):
 
 
 def run(args):
+    # Read every input
     corners = read_corners(args.limits)
     study = read_study(args.study, [c.name for c in corners])
     listed = read_pending(args.pending)
@@ -176,6 +184,7 @@ def run(args):
     names = dict.fromkeys(name for _, _, library in libraries for name in library.cells)
     inputs = {name: verilog_inputs(os.path.join(args.verilog_dir, name, f"{name}.v"), name)
               for name in names}
+    # Judge each Liberty
     result = Result()
     for path, corner, library in libraries:
         if off := library.off_corner(corner):
@@ -189,6 +198,7 @@ def run(args):
         for name in [n for n, at in study if at == corner.name and n not in library.cells]:
             result.fail(f"{path}: cell {name} of the study at corner {corner.name} is not in "
                         f"the Liberty")
+    # Pending keys not used
     for key, (_, line) in sorted(listed.items(), key=lambda item: item[1][1]):
         if key not in result.used:
             result.lines.append(f"{TAG}: note: {key} (pending line {line}) lists no entry beyond "

@@ -10,6 +10,7 @@ from collections import namedtuple
 
 from liberty.parser import ExceptionWithLineNum, LibertyParserError, parse_liberty
 
+# Power unit factors to pW
 POWER_UNITS = {"fw": 1e-3, "pw": 1.0, "nw": 1e3, "uw": 1e6, "mw": 1e9, "w": 1e12}
 NUMBER      = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?|[+-]?(nan|inf|infinity)", re.I)
 # Equal but for float rounding
@@ -83,6 +84,7 @@ def no_nested_leakage(group, path, where):
 class Liberty:
     def __init__(self, path):
         self.path = path
+        # Parse the file
         source = read_text(path, "Liberty")
         try:
             self.library = library = parse_liberty(source)
@@ -93,14 +95,17 @@ class Liberty:
             raise ReadError(path, 0, f"Liberty: {err}") from None
         if library.group_name != "library":
             raise ReadError(path, 0, f"top group is {library.group_name}, not library")
+        # Nominal corner
         self.voltage, self.temperature = (
             number(one(library, key, path, "library"), path, key, finite=True)
             for key in ("nom_voltage", "nom_temperature"))
+        # Leakage unit in pW
         unit = text(one(library, "leakage_power_unit", path, "library"))
         match = re.fullmatch(r"\s*(1|10|100)\s*([fpnum]?w)\s*", unit, re.I)
         if not match:
             raise ReadError(path, 0, f"leakage_power_unit \"{unit}\" not read")
         unit = int(match.group(1)) * POWER_UNITS[match.group(2).lower()]
+        # Cells, each once
         self.cells = {}
         for cell in filter(None, (self.read_cell(group, unit) for group in library.groups)):
             if cell.name in self.cells:
@@ -117,6 +122,7 @@ class Liberty:
         if len(group.args) != 1 or not text(group.args[0]):
             raise ReadError(path, 0, f"cell group with arguments {group.args}")
         name = text(group.args[0])
+        # Total, then each state
         total = one(group, "cell_leakage_power", path, f"cell {name}", required=False)
         if total is not None:
             total = number(total, path, f"cell {name} cell_leakage_power") * unit
@@ -140,6 +146,7 @@ class Liberty:
                   for table in t.groups if table.group_name == name]
         if len(tables) != 1:
             raise ReadError(self.path, 0, f"{where}: {len(tables)} tables, not one")
+        # Rising axes, then values
         axes = []
         for key in ("index_1", "index_2"):
             axis = numbers(one(tables[0], key, self.path, where)[0], self.path, f"{where} {key}")
@@ -175,6 +182,7 @@ def read_corners(path):
         raise ReadError(path, 0, f"limits: {err}") from None
     if not isinstance(tables, list) or not tables:
         raise ReadError(path, 0, "no [[corner]]")
+    # Each corner's fields
     corners = []
     for table in tables:
         table = table if isinstance(table, dict) else {}
@@ -204,12 +212,14 @@ def corner_of(path, corners, limits):
 
 def verilog_inputs(path, cell):
     """The scalar input pins of module cell, in declaration order."""
+    # One module, comments dropped
     source = re.sub(r"/\*.*?\*/|//[^\n]*", " ", read_text(path, "Verilog"), flags=re.S)
     modules = re.findall(r"\bmodule\s+([A-Za-z_][A-Za-z0-9_$]*)", source)
     if modules != [cell]:
         raise ReadError(path, 0, f"expected one module {cell}, found {modules}")
     if re.search(r"\binout\b", source):
         raise ReadError(path, 0, "inout pin: not a leakage state input")
+    # Scalar inputs, each once
     inputs = []
     for declaration in re.findall(r"\binput\b([^;)]*)", source):
         declaration = re.split(r"\b(?:output|inout)\b", declaration)[0]
@@ -235,7 +245,7 @@ def all_states(inputs):
 def parse_state(when, inputs):
     """The state of a when product ("B & !A", "A' * B", "!A B") as all_states spells it."""
     assigned = {}
-    # Pin after pin: Liberty's AND by white space
+    # Split at &, * or white space between pins: Liberty reads each as AND
     for term in re.split(r"\s*[&*]\s*|(?<![!\s])\s+(?=[!A-Za-z_])", when.strip()):
         match = re.fullmatch(r"(!*)\s*([A-Za-z_][A-Za-z0-9_]*)('*)", term)
         if not match:
@@ -246,6 +256,7 @@ def parse_state(when, inputs):
         if pin in assigned:
             raise WhenError(f"pin {pin} appears twice")
         assigned[pin] = (len(bangs) + len(primes) + 1) % 2
+    # Every input assigned
     missing = [pin for pin in inputs if pin not in assigned]
     if missing:
         raise WhenError(f"not a full state: no {', '.join(missing)}")

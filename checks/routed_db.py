@@ -33,7 +33,7 @@ class Conductor:
 
     def __init__(self, kind, label):
         self.kind   = kind      # wire, via, bpin, ipin
-        self.label  = label     # shape type, via name, block terminal or (inst, pin)
+        self.label  = label     # shape type, via or terminal name; ipin: (inst, pin)
         self.shapes = []        # (layer, (x0, y0, x1, y1))
 
 
@@ -69,6 +69,7 @@ def add_shape(dump, net, kind, values, where):
 
 
 def read_dump(path):
+    # Read the lines
     path = Path(path)
     try:
         text = path.read_text()
@@ -80,9 +81,9 @@ def read_dump(path):
     if not lines or lines[0].split() != list(FORMAT):
         raise CannotCheck(f"{path}: not an isotap database dump (first line is not "
                           f"'{' '.join(FORMAT)}'; write it with block/db_dump.tcl)")
-    # Layers name: type; rows, insts dicts; nets name: None (no such net) or {id: conductor}
+    # Parsed dump
     d = SimpleNamespace(dbu=None, layers={}, rows=[], insts=[], nets={})
-    net, count, ended = None, 0, False      # open net section, its shape lines
+    net, count, ended = None, 0, False      # open net, shapes, ended
     for number, line in enumerate(lines[1:], start=2):
         where = f"{path}:{number}"
         if ended:
@@ -131,6 +132,7 @@ def read_dump(path):
             ended = True
     if not ended:
         raise CannotCheck(f"{path}: no end marker: the dump is truncated")
+    # Required records
     missing = [f"{what} line" for what, have in (("dbu", d.dbu), ("layer", d.layers),
                                                  ("row", d.rows), ("inst", d.insts)) if not have]
     missing += [f"section for net {n}" for n in NETS if n not in d.nets]
@@ -156,14 +158,14 @@ def pieces(conductors, layers):
             x = parent[x]
         return x
 
-    # Cut shapes join only within their own via. Block-pin boxes join like wires: the
-    # kit's stream map (libs.tech/klayout/tech/sg13g2.map) writes them to the drawing layer.
+    # Join cut shapes only within their own via. Join block-pin boxes like wires: the kit's
+    # stream map (libs.tech/klayout/tech/sg13g2.map) writes them to the drawing layer.
     by_layer = {}
     for number, c in conductors.items():
         for layer, r in c.shapes:
             if layers.get(layer) == "ROUTING":
                 by_layer.setdefault(layer, []).append((r, number))
-    # Sweep each layer left to right
+    # Sweep each layer by x
     for shapes in by_layer.values():
         shapes.sort()
         active = []
@@ -208,7 +210,7 @@ def describe(group, conductors, d, pins=True):
     wires = [c for c in members if c.kind == "wire"]
     bpins = [c for c in members if c.kind == "bpin"]
     if wires:
-        # Largest wire; a wire is one box
+        # Largest wire (one box each)
         wire = max(wires, key=lambda c: area(c.shapes[0][1]))
         layer, r = wire.shapes[0]
         name = {"FOLLOWPIN": "rail", "STRIPE": "strap"}.get(wire.label, f"wire ({wire.label})")
@@ -245,20 +247,21 @@ def check_net(d, net):
     def count(group, kind):
         return sum(1 for c in group if conductors[c].kind == kind)
 
+    # Pieces and pin counts
     groups = pieces(conductors, d.layers)
     every = list(conductors)
     ipins, bpins = count(every, "ipin"), count(every, "bpin")
     findings = [f"{net}: no {what}" for what, n in (("block pin", bpins), ("instance pin", ipins))
                 if n == 0]
-    # Every row cell carries both rails and the bias line
+    # Require a pin of every instance: each row cell carries both rails and the bias line
     have = {c.label[0] for c in conductors.values() if c.kind == "ipin"}
     for i in d.insts:
         if i["name"] not in have:
             findings.append(f"{net}: {i['name']} ({i['master']}) has no pin on the net")
     if len(groups) > 1:
-        # Largest piece: most instance pins, then a block pin, then the first listed
+        # Largest piece by pins
         main = max(groups, key=lambda g: (count(g, "ipin"), count(g, "bpin") > 0))
-        # Others: most stranded pins first, then bottom up, left to right
+        # Order the others by stranded pins, most first, then bottom up, left to right
         others = sorted((g for g in groups if g is not main), key=lambda g: (
             -count(g, "ipin"), bounding_box(r for c in g for _, r in conductors[c].shapes)[1::-1]))
         listed = "; ".join(describe(g, conductors, d) for g in others[:MAX_LISTED])
@@ -267,6 +270,7 @@ def check_net(d, net):
                         f"{describe(main, conductors, d, False)}, holds {count(main, 'ipin')} "
                         f"of {ipins} instance pins and {count(main, 'bpin')} of {bpins} "
                         f"block-pin shapes; others: {listed}{more}")
+    # Summary line
     summary = (f"{net}: {len(groups)} piece{'s' if len(groups) != 1 else ''} "
                f"({count(every, 'wire')} wires, {count(every, 'via')} vias, "
                f"{bpins} block-pin shapes, {ipins} instance pins)")

@@ -10,8 +10,8 @@ from functools import partial
 from layout_files import (DEFAULT_TEMPLATE, CannotCheck, KitError, TemplateError, box_text,
                           load_gds, read_layers, read_rules, read_template, um)
 
-# Drawing datatypes only: the pin datatypes label the drawn metal. Magic writes the cell
-# boundary on prBoundary's boundary datatype.
+# Read drawing datatypes only: the pin datatypes label the drawn metal. Read the cell boundary
+# on prBoundary's boundary datatype, where Magic writes it.
 LAYERS = {
     "NWell":      "NWell.drawing",
     "pSD":        "pSD.drawing",
@@ -46,15 +46,17 @@ class CellCheck:
     def __init__(self, layout, cell, layers, template, grid):
         import klayout.db as db
         self.db, self.cell, self.dbu, self.layers = db, cell, layout.dbu, layers
+        # Template and grid in dbu
         self.um = partial(um, dbu=layout.dbu)
         self.t = template_dbu(template, self.dbu)
         self.g = to_dbu(grid, self.dbu, "kit grid")
         if self.g <= 0:
             raise CannotCheck(f"kit grid {grid} um is not positive")
+        # Layer regions
         self.fails, self.region = [], {}
         for key, pair in layers.items():
             index = layout.find_layer(*pair)
-            # The boundary is the cell's own, not a subcell's
+            # Boundary: own shapes only
             self.region[key] = (db.Region() if index is None
                                 else db.Region(cell.shapes(index)) if key == "prBoundary"
                                 else db.Region(cell.begin_shapes_rec(index)).merged())
@@ -69,7 +71,7 @@ class CellCheck:
         return not self.region[key].is_empty()
 
     def run(self):
-        # The boundary gives the x span only: signoff's lef judges "size (a block's may be
+        # Take only the x span from the boundary: signoff's lef judges "size (a block's may be
         # larger than its layout), site and rails"
         shapes = list(self.region["prBoundary"].each())
         if len(shapes) != 1 or not shapes[0].is_box():
@@ -78,13 +80,14 @@ class CellCheck:
                           f"bbox {box_text(self.region['prBoundary'].bbox(), self.dbu)}")
             self.fail("bands and NWell", "not checked: no usable cell width from the boundary")
             return None, self.fails
+        # Cell span, half widths
         x0, x1 = shapes[0].bbox().left, shapes[0].bbox().right
         t = self.t
         rail, bias, height = t["rail_w"] // 2, t["bias_w"] // 2, t["row_h"]
         if 2 * rail != t["rail_w"] or 2 * bias != t["bias_w"]:
             raise CannotCheck("rail_w or bias_w is an odd number of database units: "
                               "no band centred on the grid")
-        # feature, layer, y0, y1, outer edge with no shape at all beyond it
+        # Template bands and outer edges
         for name, key, y0, y1, outer in (
                 ("VSS rail",      "Metal1", -rail,              rail,               "bottom"),
                 ("VDD rail",      "Metal1", height - rail,      height + rail,      "top"),
@@ -98,12 +101,13 @@ class CellCheck:
 
     def band(self, feature, key, x0, x1, y0, y1, outer):
         db, g, layer, um = self.db, self.g, self.region[key], self.um
+        # Cover the template rectangle
         want = db.Box(x0, y0, x1, y1)
         missing = db.Region(want) - layer
         if not missing.is_empty():
             self.fail(feature, f"does not cover the template rectangle "
                                f"{box_text(want, self.dbu)}: {self.describe(missing, want)}")
-        # Full-width coverage beside each long edge, over one band height, fails where it
+        # Fail full-width coverage beside each long edge, within one band height, where it
         # reaches into the one-grid-step strip outside the edge
         height = y1 - y0
         for edge, low, high, strip in (("bottom", y0 - height, y0, (y0 - g, y0)),
@@ -122,12 +126,13 @@ class CellCheck:
                               f"{um(amount)}{' or more' if end else ''} um outside the template "
                               f"edge y={um(y0 if edge == 'bottom' else y1)}")
         bbox = layer.bbox()
-        # Rails and bias line stop at the cell's sides, where the neighbour starts. pSD may
-        # pass them, as a tie's pSD does in tap.
+        # Stop rails and bias line at the cell's sides, where the neighbour starts; let pSD pass
+        # them, as a tie's pSD does in tap.
         for side, past in (("left", x0 - bbox.left), ("right", bbox.right - x1)):
             if key in ("Metal1", "Metal2") and past > 0:
                 self.fail(f"{feature} {side} end",
                           f"{key} reaches {um(past)} um past the cell's {side} side")
+        # Nothing beyond the outer edge
         for edge, reach, beyond, word in (("bottom", bbox.bottom, y0 - bbox.bottom, "below"),
                                           ("top", bbox.top, bbox.top - y1, "above")):
             if outer == edge and beyond > 0:
@@ -136,6 +141,7 @@ class CellCheck:
                           f" (the flipped row {word} starts there)")
 
     def describe(self, missing, want):
+        # Name each missing piece
         parts = []
         for piece in missing.each():
             box = piece.bbox()
@@ -156,7 +162,7 @@ class CellCheck:
             return
         want = db.Box(x0 - t["nwell_x_ext"], t["nwell_y0"], x1 + t["nwell_x_ext"], t["nwell_y1"])
         have, box = self.region["NWell"], self.region["NWell"].bbox()
-        # edge, found, template, sign (+: the found edge lies outside)
+        # Each edge against the template
         for edge, found, expected, outward in (("left", box.left, want.left, -1),
                                                ("right", box.right, want.right, 1),
                                                ("bottom", box.bottom, want.bottom, -1),
@@ -165,6 +171,7 @@ class CellCheck:
                 self.fail(f"NWell {edge} edge", f"at {'x' if edge in ('left', 'right') else 'y'}="
                           f"{um(found)}, template {um(expected)} ({um(abs(found - expected))} um "
                           f"{'outside' if (found - expected) * outward > 0 else 'inside'})")
+        # One rectangle
         if have.count() != 1 or not (have ^ db.Region(box)).is_empty():
             self.fail("NWell", f"{have.count()} polygon(s), not the template rectangle "
                                f"{box_text(want, self.dbu)}: they differ over "
@@ -182,6 +189,7 @@ def main(argv=None):
     parser.add_argument("--template", help="template file (default: template/isotap.tcl)")
     parser.add_argument("gds", nargs="+")
     args = parser.parse_args(argv)
+    # Read the template and kit
     try:
         template = read_template(args.template or DEFAULT_TEMPLATE)
         layers = read_layers(LAYERS)
@@ -189,6 +197,7 @@ def main(argv=None):
     except (TemplateError, KitError) as err:
         print(f"template_cells: cannot check: {err}", file=sys.stderr)
         return 2
+    # Check each GDS
     cannot, failed = 0, 0
     for path in args.gds:
         try:

@@ -2,8 +2,8 @@
 # tie_contacts.py   Each tie reaches its rail through its own Cont
 # ==========================================================================
 
-# signoff's lvs takes "ntap1 and ptap1 are wires", so a tie that lost its Cont passes there;
-# this check reads the GDS instead.
+# Read the ties from the GDS: signoff's lvs takes "ntap1 and ptap1 are wires", so a tie that
+# lost its Cont passes there.
 
 import argparse
 import sys
@@ -14,7 +14,7 @@ POWER, GROUND = "VDD", "VSS"
 RAIL = {"ntap": POWER, "ptap": GROUND}
 
 # --- Kit layers -------------------------------------------------------------
-# The metal stack bottom up; VIAS[i] joins METALS[i] and METALS[i + 1]
+# Metal stack, bottom up
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 VIAS   = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 TIE_LAYERS = ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "pSD.drawing", "nSD.block",
@@ -34,10 +34,10 @@ class Check:
     def __init__(self, layout, top, layers, block):
         import klayout.db as db
         self.db, self.layout, self.top, self.block, self.dbu = db, layout, top, block, layout.dbu
-        # Layer index in this layout, None where the GDS has no such layer
+        # Layer indexes, None if absent
         self.index = {name: layout.find_layer(*pair) for name, pair in layers.items()}
         self.cache, self.findings = {}, []
-        self.instances = 0   # instances, and the top itself, that hold ties
+        self.instances = 0   # tie holders, top included
         self.ties = 0
         self.count = {}      # cell name: {"ntap": n, "ptap": n} of its own ties
 
@@ -52,12 +52,13 @@ class Check:
         """([(kind, polygon)], own Cont region) of a cell's own shapes, not its subcells'."""
         key = cell.cell_index()
         if key not in self.cache:
-            # The kit's tie derivation (lvs general_derivations.lvs): N+ is "not pSD", so
-            # nSD.drawing plays no part. Activ.filler, PWell.block, DigiSub, Recog.diode and
-            # the ntap1/ptap1 label markers are not read: no cell here draws them. A tie under
-            # the kit's "well"/"sub!" marker counts as the tie it is.
+            # Derive ties as the kit's lvs does (general_derivations.lvs): N+ is "not pSD", so
+            # nSD.drawing plays no part. Skip Activ.filler, PWell.block, DigiSub, Recog.diode and
+            # the ntap1/ptap1 label markers: no cell here draws them. Count a tie under the kit's
+            # "well"/"sub!" marker as the tie it is.
             activ, psd, nwell, poly, nsd_block = (self.shapes(cell, name) for name in (
                 "Activ.drawing", "pSD.drawing", "NWell.drawing", "GatPoly.drawing", "nSD.block"))
+            # N+ and P+ Activ
             nactiv = activ - (psd + nsd_block)
             pactiv = activ & psd
             # One tie per merged polygon
@@ -76,32 +77,34 @@ class Check:
         def flat(name):
             return self.shapes(top, name, flat=True)
 
-        # The kit's general_connections.lvs without Activ, wells or substrate. Metal is
-        # drawing not slit not res; TopVia1 is taken whole (its MIM exclusion
+        # Connect as the kit's general_connections.lvs does, without Activ, wells or substrate:
+        # metal is drawing not slit not res; TopVia1 is taken whole (its MIM exclusion
         # topvia1_n_cap is not read).
         chain = [("Cont", flat("Cont.drawing"))]
         for i, metal in enumerate(METALS):
             chain.append((metal, flat(f"{metal}.drawing") - flat(f"{metal}.slit")
                           - flat(f"{metal}.res")))
             chain += [(VIAS[i], flat(f"{VIAS[i]}.drawing"))] if i < len(VIAS) else []
+        # Register and connect
         for name, region in chain:
             l2n.register(region, name)
             l2n.connect(region)
         for (_, lower), (_, upper) in zip(chain, chain[1:]):
             l2n.connect(lower, upper)
+        # Extract the netlist
         self.cont, self.metal = chain[0][1], dict(chain[1::2])
         l2n.extract_netlist()
         self.l2n = l2n
-        # Net names: the texts on each metal's .text layer whose point lies on the metal, as
-        # the kit attaches labels. A block takes only its top cell's own texts, so that a
-        # cell's rail label never stands in for the block's supply.
+        # Name nets by the texts on each metal's .text layer whose point lies on the metal, as
+        # the kit attaches labels. Take only a block's top-cell texts, so that a cell's rail
+        # label never stands in for the block's supply.
         self.names = {}
         for metal in METALS:
             index = self.index[f"{metal}.text"]
             if index is None:
                 continue
             source = top.shapes(index) if self.block else top.begin_shapes_rec(index)
-            # Texts on the metal only: probe_net alone takes one a dbu beside it
+            # Keep texts on the metal only: probe_net alone takes one a dbu beside it
             for text in db.Texts(source).interacting(self.metal[metal]).each():
                 net = l2n.probe_net(self.metal[metal], text.position())
                 if net is not None:
@@ -110,10 +113,10 @@ class Check:
                 for rail in (POWER, GROUND)}
 
     def walk(self, cell, path=(), trans=None):
-        """(path, cell, ICplxTrans into the top) of the cell and of every instance below it,
-        lowest and leftmost first."""
+        """(path, cell, ICplxTrans into the top) of cell and all below, lowest, leftmost first."""
         trans = trans or self.db.ICplxTrans()
         yield path, cell, trans
+        # Each placement, arrays expanded
         children = []
         for inst in cell.each_inst():
             name = self.inst_name(inst)
@@ -124,15 +127,16 @@ class Check:
             yield from self.walk(child, path + (step,), trans * t)
 
     def inst_name(self, inst):
-        """The instance's name where the GDS carries one as a string property (Magic writes
-        its use id as property 61)."""
+        """The instance's name from a string property (Magic: use id as property 61), or None."""
         values = self.layout.properties_array(inst.prop_id) if inst.prop_id else []
         return next((value for _, value in values if isinstance(value, str) and value), None)
 
     def run(self, expect=()):
         db, dbu, top = self.db, self.dbu, self.top
+        # Every placement under the top
         todo = list(self.walk(top))
         tie_count = sum(len(self.cell_ties(c)[0]) for _, c, _ in todo)
+        # Expected cells with ties
         for name in expect:
             cell = self.layout.cell(name)
             if cell is None or (cell.cell_index() != top.cell_index()
@@ -147,16 +151,18 @@ class Check:
                                      f"ptap, found {n['ntap']} ntap, {n['ptap']} ptap")
         if not tie_count:
             return
+        # Rail nets
         rails = self.nets()
         where = "the top cell's own texts" if self.block else "any text of the file"
         for rail in (POWER, GROUND):
             if not rails[rail]:
                 raise CannotCheck(f"{top.name}: no {rail} label on metal ({where} on the "
                                   f"Metal1..TopMetal2 .text layers): its rail cannot be found")
+        # Rails on separate nets
         if rails[POWER] & rails[GROUND]:
             self.findings.append(f"{top.name}: {POWER} and {GROUND} labels are on one net")
-        # Each tie, in the top's coordinates, holds a Cont of its own cell wholly inside, and
-        # one such Cont lies on its rail's net. A neighbour's Cont on merged Activ does not count.
+        # Require each tie, in the top's coordinates, to hold a Cont of its own cell wholly
+        # inside, one on its rail's net: a neighbour's Cont on merged Activ does not count.
         for path, cell, trans in todo:
             ties, conts = self.cell_ties(cell)
             if not ties:
@@ -175,6 +181,7 @@ class Check:
                     self.findings.append(f"{who}: {kind} at {place}: no Cont of its own inside "
                                          f"the tie{more}")
                     continue
+                # Own Cont on the rail
                 rail, seen = RAIL[kind], []
                 for cont in inside.each():
                     point = inner_point(cont.transformed(trans))
@@ -221,6 +228,7 @@ def main(argv=None):
     expect = [n.strip() for arg in args.expect_ties for n in arg.split(",")]
     if any(not n for n in expect):
         parser.error(f"--expect-ties: empty cell name in {','.join(args.expect_ties)!r}")
+    # Kit layers
     try:
         layers = read_layers(LAYERS)
     except KitError as err:
@@ -228,6 +236,7 @@ def main(argv=None):
         return 2
 
     files = [(args.block, args.top)] if args.block else [(path, None) for path in args.cell]
+    # Check each file
     cannot, failed, seen = 0, 0, set()
     for path, top_name in files:
         try:
@@ -246,6 +255,7 @@ def main(argv=None):
         print(f"tie_contacts: {'FAIL' if check.findings else 'ok'} {top.name} ({check.summary()})")
     if args.block:
         return 2 if cannot else 1 if failed else 0
+    # Expected cells seen
     for name in expect:
         if name not in seen and not cannot:
             print(f"tie_contacts: FAIL expected cell {name} with ties: in none of the files")

@@ -17,15 +17,15 @@ DESCRIPTION = ("Tie-off check of extracted SPICE netlists (flat, one .subckt eac
                "all pass, 1 on any finding, 2 when an input can't be read.")
 
 # --- Kit models -----------------------------------------------------------
-# MOS kind, which decides the rail a body must reach
+# MOS models and their kind
 MOS = {"sg13_lv_nmos": "n", "sg13_hv_nmos": "n", "sg13_lv_pmos": "p", "sg13_hv_pmos": "p"}
-# Other models: what each is, allowed node counts. Ties join a well to its rail, resistors
-# their two ends; antenna diodes are neither a wire nor a driver.
+# Count ties and resistors as wires, joining a well to its rail or a resistor's two ends;
+# antenna diodes are neither a wire nor a driver. Each entry: kind, allowed node counts.
 OTHER = {"ntap1":    ("wire", (2,)),   "ptap1":     ("wire", (2,)),   "rsil": ("wire", (2, 3)),
          "dantenna": ("diode", (2,)),  "dpantenna": ("diode", (2,)),  "rppd": ("wire", (2, 3)),
          "rhigh":    ("wire", (2, 3))}
 
-# Node names as Magic writes them: label1x, w_n48_504#, a/b.c, bus[3]
+# Magic node names (w_n48_504#, bus[3])
 NODE = re.compile(r"^[A-Za-z0-9_#/.\[\]<>:!-]+$")
 
 
@@ -41,7 +41,7 @@ class Subckt:
     def __init__(self, name, ports, path, line):
         self.name, self.ports, self.path, self.line = name, ports, path, line
         self.mos = []    # (instance, model, kind, d, g, s, b)
-        self.wires = []  # (a, b): nets that are one net
+        self.wires = []  # joined node pairs
 
 
 def logical_lines(text, path):
@@ -49,7 +49,7 @@ def logical_lines(text, path):
     out = []  # [line number, text]
     for n, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
-        # Inline comment: a $ token onward (Magic: "C16 a sub 0.27f $ **FLOATING")
+        # Drop a $ token onward, an inline comment (Magic: "C16 a sub 0.27f $ **FLOATING")
         line = re.sub(r"(^|\s)\$.*", "", line).strip()
         if not line or line.startswith("*"):
             continue
@@ -60,7 +60,7 @@ def logical_lines(text, path):
         else:
             out.append([n, line])
     for n, line in out:
-        # Parameter as one token: "w = 1u" is "w=1u"
+        # One token per parameter
         yield n, re.sub(r"\s*=\s*", "=", line).split()
 
 
@@ -74,12 +74,13 @@ def parse(text, path="<text>"):
         head = tok[0].lower()
         if head == ".end":
             break
+        # .subckt and .ends
         if head == ".subckt":
             if cur:
                 raise ReadError(path, n, f".subckt inside .subckt {cur.name} (no .ends)")
             if len(tok) < 2:
                 raise ReadError(path, n, ".subckt without a name")
-            # Ports, without the parameters after them (key=value, "params:")
+            # Ports, without parameters
             ports = [t for t in tok[2:] if "=" not in t and t.lower() != "params:"]
             nodes(ports, path, n)
             cur = Subckt(tok[1], ports, path, n)
@@ -92,6 +93,7 @@ def parse(text, path="<text>"):
             subckts.append(cur)
             cur = None
             continue
+        # Element lines
         if head[0] not in "cdrmx":
             raise ReadError(path, n, f"unparsed line: {' '.join(tok)[:60]}")
         if not cur:
@@ -128,7 +130,7 @@ def element(cur, tok, path, n):
     kind = tok[0][0].lower()
     pos = [t for t in tok[1:] if "=" not in t]  # nodes, then value or model
     if kind in "cd":
-        # C and D: two nodes, then a value or model; neither joins nor drives a net
+        # Read C and D for their syntax only: neither joins nor drives a net
         if len(pos) < 3:
             raise ReadError(path, n, f"{tok[0]}: needs two nodes and a value or model")
         nodes(pos[:2], path, n)
@@ -136,7 +138,7 @@ def element(cur, tok, path, n):
         if len(pos) < 2:
             raise ReadError(path, n, f"{tok[0]}: an R needs two nodes")
         cur.wires.append(tuple(nodes(pos[:2], path, n)))
-    else:  # M or X: nodes, then the model
+    else:  # M or X
         if len(pos) < 2:
             raise ReadError(path, n, f"{tok[0]}: no nodes and model")
         model, ns = pos[-1], nodes(pos[:-1], path, n)
@@ -161,7 +163,7 @@ def element(cur, tok, path, n):
 def check(sub, power=("VDD",), ground=("VSS",), tied=False):
     """Return the findings of one subckt as strings "INSTANCE MODEL what is wrong"."""
     parent = {}
-    # Net union; SPICE names are case-insensitive, so VDD and vdd are one net
+    # Join nets case-insensitively: SPICE reads VDD and vdd as one net
     def find(a):
         a = a.lower()
         parent.setdefault(a, a)
@@ -170,16 +172,19 @@ def check(sub, power=("VDD",), ground=("VSS",), tied=False):
             a = parent[a]
         return a
 
+    # Joined nets
     for a, b in sub.wires:
         parent[find(a)] = find(b)
 
-    def rail(node, names):  # the first of names on node's net, or None
+    def rail(node, names):  # first rail on node's net
         return next((r for r in names if find(r) == find(node)), None)
 
     def net(node, r):
         return r if node.lower() == r.lower() else f"{node} (joined to {r})"
 
+    # Sources, drains and ports
     driven = {find(x) for m in sub.mos for x in (m[3], m[5])} | {find(p) for p in sub.ports}
+    # Each MOS gate and body
     found = []
     for inst, model, kind, d, g, s, b in sub.mos:
         who = f"{inst} {model}"
@@ -190,6 +195,7 @@ def check(sub, power=("VDD",), ground=("VSS",), tied=False):
             found.append(f"{who} gate net {g} has no driver and is no port")
         if not tied:
             continue
+        # Body rail
         want, wrong = (ground, power) if kind == "n" else (power, ground)
         bad = rail(b, wrong)
         if bad:
@@ -224,6 +230,7 @@ def main(argv=None):
         print("\n".join(f"tieoff: ERROR {err}" for err in errors), file=sys.stderr)
         return 2
 
+    # Judge each subckt
     failed = False
     for sub in subckts:
         found = check(sub, power, ground, args.tied)

@@ -21,7 +21,7 @@ proc slurp {path what} {
 }
 
 # --- Readers ---------------------------------------------------------------
-# Ports of .subckt CELL, continuation lines joined
+# Ports of .subckt CELL
 proc subckt_ports {path cell} {
     set text [slurp $path "netlist"]
     regsub -all {\n\+} $text " " text
@@ -39,7 +39,7 @@ proc subckt_ports {path cell} {
     return $found
 }
 
-# Path as typed from the repository root
+# Path from the repository root
 proc from_repo {path} {
     global repo
     set path [file normalize $path]
@@ -47,7 +47,7 @@ proc from_repo {path} {
     return $path
 }
 
-# Commit of the sources, and the files of the work tree that differ from it
+# Commit and changed sources
 proc source_commit {} {
     global repo env
     # Keep git from writing its index: a run copy may point GIT_DIR at another tree's.
@@ -59,6 +59,7 @@ proc source_commit {} {
             study char cells template signoff 2>/dev/null} status]} {
         fail "git status: $status"
     }
+    # Changed files, eight named
     set dirty {}
     foreach line [split $status \n] {
         if {$line ne ""} { lappend dirty [string range $line 3 end] }
@@ -70,6 +71,7 @@ proc source_commit {} {
 }
 
 # --- Formats ---------------------------------------------------------------
+# Six or four digits
 proc g6 {x} {
     if {$x == 0} { return 0 }
     return [format %.6g $x]
@@ -82,9 +84,9 @@ proc g4 {x} {
 
 # --- Operating points ------------------------------------------------------
 # Keep this deck apart from char/char.tcl's: the study is the independent run that
-# checks/leakage_agreement.py holds the Liberty against. One deck a cell and corner, one
-# operating point an input state; returns {state power_pw i_vdd_pa i_vss_pa i_bias_pa
-# i_inputs_pa} a state.
+# checks/leakage_agreement.py holds the Liberty against.
+
+# One deck a cell, corner
 proc run_cell {cell corner netlist inputs ports rundir} {
     set vdd    [corners::get $corner vdd]
     set bias   [corners::bias_v $corner]
@@ -99,7 +101,7 @@ proc run_cell {cell corner netlist inputs ports rundir} {
     file copy $spiceinit [file join $rundir .spiceinit]
     file copy $netlist [file join $rundir $cell.spice]
 
-    # Deck
+    # Deck of operating points
     set d {}
     lappend d "* isotap leakage study: $cell at corner $corner (study/leakage.tcl)"
     lappend d ".lib cornerMOSlv.lib [corners::model_lib $corner]"
@@ -145,7 +147,7 @@ proc run_cell {cell corner netlist inputs ports rundir} {
     puts $f [join $d \n]
     close $f
 
-    # Run
+    # Run ngspice
     set log [file join $rundir ngspice.log]
     set ::env(PDK) ihp-sg13g2
     set here [pwd]
@@ -154,6 +156,7 @@ proc run_cell {cell corner netlist inputs ports rundir} {
     cd $here
     set text [slurp $log "ngspice log"]
     if {$rc} { fail "$cell $corner: ngspice failed ($err), see $log" }
+    # Errors and warnings
     foreach line [split $text \n] {
         set bad {error|aborted|singular|no such vector|not found|can't|cannot|warning}
         if {[regexp -nocase $bad $line]} {
@@ -161,7 +164,7 @@ proc run_cell {cell corner netlist inputs ports rundir} {
         }
     }
 
-    # Read back: after "@state k", one "name = value" line a source
+    # Read back each state
     set cur -1
     array set val {}
     foreach line [split $text \n] {
@@ -184,7 +187,7 @@ proc run_cell {cell corner netlist inputs ports rundir} {
     }
     if {[string first "@done" $text] < 0} { fail "$cell $corner: ngspice stopped early, see $log" }
 
-    # Power and currents of each state
+    # Power of each state
     set rows {}
     set k 0
     foreach state $states {
@@ -197,6 +200,7 @@ proc run_cell {cell corner netlist inputs ports rundir} {
                 fail "$cell $corner: no current of $s in state $k, see $log"
             }
         }
+        # Supplies, then input drivers
         set p 0.0
         set iin 0.0
         foreach rail {VDD VSS BIAS} {
@@ -208,9 +212,10 @@ proc run_cell {cell corner netlist inputs ports rundir} {
             set p [expr {$p + $v * $ii}]
             set iin [expr {$iin + $ii}]
         }
-        # A source that delivers power carries negative current: -sum(V x I) is the power
-        # taken.
+        # Negate the sum: a source that delivers power carries negative current, so
+        # -sum(V x I) is the power taken.
         set p [expr {-$p * 1e12}]
+        # State, power pW, currents pA
         lappend rows [list $when $p \
             [expr {$val($k,vsup_vdd) * 1e12}] [expr {$val($k,vsup_vss) * 1e12}] \
             [expr {$val($k,vsup_bias) * 1e12}] [expr {$iin * 1e12}]]
@@ -221,6 +226,7 @@ proc run_cell {cell corner netlist inputs ports rundir} {
 
 # --- Command line ----------------------------------------------------------
 set usage "usage: tclsh study/leakage.tcl \[-limits FILE\] \[-netlists DIR\] \[-verilog DIR\] OUTDIR CELL \[CELL ...\]"
+# Defaults and options
 set limits [file join $repo signoff isotap.limits.toml]
 set netdir [file join $repo build extracted]
 set vdir   [file join $repo cells]
@@ -239,6 +245,7 @@ while {[llength $args] && [string match -* [lindex $args 0]]} {
     }
     lappend command $opt [from_repo $v]
 }
+# Output folder and cells
 if {[llength $args] < 2} {
     puts stderr $usage
     exit 1
@@ -246,12 +253,13 @@ if {[llength $args] < 2} {
 set outdir [file normalize [lindex $args 0]]
 set cells [lrange $args 1 end]
 lappend command [from_repo $outdir] {*}$cells
+# Kit, ngspice, corners
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { fail "PDK_ROOT is not set" }
 if {[auto_execok ngspice] eq ""} { fail "ngspice: not on PATH" }
 if {[catch {corners::read $limits} corner_names]} { fail $corner_names }
 
 # --- Cells -----------------------------------------------------------------
-# Read every input before the first run, so that a missing file fails at once
+# Check every input first
 array set cellinfo {}
 foreach cell $cells {
     set v [file join $vdir $cell $cell.v]
@@ -261,10 +269,12 @@ foreach cell $cells {
     if {[catch {states::verilog_pins $v $cell} pins]} { fail $pins }
     lassign $pins inputs outputs
     set ports [subckt_ports $net $cell]
-    # Node names of ngspice are case-blind: A and a would be one node.
+    # Refuse ports that differ only in case: ngspice node names are case-blind, so A and a
+    # would be one node.
     if {[llength [lsort -unique [string tolower $ports]]] != [llength $ports]} {
         fail "$net: ports $ports: two differ only in case"
     }
+    # Rails and pins against ports
     foreach rail {VDD VSS BIAS} {
         if {$rail ni $ports} { fail "$net: .subckt $cell has no $rail port" }
     }
@@ -283,6 +293,7 @@ foreach cell $cells {
 file mkdir $outdir
 # Delete the results first: a failed run leaves none behind, not even an older one.
 file delete -force [file join $outdir leakage.csv] [file join $outdir leakage-table.md]
+# Each cell at each corner
 set csv {}
 lappend csv "cell,corner,state,power_pw,i_vdd_pa,i_vss_pa,i_bias_pa,i_inputs_pa"
 array set result {}
@@ -301,8 +312,10 @@ foreach cell $cells {
 set csvtext [join $csv \n]
 
 # --- Table -----------------------------------------------------------------
+# ngspice version
 set ver "ngspice"
 catch {regexp {ngspice-[0-9.]+} [exec ngspice -v </dev/null] ver}
+# Command that reproduces it
 if {$command eq [list tclsh study/leakage.tcl build/study {*}$cells]} {
     set run "`make leakage-table`, which runs `$command`"
     set csvname doc/leakage-table.csv
@@ -310,6 +323,7 @@ if {$command eq [list tclsh study/leakage.tcl build/study {*}$cells]} {
     set run "`$command`"
     set csvname [from_repo $outdir]/leakage.csv
 }
+# Title, definition, corners
 set t {}
 lappend t "# Standby leakage of the row cells"
 lappend t ""
@@ -344,6 +358,7 @@ lappend t "The table gives each cell's standby current and power in each input s
 lappend t "the cells in the order of the command line; $csvname holds the same run's currents"
 lappend t "source by source."
 lappend t ""
+# Cell and state rows
 set head "| cell | state |"
 set rule "|---|---|"
 foreach corner $corner_names {
@@ -366,7 +381,7 @@ foreach cell $cells {
 }
 
 # --- Results ---------------------------------------------------------------
-# Write both files, then move them into place together
+# Write both, then move both
 foreach {name text} [list leakage.csv $csvtext leakage-table.md [join $t \n]] {
     set f [open [file join $outdir $name.tmp] w]
     puts $f $text

@@ -14,13 +14,13 @@ from layout_files import (DEFAULT_KIT, DEFAULT_TEMPLATE, LENGTH_KEYS, KitError, 
 
 STDCELL_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 TECH_LEF    = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
-KIT_SITE    = "CoreSite"   # the kit's standard-cell site, whose height the row must exceed
+KIT_SITE    = "CoreSite"   # kit standard-cell site
 
-# Rule names as the kit's deck spells them
+# Kit deck rule names
 RULES = ("grid", "M1_b", "M1_e", "M1_e_w", "Mn_a", "Mn_b", "Act_b", "NW_c", "NW_d", "NW_e",
          "pSD_a", "pSD_c", "pSD_c1", "pSD_d", "pSD_d1", "LU_a", "LU_b")
 
-# Latch-up rule: device band edge farthest from the tie, tie edge nearest to it, what
+# Measure latch-up from the device band's edge farthest from the tie to the tie's nearest edge
 LATCHUP = {
     "LU_a": ("pmos_y0", "ntie_y0", "P+ Activ in NWell (pmos band) to an ntie"),
     "LU_b": ("nmos_y1", "ptie_y1", "N+ Activ in PWell (nmos band) to a ptie"),
@@ -41,11 +41,10 @@ def _lef_block(text, opener, name, path):
 
 
 def _lef_value(block, keyword, what, path):
-    """The single number of the one KEYWORD statement of a block; anything else fails loudly.
-
-    Statements end at ';' (a SPACINGTABLE with its WIDTH rows is one statement).
-    """
+    """The single number of the one KEYWORD statement of a block; anything else fails loudly."""
+    # Drop LEF comments
     text = re.sub(r"#[^\n]*", "", block)
+    # Split statements at ';' only: a SPACINGTABLE with its WIDTH rows is one statement
     found = [st.split()[1:] for st in text.split(";") if st.split()[:1] == [keyword]]
     if len(found) != 1:
         raise KitError(f"{path}: {what}: expected one {keyword} statement, found {len(found)}")
@@ -74,6 +73,7 @@ def read_kit(kit=DEFAULT_KIT):
     cell_text = _read_text(cell_lef)
     tech_text = _read_text(tech_lef)
 
+    # Site size
     site = _lef_block(cell_text, "SITE", KIT_SITE, cell_lef)
     size = re.findall(r"^\s*SIZE\s+([^;]*);", site, re.M)
     m = re.fullmatch(r"\s*([0-9.]+)\s+BY\s+([0-9.]+)\s*", size[0]) if len(size) == 1 else None
@@ -81,17 +81,19 @@ def read_kit(kit=DEFAULT_KIT):
         raise KitError(f"{cell_lef}: SITE {KIT_SITE}: expected one simple 'SIZE w BY h'")
     kit = {"coresite_w": float(m.group(1)), "coresite_h": float(m.group(2))}
 
+    # Database units
     units = re.findall(r"^\s*DATABASE\s+MICRONS\s+([0-9]+)\s*;", tech_text, re.M)
     if len(units) != 1:
         raise KitError(f"{tech_lef}: expected one UNITS DATABASE MICRONS statement")
     kit["dbu"] = int(units[0])
 
+    # Metal1 and Metal2 pitch, width
     for layer in ("Metal1", "Metal2"):
         block = _lef_block(tech_text, "LAYER", layer, tech_lef)
         kit[layer + "_pitch"] = _lef_value(block, "PITCH", f"LAYER {layer}", tech_lef)
         kit[layer + "_width"] = _lef_value(block, "WIDTH", f"LAYER {layer}", tech_lef)
 
-    # The Metal2 pad of the kit's default single-cut Via1: a pin's via lands on it.
+    # Read the Metal2 pad of the kit's default single-cut Via1: a pin's via lands on it.
     via = _lef_block(tech_text, "VIA", "Via1_XX", tech_lef)
     m = re.search(r"LAYER\s+Metal2\s*;\s*RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;", via)
     try:
@@ -119,10 +121,10 @@ def _on_grid(value, step):
     return abs(n - round(n)) < 1e-6
 
 
-# tapcell -distance tap_distance puts a tap every 2 x tap_distance or closer in each row (its
-# pitch is whole tap widths) and biasend at both row ends, each with ties under both rails, so
-# no point of a row lies more than tap_distance along it from a tie of its own row. The bound
-# leaves out the neighbouring rows' taps, which only bring ties nearer.
+# Bound the reach along the row by tap_distance: tapcell -distance tap_distance puts a tap every
+# 2 x tap_distance or closer in each row (its pitch is whole tap widths) and biasend at both row
+# ends, each with ties under both rails, so no point of a row lies more than tap_distance along
+# it from a tie of its own row. Leave out the neighbouring rows' taps: they only bring ties nearer.
 def latchup_reach(t, rule):
     """(farthest distance from a tie, distance across the row) of the rule's device band."""
     band, tie, _ = LATCHUP[rule]
@@ -147,7 +149,7 @@ def check(template, rules, kit=None):
     if fails:
         return fails
 
-    # a. Row height: whole tracks, above the kit row
+    # a. Row height
     n = t["tracks_per_row"]
     need(abs(n - round(n)) < EPS, "tracks_per_row",
          f"a: tracks_per_row = {um(n)} is not an integer")
@@ -172,9 +174,7 @@ def check(template, rules, kit=None):
         need(_on_grid(t[key], grid), "grid",
              f"c: {key} = {t[key]!r} is off the {um(grid)} um grid (grid)")
 
-    # d. Metal1 tracks against the rails. A track whose wire touches a rail belongs to the
-    # rail, whose pin blocks it; the first track wholly clear of each rail is the first signal
-    # track, and it must clear the rail by the wide-line spacing (M1.e).
+    # d. Metal1 tracks and rails
     half = kit["Metal1_width"] / 2
     rh = t["rail_w"] / 2
     srule = "M1_e" if t["rail_w"] > r["M1_e_w"] + EPS else "M1_b"
@@ -185,6 +185,9 @@ def check(template, rules, kit=None):
     need(abs(k2 - round(k2)) < 1e-6, "flip",
          f"d: 2 x m1_offset = {um(2 * t['m1_offset'])} is not a whole number of tracks, so a "
          "flipped row's Metal1 tracks miss the grid (rows flip in pairs)")
+    # Count a track whose wire touches a rail as the rail's: its pin blocks the track. The first
+    # track wholly clear of each rail is the first signal track; it must clear the rail by the
+    # wide-line spacing (M1.e).
     tracks = metal1_tracks(t)
     vss_top = rh
     vdd_bot = t["row_h"] - rh
@@ -197,7 +200,7 @@ def check(template, rules, kit=None):
                  f"d: first signal Metal1 track {um(y)} is {um(gap)} um from the {name} "
                  f"rail edge, < {srule} = {um(space)}")
 
-    # e. Bias line inside the row
+    # e. Bias line
     b_lo = t["bias_y"] - t["bias_w"] / 2
     b_hi = t["bias_y"] + t["bias_w"] / 2
     need(b_lo > EPS and b_hi < t["row_h"] - EPS, "bias",
@@ -206,7 +209,7 @@ def check(template, rules, kit=None):
     need(t["bias_w"] >= r["Mn_a"] - EPS, "Mn_a",
          f"e: bias_w = {um(t['bias_w'])} < Mn_a = {um(r['Mn_a'])}")
 
-    # f. Lowest pin track: its Via1 pad clears the bias line by Mn.b, the track below's not
+    # f. Lowest pin track
     p = t["pin_track_min"]
     kp = (p - t["m1_offset"]) / t["track"]
     on_track = abs(kp - round(kp)) < 1e-6 and -EPS <= p < t["row_h"] - EPS
@@ -225,7 +228,7 @@ def check(template, rules, kit=None):
              f"{um(gap_b)} >= Mn_b = {um(r['Mn_b'])}: pin_track_min is not the lowest "
              "pin track")
 
-    # g. Well and implant bands, shared by rows flipped in pairs
+    # g. Well and implant bands
     def at_least(value, rule, what):
         need(value >= r[rule] - EPS, rule, f"g: {what} = {um(value)} < {rule} = {um(r[rule])}")
 
@@ -290,11 +293,13 @@ def check(template, rules, kit=None):
 # --- Main -------------------------------------------------------------------
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    # Usage
     if len(argv) > 1 or (argv and argv[0].startswith("-")):
         print("usage: python3 template/check_template.py [template/isotap.tcl]\n"
               "Checks the row template against the kit's rule values and LEF files; exit 0 "
               "clean, 1 a failure, 2 an input cannot be read.", file=sys.stderr)
         return 2
+    # Read and check
     path = argv[0] if argv else DEFAULT_TEMPLATE
     try:
         template = read_template(path)
@@ -309,6 +314,7 @@ def main(argv=None):
         print(f"{path}: {len(fails)} failure(s)")
         return 1
     print("template ok")
+    # Latch-up margins
     limits = []
     for rule in LATCHUP:
         reach, across = latchup_reach(template, rule)

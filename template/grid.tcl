@@ -10,18 +10,20 @@ set template_grid_keys {
 }
 
 # --- Kit grid --------------------------------------------------------------
-# Read from the kit's rule values, never retyped; every fault is a Tcl error
-# whose message names the cause.
+# Read the grid from the kit's rule values, never retype it; raise every fault as a
+# Tcl error whose message names the cause.
 proc template_kit_grid {} {
     global env
     if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
         error "PDK_ROOT is not set: it names the folder that holds the ihp-sg13g2 kit"
     }
+    # Rule deck in the kit
     set rulefile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc rule_decks \
                       sg13g2_tech_default.json]
     if {![file readable $rulefile]} {
         error "PDK_ROOT=$env(PDK_ROOT) holds no ihp-sg13g2 kit: $rulefile not found"
     }
+    # Grid rule from the JSON
     if {[catch {package require json} err]} {error "tcllib json: $err"}
     if {[catch {
         set fh [open $rulefile r]
@@ -35,7 +37,7 @@ proc template_kit_grid {} {
 }
 
 # --- First key off the grid ------------------------------------------------
-# Returns the fault's message, or "" when every key lies on the grid.
+# Fault message, empty when sound
 proc template_grid_fault {grid} {
     global tpl template_grid_keys
     foreach key $template_grid_keys {
@@ -51,7 +53,7 @@ proc template_grid_fault {grid} {
 }
 
 # --- Run as a script -------------------------------------------------------
-# Prints nothing and exits 0 when the template is sound; else one line, exit 1.
+# Silent unless a fault
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {source [file join [file dirname [info script]] isotap.tcl]} err]} {
         puts stderr "template/isotap.tcl: $err"

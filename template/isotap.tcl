@@ -5,18 +5,17 @@
 # anywhere else: every script reads it from here.
 
 # --- Rows and routing grid -------------------------------------------------
-# Kit tech LEF: Metal1 pitch 0.42, Metal2 pitch 0.48
-set tpl(track)          0.42
+set tpl(track)          0.42   ;# Metal1 pitch, kit tech LEF
 set tpl(tracks_per_row) 12
 set tpl(row_h)          5.04
 set tpl(site_name)      isotap_site
 set tpl(site_w)         0.48
-set tpl(m1_offset)      0.21   ;# Metal1 tracks at m1_offset + k * track: the rails sit between tracks
-set tpl(m2_pitch)       0.48
-set tpl(m2_offset)      0.24   ;# vertical Metal2 tracks at site centres
+set tpl(m1_offset)      0.21   ;# rails sit between tracks
+set tpl(m2_pitch)       0.48   ;# Metal2 pitch, kit tech LEF
+set tpl(m2_offset)      0.24   ;# vertical tracks, site centres
 
 # --- Supply rails ----------------------------------------------------------
-# Metal1, centred on the row's edges, half in each abutting cell
+# Metal1, centred on row edges
 set tpl(rail_w)         0.48
 
 # --- Bias line -------------------------------------------------------------
@@ -25,17 +24,17 @@ set tpl(bias_w)         0.30
 set tpl(bias_y)         0.84   ;# centre
 
 # --- Wells and implants ----------------------------------------------------
-# Fixed bands in every row cell, so any two cells abut cleanly
+# Fixed bands in every cell
 set tpl(nwell_y0)       2.52   ;# NWell bottom edge
-set tpl(nwell_y1)       5.43   ;# NWell top edge: past VDD, so it encloses the NWell tie (NW.e)
-set tpl(nwell_x_ext)    0.24   ;# NWell past each cell side: a tie at a tap's side stays enclosed (NW.e)
-set tpl(psd_vss_y0)    -0.18   ;# pSD band over the substrate tie under VSS
+set tpl(nwell_y1)       5.43   ;# NWell top, encloses tie (NW.e)
+set tpl(nwell_x_ext)    0.24   ;# encloses ties at sides (NW.e)
+set tpl(psd_vss_y0)    -0.18   ;# pSD over the VSS tie
 set tpl(psd_vss_y1)     0.18
-set tpl(psd_p_y0)       2.52   ;# pSD band over the PMOS area
-set tpl(psd_p_y1)       4.86   ;# stops short of the NWell tie (pSD.d1)
+set tpl(psd_p_y0)       2.52   ;# pSD over the PMOS
+set tpl(psd_p_y1)       4.86   ;# short of NWell tie (pSD.d1)
 
 # --- Ties and devices ------------------------------------------------------
-# Tie Activ under the rails, tap and biasend only
+# Tie Activ (tap, biasend)
 set tpl(ptie_y0)       -0.15
 set tpl(ptie_y1)        0.15
 set tpl(ntie_y0)        4.89
@@ -54,8 +53,7 @@ set tpl(pmos_y1)        4.68
 set tpl(pin_track_min)  1.47
 
 # --- Taps ------------------------------------------------------------------
-# tapcell -distance (a tap every 2 x distance in a row, alternate rows offset by
-# distance); tap and row-end cells
-set tpl(tap_distance)   14.4
+# tapcell puts a tap every 2 x distance in a row and offsets alternate rows by distance.
+set tpl(tap_distance)   14.4   ;# tapcell -distance
 set tpl(tap_cell)       tap
 set tpl(endcap_cell)    biasend

@@ -17,6 +17,7 @@
 
 # --- Database -------------------------------------------------------------
 proc fail {msg} {puts stderr "tests/block_mutate.tcl: $msg"; exit 1}
+# Check the environment
 foreach v {DB_IN DB_OUT MUTATION} {
     if {![info exists env($v)] || $env($v) eq ""} {fail "$v is not set"}
 }
@@ -27,7 +28,7 @@ if {[odb::read_db $db $env(DB_IN)] eq "NULL"} {fail "$env(DB_IN): cannot read"}
 set block [[$db getChip] getBlock]
 lassign $env(MUTATION) mutation row_name
 
-# Instances of a master in a row, left to right
+# Row's instances, left to right
 proc row_insts {block row_name master} {
     set row ""
     foreach r [$block getRows] {if {[$r getName] eq $row_name} {set row $r}}
@@ -88,6 +89,7 @@ switch $mutation {
         if {[$old getSymmetryX]} {$new setSymmetryX}
         if {[$old getSymmetryY]} {$new setSymmetryY}
         if {[$old getSymmetryR90]} {$new setSymmetryR90}
+        # Pins, BIAS on Metal2 only
         set dropped 0
         foreach mt [$old getMTerms] {
             set nt [odb::dbMTerm_create $new [$mt getName] [$mt getIoType] [$mt getSigType] \
@@ -97,7 +99,7 @@ switch $mutation {
                 foreach g [$mp getGeometry] {
                     if {[$g isVia]} {fail "biasend pin [$mt getName] holds a via"}
                     set layer [$g getTechLayer]
-                    # BIAS keeps only the bias line: the stack's Metal1, Metal3, Metal4 go
+                    # Drop BIAS's Metal1, Metal3, Metal4
                     if {[$mt getName] eq "BIAS" && [$layer getName] ne "Metal2"} {
                         incr dropped
                         continue
@@ -107,6 +109,7 @@ switch $mutation {
             }
         }
         if {$dropped == 0} {fail "biasend's BIAS pin has nothing but Metal2"}
+        # Copy the obstructions
         foreach ob [$old getObstructions] {
             odb::dbBox_create $new [$ob getTechLayer] [$ob xMin] [$ob yMin] [$ob xMax] [$ob yMax]
         }

@@ -52,7 +52,7 @@ def instances(path):
 def test_netlist_holds_the_logic_cells_and_one_of_each_other():
     n = instances(os.path.join(REPO, "block", "isotap_block.v"))
     assert n == {"buf_2": 96, "inv_1": 128, "tiehi": 8, "tielo": 8, "fill1": 1}
-    assert sum(n.values()) < 400  # a few hundred cells at most
+    assert sum(n.values()) < 400  # a few hundred at most
 
 
 # --- Logic ----------------------------------------------------------------
@@ -71,17 +71,19 @@ def test_netlist_logic(tmp_path):
 
 
 def test_routed_netlist_logic(tmp_path):
-    # The netlist OpenROAD wrote after routing, taps, row ends and fillers included. It joins
-    # every instance's BIAS pin (in each cell's LEF, in no logic model) to the block's BIAS:
-    # that is checked, then those joins are taken out so the cells' models can be simulated.
+    # Take the BIAS joins out before simulating: OpenROAD's netlist, taps, row ends and
+    # fillers included, joins every instance's BIAS pin (in each cell's LEF, in no logic
+    # model) to the block's BIAS.
     routed = ROUTED + ".v"
     assert os.path.isfile(routed), "build/block/isotap_block.v missing: run make block"
     with open(routed) as f:
         text = f.read()
     n = instances(routed)
+    # One BIAS join per instance
     assert text.count(".BIAS(BIAS)") == sum(n.values())
+    # Strip the joins
     logic = re.sub(r",\s*\.BIAS\(BIAS\)", "", text).replace("(.BIAS(BIAS))", "()")
-    logic = re.sub(r",\s*BIAS\)", ")", logic)  # the block pin, last in the port list
+    logic = re.sub(r",\s*BIAS\)", ")", logic)  # block pin, last port
     logic = re.sub(r"^\s*(inout|wire) BIAS;\n", "", logic, flags=re.M)
     assert "BIAS" not in logic
     p = tmp_path / "routed_logic.v"
@@ -91,7 +93,7 @@ def test_routed_netlist_logic(tmp_path):
 
 
 def test_bench_catches_a_chain_with_an_odd_inversion(tmp_path):
-    # One buf_2 swapped for an inv_1 breaks y0
+    # u0_0 swapped to an inv_1
     with open(os.path.join(REPO, "block", "isotap_block.v")) as f:
         text = f.read()
     bad = text.replace("buf_2 u0_0 (.A(a0), .X(n0_0));", "inv_1 u0_0 (.A(a0), .Y(n0_0));")

@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 
-# Copy of the layout build; each case breaks one thing and runs the real target
+# Copy of the layout build
 def tree(tmp_path):
     for name in ("Makefile",):
         shutil.copy(ROOT / name, tmp_path / name)
@@ -53,7 +53,7 @@ def test_missing_template_key_stops(tmp_path):
 
 def test_off_grid_template_key_stops(tmp_path):
     t = tree(tmp_path)
-    # one key 0.002 um off the kit's 0.005 um grid
+    # Off the 0.005 um grid
     edit(t / "template/isotap.tcl", "set tpl(bias_y)         0.84", "set tpl(bias_y)         0.842")
     r = make(t, "build/gds/inv_1.gds")
     assert r.returncode != 0
@@ -124,9 +124,10 @@ def test_site_lef_bad_key_stops(tmp_path):
 
 
 def test_bias_array_without_metal4_bias_pin_stops(tmp_path):
-    # bias_array labels BIAS on both biasends' Metal4 pins; without them a broken bias line
-    # could not split the net, so the build must stop rather than write a weaker array
+    # Stop rather than write a weaker array: bias_array labels BIAS on both biasends' Metal4
+    # pins, and without them a broken bias line could not split the net.
     t = tree(tmp_path)
+    # Biasend without its Metal4 pin
     edit(t / "cells/biasend/biasend.tcl", "{via1 via2 via3}", "{via1 via2}")
     edit(t / "cells/biasend/biasend.tcl", "rect metal4", "# rect metal4")
     edit(t / "cells/biasend/biasend.tcl", "pin BIAS metal4", "# pin BIAS metal4")
@@ -137,7 +138,7 @@ def test_bias_array_without_metal4_bias_pin_stops(tmp_path):
 
 
 def test_tie_pair_outside_device_band_stops(tmp_path):
-    # a tie's NMOS one grid step below the template's device band
+    # NMOS a step below band
     t = tree(tmp_path)
     edit(t / "cells/tielo/tielo.tcl", "tie_pair 0.88 0.50", "tie_pair 1.665 0.50")
     r = make(t, "build/gds/tielo.gds")

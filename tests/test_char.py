@@ -15,19 +15,19 @@ SLEWS = [0.01, 0.025, 0.05, 0.12, 0.3, 0.8, 2.0]
 
 
 def tree(tmp_path):
-    """char/, signoff/, lef/ and cells/library.tcl in a temporary tree, so nothing under
-    build/ is touched"""
+    """char/, signoff/, lef/ and cells/library.tcl in a temporary tree, build/ untouched."""
     for name in ("char", "signoff", "lef"):
         shutil.copytree(ROOT / name, tmp_path / name)
     (tmp_path / "cells").mkdir()
     shutil.copy2(ROOT / "cells" / "library.tcl", tmp_path / "cells")
+    # Empty build/extracted
     (tmp_path / "build" / "extracted").mkdir(parents=True)
     return tmp_path
 
 
 def tcl(script, tmp_path):
-    """run a Tcl script file from the repository's root (tclsh reading stdin exits 0 on an
-    error, a file does not)"""
+    """Run a Tcl script from the repository's root."""
+    # Run a script file: tclsh reading stdin exits 0 on an error, a file does not.
     path = tmp_path / "t.tcl"
     path.write_text(script)
     return subprocess.run(["tclsh", str(path)], cwd=ROOT, capture_output=True, text=True,
@@ -88,8 +88,7 @@ def test_corner_reader_fails_on_a_missing_file(tmp_path):
 # --- Input states and Verilog pins -----------------------------------------
 
 def states_tcl(tmp_path, verilog, cell="nand_2"):
-    """states::verilog_pins on a Verilog text (None: no file), then states::enumerate of its
-    inputs, one state a line"""
+    """Pins of a Verilog text (None: no file), then its input states, one a line."""
     path = tmp_path / f"{cell}.v"
     if verilog is not None:
         path.write_text(verilog)
@@ -130,13 +129,13 @@ def test_ansi_ports_and_a_cell_without_input(tmp_path):
     r = states_tcl(tmp_path, "module tiehi (output HI);\n  buf (HI, 1'b1);\nendmodule\n",
                    cell="tiehi")
     assert r.returncode == 0, r.stderr
-    # one state, with no `when`
+    # One state, no when
     assert r.stdout.splitlines() == ["inputs  outputs HI", "{} {}"]
 
 
 def test_library_verilog_inputs_match_char_cells(tmp_path):
-    # The Liberty's states come from char/cells.tcl's inputs, the study's from the Verilog:
-    # both must name the same inputs in the same order.
+    # Compare the inputs both ways: the Liberty's states come from char/cells.tcl, the
+    # study's from the Verilog, and both must name the same inputs in the same order.
     r = tcl("source char/cells.tcl\nsource char/states.tcl\n"
             "foreach c $char_cells {\n"
             "  set want [expr {[dict exists $char_cell($c) inputs] ? [dict get $char_cell($c) inputs] : {}}]\n"
@@ -220,9 +219,9 @@ def test_ngspice_error_stops(tmp_path):
 
 
 def test_output_that_does_not_settle_stops(tmp_path):
-    # the NMOS pulls Y down through 40 kohm: with a few fF on Y the fall crosses 20%
-    # inside the first window (about 1.1 ns at 10 ps slew and 1 fF) but is not within 1% of
-    # VSS by its end, so every figure is measured and the settling test alone must stop it
+    # Pull Y down through 40 kohm: with a few fF on Y the fall crosses 20% inside the first
+    # window (about 1.1 ns at 10 ps slew and 1 fF) but is not within 1% of VSS by its end,
+    # so every figure is measured and the settling test alone must stop it.
     t = tree(tmp_path)
     netlist(t, y="n1", extra="R1 n1 Y 40k")
     r = run(t, "char/char.tcl", "inv_1", "tt", "out.dat")
@@ -234,8 +233,7 @@ def test_output_that_does_not_settle_stops(tmp_path):
 # --- Liberty writer --------------------------------------------------------
 
 def fake_dat(t, corner, cell, sense, vdd, temp):
-    """Figures whose every table entry says which key and which grid point it is:
-    key k at slew i, load j holds k * 100 + i * 10 + j."""
+    """Figures whose entry for key k at slew i, load j is k * 100 + i * 10 + j."""
     keys = ["d_ir", "d_if", "s_ir", "s_if", "e_ir", "e_if", "q_ir", "q_if"]
     tab = []
     for k, key in enumerate(keys, start=1):
@@ -252,6 +250,7 @@ def fake_dat(t, corner, cell, sense, vdd, temp):
 
 def fake_dats(t, corner="tt", vdd=1.2, temp=25):
     (t / "dat").mkdir(exist_ok=True)
+    # Physical cells: leakage only
     for cell in ("tap", "fill1", "biasend", "tiehi", "tielo"):
         (t / "dat" / f"{cell}.dat").write_text(
             f"cell {cell} corner {corner} vdd {vdd} temp {temp} leakage {{{{}} 5}}\n")
@@ -271,7 +270,7 @@ def group(lib, cell, name, start_pin=None):
 
 
 @pytest.mark.parametrize("cell,mapping", [
-    # negative unate: a rising input makes the falling output
+    # inv_1: rising in, falling out
     ("inv_1", {"cell_fall": 1, "cell_rise": 2, "fall_transition": 3, "rise_transition": 4,
                "fall_power": 5, "rise_power": 6}),
     ("buf_2", {"cell_rise": 1, "cell_fall": 2, "rise_transition": 3, "fall_transition": 4,
@@ -283,14 +282,15 @@ def test_writer_maps_edges_senses_and_grid(tmp_path, cell, mapping):
     r = run(t, "char/liberty.tcl", "tt", "out", "dat")
     assert r.returncode == 0, r.stderr
     lib = (t / "out/isotap_tt_1p20V_25C.lib").read_text()
+    # Each table on its grid
     for name, k in mapping.items():
         idx1, rows = group(lib, cell, name)
         assert idx1 == SLEWS
         assert rows == [[k * 100 + i * 10 + j for j in range(7)] for i in range(7)], name
-    # pin capacitance from the 50 ps, 10 fF point (slew index 2, load index 2)
+    # Capacitance: 50 ps, 10 fF
     body = lib[lib.index(f"cell ({cell})"):]
     assert "rise_capacitance : 722;" in body and "fall_capacitance : 822;" in body
-    # leakage: each state, and their mean
+    # Leakage per state, and mean
     assert 'value : 10;\n      when : "!A";' in body and "cell_leakage_power : 20;" in body
 
 
@@ -350,10 +350,12 @@ def test_probe_stops_on_a_garbled_liberty(tmp_path):
 
 
 def test_probe_usage(tmp_path):
+    # Without arguments
     r = subprocess.run(["tclsh", str(ROOT / "char/midpoints.tcl")], cwd=ROOT,
                        capture_output=True, text=True, timeout=60)
     assert r.returncode == 1
     assert r.stderr.splitlines() == ["midpoints: usage: tclsh char/midpoints.tcl [-j N] [-lib DIR] OUTDIR"]
+    # With -help
     r = subprocess.run(["tclsh", str(ROOT / "char/midpoints.tcl"), "-help"], cwd=ROOT,
                        capture_output=True, text=True, timeout=60)
     assert r.returncode == 0 and r.stdout.startswith("usage: tclsh char/midpoints.tcl")

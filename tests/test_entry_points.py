@@ -97,7 +97,7 @@ def test_script_without_kit_names_the_cause(tmp_path, command):
     env = dict(without_kit(), BLOCK_OUT=str(tmp_path))
     result = run([part.format(out=tmp_path) for part in command], env=env)
     assert result.returncode != 0
-    # openroad prints a script's stderr on its stdout
+    # openroad: stderr on stdout
     assert "PDK_ROOT is not set" in (lines(result.stderr) or lines(result.stdout))[-1]
     assert not (tmp_path / "isotap_block.odb").exists()
 
@@ -164,7 +164,7 @@ TAP = "cells/tap/tap.tcl"
 def test_layout_script_error_names_the_script(tmp_path, file, old, new, says):
     top = tree(tmp_path, copies=LAYOUT)
     edit(top / file, old, new)
-    # the line named is the first one the edit adds or changes
+    # First line the edit changes
     added = [text for text in new.splitlines() if text not in old.splitlines()]
     line = 1 + (top / file).read_text().splitlines().index(added[0]) if "{line}" in says else 0
     result = run(["make", "--no-print-directory", "build/gds/tap.gds"], cwd=top)
@@ -197,6 +197,7 @@ def test_flow_stopped_before_the_violation_check_leaves_no_database(tmp_path):
     result = run(["openroad", "-no_init", "-exit", str(top / "block/flow.tcl")], cwd=out,
                  env=dict(os.environ, BLOCK_OUT=str(out)))
     assert "block/flow.tcl: wrote" not in result.stdout
+    # Temporary database only
     assert (out / "isotap_block.odb.tmp").exists(), result.stdout[-2000:]
     for name in ("isotap_block.odb", "isotap_block.def", "isotap_block.v", "drt.rpt"):
         assert not (out / name).exists(), outputs(out)
@@ -209,6 +210,7 @@ def test_flow_with_a_router_violation_fails_and_leaves_no_database(tmp_path):
     assert result.returncode == 1
     assert "block/flow.tcl: detailed routing left 1 violations, see" in \
         (lines(result.stderr) or lines(result.stdout))[-1]
+    # Report kept, no views
     assert (out / "drt.rpt").exists()
     for name in ("isotap_block.odb", "isotap_block.def", "isotap_block.v"):
         assert not (out / name).exists(), outputs(out)
@@ -219,10 +221,11 @@ def test_interrupted_block_leaves_nothing_behind(tmp_path):
                links=FLOW_INPUTS + ["scripts"])
     apply(top, "flow_stalls_after_routing.patch")
     block = top / "build/block"
+    # Build in its own session
     make = subprocess.Popen(["make", "--no-print-directory", "build/block/isotap_block.odb"], cwd=top,
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
                             start_new_session=True)
-    # Polls are counted, not timed: the awaited line ends them, the count stops a lost run.
+    # Count polls, not time: the awaited line ends them, the count stops a lost run.
     def wait_for(text):
         for _ in range(6000):
             log = block / "flow.log"
@@ -233,7 +236,7 @@ def test_interrupted_block_leaves_nothing_behind(tmp_path):
             time.sleep(0.05)
         return False
 
-    # OpenROAD stops at the second control+C, as a user at a terminal would press it twice.
+    # Press control+C twice, as a user at a terminal would: OpenROAD stops at the second.
     stalled = wait_for("flow: stalled before the violation check")
     os.killpg(make.pid, signal.SIGINT)
     warned = wait_for("OpenROAD will terminate after the next control+C")
@@ -242,6 +245,7 @@ def test_interrupted_block_leaves_nothing_behind(tmp_path):
     assert warned
     assert stalled, (block / "flow.log").read_text()[-2000:] if (block / "flow.log").exists() else ""
     assert make.returncode != 0
+    # Nothing left behind
     left = sorted(p.name for p in block.iterdir() if p.name != "flow.log")
     assert left == [], left
 
@@ -256,6 +260,7 @@ def test_interrupted_block_leaves_nothing_behind(tmp_path):
 ], ids=["tool-error", "script-stop", "no-closing-line", "exit-code", "closing-line"])
 def test_tool_run_names_the_cause(tmp_path, body, says):
     top = tree(tmp_path, copies=["Makefile", "template", "cells/library.tcl"])
+    # Probe script through tool_run
     (top / "probe.tcl").write_text(body + "\n")
     recipe = "probe: ; $(call tool_run,tclsh,probe.tcl,probe.log,probe: done)"
     result = run(["make", "--no-print-directory", "--eval", recipe, "probe"], cwd=top)

@@ -18,13 +18,13 @@ CASES = REPO / "tests" / "cases" / "liberty"
 sys.path.insert(0, str(REPO / "checks"))
 import leakage_agreement as la  # noqa: E402
 
-# Liberty names and nominal conditions of the specification's corners
+# Corners: Liberty name, conditions
 LIBNAME = {"tt": "isotap_tt_1p20V_25C.lib", "ss_hot": "isotap_ss_1p08V_125C.lib"}
 NOM     = {"tt": (1.2, 25), "ss_hot": (1.08, 125)}
 VERILOG = {cell: (CASES / "cells" / cell / f"{cell}.v").read_text()
            for cell in ("inv_1", "nand2_1", "tiehi", "tap")}
 
-# Study power per cell, corner and state (pW); round figures, so a deviation is exact
+# Study power in pW by cell, corner and state; keep the figures round, so a deviation is exact.
 STUDY = {
     ("inv_1", "tt"):       {"!A": 50.0, "A": 80.0},
     ("inv_1", "ss_hot"):   {"!A": 130.0, "A": 475.0},
@@ -59,8 +59,7 @@ def cells_of(corner, study=STUDY):
 
 
 def liberty(corner, cells=None, unit="1pW", nom=None):
-    """A Liberty of cells ({name: {"entries": [(when, value)], "total": x}}) with the other
-    groups a characteriser writes around them, for the reader to read past."""
+    """Liberty of cells {name: {"entries": [(when, value)], "total": x}} amid other groups."""
     cells = cells_of(corner) if cells is None else cells
     voltage, temperature = nom or NOM[corner]
     out = [f"/* isotap {corner}, written for the test */",
@@ -93,11 +92,13 @@ def liberty(corner, cells=None, unit="1pW", nom=None):
 
 def setup(tmp_path, libraries, study=None, pending="", verilog=VERILOG, limits=LIMITS):
     """Write the inputs; libraries is {corner: text}. Return the check's arguments."""
+    # Verilog, study, pending
     for cell, text in verilog.items():
         (tmp_path / "cells" / cell).mkdir(parents=True, exist_ok=True)
         (tmp_path / "cells" / cell / f"{cell}.v").write_text(text)
     (tmp_path / "leakage.csv").write_text(study_csv() if study is None else study)
     (tmp_path / "pending").write_text(pending)
+    # One Liberty per corner
     paths = []
     for corner, text in libraries.items():
         path = tmp_path / "lib" / LIBNAME[corner]
@@ -159,7 +160,7 @@ def test_agreeing_liberty_passes(tmp_path):
     assert code == 0, out + err
     assert "leakage agreement: ok nand2_1 tt (4 states, and cell_leakage_power)" in out
     assert "leakage agreement: ok tiehi ss_hot (no input: 1 entry without when" in out
-    # 4 cells x 2 corners: 2+4+1+1 states and 4 cell_leakage_power a corner
+    # 2 corners x 12 entries
     assert last(out) == ("leakage agreement: worst deviation 0.0% (inv_1 tt !A), 24 entries, "
                          "0 failed, 0 listed")
 
@@ -212,7 +213,7 @@ def test_halved_is_not_listable(tmp_path):
 
 
 def test_nearly_halved_is_listed_not_a_factor_of_two(tmp_path):
-    # Ratio 0.501, just inside 0.5: beyond the bar, listed, so no factor-2 failure
+    # Ratio 0.501, inside 0.5
     pending = "plan:leakage:inv_1/tt/A  the A input's gate current (test)\n"
     code, out, _ = check(setup(tmp_path, {"tt": with_entry("tt", "inv_1", "A", value=40.08)},
                                pending=pending))
@@ -224,7 +225,7 @@ def test_nearly_halved_is_listed_not_a_factor_of_two(tmp_path):
 
 @pytest.mark.parametrize("value", [60.0, 40.0])
 def test_twenty_percent_passes(tmp_path, value):
-    # Study 50 pW: 60 and 40 are +20% and -20% exactly, the bar itself
+    # Exactly 20% off 50 pW
     code, out, _ = check(setup(tmp_path, {"tt": with_entry("tt", "inv_1", "!A", value=value)}))
     assert code == 0, out
     assert "worst deviation 20.0% (inv_1 tt !A)" in last(out)
@@ -257,7 +258,7 @@ def test_listed_entry_of_another_state_does_not_cover(tmp_path):
 
 @pytest.mark.parametrize("first", ["inv_1", "nand2_1"])
 def test_worst_is_the_larger_in_both_orders(tmp_path, first):
-    # inv_1 !A +10%, nand2_1 !A&B -15%: the worst is nand2_1's whichever comes first
+    # inv_1 +10%, nand2_1 -15%
     cells = {c: entries_of(c, "tt") for c in (first, "inv_1", "nand2_1", "tiehi", "tap")}
     cells["inv_1"]["entries"] = [("!A", 55.0), ("A", 80.0)]
     cells["nand2_1"]["entries"] = [(w, 17.0 if w == "!A&B" else v)
@@ -373,7 +374,8 @@ def test_study_cell_missing_from_liberty_fails(tmp_path):
 
 @pytest.mark.parametrize("value,agrees", [(0.0099, True), (0.0101, False)])
 def test_floor_at_zero(tmp_path, value, agrees):
-    # Tap leaks nothing in the study: 0.0099 pW off agrees, 0.0101 pW off is infinitely off
+    # Put the tap just inside and outside the floor: it leaks nothing in the study, so
+    # 0.0099 pW agrees and 0.0101 pW is infinitely off.
     cells = cells_of("tt")
     cells["tap"] = {"entries": [(None, value)], "total": value}
     code, out, _ = check(setup(tmp_path, {"tt": liberty("tt", cells)}))
@@ -401,8 +403,8 @@ def test_floor_at_a_tiny_value(tmp_path, value, verdict):
 
 
 def test_worst_is_a_real_cell_and_keeps_its_digits(tmp_path):
-    # 0.0008% prints as such, not as 0.0%; the tap's 0.005 pW against 0 agrees within the
-    # floor and is no measure of agreement, so it is never the worst
+    # Expect 0.0008%, not 0.0%; the tap's 0.005 pW against 0 agrees within the floor and is
+    # no measure of agreement, so it is never the worst.
     cells = cells_of("tt")
     cells["inv_1"] = {"entries": [("!A", 50.0004), ("A", 80.0)], "total": 65.0}
     cells["tap"] = {"entries": [(None, 0.005)], "total": 0.005}
@@ -438,13 +440,13 @@ def test_power_unit_is_applied(tmp_path):
         cell["total"] = cell["total"] / 1000
     code, out, _ = check(setup(tmp_path, {"tt": liberty("tt", cells, unit="1nW")}))
     assert code == 0, out
-    # The same numbers read as pW are 1000 times too small
+    # Same numbers as pW
     code, out, _ = check(setup(tmp_path, {"tt": liberty("tt", cells, unit="1pW")}))
     assert code == 1
 
 
 def test_liberty_of_another_corner_fails(tmp_path):
-    # The tt file name with ss_hot's voltage and temperature
+    # tt name, ss_hot conditions
     code, out, _ = check(setup(tmp_path, {"tt": liberty("tt", nom=(1.08, 125))}))
     assert code == 1
     assert "are not corner tt's 1.2 V, 25 C" in out
@@ -457,7 +459,7 @@ def test_liberty_of_another_corner_fails(tmp_path):
     ((1.2, 25.0000011), False), ((1.2, 24.9999989), False),
 ])
 def test_nominal_conditions_at_their_tolerance(tmp_path, nom, agrees):
-    # Tolerance 1e-6 V and 1e-6 C: float rounding only
+    # 1e-6 tolerance: rounding only
     code, out, _ = check(setup(tmp_path, {"tt": liberty("tt", nom=nom)}))
     assert code == (0 if agrees else 1), out
     assert ("are not corner tt's 1.2 V, 25 C" in out) != agrees
@@ -499,12 +501,12 @@ def test_missing_or_garbled_limits_exits_2(tmp_path, limits, says):
 
 
 @pytest.mark.parametrize("old,new,says", [
-    # Syntax: the parser's line, here the last one of 87, 89 and 88
+    # Syntax at the parser's line, for these three the file's last (87, 89, 88)
     ("  }\n}\n", "  }\n", "lib:87: Liberty syntax"),
     ("}\n", "}\n}\n", "lib:89: Liberty syntax"),
     (" */\nlibrary", "\nlibrary", "lib:88: Liberty syntax"),
     ("      value : 80.0 ;\n", "      value : 80.0, 1 ;\n", "lib:23: Liberty syntax"),
-    # Values the parser keeps as text
+    # Values kept as text
     ("      value : 80.0 ;\n", "", "cell inv_1 leakage_power 2: leakage_power has no value"),
     ("      value : 80.0 ;\n", "      value : 8O.0 ;\n",
      'cell inv_1 leakage_power 2 value: "8O.0" is not a number'),
@@ -533,7 +535,7 @@ def test_garbled_liberty_exits_2(tmp_path, old, new, says):
 
 
 def test_missing_semicolon_reads_as_opensta_reads_it(tmp_path):
-    # liberty-parser, like OpenSTA, takes a simple attribute's value up to the line's end
+    # liberty-parser, like OpenSTA, takes a simple attribute's value up to the line's end.
     text = liberty("tt").replace("      value : 80.0 ;\n", "      value : 80.0\n", 1)
     code, out, _ = check(setup(tmp_path, {"tt": text}))
     assert code == 0, out

@@ -45,10 +45,11 @@ def corners_file(tmp_path, text):
 def test_kit_liberty_reads():
     kit = lf.Liberty(kit_liberty())
     assert (kit.voltage, kit.temperature) == (1.2, 25.0)
-    # sg13g2_inv_1: its two leakage states and cell_leakage_power, in pW
+    # sg13g2_inv_1 leakage, pW
     inverter = kit.cells["sg13g2_inv_1"]
     assert inverter.leakage == 63.0032
     assert inverter.entries == [("A&!Y", 82.469), ("!A&Y", 43.5374)]
+    # Its cell_rise table
     slews, loads, values = kit.table("sg13g2_inv_1", "Y", "A", "cell_rise")
     assert slews == [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
     assert loads == [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]

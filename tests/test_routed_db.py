@@ -42,7 +42,7 @@ def check(*args):
 
 @pytest.fixture(scope="module")
 def block(tmp_path_factory):
-    # Copy the database first, so a flow rewriting build/block meanwhile can't tear the read
+    # Copy the database first, so a flow rewriting build/block meanwhile can't tear the read.
     assert BLOCK_DB.is_file(), f"{BLOCK_DB.relative_to(ROOT)} missing: run make block"
     tmp = tmp_path_factory.mktemp("routed_db")
     db = tmp / "isotap_block.odb"
@@ -89,8 +89,9 @@ def test_every_vdd_strap_removed_splits_vdd(block):
 
 
 def test_strap_pin_boxes_are_metal(block):
-    # pdngen lays a block-pin box over each strap (-pins Metal4), and the kit's stream map
-    # writes pin shapes to Metal4 drawing: those boxes alone still join every rail
+    # Remove only the strap wires: pdngen lays a block-pin box over each strap (-pins Metal4)
+    # and the kit's stream map writes pin shapes to Metal4 drawing, so those boxes alone
+    # still join every rail.
     r = mutated(block, "vdd_strap_wires")
     assert r.returncode == 0, r.stdout + r.stderr
     assert re.search(r"^VDD: 1 piece \(4 wires, ", r.stdout, re.M), r.stdout
@@ -121,10 +122,8 @@ def test_unknown_mutation_fails(block, tmp_path):
 
 
 # --- Small dumps ----------------------------------------------------------
-# One row of 4800 dbu at dbu 1000. Each instance gets a Metal1 pin on each net's rail;
-# each net has a Metal1 rail wire across the row and a Metal1 block pin at its left end.
 DBU = 1000
-RAIL_Y = {"VDD": 5040, "VSS": 0, "BIAS": 840}
+RAIL_Y = {"VDD": 5040, "VSS": 0, "BIAS": 840}  # rail centres
 LAYERS = [("Metal1", "ROUTING"), ("Via1", "CUT"), ("Metal2", "ROUTING"), ("Via2", "CUT"),
           ("Metal3", "ROUTING")]
 
@@ -140,8 +139,7 @@ def inst(name, master, x0, x1, row=0):
 
 def write_dump(path, insts, row_w=4800, rows=1, extra=None, nets=rd.NETS, nonets=(),
                no_bpin=(), no_rail=(), end=True):
-    """extra: {net: [(kind, id, label, layer, rect), ...]}; nonets: nets absent from the
-    block; no_bpin, no_rail: nets without the block pin, the rail wire."""
+    """Dump of rows on Metal1 rails; extra: {net: [(kind, id, label, layer, rect), ...]}."""
     extra = extra or {}
     lines = ["isotap_db_dump 2", f"dbu {DBU}"]
     lines += [f"layer {n} {t}" for n, t in LAYERS]
@@ -150,23 +148,27 @@ def write_dump(path, insts, row_w=4800, rows=1, extra=None, nets=rd.NETS, nonets
     lines += [f"inst {name} {master}" for name, master, *_ in insts]
     number = 0
     for net in nets:
+        # Net absent from the block
         if net in nonets:
             lines.append(f"nonet {net}")
             continue
         lines.append(f"net {net}")
         start = len(lines)
+        # Rail wire across each row
         for r in range(rows if net not in no_rail else 0):
             dy = r * 5040
             x0, y0, x1, y1 = rail(net, 0, row_w)
             number += 1
             lines.append(f"wire {net} {number} FOLLOWPIN Metal1 {x0} {y0 + dy} {x1} {y1 + dy}")
-        if rows > 1:  # a Metal1 strap at the left end joins the rows' rails
+        if rows > 1:  # strap joining the rows
             number += 1
             lines.append(f"wire {net} {number} STRIPE Metal1 0 -240 100 {rows * 5040 + 240}")
+        # Block pin at the left end
         if net not in no_bpin:
             number += 1
             x0, y0, x1, y1 = rail(net, 0, 100)
             lines.append(f"bpin {net} {number} {net} Metal1 {x0} {y0} {x1} {y1}")
+        # Each instance's pin on the rail
         for name, master, ix0, ix1, r in insts:
             number += 1
             x0, y0, x1, y1 = rail(net, ix0, ix1)
@@ -182,7 +184,7 @@ def write_dump(path, insts, row_w=4800, rows=1, extra=None, nets=rd.NETS, nonets
     return path
 
 
-# A row tied at both ends, an inverter and a tap between
+# Row: biasend, inv_1, tap, biasend
 GOOD = [inst("E0", "biasend", 0, 480), inst("C0", "inv_1", 480, 1920),
         inst("T0", "tap", 1920, 2400), inst("E1", "biasend", 4320, 4800)]
 RAIL = rail("VDD", 0, 4800)  # (0, 4800, 4800, 5280)
@@ -211,9 +213,9 @@ def test_small_good_block_passes(tmp_path, capsys):
 
 @pytest.mark.parametrize("rect, joined", [
     ((4800, 4800, 6000, 5280), True),     # shares the rail's right edge
-    ((4800, 5280, 6000, 5760), False),    # meets it at a corner only
+    ((4800, 5280, 6000, 5760), False),    # a corner only
     ((4801, 4800, 6000, 5280), False),    # one dbu apart
-    ((1000, 5280, 2000, 6000), True),     # shares part of the rail's top edge
+    ((1000, 5280, 2000, 6000), True),     # part of its top edge
     ((1000, 5281, 2000, 6000), False),    # one dbu above it
 ])
 def test_metal_joins_at_an_edge_not_a_corner_or_gap(tmp_path, capsys, rect, joined):
@@ -231,7 +233,7 @@ def test_layers_overlapping_without_a_via_do_not_join(tmp_path, capsys):
 
 
 def test_overlapping_cuts_of_two_conductors_do_not_join(tmp_path, capsys):
-    # A Metal1 stub and a Metal2 stub, each with a Via1 box, the two boxes on top of each other
+    # Two stubs, Via1 boxes stacked
     lower = [("via", 901, "half1", "Metal1", (2000, 4900, 2400, 5180)),
              ("via", 901, "half1", "Via1", (2100, 4950, 2300, 5130))]
     upper = [("via", 902, "half2", "Via1", (2100, 4950, 2300, 5130)),
@@ -248,13 +250,13 @@ def test_a_via_joins_its_two_layers(tmp_path, capsys):
     strap = ("wire", 900, "STRIPE", "Metal2", (2000, 0, 2400, 10000))
     rc, out, _ = run_main(capsys, vdd_extra(tmp_path, strap, *via))
     assert rc == 0, out
-    # Without the via's Metal1 box its cut alone touches the rail: no join
+    # Via without its Metal1 box
     rc, out, _ = run_main(capsys, vdd_extra(tmp_path, strap, *via[1:]))
     assert rc == 1 and out.startswith("VDD: 2 pieces; "), out
 
 
 def test_an_instance_pins_shapes_are_one_conductor(tmp_path, capsys):
-    # A Metal2 island joins the rail through an instance pin whose Metal1 and Metal2 it shares
+    # Metal2 island on a pin
     pin = [("ipin", 902, ("C0", "VDD"), "Metal1", (500, 4800, 700, 5280)),
            ("ipin", 902, ("C0", "VDD"), "Metal2", (500, 4800, 700, 5280))]
     island = ("wire", 900, "STRIPE", "Metal2", (600, 5000, 3000, 5200))
@@ -266,8 +268,8 @@ def test_an_instance_pins_shapes_are_one_conductor(tmp_path, capsys):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_largest_piece_is_the_one_with_most_pins_in_either_order(tmp_path, capsys, order):
-    # The rail split in two, each half with a block pin: the half holding 3 of 4 instance
-    # pins is the largest whichever half comes first, in the dump and in conductor IDs
+    # Split the rail in two, each half with a block pin: the half holding 3 of 4 instance
+    # pins is the largest whichever half comes first, in the dump and in conductor IDs.
     ins = [inst("E0", "biasend", 0, 480), inst("C0", "inv_1", 480, 1440),
            inst("C1", "inv_1", 1440, 1920), inst("E1", "biasend", 4320, 4800)][::order]
     halves = [[("wire", "FOLLOWPIN", "Metal1", (0, 4800, 2000, 5280)),
@@ -351,7 +353,7 @@ def test_old_format_exits_2(tmp_path, capsys):
 def test_truncated_dump_exits_2(tmp_path, capsys):
     path = write_dump(tmp_path / "d", GOOD, end=False)
     assert "no end marker" in cannot(capsys, path)
-    # Cut in the middle of a net's section
+    # Cut inside a net's section
     full = write_dump(tmp_path / "f", GOOD).read_text().splitlines()
     (tmp_path / "cut").write_text("\n".join(full[:len(full) // 2]) + "\n")
     cannot(capsys, tmp_path / "cut")
@@ -359,7 +361,7 @@ def test_truncated_dump_exits_2(tmp_path, capsys):
 
 def test_end_marker_count_must_match(tmp_path, capsys):
     text = write_dump(tmp_path / "d", GOOD).read_text().splitlines()
-    del text[3]  # a layer line lost, the marker still counting it
+    del text[3]  # a layer line lost
     (tmp_path / "d").write_text("\n".join(text) + "\n")
     assert "does not match" in cannot(capsys, tmp_path / "d")
 
@@ -371,7 +373,7 @@ def test_end_marker_count_must_match(tmp_path, capsys):
     "wire VDD 99 STRIPE Metal1 480 4800 1920",       # a field short
     "shape VDD 99 STRIPE Metal1 480 4800 1920 5280", # an unknown record
     "wire VDD 1 STRIPE Metal1 480 4800 1920 5280",   # the rail's conductor ID again
-    "ipin VSS 99 C0 VSS Metal1 480 -240 1920 240",   # another net's shape in VDD's section
+    "ipin VSS 99 C0 VSS Metal1 480 -240 1920 240",   # VSS shape in VDD's section
 ])
 def test_garbled_line_exits_2(tmp_path, capsys, bad):
     def edit(text):

@@ -2,8 +2,8 @@
 # test_template.py   Row template check: limits and unreadable inputs
 # ==========================================================================
 
-# Every mutated value comes from the kit (rule deck, LEF) or the template; no rule value is
-# typed here.
+# Take every mutated value from the kit (rule deck, LEF) or the template: type no rule
+# value here.
 
 import json
 import math
@@ -68,23 +68,24 @@ def test_real_template_passes(baseline):
 
 
 def test_widest_rail_that_clears_the_first_signal_track(tpl, rules, kit):
-    """Check d: the first signal track clears each rail by M1.e. The widest rail that keeps
-    that clearance passes; one grid step wider fails, at VSS and VDD alike."""
+    """The widest rail whose first signal track clears it by M1.e passes; a step wider fails."""
     half = kit["Metal1_width"] / 2
     grid = rules["grid"]
     y = first_free_track(tpl, kit)
+    # Widest rail passes
     wide = 2 * (y - half - rules["M1_e"])
     f = failures_with(tpl, rules, kit, rail_w=round(wide, 6))
     assert not [x for x in f if x.startswith("[M1_e]")], f
+    # Step wider fails both rails
     f = failures_with(tpl, rules, kit, rail_w=round(wide + grid, 6))
     hits = [x for x in f if x.startswith("[M1_e]")]
     assert any("VSS" in x for x in hits) and any("VDD" in x for x in hits), f
 
 
 def test_track_partly_under_a_rail_is_the_rails(tpl, rules, kit):
-    """The track at m1_offset is partly under the rail: it is blocked by the rail pin,
-    not a signal track, and the first signal track is the next one."""
+    """The track at m1_offset, blocked by the rail pin, is no signal track: the next one is."""
     half = kit["Metal1_width"] / 2
+    # Partly under the rail
     assert tpl["m1_offset"] - half < tpl["rail_w"] / 2 < tpl["m1_offset"] + half
     assert first_free_track(tpl, kit) == pytest.approx(tpl["m1_offset"] + tpl["track"])
 
@@ -96,7 +97,7 @@ def _pin_bias_y(t, kit, rules, track_y):
     return track_y - kit["via1_m2_half_h"] - rules["Mn_b"] - t["bias_w"] / 2
 
 
-# name: (changes from (template, rules, kit), tag the new failure carries)
+# name: (changes, failure tag)
 MUTATIONS = {
     "tracks_per_row_fraction": (lambda t, r, k: {"tracks_per_row": t["tracks_per_row"] + 0.5},
                                 "[tracks_per_row]"),
@@ -215,21 +216,23 @@ ACROSS = {"LU_a": ("ntie_y0", "pmos_y0"), "LU_b": ("nmos_y1", "ptie_y1")}
 @pytest.mark.parametrize("rule", sorted(ACROSS))
 @pytest.mark.parametrize("move", ["tap_distance", "band"])
 def test_latchup_bound_just_past_fails(tpl, rules, kit, rule, move):
-    """The largest tap_distance on the grid within the rule passes; one grid step more, or the
-    band one grid step farther from its tie, fails. The other rule is relaxed, so only this
-    one can fire."""
+    """The largest tap_distance within the rule passes; a step more, or the band moved, fails."""
+    # Relax the other rule, so only this one can fire.
     other = next(name for name in ACROSS if name != rule)
     relaxed = dict(rules, **{other: 2 * rules[other]})
     grid = rules["grid"]
     high, low = ACROSS[rule]
     across = abs(tpl[high] - tpl[low])
+    # Largest on-grid tap_distance passes
     largest = round(math.floor(math.sqrt(rules[rule] ** 2 - across ** 2) / grid) * grid, 6)
     inside = ct.check(dict(tpl, tap_distance=largest), relaxed, kit)
     assert not [f for f in inside if f.startswith("[LU_")], inside
+    # A grid step more
     past = dict(tpl, tap_distance=round(largest + grid, 6))
     if move == "band":
-        # The limit reached exactly at tap_distance = largest, then the band a step farther
+        # Limit exactly at largest
         relaxed[rule] = math.hypot(largest, across)
+        # Band a step farther
         past = dict(tpl, tap_distance=largest,
                     **{low: round(tpl[low] + (grid if low == "nmos_y1" else -grid), 6)})
         assert not [f for f in ct.check(dict(tpl, tap_distance=largest), relaxed, kit)
@@ -239,8 +242,7 @@ def test_latchup_bound_just_past_fails(tpl, rules, kit, rule, move):
 
 
 def test_latchup_reach_of_the_template(tpl, rules, kit):
-    """Second calculation of the reported figure: tap_distance along the row, the band's far
-    edge to the tie across it."""
+    """Reported reach against a second calculation: hypot(tap_distance, band to tie)."""
     for rule, (high, low) in ACROSS.items():
         reach, _ = ct.latchup_reach(tpl, rule)
         assert reach == pytest.approx(math.hypot(tpl["tap_distance"], tpl[high] - tpl[low]))

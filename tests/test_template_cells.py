@@ -2,15 +2,15 @@
 # test_template_cells.py   Row cells against the template: one grid step off
 # ==========================================================================
 
-# GDS files are written at test time with KLayout's Python module; the command line runs in
-# this same interpreter, which therefore needs klayout (no skip: the import fails).
+# Write the GDS files at test time with KLayout's Python module; the command line runs in
+# this same interpreter, which therefore needs klayout.
 
 import os
 import subprocess
 import sys
 from pathlib import Path
 
-import klayout.db as db  # the check needs it: a missing module is a test error, not a skip
+import klayout.db as db  # an error, never a skip
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,7 +27,7 @@ LABEL = {"vss": "VSS rail", "vdd": "VDD rail", "bias": "bias line",
 
 @pytest.fixture(scope="module")
 def kit():
-    dbu = 1.0 / read_kit()["dbu"]  # the kit's database unit (tech LEF DATABASE MICRONS)
+    dbu = 1.0 / read_kit()["dbu"]  # tech LEF DATABASE MICRONS
     template = files.read_template()
     grid = files.read_rules(("grid",))["grid"]
     return {"dbu": dbu, "t": tc.template_dbu(template, dbu), "layers": files.read_layers(tc.LAYERS),
@@ -96,13 +96,13 @@ def test_device_shapes_beside_bands_pass(kit, check):
     w, r, h = 3 * kit["site_w"], t["rail_w"] // 2, t["row_h"]
     bias = s["bias"][1]
     extra = [
-        ("Metal1", [20 * g, r, 40 * g, r + 300 * g]),           # strap up from VSS
-        ("Metal1", [60 * g, h - r - 300 * g, 80 * g, h - r]),   # strap down from VDD
-        ("Metal1", [0, r + g, w - g, r + 2 * g]),               # almost full width, off the edge
-        ("Metal2", [10 * g, bias[3], 50 * g, bias[3] + 40 * g]),  # pad on the bias line
-        ("Metal2", [0, bias[1] - 40 * g, w - g, bias[1]]),      # all but one step of the width
-        ("pSD", [-6 * g, t["psd_vss_y0"], w + 6 * g, t["psd_vss_y1"]]),  # past the sides, as tap
-        ("pSD", [30 * g, t["psd_p_y0"] - 20 * g, 70 * g, t["psd_p_y0"]]),
+        ("Metal1", [20 * g, r, 40 * g, r + 300 * g]),                       # strap up from VSS
+        ("Metal1", [60 * g, h - r - 300 * g, 80 * g, h - r]),               # strap down from VDD
+        ("Metal1", [0, r + g, w - g, r + 2 * g]),                           # a step off the rail
+        ("Metal2", [10 * g, bias[3], 50 * g, bias[3] + 40 * g]),            # pad on the bias line
+        ("Metal2", [0, bias[1] - 40 * g, w - g, bias[1]]),                  # width less a step
+        ("pSD", [-6 * g, t["psd_vss_y0"], w + 6 * g, t["psd_vss_y1"]]),     # past the sides (tap)
+        ("pSD", [30 * g, t["psd_p_y0"] - 20 * g, 70 * g, t["psd_p_y0"]]),   # below the PMOS band
     ]
     rc, out = check(s, extra)
     assert rc == 0, out
@@ -118,10 +118,10 @@ def test_band_edge_one_step_off_fails(kit, check, band, edge, index, step):
     s[band][1][index] += step * kit["g"]
     rc, out = check(s)
     assert rc == 1, out
-    if (edge == "top") == (step > 0):  # moved out: the layer spans the strip beside the edge
+    if (edge == "top") == (step > 0):  # moved out, past the edge
         assert f"cell: {LABEL[band]} ({s[band][0]}) {edge} edge: " in out, out
         assert "spans the full cell width" in out and f"{kit['step']} um outside" in out, out
-    else:  # moved in: the template rectangle is not covered
+    else:  # moved in, rectangle uncovered
         assert f"cell: {LABEL[band]} ({s[band][0]}): " in out, out
         assert f"{edge} edge {kit['step']} in" in out, out
 
@@ -147,7 +147,7 @@ def test_bias_line_moved_one_step_fails(kit, check, axis, says):
 
 
 def test_band_not_drawn_fails(kit, check):
-    # the layer is there (the other pSD band), this band is not
+    # Other pSD band only
     s = frame(kit)
     del s["psd_p"]
     rc, out = check(s)
@@ -156,7 +156,7 @@ def test_band_not_drawn_fails(kit, check):
 
 
 def test_band_widened_by_less_than_a_step_fails(kit, check):
-    # off the grid: one database unit past the top edge still spans the full width
+    # One dbu past, off grid
     s = frame(kit)
     s["bias"][1][3] += 1
     rc, out = check(s)
@@ -165,7 +165,7 @@ def test_band_widened_by_less_than_a_step_fails(kit, check):
 
 @pytest.mark.parametrize("rail,index,step,word", [("vss", 1, -1, "below"), ("vdd", 3, 1, "above")])
 def test_metal1_past_rail_outer_edge_fails(kit, check, rail, index, step, word):
-    # a small shape, not the full width: nothing may reach into the flipped neighbour row
+    # Use a small shape, not the full width: nothing may reach into the flipped neighbour row.
     g = kit["g"]
     y = frame(kit)[rail][1][index]
     box = [10 * g, min(y, y + step * g), 20 * g, max(y, y + step * g)]
@@ -185,7 +185,7 @@ def test_nwell_edge_one_step_off_fails(kit, check, edge, index, step):
 
 
 def test_nwell_not_one_rectangle_fails(kit, check):
-    # a second NWell piece one grid step past the right edge
+    # Second NWell, a step right
     s = frame(kit)
     _, y0, x1, y1 = s["nwell"][1]
     g = kit["g"]
@@ -196,8 +196,7 @@ def test_nwell_not_one_rectangle_fails(kit, check):
 
 
 def test_bands_follow_the_boundary(kit, check):
-    # the boundary one grid step right of the drawn shapes: the bands miss its right end and
-    # the metal passes its left side
+    # Boundary one step right
     s = frame(kit)
     s["boundary"][1][0] += kit["g"]
     s["boundary"][1][2] += kit["g"]
@@ -260,7 +259,7 @@ def test_no_kit_exits_2(kit, tmp_path):
 
 
 def test_template_value_off_the_dbu_grid_exits_2(kit, tmp_path):
-    # half a database unit: no whole number of database units to compare
+    # Half a dbu off
     path = write(kit, tmp_path / "cell.gds", frame(kit))
     text = (ROOT / "template" / "isotap.tcl").read_text()
     value = files.um((kit["t"]["bias_y"] + 0.5) * kit["dbu"], 1.0)
@@ -275,7 +274,7 @@ def test_template_value_off_the_dbu_grid_exits_2(kit, tmp_path):
 
 @pytest.mark.parametrize("damage", ["cut", "empty"])
 def test_garbled_layer_properties_exit_2(kit, tmp_path, damage):
-    # a kit copy whose .lyp is cut short or empty; its rule deck is the real one
+    # Kit copy, .lyp damaged
     real = Path(files.kit_root())
     fake = tmp_path / "pdk" / files.DEFAULT_KIT
     for rel in (files.RULE_DECK, files.LAYER_PROPERTIES):
@@ -301,7 +300,7 @@ def test_one_bad_cell_among_clean_ones_exits_1(kit, tmp_path):
 # --- Built cells ------------------------------------------------------------
 
 def test_built_cells_pass():
-    # make test builds the views before pytest; none built is a failure, not a skip
+    # Fail, never skip, when no view is built: make test builds the views before pytest.
     gds = sorted(p for p in (ROOT / "build" / "gds").glob("*.gds") if p.name != "bias_array.gds")
     assert gds, "no build/gds/*.gds: build the views first (make views)"
     r = cli(*gds)
@@ -313,7 +312,7 @@ def test_built_cells_pass():
 @pytest.mark.parametrize("band,index,side", [("bias", 2, "right"), ("bias", 0, "left"),
                                               ("vss", 0, "left"), ("vdd", 2, "right")])
 def test_metal_one_step_past_a_side_fails(kit, check, band, index, side):
-    # the band still covers its rectangle; only its end reaches into the neighbour
+    # Rectangle covered, end overreaching
     s = frame(kit)
     s[band][1][index] += (1 if side == "right" else -1) * kit["g"]
     rc, out = check(s)

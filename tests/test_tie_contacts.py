@@ -2,16 +2,15 @@
 # test_tie_contacts.py   Tie contact check on drawn ties, cells and blocks
 # ==========================================================================
 
-# Ties are drawn in GDS files written here with KLayout's Python module, layer numbers from
-# the kit. Most cases call main() in this interpreter, which therefore needs klayout (no skip:
-# the import fails).
+# Draw the ties in GDS files with KLayout's Python module, layer numbers from the kit; most
+# cases call main() in this interpreter, which therefore needs klayout.
 
 import os
 import subprocess
 import sys
 from pathlib import Path
 
-import klayout.db as db  # the check needs it: a missing module is a test error, not a skip
+import klayout.db as db  # an error, never a skip
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,14 +22,14 @@ import tie_contacts as tc  # noqa: E402
 
 LAYERS = files.read_layers(tc.LAYERS)
 DBU = 0.001
-STEP = round(files.read_rules(("grid",))["grid"] / DBU)  # one kit grid step in dbu
+STEP = round(files.read_rules(("grid",))["grid"] / DBU)  # kit grid step, dbu
 
-# A 1-site tie cell as row_ties draws it (dbu): NWell tie under VDD, substrate tie under VSS.
-W = 480
-NTIE = (0, 4890, W, 5190)
-PTIE = (0, -150, W, 150)
-NCONT = (160, 4960, 320, 5120)
-PCONT = (160, -80, 320, 80)
+# Tie cell of row_ties, dbu
+W = 480                         # one site
+NTIE = (0, 4890, W, 5190)       # NWell tie under VDD
+PTIE = (0, -150, W, 150)        # substrate tie under VSS
+NCONT = (160, 4960, 320, 5120)  # ntap's Cont
+PCONT = (160, -80, 320, 80)     # ptap's Cont
 VDD_RAIL = (0, 4800, W, 5280)
 VSS_RAIL = (0, -240, W, 240)
 
@@ -112,14 +111,14 @@ def test_tie_without_cont_fails(tmp_path, capsys, kind, kw, box):
 
 
 def test_no_cont_at_all_is_a_finding_not_unreadable(tmp_path, capsys):
-    # no Cont layer in the file at all: both ties fail, the check still runs
+    # No Cont layer at all
     code, out, _ = check_cell(tmp_path, capsys, *tie_cell(ncont=False, pcont=False))
     assert code == 1
     assert len([f for f in fails(out) if "no Cont of its own" in f]) == 2
 
 
 def test_ntap_cont_on_vss_fails(tmp_path, capsys):
-    # VDD rail cut back to x 0..0.1; the ntap's Cont sits on a Metal1 pad strapped down to VSS
+    # ntap's Cont strapped to VSS
     shapes, texts = tie_cell()
     shapes = [s for s in shapes if s[1] != VDD_RAIL]
     shapes += [("Metal1.drawing", (0, 4800, 100, 5280)), ("Metal1.drawing", (140, 4940, 340, 5140)),
@@ -132,7 +131,7 @@ def test_ntap_cont_on_vss_fails(tmp_path, capsys):
 
 
 def test_ptap_cont_on_an_island_fails(tmp_path, capsys):
-    # the VSS rail stops at x 0.1; the ptap's Cont keeps a Metal1 island on no rail
+    # ptap's Cont on an island
     shapes, texts = tie_cell()
     shapes = [s for s in shapes if s[1] != VSS_RAIL]
     shapes += [("Metal1.drawing", (0, -240, 100, 240)), ("Metal1.drawing", (140, -100, 340, 100))]
@@ -154,7 +153,7 @@ def test_cont_without_metal1_fails(tmp_path, capsys):
 
 @pytest.mark.parametrize("edge", ["left", "right", "bottom", "top"])
 def test_cont_one_grid_step_outside_the_tie_fails(tmp_path, capsys, edge):
-    # flush with the tie's edge: inside; one kit grid step further: it crosses the edge
+    # Flush, then a step out
     x0, y0, x1, y1 = PTIE
     c = 160
     flush = {"left": (x0, -80, x0 + c, 80), "right": (x1 - c, -80, x1, 80),
@@ -171,8 +170,8 @@ def test_cont_one_grid_step_outside_the_tie_fails(tmp_path, capsys, edge):
 
 @pytest.mark.parametrize("top", ["Metal2", "Metal4", "TopMetal2"])
 def test_rail_reached_through_the_via_stack(tmp_path, capsys, top):
-    # the ntap's Cont has a Metal1 island that reaches the VDD rail, cut back to x 0..0.1,
-    # only up through the stack to `top` (pads on each metal below it) and down again
+    # Cut the VDD rail back to x 0..0.1: the ntap's Cont has a Metal1 island that reaches it
+    # only up through the stack to `top` (pads on each metal below it) and down again.
     shapes, texts = tie_cell()
     shapes = [s for s in shapes if s[1] != VDD_RAIL]
     shapes += [("Metal1.drawing", (0, 4800, 100, 5280)), ("Metal1.drawing", (140, 4940, 340, 5140))]
@@ -186,7 +185,7 @@ def test_rail_reached_through_the_via_stack(tmp_path, capsys, top):
     texts = [("Metal1.text", "VDD", 50, 5040), ("Metal1.text", "VSS", 240, 0)]
     code, out, _ = check_cell(tmp_path, capsys, shapes, texts)
     assert code == 0, out
-    # one via missing anywhere in the stack breaks it
+    # Each via missing in turn
     for i in range(len(stack) - 1):
         cut = [s for s in shapes if s != (f"{tc.VIAS[i]}.drawing", (10, 5000, 90, 5100))]
         code, out, _ = check_cell(tmp_path, capsys, cut, texts)
@@ -194,8 +193,7 @@ def test_rail_reached_through_the_via_stack(tmp_path, capsys, top):
 
 
 def test_ties_not_joined_through_the_well(tmp_path, capsys):
-    # two NWell ties in one NWell: one Cont on VDD, the other on an island; the well joins
-    # them, the metal does not, so the second fails
+    # Second ntap on an island
     shapes, texts = tie_cell()
     shapes += [("Activ.drawing", (1000, 4890, 1480, 5190)),
                ("Cont.drawing", (1160, 4960, 1320, 5120)),
@@ -212,7 +210,7 @@ ISLAND = ("Metal1.drawing", (1140, 4940, 1340, 5140))  # a pad on no rail
 
 @pytest.mark.parametrize("good_left", [True, False])
 def test_one_own_cont_on_the_rail_is_enough_in_either_order(tmp_path, capsys, good_left):
-    # a wide NWell tie with two Conts: one under the VDD rail, one on an island
+    # Two Conts: rail, island
     rail_x, island_x = (0, 1000) if good_left else (1000, 0)
     shapes = [("NWell.drawing", (-240, 2520, 1720, 5430)), ("pSD.drawing", (-30, -180, 1510, 180)),
               ("Activ.drawing", (0, 4890, 1480, 5190)), ("Activ.drawing", (0, -150, 1480, 150)),
@@ -228,7 +226,7 @@ def test_one_own_cont_on_the_rail_is_enough_in_either_order(tmp_path, capsys, go
 
 @pytest.mark.parametrize("vss_left", [True, False])
 def test_no_own_cont_on_the_rail_names_each_in_either_order(tmp_path, capsys, vss_left):
-    # the same tie with one Cont strapped to VSS and one on an island, VDD rail elsewhere
+    # Conts on VSS and island
     vss_x, island_x = (0, 1000) if vss_left else (1000, 0)
     shapes = [("NWell.drawing", (-240, 2520, 1720, 5430)), ("pSD.drawing", (-30, -180, 1510, 180)),
               ("Activ.drawing", (0, 4890, 1480, 5190)), ("Activ.drawing", (0, -150, 1480, 150)),
@@ -248,7 +246,7 @@ def test_no_own_cont_on_the_rail_names_each_in_either_order(tmp_path, capsys, vs
 
 @pytest.mark.parametrize("bad_left", [True, False])
 def test_of_two_ties_only_the_bad_one_is_named_in_either_order(tmp_path, capsys, bad_left):
-    # two separate substrate ties, one with its Cont and one without
+    # Two ptaps, one without Cont
     bad, good = (0, 1000) if bad_left else (1000, 0)
     shapes = [("pSD.drawing", (-30, -180, 1510, 180)), ("Metal1.drawing", (0, -240, 1480, 240)),
               ("Metal1.drawing", (0, 4800, 1480, 5280)),
@@ -264,8 +262,8 @@ def test_of_two_ties_only_the_bad_one_is_named_in_either_order(tmp_path, capsys,
 
 
 def test_gate_poly_splits_a_tie_and_is_no_tie(tmp_path, capsys):
-    # GatPoly across the substrate tie between its Cont and its right half: that half is a
-    # tie of its own, with no Cont
+    # Lay GatPoly across the substrate tie between its Cont and its right half: that half is
+    # a tie of its own, with no Cont.
     shapes, texts = tie_cell()
     shapes += [("GatPoly.drawing", (340, -300, 470, 300))]
     code, out, _ = check_cell(tmp_path, capsys, shapes, texts)
@@ -275,7 +273,7 @@ def test_gate_poly_splits_a_tie_and_is_no_tie(tmp_path, capsys):
 
 def test_nsd_block_and_psd_decide_the_kind(tmp_path, capsys):
     # nSD.block over the NWell tie makes it no N+ Activ (the kit's nactiv): no ntap left;
-    # pSD over it makes it P+ in NWell, no tie either
+    # pSD over it makes it P+ in NWell, no tie either.
     for layer in ("nSD.block", "pSD.drawing"):
         shapes, texts = tie_cell()
         shapes += [(layer, NTIE)]
@@ -292,7 +290,7 @@ def test_expected_ties_missing_fail(tmp_path, capsys, kw, found):
     assert code == 1
     assert f"tie_contacts: FAIL t: t: expected at least one ntap and one ptap, found {found}" in out
     assert "tie_contacts: FAIL expected cell x with ties: in none of the files" in out
-    # without the expectation, the same cell passes on the ties it has
+    # Without --expect-ties: passes
     code, out, _ = check_cell(tmp_path, capsys, shapes, texts)
     assert code == 0
 
@@ -314,7 +312,8 @@ def test_vdd_and_vss_on_one_net_fails(tmp_path, capsys):
 
 @pytest.mark.parametrize("y,code", [(-240, 0), (-241, 2), (-1000, 2)])
 def test_a_label_names_only_metal_under_it(tmp_path, capsys, y, code):
-    # the VSS text on the rail's bottom edge, one dbu below it, far below (as the kit's LVS)
+    # Put the VSS text on the rail's bottom edge, one dbu below it, far below: as in the
+    # kit's LVS, only metal under a label is named.
     shapes, texts = tie_cell()
     texts = [texts[0], ("Metal1.text", "VSS", 240, y)]
     got, _, err = check_cell(tmp_path, capsys, shapes, texts)
@@ -335,7 +334,8 @@ TOP_TEXTS = [("Metal1.text", "VDD", 10, 5040), ("Metal1.text", "VSS", 10, 0)]
                                         (NO_NCONT, "ntap", "4.89..5.19")])
 def test_block_contactless_tap_abutting_a_good_biasend_fails(tmp_path, capsys, tap_left, bad,
                                                               kind, y):
-    # their tie Activ merges across the shared edge; the biasend's Cont is not the tap's
+    # Abut the cells: their tie Activ merges across the shared edge, but the biasend's Cont
+    # is not the tap's.
     tx, bx = (0, W) if tap_left else (W, 0)
     path = write_block(tmp_path / "b.gds", "blk", {"tap": bad, "biasend": GOOD},
                        [("tap", tx, 0), ("biasend", bx, 0)], texts=TOP_TEXTS)
@@ -349,7 +349,7 @@ def test_block_contactless_tap_abutting_a_good_biasend_fails(tmp_path, capsys, t
 
 
 def test_block_instance_named_by_its_property(tmp_path, capsys):
-    # Magic writes an instance's use id as GDS property 61
+    # Magic's use id: property 61
     layout = db.Layout()
     layout.dbu = DBU
     top, tap = layout.create_cell("blk"), layout.create_cell("tap")
@@ -372,7 +372,7 @@ def test_block_good_row_passes(tmp_path, capsys):
 
 
 def test_block_nested_and_mirrored_instances(tmp_path, capsys):
-    # a row cell holding the tap, placed mirrored about x in the top (as flipped rows are)
+    # Tap in a mirrored row
     layout = db.Layout()
     layout.dbu = DBU
     top, row, tap = (layout.create_cell(n) for n in ("blk", "row", "tap"))
@@ -390,7 +390,7 @@ def test_block_nested_and_mirrored_instances(tmp_path, capsys):
 
 
 def test_block_cell_label_does_not_stand_in_for_the_supply(tmp_path, capsys):
-    # the tap lies apart from the labelled rails: its own VDD/VSS texts name no block net
+    # Tap apart from labelled rails
     path = write_block(tmp_path / "b.gds", "blk", {"tap": GOOD, "biasend": GOOD},
                        [("biasend", 0, 0), ("tap", 2 * W, 0)], texts=TOP_TEXTS)
     code, out, _ = run(capsys, "--block", path, "--top", "blk")
@@ -398,7 +398,7 @@ def test_block_cell_label_does_not_stand_in_for_the_supply(tmp_path, capsys):
     got = fails(out)
     assert len(got) == 3 and all("instance tap@0.96,0 of tap" in f for f in got[:2])
     assert "Cont at 1.2,5.04 on a net with no label" in got[0]
-    # the same file read as a cell takes every text: then the tap's own labels count
+    # Read as a cell, every text counts, the tap's own labels too.
     os.rename(path, tmp_path / "blk.gds")
     code, out, _ = run(capsys, "--cell", tmp_path / "blk.gds")
     assert code == 0, out
@@ -470,13 +470,13 @@ def test_one_unreadable_file_of_several_exits_2(tmp_path, capsys):
 
 
 def test_missing_label_layer(tmp_path, capsys):
-    # ties and contacts, but no Metal1.text layer: the rails can't be found
+    # No Metal1.text layer
     code, _, err = check_cell(tmp_path, capsys, *tie_cell(labels=False))
     assert code == 2 and "no VDD label on metal" in err
 
 
 def test_missing_kit_layer(tmp_path):
-    # a kit whose layer properties lack Cont.drawing
+    # Kit without Cont.drawing
     lyp = Path(files.kit_root()) / files.LAYER_PROPERTIES
     fake = tmp_path / "pdk"
     (fake / files.DEFAULT_KIT / files.LAYER_PROPERTIES).parent.mkdir(parents=True)

@@ -67,12 +67,12 @@ def test_undriven_internal_gate(tmp_path):
 
 
 def test_undriven_gate_joined_to_driver_through_r_passes():
-    # n3 reaches Y, a drain, through R1
+    # n3 reaches drain Y
     assert findings(cell(INV_N, INV_P, "X2 VSS n3 VSS VSS sg13_lv_nmos", "R1 n3 Y 10")) == []
 
 
 def test_diode_connected_mos_passes():
-    # Gate on its own drain, which nothing else drives
+    # Gate on its own drain
     assert findings(cell(INV_N, "X2 n4 n4 VSS VSS sg13_lv_nmos")) == []
 
 
@@ -81,7 +81,7 @@ def test_body_off_rail_with_tied(tmp_path):
     code, out, _ = run(tmp_path, text, "--tied")
     assert code == 1
     assert "tieoff: FAIL t: X0 sg13_lv_pmos body on w_n48_504# reaches no rail" in out
-    # Without --tied the same body passes: the row places the cell's ties
+    # Without --tied the same body passes: the row places the cell's ties.
     assert run(tmp_path, text)[0] == 0
 
 
@@ -122,7 +122,7 @@ def test_two_findings_in_one_file_both_printed(tmp_path):
 
 
 def test_raw_magic_netlist_fails():
-    # Before renaming, Magic's netlist has no ports and its bodies are on w_n48_504# and sub
+    # Before renaming, Magic's netlist has no ports and its bodies are on w_n48_504# and sub.
     code, out, _ = cli("--tied", os.path.join(CASES, "inv_1_magic_raw.spice"))
     assert code == 1
     assert out.splitlines() == [
@@ -151,10 +151,10 @@ def test_cross_coupled_tie_cell_passes():
 
 def test_power_and_ground_names_replaced(tmp_path):
     text = cell(INV_N, "X2 Y VPWR VSS VSS sg13_lv_nmos", ports="A Y VPWR VDD VSS BIAS")
-    assert run(tmp_path, text)[0] == 0  # VPWR is a port, no rail by default
+    assert run(tmp_path, text)[0] == 0  # VPWR: a port, no rail
     code, out, _ = run(tmp_path, text, "--power", "VPWR")
     assert code == 1 and "X2 sg13_lv_nmos gate on VPWR" in out
-    # Given names replace the defaults: VSS is no rail with --ground VGND
+    # Given names replace defaults
     assert findings(text, power=("VPWR",), ground=("VGND",)) == ["X2 sg13_lv_nmos gate on VPWR"]
 
 

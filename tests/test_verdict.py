@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 
-# Stand-in signoff on PATH, printing the case's report
+# Stand-in signoff on PATH
 def run(tmp_path, report, rc=0, pending=True, configs=("signoff/a.toml",)):
     (tmp_path / "bin").mkdir()
     fake = tmp_path / "bin/signoff"
@@ -27,7 +27,7 @@ def run(tmp_path, report, rc=0, pending=True, configs=("signoff/a.toml",)):
                           env=env, capture_output=True, text=True, timeout=60)
 
 
-# Signed off: PASS or OPEN with exit 0
+# PASS or OPEN, exit 0
 @pytest.mark.parametrize("last", ["SIGNOFF PASS lib", "SIGNOFF OPEN lib (not signed off): x"])
 def test_pass_and_open_pass(tmp_path, last):
     r = run(tmp_path, f"PASS drc\n{last}\n\n")

@@ -2,7 +2,6 @@
 // buf_2.v   Buffer x2 model
 // ==========================================================================
 // Rails join by abutment: no port of the model
-// Specify for plain simulation: tt Liberty (make liberty), 50 ps slew, 10 fF load
 `timescale 1ns/1ps
 module buf_2 (X, A);
   output X;
@@ -10,6 +9,7 @@ module buf_2 (X, A);
 
   buf (X, A);
 
+  // Delays for plain simulation: tt Liberty (make liberty), 50 ps slew, 10 fF load
   specify
     (A => X) = (0.075, 0.079);
   endspecify

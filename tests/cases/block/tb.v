@@ -15,10 +15,11 @@ module tb;
     .lo0(lo[0]), .lo1(lo[1]), .lo2(lo[2]), .lo3(lo[3]), .lo4(lo[4]), .lo5(lo[5]), .lo6(lo[6]), .lo7(lo[7]));
   initial begin
     errors = 0;
-    // Walking ones and zeros, then all-equal words: each chain seen at both levels
+    // Walking ones and zeros, all-equal
     for (i = 0; i < 18; i = i + 1) begin
       a = (i < 8) ? (8'h01 << i) : (i < 16) ? ~(8'h01 << (i - 8)) : (i == 16 ? 8'h00 : 8'hff);
       #10;
+      // Outputs follow a, ties hold
       if (y !== a) begin errors = errors + 1; $display("FAIL a=%b y=%b", a, y); end
       if (hi !== 8'hff || lo !== 8'h00) begin errors = errors + 1; $display("FAIL hi=%b lo=%b", hi, lo); end
     end

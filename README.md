@@ -147,14 +147,15 @@ The table below says where each part of the library lives.
 | `cells/CELL/` | a cell's layout script, CDL schematic and Verilog |
 | `cells/tie_pair.tcl` | the cross-coupled pair that tiehi and tielo draw |
 | `cells/bias_array/` | every row cell's GDS placed once in one abutted row |
-| `char/` | the characteriser (ngspice) and Liberty writer |
+| `char/` | the characteriser (ngspice), the Liberty writer, the grid probe and `states.tcl`, the one Tcl reader of a cell's inputs and states |
 | `lib/`, `lef/` | the generated Liberty and LEF views, committed with their generators |
 | `study/leakage.tcl` | the leakage study; writes `doc/leakage-table.md` and `.csv` |
 | `benches/` | signoff's `[[bench]]` decks for the cells with no logic |
-| `checks/` | the own checks: tie-off, template, tie contacts, leakage agreement, routed database |
+| `checks/` | the own checks: tie-off, template, tie contacts, leakage agreement, routed database; `layout_files.py` and `library_files.py` are their one reader of each kind of file |
 | `block/` | the proof block: netlist generator, OpenROAD flow, stream-out, timing |
 | `signoff/isotap.toml` | signoff's configuration, with the locked `isotap.limits.toml` |
 | `signoff/pending` | everything not built or not met, a row each with its reason |
 | `scripts/signoff_verdict.sh` | signoff on every configuration, `signoff/pending` first and the verdict last |
+| `requirements.txt` | the Python packages that make installs in `build/venv` |
 | `tests/` | pytest; `tests/faults/` the planted faults that signoff's faults check applies; `tests/cases/` test inputs |
 | `doc/` | the study table, the block's timing, the grid probe and the design review table |
