@@ -154,7 +154,7 @@ Grid values in the order (slew 1, load 1), (slew 1, load 2), (slew 2, load 1), (
 
 ## 6. Run
 
-This page was written on 2026-12-20 02:21 UTC from commit 05243fce1ffc, with OpenSTA 3.1.0.
+This page was written on 2026-12-20 02:38 UTC from commit e8c3e4682bbe, with OpenSTA 3.1.0.
 `make block-sta` runs block/rcx.tcl (OpenRCX), block/sta.tcl (OpenSTA) and
 `python3 block/sta_report.py build/block-sta doc/block-sta.md` from the repository root, on
 these inputs (sha256, first 12 digits):
@@ -164,6 +164,6 @@ these inputs (sha256, first 12 digits):
 | routed database (OpenRCX) | build/block/isotap_block.odb | 22239ac61f81 |
 | extraction rules | $PDK_ROOT/ihp-sg13g2/libs.tech/librelane/openrcx/IHP_rcx_patterns.rules | ffda02d57a6e |
 | routed netlist | build/block/isotap_block.v | 0cfde6e7675d |
-| parasitics (SPEF) | build/block-sta/isotap_block.spef | 6aefdfa7410a |
+| parasitics (SPEF) | build/block-sta/isotap_block.spef | b20cd509d5dc |
 | Liberty tt | lib/isotap_tt_1p20V_25C.lib | b5e16561479e |
 | Liberty ss_hot | lib/isotap_ss_1p08V_125C.lib | 26daf60bafdc |
