@@ -190,7 +190,9 @@ def test_report_page(timed, tmp_path):
         if line.startswith("|") and not lines[i - 1].startswith("|"):
             assert lines[i - 1] == "" and lines[i - 2].endswith(":"), lines[i - 2]
     assert "`make block-sta`" in text and "hand" not in text.lower()
-    assert str(ROOT) not in text and "/work/" not in text
+    # No absolute path of this machine
+    assert str(ROOT) not in text and os.environ["PDK_ROOT"] not in text
+    assert not re.findall(r"(?:^|[\s`(|\"'=])(/[A-Za-z][^\s`|)]*)", text, re.M)
 
 
 def test_interpolation():
