@@ -14,7 +14,7 @@ MAGICRC    = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 TECH_LEF   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
 .PHONY: all help views lef extract liberty lib chardat study leakage-table midpoints block \
-	block-gds block-sta checks tieoff template-check leakage-check tie-contacts \
+	block-gds block-sta checks tieoff template-check leakage-check decap-estimate tie-contacts \
 	tie-contacts-block routed-db-check signoff test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -29,10 +29,11 @@ help:
 	@echo "make liberty         characterise every cell at both corners into build/lib (CHAR_JOBS workers)"
 	@echo "make lib             refresh the committed Liberty files in lib/"
 	@echo "make study           the leakage study into build/study"
-	@echo "make leakage-table   refresh doc/leakage-table.md and .csv from the study"
+	@echo "make leakage-table   refresh doc/leakage-table.md, .csv and -decap.csv from the study"
 	@echo "make block           place and route the proof block into build/block"
 	@echo "make block-sta       the proof block's paths at both corners into doc/block-sta.md"
 	@echo "make midpoints       probe the Liberty tables between grid points (not in make test)"
+	@echo "make decap-estimate  the study's decap capacitance against Cox x gate area"
 	@echo "make checks          the own checks on the built views"
 	@echo "make signoff         signoff run on every configuration; the verdict is the last line"
 	@echo "make clean           remove build/"
@@ -130,10 +131,10 @@ midpoints: extract
 	cp build/midpoints/report/char-midpoints.md doc/char-midpoints.md
 
 # --- Leakage study ---------------------------------------------------------
-study: build/study/leakage.csv
+study: build/study/leakage.csv build/study/decap.csv
 
-build/study/leakage.csv: study/leakage.tcl char/corners.tcl char/states.tcl signoff/isotap.limits.toml \
-		$(EXTRACTED) \
+build/study/leakage.csv build/study/decap.csv &: study/leakage.tcl char/corners.tcl char/states.tcl signoff/isotap.limits.toml \
+		cells/library.tcl $(EXTRACTED) \
 		$(foreach c,$(CELLS),cells/$(c)/$(c).v)
 	tclsh study/leakage.tcl build/study $(CELLS)
 
@@ -141,6 +142,7 @@ build/study/leakage.csv: study/leakage.tcl char/corners.tcl char/states.tcl sign
 leakage-table: study
 	cp build/study/leakage.csv doc/leakage-table.csv
 	cp build/study/leakage-table.md doc/leakage-table.md
+	cp build/study/decap.csv doc/leakage-table-decap.csv
 
 # --- Python for the checks and tests ---------------------------------------
 # Make the environment under build/: Debian's python refuses pip (PEP 668). It sees the
@@ -179,6 +181,10 @@ leakage-check: study | $(PY_READY)
 	$(PYTHON) checks/leakage_agreement.py --study build/study/leakage.csv --pending signoff/pending \
 		--verilog-dir cells $(LIBS)
 
+# Decap capacitance against Cox x gate area
+decap-estimate: study views | $(PY_READY)
+	$(PYTHON) checks/decap_estimate.py --study build/study/decap.csv --gds-dir build/gds
+
 # Read the ties from the GDS: signoff extract drops ntap1 and ptap1.
 tie-contacts: views | $(PY_READY)
 	$(PYTHON) checks/tie_contacts.py --expect-ties tap,biasend --cell $(GDS)
@@ -196,7 +202,8 @@ routed-db-check: $(BLOCK).odb | $(PY_READY)
 		block/db_dump.tcl,$(BLOCK_DB)/db_dump.log,db_dump: wrote)
 	$(PYTHON) checks/routed_db.py $(BLOCK_DB)/isotap_block.dump
 
-checks: tieoff template-check leakage-check tie-contacts tie-contacts-block routed-db-check
+checks: tieoff template-check leakage-check decap-estimate tie-contacts tie-contacts-block \
+	routed-db-check
 
 # --- Proof block -----------------------------------------------------------
 block: $(BLOCK).gds

@@ -180,7 +180,7 @@ global_placement -density 0.7 -skip_io
 detailed_placement
 check_placement -verbose
 # Fill the row gaps
-filler_placement fill1
+filler_placement {fill4 fill2 fill1}
 connect_rails
 check_placement -verbose
 # Global routing

@@ -6,7 +6,7 @@
 set chains  8        ;# inputs aN, outputs yN
 set stages  24       ;# a chain, even
 set ties    8        ;# tiehi and tielo each
-set others  {fill1}  ;# row cells with no logic
+set others  {fill1 fill2 fill4 decap4 decap8 biasdecap}  ;# row cells with no logic
 
 # Output file, even stages
 if {$argc != 1} {puts stderr "usage: tclsh block/netlist.tcl OUT.v"; exit 2}

@@ -19,6 +19,23 @@ if {[catch {template_kit_grid} kit_grid]} {isotap_fail $kit_grid}
 set fault [template_grid_fault $kit_grid]
 if {$fault ne ""} {isotap_fail $fault}
 
+# --- Kit rules -------------------------------------------------------------
+# Rule values by name, as an array list
+proc kit_rules {names} {
+    if {[catch {template_kit_rules $names} rules]} {isotap_fail $rules}
+    return $rules
+}
+
+# Length on the kit grid, in um
+proc snap {value} {
+    global kit_grid
+    set steps [expr {$value / $kit_grid}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        isotap_fail "$value um is off the kit's $kit_grid um grid"
+    }
+    return [format %.3f [expr {round($steps) * $kit_grid}]]
+}
+
 # --- Drawing ---------------------------------------------------------------
 # Paint one box in um
 proc rect {type x0 y0 x1 y1} {

@@ -8,7 +8,8 @@
 #   kind logic      inputs, outputs {PIN FUNCTION ...}, arcs {{FROM TO SENSE} ...},
 #                   slews (ns, 20-80%) and loads (pF) of the 7 x 7 tables
 #   kind tie        outputs {PIN FUNCTION}: a constant, no input, no arc
-#   kind physical   no signal pin; area and leakage only (tap, fill, row end)
+#   kind physical   no signal pin; area and leakage only (tap, fill, decap, row end);
+#                   filler or decap marks the Liberty's is_filler_cell or is_decap_cell
 
 # --- Grids -----------------------------------------------------------------
 # Step the slews by about 2x above 50 ps: with the 2.5x steps 0.12, 0.3, 0.8, 2 ns, inv_1's
@@ -36,9 +37,14 @@ set char_cell(tiehi)   [dict create kind tie outputs {HI "1"}]
 set char_cell(tielo)   [dict create kind tie outputs {LO "0"}]
 
 # Physical cells
-set char_cell(tap)     [dict create kind physical]
-set char_cell(fill1)   [dict create kind physical filler 1]
-set char_cell(biasend) [dict create kind physical]
+set char_cell(tap)       [dict create kind physical]
+set char_cell(fill1)     [dict create kind physical filler 1]
+set char_cell(biasend)   [dict create kind physical]
+set char_cell(fill2)     [dict create kind physical filler 1]
+set char_cell(fill4)     [dict create kind physical filler 1]
+set char_cell(decap4)    [dict create kind physical decap 1]
+set char_cell(decap8)    [dict create kind physical decap 1]
+set char_cell(biasdecap) [dict create kind physical decap 1]
 
 # --- Liberty order ---------------------------------------------------------
 # Library cells

@@ -135,6 +135,7 @@ foreach cell $char_cells {
     if {$kind eq "physical"} {
         append L "    dont_use : true;\n    dont_touch : true;\n"
         if {[dict exists $info filler]} { append L "    is_filler_cell : true;\n" }
+        if {[dict exists $info decap]}  { append L "    is_decap_cell : true;\n" }
     }
     # Tie outputs
     if {$kind eq "tie"} {

@@ -1,10 +1,13 @@
 # ==========================================================================
-# library_files.py   Readers of Liberty, corner and Verilog files
+# library_files.py   Readers of cell list, Liberty, corner, Verilog files
 # ==========================================================================
 
 import math
 import os
 import re
+import shutil
+import subprocess
+import tempfile
 import tomllib
 from collections import namedtuple
 
@@ -16,8 +19,12 @@ NUMBER      = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?|[+-]?(nan|inf|i
 # Equal but for float rounding
 NOMINAL_TOLERANCE = 1e-6
 
-Corner = namedtuple("Corner", "name process vdd temp libs wires")
-Cell   = namedtuple("Cell", "name leakage entries")
+Corner  = namedtuple("Corner", "name process vdd temp libs wires")
+Cell    = namedtuple("Cell", "name leakage entries")
+Library = namedtuple("Library", "cells arrays decaps")
+# Cell names, and the nodes a decap may hold against VSS
+CELL_NAME   = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+DECAP_NODES = ("VDD", "BIAS")
 
 
 class ReadError(Exception):
@@ -54,6 +61,66 @@ def number(value, path, what, finite=False):
 
 def numbers(value, path, what):
     return [number(x, path, what, finite=True) for x in text(value).replace("\\\n", " ").split(",")]
+
+
+# --- Cell lists -------------------------------------------------------------
+# Source the file in tclsh and print each list on a line of its own; the path goes through
+# the environment, so it needs no Tcl quoting.
+LIBRARY_SCRIPT = """\
+if {[catch {source $env(ISOTAP_LIBRARY)} msg]} {puts stderr $msg; exit 2}
+foreach list {library_cells library_arrays library_decaps} {
+    if {![info exists $list]} {puts stderr "$list is not set"; exit 3}
+    if {[catch {llength [set $list]}]} {puts stderr "$list is not a Tcl list"; exit 3}
+}
+if {[llength $library_decaps] % 2} {
+    puts stderr "library_decaps is not a list of cell and node pairs"; exit 4
+}
+foreach list {library_cells library_arrays library_decaps} {puts [join [set $list] \\t]}
+"""
+
+
+def read_library(path):
+    """Row cells, arrays and {decap: node} of cells/library.tcl, as tclsh sources it."""
+    tclsh = shutil.which("tclsh")
+    if tclsh is None:
+        raise ReadError(path, 0, "tclsh not found on PATH: the cell lists can't be read")
+    # Run a script file: tclsh reading stdin goes on after an error and exits 0.
+    try:
+        with tempfile.TemporaryDirectory() as folder:
+            script = os.path.join(folder, "library.tcl")
+            with open(script, "w", encoding="utf-8") as file:
+                file.write(LIBRARY_SCRIPT)
+            run = subprocess.run([tclsh, script], capture_output=True, text=True, timeout=60,
+                                 env=dict(os.environ, ISOTAP_LIBRARY=os.path.abspath(path)))
+    except (OSError, subprocess.SubprocessError) as err:
+        raise ReadError(path, 0, f"tclsh failed to run: {err}") from None
+    if run.returncode != 0:
+        message = run.stderr.strip().splitlines()
+        raise ReadError(path, 0, message[0] if message else f"tclsh exit {run.returncode}")
+    lines = run.stdout.split("\n")
+    if len(lines) != 4 or lines[3] != "":
+        raise ReadError(path, 0, f"tclsh printed {len(lines) - 1} lines, not 3")
+    cells, arrays, pairs = ([w for w in line.split("\t") if w] for line in lines[:3])
+    # Names, each once
+    for name in cells + arrays + pairs[0::2]:
+        if not CELL_NAME.fullmatch(name):
+            raise ReadError(path, 0, f"\"{name}\" is no cell name")
+    if not cells:
+        raise ReadError(path, 0, "library_cells is empty")
+    if len(set(cells + arrays)) != len(cells + arrays):
+        raise ReadError(path, 0, f"a cell named twice: {cells + arrays}")
+    # Decaps: row cells, node VDD or BIAS
+    decaps = {}
+    for cell, node in zip(pairs[0::2], pairs[1::2]):
+        if node not in DECAP_NODES:
+            raise ReadError(path, 0, f"library_decaps: \"{cell} {node}\" is no cell with node "
+                                     f"{' or '.join(DECAP_NODES)}")
+        if cell not in cells:
+            raise ReadError(path, 0, f"library_decaps: {cell} is not in library_cells")
+        if cell in decaps:
+            raise ReadError(path, 0, f"library_decaps: {cell} named twice")
+        decaps[cell] = node
+    return Library(cells, arrays, decaps)
 
 
 # --- Liberty -------------------------------------------------------------

@@ -5,7 +5,8 @@ Design review
 -----------
 
 The table below holds every finding of the two design reviews of the library: R1 to R12
-from the first, R13 and R14 (cases 1 and 2) from the second. Each row gives the failing
+from the first, R13 and R14 (cases 1 and 2) from the second, and R15 to R17 from the first
+review's sizing notes on the decoupling cells. Each row gives the failing
 case, its severity, the fix or the reason there is none yet, and the test or run that
 covers it now. A finding whose part is not built yet stays a row of ``signoff/pending``
 under the key named in its last column.
@@ -32,8 +33,8 @@ step would still see the fault; *low*, a test would be weaker than it claims.
        ``tests/test_routed_db.py`` that remove one row's biasend stacks.
    * - R2: filler_placement need not place every support cell
      - medium
-     - ``block/netlist.tcl`` places one instance of each support cell by name; the decaps,
-       the bias decap and the other fills follow their cells.
+     - ``block/netlist.tcl`` places one instance each of fill1, fill2, fill4, decap4,
+       decap8 and biasdecap by name; ``filler_placement`` fills the rest with the fills.
      - signoff ``routed`` ("the block uses every row cell as now drawn"); the cells not
        drawn yet: ``plan:cell:*``.
    * - R3: the diode study would measure model artefacts
@@ -64,9 +65,9 @@ step would still see the fault; *low*, a test would be weaker than it claims.
      - medium
      - A ``[[bench]]`` deck and ``[[spec]]`` rows for every cell with no signal pin, the
        limit from the kit's fill cells (0 in a 1 pW unit).
-     - signoff ``spec`` on ``tap``, ``fill1``, ``biasend`` and ``bias_array`` at both
-       corners; ``tests/test_benches.py``; the decaps, diodes and other fills:
-       ``plan:cell:*``.
+     - signoff ``spec`` on ``tap``, the fills, ``biasend``, the decaps and
+       ``bias_array`` at both corners; ``tests/test_benches.py`` and
+       ``tests/test_decap_bench.py``; the diodes: ``plan:cell:ant_*``.
    * - R8: the tap pitch given to tapcell is doubled
      - high
      - ``tap_distance`` is 14.4 um, passed to tapcell as ``-distance``, with ``biasend`` at
@@ -90,8 +91,8 @@ step would still see the fault; *low*, a test would be weaker than it claims.
      - ``checks/template_cells.py`` holds every band of every row cell's GDS to the
        template.
      - ``make template-check`` with ``tests/test_template_cells.py``; faults
-       ``fill1_bias_across``, ``fill1_bias_along_abutment`` and ``fill1_bias_along_array``;
-       fill4's two faults: ``plan:fault:bias-*-fill4``.
+       ``fill1_bias_across``, ``fill1_bias_along_abutment``, ``fill1_bias_along_array``
+       and the same three on fill4.
    * - R12: a well label can make a missing tie look whole
      - high
      - No cell labels a well; the tap faults are planted against the tie contact check.
@@ -115,3 +116,21 @@ step would still see the fault; *low*, a test would be weaker than it claims.
      - ``make routed-db-check`` (VDD and VSS one piece each through metal and vias) with
        the copy of ``tests/test_routed_db.py`` that removes every Metal4 VDD strap;
        signoff ``routed`` LVS.
+   * - R15: the bias decap's gate current breaks the array's bias-current bound
+     - medium
+     - biasdecap's gate leaks into BIAS by design. ``benches/array_standby.sp`` subtracts
+       the current of a lone biasdecap, run in the same deck at the same corner, so the
+       0.4 pA bound still holds for every other cell; biasdecap's own limit is its
+       capacitance per BIAS current against the kit's decap_4 capacitance per leakage
+       current.
+     - signoff ``spec`` rows ``array_bias_current`` and ``biasdecap_*`` at both corners.
+   * - R16: the kit's decap_8 is 7 sites, not 8
+     - low
+     - decap8 stays 8 sites; its limits compare with the kit's sg13g2_decap_8 as it is.
+     - signoff ``spec`` rows ``decap8_*`` at both corners.
+   * - R17: one Cox for both capacitor types puts the estimate 12% off on the PMOS part
+     - medium
+     - ``checks/decap_estimate.py`` takes each device type's Cox from its own toxo in the
+       kit's model card, at the corner's factor.
+     - ``make decap-estimate`` with ``tests/test_decap_estimate.py`` (the hand calculation
+       on decap4); fault ``decap4_capacitance_doubled``.

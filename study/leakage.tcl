@@ -47,6 +47,30 @@ proc from_repo {path} {
     return $path
 }
 
+# Decaps of the library: {CELL NODE ...}
+proc read_decaps {path} {
+    if {![file readable $path]} { fail "library $path: can't read" }
+    # Source it in a child interpreter, so its variables stay out of this one.
+    set child [interp create]
+    set rc [catch {$child eval [list source $path]} err]
+    if {!$rc} { set rc [catch {$child eval {set library_decaps}} decaps] }
+    interp delete $child
+    if {$rc} { fail "library $path: [expr {[info exists decaps] ? $decaps : $err}]" }
+    if {[catch {llength $decaps} count] || $count % 2} {
+        fail "library $path: library_decaps is not a list of cell and node pairs"
+    }
+    # Each cell once, node VDD or BIAS
+    set seen {}
+    foreach {cell node} $decaps {
+        set where "library $path: decap"
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $cell]} { fail "$where \"$cell\" is no cell name" }
+        if {$cell in $seen} { fail "$where $cell named twice" }
+        if {$node ni {VDD BIAS}} { fail "$where $cell: node $node is not VDD or BIAS" }
+        lappend seen $cell
+    }
+    return $decaps
+}
+
 # Commit and changed sources
 proc source_commit {} {
     global repo env
@@ -86,8 +110,8 @@ proc g4 {x} {
 # Keep this deck apart from char/char.tcl's: the study is the independent run that
 # checks/leakage_agreement.py holds the Liberty against.
 
-# One deck a cell, corner
-proc run_cell {cell corner netlist inputs ports rundir} {
+# One deck a cell, corner; a decap's deck adds the AC run on its node's source
+proc run_cell {cell corner netlist inputs ports rundir {node ""}} {
     set vdd    [corners::get $corner vdd]
     set bias   [corners::bias_v $corner]
     set supply [dict create VDD $vdd VSS 0 BIAS $bias]
@@ -114,7 +138,8 @@ proc run_cell {cell corner netlist inputs ports rundir} {
     # Sources vsup_RAIL and vin_PIN
     set sources {}
     foreach rail {VDD VSS BIAS} {
-        lappend d "vsup_$rail $rail 0 dc [dict get $supply $rail]"
+        set ac [expr {$rail eq $node ? " ac 1" : ""}]
+        lappend d "vsup_$rail $rail 0 dc [dict get $supply $rail]$ac"
         lappend sources [string tolower "vsup_$rail"]
     }
     foreach pin $inputs {
@@ -140,6 +165,14 @@ proc run_cell {cell corner netlist inputs ports rundir} {
         incr k
     }
     lappend d "echo @done"
+    # Decap: 1 V AC on the node's source, current into VSS's
+    if {$node ne ""} {
+        lappend d "destroy all"
+        lappend d "ac lin 1 $::ac_freq $::ac_freq"
+        lappend d "echo @ac \$curplot"
+        lappend d "print real(frequency) imag(vsup_vss#branch)"
+        lappend d "echo @acdone"
+    }
     lappend d ".endc"
     lappend d ".end"
     set deck [file join $rundir leakage.cir]
@@ -186,6 +219,27 @@ proc run_cell {cell corner netlist inputs ports rundir} {
         }
     }
     if {[string first "@done" $text] < 0} { fail "$cell $corner: ngspice stopped early, see $log" }
+    # Decap capacitance to VSS, fF
+    set cap ""
+    if {$node ne ""} {
+        if {![regexp {\n@ac (\S+)\n(.*)\n@acdone} $text -> plot ac]} {
+            fail "$cell $corner: no AC run, see $log"
+        }
+        if {![string match ac* $plot]} { fail "$cell $corner: no AC run (plot $plot), see $log" }
+        if {![regexp -line {^real\(frequency\) = (\S+)$} $ac -> f]
+                || ![regexp -line {^imag\(vsup_vss#branch\) = (\S+)$} $ac -> im]
+                || ![string is double -strict $f] || ![string is double -strict $im]} {
+            fail "$cell $corner: AC currents not read, see $log"
+        }
+        if {abs($f - $::ac_freq) > 1e-6 * $::ac_freq} {
+            fail "$cell $corner: AC run at $f Hz, see $log"
+        }
+        # Take C from VSS's current: 1 V on the node drives j 2 pi f C into VSS.
+        set cap [expr {$im / (2 * acos(-1) * $f) * 1e15}]
+        if {!($cap > 0)} {
+            fail "$cell $corner: capacitance [g6 $cap] fF to VSS is not positive, see $log"
+        }
+    }
 
     # Power of each state
     set rows {}
@@ -221,15 +275,17 @@ proc run_cell {cell corner netlist inputs ports rundir} {
             [expr {$val($k,vsup_bias) * 1e12}] [expr {$iin * 1e12}]]
         incr k
     }
-    return $rows
+    return [list $rows $cap]
 }
 
 # --- Command line ----------------------------------------------------------
-set usage "usage: tclsh study/leakage.tcl \[-limits FILE\] \[-netlists DIR\] \[-verilog DIR\] OUTDIR CELL \[CELL ...\]"
+set usage "usage: tclsh study/leakage.tcl \[-limits FILE\] \[-library FILE\] \[-netlists DIR\]\
+    \[-verilog DIR\] OUTDIR CELL \[CELL ...\]"
 # Defaults and options
-set limits [file join $repo signoff isotap.limits.toml]
-set netdir [file join $repo build extracted]
-set vdir   [file join $repo cells]
+set limits  [file join $repo signoff isotap.limits.toml]
+set library [file join $repo cells library.tcl]
+set netdir  [file join $repo build extracted]
+set vdir    [file join $repo cells]
 set command {tclsh study/leakage.tcl}
 set args $argv
 while {[llength $args] && [string match -* [lindex $args 0]]} {
@@ -239,6 +295,7 @@ while {[llength $args] && [string match -* [lindex $args 0]]} {
     set args [lrange $args 2 end]
     switch -- $opt {
         -limits   { set limits $v }
+        -library  { set library $v }
         -netlists { set netdir $v }
         -verilog  { set vdir $v }
         default   { fail "unknown option $opt" }
@@ -257,6 +314,10 @@ lappend command [from_repo $outdir] {*}$cells
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { fail "PDK_ROOT is not set" }
 if {[auto_execok ngspice] eq ""} { fail "ngspice: not on PATH" }
 if {[catch {corners::read $limits} corner_names]} { fail $corner_names }
+# Decaps and their nodes
+set decaps [read_decaps $library]
+# AC frequency of the decap capacitance, Hz
+set ac_freq 1e6
 
 # --- Cells -----------------------------------------------------------------
 # Check every input first
@@ -286,30 +347,54 @@ foreach cell $cells {
             fail "$cell: port $p of $net is no rail and no pin of $v"
         }
     }
-    set cellinfo($cell) [list $net $inputs $ports]
+    # A decap has no input: one state, one standby current
+    set node [expr {[dict exists $decaps $cell] ? [dict get $decaps $cell] : ""}]
+    if {$node ne "" && $inputs ne {}} { fail "$cell: a decap with inputs $inputs" }
+    set cellinfo($cell) [list $net $inputs $ports $node]
 }
 
 # --- Runs ------------------------------------------------------------------
 file mkdir $outdir
+set outputs {leakage.csv leakage-table.md decap.csv}
 # Delete the results first: a failed run leaves none behind, not even an older one.
-file delete -force [file join $outdir leakage.csv] [file join $outdir leakage-table.md]
+file delete -force {*}[lmap name $outputs {file join $outdir $name}]
 # Each cell at each corner
 set csv {}
 lappend csv "cell,corner,state,power_pw,i_vdd_pa,i_vss_pa,i_bias_pa,i_inputs_pa"
+set dcsv {}
+lappend dcsv "cell,corner,node,cap_ff,i_pa,ff_per_na"
 array set result {}
+array set decap {}
 foreach cell $cells {
-    lassign $cellinfo($cell) net inputs ports
+    lassign $cellinfo($cell) net inputs ports node
     foreach corner $corner_names {
-        set rows [run_cell $cell $corner $net $inputs $ports [file join $outdir run $cell-$corner]]
+        lassign [run_cell $cell $corner $net $inputs $ports \
+            [file join $outdir run $cell-$corner] $node] rows cap
         set result($cell,$corner) $rows
         foreach r $rows {
             lassign $r state p ivdd ivss ibias iin
             lappend csv [join [list $cell $corner $state \
                 [g6 $p] [g6 $ivdd] [g6 $ivss] [g6 $ibias] [g6 $iin]] ,]
         }
+        if {$node eq ""} continue
+        # Leakage current, pA: standby P / VDD, or the current taken from BIAS
+        lassign [lindex $rows 0] state p ivdd ivss ibias iin
+        if {$node eq "VDD"} {
+            set i [expr {$p / [corners::get $corner vdd]}]
+        } else {
+            set i [expr {-$ibias}]
+        }
+        if {!($i > 0)} {
+            fail "$cell $corner: leakage current [g6 $i] pA is not positive, so no\
+                capacitance per leakage current"
+        }
+        set ratio [expr {$cap / ($i / 1000.0)}]
+        set decap($cell,$corner) [list $cap $i $ratio]
+        lappend dcsv [join [list $cell $corner $node [g6 $cap] [g6 $i] [g6 $ratio]] ,]
     }
 }
 set csvtext [join $csv \n]
+set dcsvtext [join $dcsv \n]
 
 # --- Table -----------------------------------------------------------------
 # ngspice version
@@ -319,9 +404,11 @@ catch {regexp {ngspice-[0-9.]+} [exec ngspice -v </dev/null] ver}
 if {$command eq [list tclsh study/leakage.tcl build/study {*}$cells]} {
     set run "`make leakage-table`, which runs `$command`"
     set csvname doc/leakage-table.csv
+    set dcsvname doc/leakage-table-decap.csv
 } else {
     set run "`$command`"
     set csvname [from_repo $outdir]/leakage.csv
+    set dcsvname [from_repo $outdir]/decap.csv
 }
 # Title, definition, corners
 set t {}
@@ -380,15 +467,55 @@ foreach cell $cells {
     }
 }
 
+# --- Decap table -----------------------------------------------------------
+set shown {}
+foreach cell $cells {
+    if {[lindex $cellinfo($cell) 3] ne ""} { lappend shown $cell }
+}
+lappend t ""
+lappend t "## 4 Decap capacitance"
+lappend t ""
+if {$shown eq {}} {
+    lappend t "No cell of the command line is a decap of [from_repo $library] (library_decaps), so"
+    lappend t "no decap capacitance per leakage current is given."
+} else {
+    lappend t "The table gives each decap's capacitance, leakage current and decap capacitance per"
+    lappend t "leakage current at every corner, the decaps in the order of the command line. C is the"
+    set mhz [g4 [expr {$ac_freq / 1e6}]]
+    lappend t "capacitance between the decap's node and VSS, from an AC run at $mhz MHz in the same"
+    lappend t "deck, 1 V on the node's source and every other rail held as in section 3:"
+    lappend t "C = Im(I(VSS)) / (2 pi f). The leakage current I is the standby current of section 3"
+    lappend t "(P / VDD) for a VDD decap, and the current taken from BIAS for a BIAS decap."
+    lappend t "$dcsvname holds the same figures."
+    lappend t ""
+    set head "| cell | node | I |"
+    set rule "|---|---|---|"
+    foreach corner $corner_names {
+        append head " $corner C (fF) | $corner I (pA) | $corner C/I (fF/nA) |"
+        append rule "---:|---:|---:|"
+    }
+    lappend t $head
+    lappend t $rule
+    foreach cell $shown {
+        set node [lindex $cellinfo($cell) 3]
+        set line "| $cell | $node | [expr {$node eq {VDD} ? {P / VDD} : {from BIAS}}] |"
+        foreach corner $corner_names {
+            lassign $decap($cell,$corner) cap i ratio
+            append line " [g4 $cap] | [g4 $i] | [g4 $ratio] |"
+        }
+        lappend t $line
+    }
+}
+
 # --- Results ---------------------------------------------------------------
-# Write both, then move both
-foreach {name text} [list leakage.csv $csvtext leakage-table.md [join $t \n]] {
+# Write all, then move all
+foreach {name text} [list leakage.csv $csvtext leakage-table.md [join $t \n] decap.csv $dcsvtext] {
     set f [open [file join $outdir $name.tmp] w]
     puts $f $text
     close $f
 }
-foreach name {leakage.csv leakage-table.md} {
+foreach name $outputs {
     file rename -force [file join $outdir $name.tmp] [file join $outdir $name]
 }
 puts "study/leakage.tcl: [llength $cells] cells x [llength $corner_names] corners ->\
-    [file join $outdir leakage.csv], [file join $outdir leakage-table.md]"
+    [join [lmap name $outputs {file join $outdir $name}] {, }]"

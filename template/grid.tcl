@@ -9,10 +9,10 @@ set template_grid_keys {
     ptie_y0    ptie_y1    ntie_y0    ntie_y1
 }
 
-# --- Kit grid --------------------------------------------------------------
-# Read the grid from the kit's rule values, never retype it; raise every fault as a
+# --- Kit rules -------------------------------------------------------------
+# Read rule values from the kit's rule deck, never retype them; raise every fault as a
 # Tcl error whose message names the cause.
-proc template_kit_grid {} {
+proc template_kit_rules {names} {
     global env
     if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
         error "PDK_ROOT is not set: it names the folder that holds the ihp-sg13g2 kit"
@@ -23,7 +23,7 @@ proc template_kit_grid {} {
     if {![file readable $rulefile]} {
         error "PDK_ROOT=$env(PDK_ROOT) holds no ihp-sg13g2 kit: $rulefile not found"
     }
-    # Grid rule from the JSON
+    # Rules from the JSON
     if {[catch {package require json} err]} {error "tcllib json: $err"}
     if {[catch {
         set fh [open $rulefile r]
@@ -32,8 +32,18 @@ proc template_kit_grid {} {
     } err]} {
         error "$rulefile: $err"
     }
-    if {![dict exists $rules grid]} {error "$rulefile: no rule 'grid'"}
-    return [dict get $rules grid]
+    # Named values
+    set out {}
+    foreach name $names {
+        if {![dict exists $rules $name]} {error "$rulefile: no rule '$name'"}
+        dict set out $name [dict get $rules $name]
+    }
+    return $out
+}
+
+# Kit grid
+proc template_kit_grid {} {
+    return [dict get [template_kit_rules grid] grid]
 }
 
 # --- First key off the grid ------------------------------------------------

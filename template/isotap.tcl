@@ -40,7 +40,9 @@ set tpl(ptie_y1)        0.15
 set tpl(ntie_y0)        4.89
 set tpl(ntie_y1)        5.19
 
-# Transistor Activ bands, inclusive
+# Transistor Activ bands, inclusive. Stop a gate short of each band's outer end, pSD.i
+# from the PMOS band's pSD edge and pSD.j from the VSS band's: the ends hold for source and
+# drain Activ only.
 set tpl(nmos_y0)        0.36
 set tpl(nmos_y1)        2.21
 set tpl(pmos_y0)        2.83

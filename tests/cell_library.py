@@ -3,8 +3,12 @@
 # ==========================================================================
 
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "checks"))
+import library_files  # noqa: E402
 
 NAME = r"[A-Za-z_][A-Za-z0-9_]*"
 
@@ -26,24 +30,9 @@ def tcl(root, script):
 
 
 def read_library(root):
-    """Row cells and arrays of cells/library.tcl."""
-    lines = tcl(root, """
-        source cells/library.tcl
-        foreach list {library_cells library_arrays} {
-            if {![info exists $list]} { error "$list is not set" }
-        }
-        foreach name [concat $library_cells $library_arrays] {
-            if {![regexp {^%s$} $name]} { error "\\"$name\\" is no cell name" }
-        }
-        puts $library_cells
-        puts $library_arrays
-    """ % NAME)
-    if len(lines) != 2:
-        raise ListError(f"printed {len(lines)} lines, not 2")
-    cells, arrays = (line.split() for line in lines)
-    everything = cells + arrays
-    if not cells:
-        raise ListError("library_cells is empty")
-    if len(set(everything)) != len(everything):
-        raise ListError(f"a cell named twice: {everything}")
-    return cells, arrays
+    """Row cells and arrays of cells/library.tcl, through the checks' one reader."""
+    try:
+        library = library_files.read_library(Path(root) / "cells" / "library.tcl")
+    except library_files.ReadError as e:
+        raise ListError(str(e)) from None
+    return library.cells, library.arrays

@@ -19,14 +19,14 @@ ARRAY_PORTS = "VDD VSS BIAS inv_1_A inv_1_Y tiehi_HI tielo_LO buf_2_A buf_2_X"
 STAND_IN = ["R1 VDD VSS 1g", "R2 BIAS VSS 2g"]
 
 
-def run_bench(tmp_path, deck, cell, ports, body, vdd):
+def run_bench(tmp_path, deck, cell, ports, body, vdd, extra=()):
     """Figures of the deck, run as signoff runs it."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     # Title, corner vdd, stand-in cell
     lines = (BENCHES / deck).read_text().splitlines()
     text = "\n".join([lines[0], f".param vdd={vdd}", f".subckt {cell} {ports}", *body,
-                      f".ends {cell}", *lines[1:]]) + "\n"
+                      f".ends {cell}", *extra, *lines[1:]]) + "\n"
     (tmp_path / "deck.sp").write_text(text)
     # Run and read the figures
     r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
@@ -36,7 +36,7 @@ def run_bench(tmp_path, deck, cell, ports, body, vdd):
     return {k: float(v) for k, v in figures.items()}
 
 
-@pytest.mark.parametrize("cell", ["tap", "fill1", "biasend"])
+@pytest.mark.parametrize("cell", ["tap", "fill1", "fill2", "fill4", "biasend"])
 def test_cell_bench_against_second_calculation(tmp_path, cell):
     f = run_bench(tmp_path, f"{cell}_standby.sp", cell, "VDD VSS BIAS",
                   STAND_IN, 1.2)
@@ -63,8 +63,9 @@ def test_a_cell_that_feeds_the_supply_gives_negative_power(tmp_path):
 
 def test_array_bench_against_second_calculation(tmp_path):
     # Tie 1 Gohm from VDD to an input: VDD gives 1.2 nA more, which counts, and the input's
-    # driver at 0 V sinks it, which adds no power.
+    # driver at 0 V sinks it, which adds no power. The lone biasdecap: an empty stand-in.
     f = run_bench(tmp_path, "array_standby.sp", "bias_array", ARRAY_PORTS,
-                  [*STAND_IN, "R3 inv_1_A VDD 1g"], 1.2)
+                  [*STAND_IN, "R3 inv_1_A VDD 1g"], 1.2,
+                  [".subckt biasdecap VDD VSS BIAS", ".ends biasdecap"])
     assert f["i_bias_pa"] == pytest.approx(300, rel=1e-3)
     assert f["standby_pw"] == pytest.approx(1620 + 1.2 * 1200, rel=1e-3)

@@ -51,7 +51,8 @@ def instances(path):
 
 def test_netlist_holds_the_logic_cells_and_one_of_each_other():
     n = instances(os.path.join(REPO, "block", "isotap_block.v"))
-    assert n == {"buf_2": 96, "inv_1": 128, "tiehi": 8, "tielo": 8, "fill1": 1}
+    assert n == {"buf_2": 96, "inv_1": 128, "tiehi": 8, "tielo": 8, "fill1": 1, "fill2": 1,
+                 "fill4": 1, "decap4": 1, "decap8": 1, "biasdecap": 1}
     assert sum(n.values()) < 400  # a few hundred at most
 
 

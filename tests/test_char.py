@@ -248,10 +248,26 @@ def fake_dat(t, corner, cell, sense, vdd, temp):
     (t / "dat" / f"{cell}.dat").write_text(text)
 
 
+def leakage_only_cells():
+    """The physical and tie cells of char/cells.tcl."""
+    r = subprocess.run(["tclsh"], input="""
+        source char/cells.tcl
+        foreach name $char_cells {
+            if {[dict get $char_cell($name) kind] in {physical tie}} { puts $name }
+        }
+    """, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    names = r.stdout.split()
+    assert r.returncode == 0 and r.stderr == "" and names, r.stderr
+    return names
+
+
+LEAKAGE_ONLY = leakage_only_cells()
+
+
 def fake_dats(t, corner="tt", vdd=1.2, temp=25):
     (t / "dat").mkdir(exist_ok=True)
-    # Physical cells: leakage only
-    for cell in ("tap", "fill1", "biasend", "tiehi", "tielo"):
+    # Physical and tie cells: leakage only
+    for cell in LEAKAGE_ONLY:
         (t / "dat" / f"{cell}.dat").write_text(
             f"cell {cell} corner {corner} vdd {vdd} temp {temp} leakage {{{{}} 5}}\n")
     fake_dat(t, corner, "inv_1", "negative_unate", vdd, temp)

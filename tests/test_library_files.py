@@ -15,8 +15,10 @@ SMALL = CASES / "small.lib"
 LIMITS = REPO / "signoff" / "isotap.limits.toml"
 sys.path.insert(0, str(REPO / "checks"))
 import library_files as lf  # noqa: E402
+from cell_library import tcl  # noqa: E402
 
-CELLS = ["tap", "fill1", "biasend", "tiehi", "tielo", "inv_1", "buf_2"]
+# Liberty order: the characteriser's
+CELLS = tcl(REPO, "source char/cells.tcl\nputs $char_cells\n")[0].split()
 
 
 def kit_liberty():
@@ -223,3 +225,28 @@ def test_state_spellings():
     for when in ("", "(A)", "A&", "&A", "A&&B", "A|B"):
         with pytest.raises(lf.WhenError):
             lf.parse_state(when, ["A", "B"])
+
+
+# --- Cell lists -------------------------------------------------------------
+def test_project_cell_lists_read():
+    library = lf.read_library(REPO / "cells" / "library.tcl")
+    assert library.decaps == {"decap4": "VDD", "decap8": "VDD", "biasdecap": "BIAS"}
+    assert library.arrays == ["bias_array"] and "tap" in library.cells
+
+
+@pytest.mark.parametrize("text,says", [
+    (None, "couldn't read file"),
+    ("set library_cells {a b}\nset library_arrays {}\nset library_decaps {b VDD}\n", None),
+    ("set library_cells {a 9b}\nset library_arrays {}\nset library_decaps {}\n", '"9b" is no cell name'),
+    ("set library_cells {a}\nset library_arrays {a}\nset library_decaps {}\n", "a cell named twice"),
+    ("set library_cells {}\nset library_arrays {}\nset library_decaps {}\n", "library_cells is empty"),
+])
+def test_cell_lists_garbled(tmp_path, text, says):
+    path = tmp_path / "library.tcl"
+    if text is not None:
+        path.write_text(text)
+    if says is None:
+        assert lf.read_library(path).decaps == {"b": "VDD"}
+        return
+    with pytest.raises(lf.ReadError, match=says):
+        lf.read_library(path)

@@ -19,10 +19,12 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "")
 SPICEINIT = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
 
 
-def study(outdir, *cells, netlists=DATA, verilog=None):
+def study(outdir, *cells, netlists=DATA, verilog=None, library=None):
     args = ["tclsh", STUDY, "-netlists", str(netlists)]
     if verilog:
         args += ["-verilog", str(verilog)]
+    if library:
+        args += ["-library", str(library)]
     return subprocess.run(args + [str(outdir), *cells], capture_output=True, text=True, cwd=REPO)
 
 
@@ -55,8 +57,14 @@ def test_rows_and_table(result):
     assert f"`tclsh study/leakage.tcl -netlists tests/cases/leakage {out} inv_1 tap`" in table
     assert re.search(r"Sources: (commit [0-9a-f]{12}|no commit, outside a git work tree)", table)
     assert [line for line in table.splitlines() if line.startswith("## ")] == [
-        "## 1 Definition", "## 2 Corners", "## 3 Leakage by cell and state"]
+        "## 1 Definition", "## 2 Corners", "## 3 Leakage by cell and state",
+        "## 4 Decap capacitance"]
     assert "| inv_1 | `!A` |" in table and "| tap | - | 0 | 0 | 0 | 0 |" in table
+    # No decap: a header only, and a sentence
+    assert (out / "decap.csv").read_text() == "cell,corner,node,cap_ff,i_pa,ff_per_na\n"
+    assert table.endswith("No cell of the command line is a decap of cells/library.tcl "
+                          "(library_decaps), so\nno decap capacitance per leakage current is "
+                          "given.\n")
     # Run folders with .spiceinit
     for run in ("inv_1-tt", "inv_1-ss_hot", "tap-tt", "tap-ss_hot"):
         assert (out / "run" / run / ".spiceinit").is_file()
@@ -191,6 +199,121 @@ def test_two_inputs_give_four_states_in_liberty_order(tmp_path):
     deck = (out / "run" / "nand_2-tt" / "leakage.cir").read_text()
     set_inputs = re.findall(r"alter vin_A dc=(\S+)\nalter vin_B dc=(\S+)\necho @state (\d)", deck)
     assert set_inputs == [("0", "0", "0"), ("0", "1.2", "1"), ("1.2", "0", "2"), ("1.2", "1.2", "3")]
+
+
+# --- Decaps ----------------------------------------------------------------
+DECAP_CASES = os.path.join(REPO, "tests", "cases", "decap_estimate")
+DECAPS = os.path.join(DECAP_CASES, "decaps.tcl")
+
+
+def decap_verilog(tmp_path, cells=("capvdd", "capbias", "capnoleak")):
+    """Empty modules of the stand-in decaps, and inv_1's own model."""
+    folder = tmp_path / "v"
+    for cell in cells:
+        (folder / cell).mkdir(parents=True)
+        (folder / cell / f"{cell}.v").write_text(f"module {cell} ();\nendmodule\n")
+    (folder / "inv_1").mkdir()
+    shutil.copy(os.path.join(REPO, "cells", "inv_1", "inv_1.v"), folder / "inv_1")
+    return folder
+
+
+def decap_netlists(tmp_path):
+    """The stand-in decaps' netlists beside inv_1's."""
+    folder = tmp_path / "net"
+    folder.mkdir()
+    for path in (os.path.join(DECAP_CASES, "capvdd.spice"),
+                 os.path.join(DECAP_CASES, "capbias.spice"), os.path.join(DATA, "inv_1.spice")):
+        shutil.copy(path, folder)
+    return folder
+
+
+def decap_rows(path):
+    with open(path) as f:
+        return {(r["cell"], r["corner"]): r for r in csv.DictReader(f)}
+
+
+@pytest.fixture(scope="module")
+def decaps(tmp_path_factory):
+    tmp = tmp_path_factory.mktemp("decaps")
+    out = tmp / "out"
+    r = study(out, "inv_1", "capvdd", "capbias", netlists=decap_netlists(tmp),
+              verilog=decap_verilog(tmp), library=DECAPS)
+    assert r.returncode == 0, r.stdout + r.stderr
+    return out, decap_rows(out / "decap.csv")
+
+
+@pytest.mark.parametrize("cell,corner,node,cap,current", [
+    # VDD decap: 10 fF; I = P / VDD = 1 nA at 1.2 V, 0.9 nA at 1.08 V
+    ("capvdd", "tt", "VDD", 10.0, 1000.0),
+    ("capvdd", "ss_hot", "VDD", 10.0, 900.0),
+    # BIAS decap: 5 fF; I from BIAS = 10 pA at 0.6 V, 9 pA at 0.54 V
+    ("capbias", "tt", "BIAS", 5.0, 10.0),
+    ("capbias", "ss_hot", "BIAS", 5.0, 9.0),
+])
+def test_decap_capacitance_by_hand(decaps, cell, corner, node, cap, current):
+    """Only the capacitor to VSS counts; the current is the standby or the BIAS current."""
+    row = decaps[1][(cell, corner)]
+    assert row["node"] == node
+    assert float(row["cap_ff"]) == pytest.approx(cap, rel=1e-4)
+    assert float(row["i_pa"]) == pytest.approx(current, rel=1e-4)
+    assert float(row["ff_per_na"]) == pytest.approx(cap / (current / 1000), rel=1e-4)
+
+
+def test_decap_table_and_deck(decaps, result):
+    out, got = decaps
+    assert sorted(got) == sorted((c, k) for c in ("capvdd", "capbias") for k in ("tt", "ss_hot"))
+    table = (out / "leakage-table.md").read_text()
+    section = table.split("## 4 Decap capacitance\n", 1)[1]
+    assert "decap capacitance per\nleakage current" in section
+    assert f"{out}/decap.csv holds the same figures." in section
+    assert "| capvdd | VDD | P / VDD | 10 | 1000 | 10 | 10 | 900 | 11.11 |" in section
+    assert "| capbias | BIAS | from BIAS | 5 | 10 | 500 | 5 | 9 | 555.6 |" in section
+    # One deck: AC on the node's source after the operating point
+    deck = (out / "run" / "capbias-tt" / "leakage.cir").read_text()
+    assert "vsup_BIAS BIAS 0 dc 0.6 ac 1" in deck and "ac lin 1 1e6 1e6" in deck
+    assert deck.index("\nop\n") < deck.index("ac lin")
+    assert " ac" not in (out / "run" / "inv_1-tt" / "leakage.cir").read_text()
+    # inv_1's rows as in a run without decaps
+    with open(out / "leakage.csv") as f:
+        mine = [line for line in f if line.startswith("inv_1,")]
+    with open(result[0] / "leakage.csv") as f:
+        plain = [line for line in f if line.startswith("inv_1,")]
+    assert mine == plain and len(mine) == 4
+
+
+def test_decap_without_leakage_fails(tmp_path):
+    """A BIAS decap with no current from BIAS has no capacitance per leakage current."""
+    net = tmp_path / "net"
+    net.mkdir()
+    text = open(os.path.join(DECAP_CASES, "capbias.spice")).read().replace("capbias", "capnoleak")
+    (net / "capnoleak.spice").write_text(text.replace("R0 BIAS VSS 60g\n", ""))
+    (tmp_path / "lib.tcl").write_text("set library_decaps {capnoleak BIAS}\n")
+    out = tmp_path / "out"
+    out.mkdir()
+    for name in ("leakage.csv", "leakage-table.md", "decap.csv"):
+        (out / name).write_text("an older run\n")
+    r = study(out, "capnoleak", netlists=net, verilog=decap_verilog(tmp_path),
+              library=tmp_path / "lib.tcl")
+    assert r.returncode == 1
+    assert "capnoleak tt: leakage current" in r.stderr and "is not positive" in r.stderr
+    assert not any((out / name).exists() for name in ("leakage.csv", "leakage-table.md",
+                                                      "decap.csv"))
+
+
+@pytest.mark.parametrize("text,says", [
+    ("set library_decaps {capvdd}\n", "library_decaps is not a list of cell and node pairs"),
+    ("set library_decaps {capvdd VSS}\n", "decap capvdd: node VSS is not VDD or BIAS"),
+    ("set library_decaps {capvdd VDD capvdd VDD}\n", "decap capvdd named twice"),
+    ("set library_cells {capvdd}\n", "can't read \"library_decaps\": no such variable"),
+    ("set library_decaps {capvdd VDD\n", "missing close-brace"),
+])
+def test_garbled_decap_list_fails(tmp_path, text, says):
+    (tmp_path / "lib.tcl").write_text(text)
+    r = study(tmp_path / "out", "capvdd", netlists=DECAP_CASES, verilog=decap_verilog(tmp_path),
+              library=tmp_path / "lib.tcl")
+    assert r.returncode == 1
+    assert says in r.stderr and r.stderr.startswith("study/leakage.tcl: library ")
+    assert not (tmp_path / "out" / "leakage.csv").exists()
 
 
 # --- Failures --------------------------------------------------------------

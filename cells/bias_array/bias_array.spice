@@ -6,9 +6,14 @@
 XE1 VDD VSS BIAS biasend
 XT VDD VSS BIAS tap
 XF VDD VSS BIAS fill1
+XF2 VDD VSS BIAS fill2
+XF4 VDD VSS BIAS fill4
 XI inv_1_A inv_1_Y VDD VSS BIAS inv_1
 XH tiehi_HI VDD VSS BIAS tiehi
 XL tielo_LO VDD VSS BIAS tielo
 XB buf_2_A buf_2_X VDD VSS BIAS buf_2
+XD4 VDD VSS BIAS decap4
+XD8 VDD VSS BIAS decap8
+XBD VDD VSS BIAS biasdecap
 XE2 VDD VSS BIAS biasend
 .ends bias_array

@@ -1,0 +1,7 @@
+// ==========================================================================
+// biasdecap.v   Bias-line decoupling model, no logic
+// ==========================================================================
+// No port: VDD, VSS and BIAS join by abutment and the block's global connections
+`timescale 1ns/1ps
+module biasdecap ();
+endmodule

@@ -5,8 +5,8 @@ Standby-leakage support library for a differential (CML) row template on IHP SG1
 ## 1. The library
 
 isotap is the row template and the support cells that a CML row needs around its user's own
-cells: a well tap, fillers, tie-high and tie-low cells, an inverter, a buffer and the row-end
-cell, each with every view (Magic layout script, CDL schematic, LEF, Verilog, Liberty at two
+cells: a well tap, fillers of 1, 2 and 4 sites, tie-high and tie-low cells, an inverter, a
+buffer, two supply decaps, a bias-line decap and the row-end cell, each with every view (Magic layout script, CDL schematic, LEF, Verilog, Liberty at two
 corners), a leakage study of every cell and a routed proof block. The row is 5.04 um high,
 twelve Metal1 tracks of 0.42 um, on the site `isotap_site` (0.48 x 5.04 um). VSS runs on a
 0.48 um Metal1 rail along the row's lower edge and VDD along its upper edge, half in each
@@ -17,9 +17,15 @@ OpenROAD's `tapcell` places a `tap` every 28.8 um in each row, alternate rows of
 where the block joins the rows. Every template number is kept in `template/isotap.tcl` and
 read from there by every other script.
 
-The decaps, the bias decap, the antenna diodes, nand2_1, nor2_1 and the spare-gate cell are
-not built yet; `signoff/pending` holds a row for each, and for each check and planted fault
-that waits for them.
+The decaps hold the supplies and the bias line. decap4 and decap8 put no gate on a rail: a
+cross-coupled tie pair holds node H at VDD and node L at VSS, a PMOS capacitor hangs on L and
+a small NMOS capacitor on H, since the NMOS gate leaks more per um2 than the PMOS gate. The
+supply ramp sets the pair; from the wrong state (H low, L high) with the supplies already up only
+leakage turns it, slowly, and no bench measures that time yet.
+biasdecap is an NMOS capacitor on the bias line, whose gate current into BIAS is its own by
+design. The antenna diodes, nand2_1, nor2_1 and the spare-gate cell are not built yet;
+`signoff/pending` holds a row for each, and for each check and planted fault that waits for
+them.
 
 ## 2. Two commands
 
@@ -48,10 +54,10 @@ The other targets refresh the committed, generated files; `make help` lists ever
 |---|---|
 | `make lef` | `lef/*.lef` from the layouts (signoff's `rebuilt` check compares them with a fresh build) |
 | `make lib` | `lib/isotap_tt_1p20V_25C.lib`, `lib/isotap_ss_1p08V_125C.lib` from a fresh characterisation (`CHAR_JOBS` workers, default 2) |
-| `make leakage-table` | `doc/leakage-table.md` and `.csv` from the leakage study |
+| `make leakage-table` | `doc/leakage-table.md`, `.csv` and `doc/leakage-table-decap.csv` from the leakage study |
 | `make block-sta` | `doc/block-sta.md`: the proof block's paths at both corners (OpenRCX, OpenSTA) |
 | `make midpoints` | `doc/char-midpoints.md`: the Liberty tables between grid points against ngspice (a probe, not in `make test`) |
-| `make checks` | nothing committed: the tie-off, template, leakage agreement, tie contact and routed-database checks |
+| `make checks` | nothing committed: the tie-off, template, leakage agreement, decap estimate, tie contact and routed-database checks |
 
 A missing kit, a template key off the kit's grid or an error in a layout script stops the
 build with one line that names the cause: `PDK_ROOT is not set`, `template/isotap.tcl: key
@@ -64,7 +70,7 @@ router-violation check has passed, so an interrupted or failed run leaves none.
 `signoff` is the project's sign-off command. Only a run whose last line is `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`; the
 verdict stays OPEN while `signoff/pending` holds a row, and no release is made then. Today
-the verdict is OPEN: `signoff/pending` holds 30 rows, the cells, checks, study items and
+the verdict is OPEN: `signoff/pending` holds 20 rows, the cells, checks, study items and
 planted faults not yet built and one measured miss, each with its reason. `make` and
 `make test` exit 0 on PASS or OPEN and 1 on FAIL or ERROR.
 
@@ -77,15 +83,20 @@ that signoff judges as a cell of its own. Areas are the LEF's size; a site is 0.
 |---|---|---|---|---|
 | tap | well tap: NWell tie (ntap1) under VDD, substrate tie (ptap1) under VSS | VDD VSS BIAS | 1 | 2.419 |
 | fill1 | filler: rails, bias line and wells, no device | VDD VSS BIAS | 1 | 2.419 |
+| fill2 | filler: rails, bias line and wells, no device | VDD VSS BIAS | 2 | 4.838 |
+| fill4 | filler: rails, bias line and wells, no device | VDD VSS BIAS | 4 | 9.677 |
 | inv_1 | inverter, Y = !A | A Y VDD VSS BIAS | 3 | 7.258 |
 | tiehi | tie-high, HI = 1, through a device (no gate on a rail) | HI VDD VSS BIAS | 3 | 7.258 |
 | tielo | tie-low, LO = 0, through a device (no gate on a rail) | LO VDD VSS BIAS | 3 | 7.258 |
 | buf_2 | buffer, X = A | A X VDD VSS BIAS | 5 | 12.096 |
+| decap4 | supply decap: PMOS capacitor on node L and NMOS capacitor on node H, both held by a cross-coupled tie pair (no gate on a rail) | VDD VSS BIAS | 4 | 9.677 |
+| decap8 | supply decap as decap4, with about twice the capacitor gate area | VDD VSS BIAS | 8 | 19.354 |
+| biasdecap | bias-line decap: NMOS capacitor, gate on BIAS through Via1, source, drain and body on VSS | VDD VSS BIAS | 4 | 9.677 |
 | biasend | row end: both ties and a Via1-Via3 stack from the bias line to a Metal4 BIAS pin | VDD VSS BIAS | 1 | 2.419 |
-| bias_array | every row cell once, abutted between two biasends (LVS of the bias line's continuity) | VDD VSS BIAS and each cell's signal pins | 18 | 43.546 |
+| bias_array | every row cell once, abutted between two biasends (LVS of the bias line's continuity) | VDD VSS BIAS and each cell's signal pins | 40 | 96.768 |
 
-bias_array has no LEF: its sites and area are those of the row it fills (8.64 x 5.04 um).
-signoff reports 51.71 um2 for it, the extent of its drawn shapes (9.12 x 5.67 um): the NWell
+bias_array has no LEF: its sites and area are those of the row it fills (19.2 x 5.04 um).
+signoff reports 111.59 um2 for it, the extent of its drawn shapes (19.68 x 5.67 um): the NWell
 reaches 0.24 um past each end of the row and 0.39 um above it, and the VSS rail 0.24 um below.
 
 ## 5. Adding a cell
@@ -146,12 +157,13 @@ The table below says where each part of the library lives.
 | `cells/run.tcl`, `scripts/magic_run.sh` | one Magic batch run of a layout script, its errors named by file and line |
 | `cells/CELL/` | a cell's layout script, CDL schematic and Verilog |
 | `cells/tie_pair.tcl` | the cross-coupled pair that tiehi and tielo draw |
+| `cells/decap_pair.tcl` | the tie pair and capacitors that decap4 and decap8 draw |
 | `cells/bias_array/` | every row cell's GDS placed once in one abutted row |
 | `char/` | the characteriser (ngspice), the Liberty writer, the grid probe and `states.tcl`, the one Tcl reader of a cell's inputs and states |
 | `lib/`, `lef/` | the generated Liberty and LEF views, committed with their generators |
-| `study/leakage.tcl` | the leakage study; writes `doc/leakage-table.md` and `.csv` |
-| `benches/` | signoff's `[[bench]]` decks for the cells with no logic |
-| `checks/` | the own checks: tie-off, template, tie contacts, leakage agreement, routed database; `layout_files.py` and `library_files.py` are their one reader of each kind of file |
+| `study/leakage.tcl` | the leakage study, with each decap's capacitance; writes `doc/leakage-table.md`, `.csv` and `-decap.csv` |
+| `benches/` | signoff's `[[bench]]` decks for the cells with no logic; `decap.tcl` runs each decap and the kit's decap from its CDL in one deck |
+| `checks/` | the own checks: tie-off, template, tie contacts, leakage agreement, decap estimate, routed database; `layout_files.py` and `library_files.py` are their one reader of each kind of file |
 | `block/` | the proof block: netlist generator, OpenROAD flow, stream-out, timing |
 | `signoff/isotap.toml` | signoff's configuration, with the locked `isotap.limits.toml` |
 | `signoff/pending` | everything not built or not met, a row each with its reason |
