@@ -8,7 +8,7 @@ specification, and block/sta_report.py writes this page.
 ## 1. Design
 
 The proof block (`make block`) is chains of buf_2 and inv_1 placed and routed in the row
-template: 928 instances with taps, row ends and fillers; its worst path has 24 stages. It is
+template: 534 instances with taps, row ends and fillers; its worst path has 24 stages. It is
 timed with these constraints at every corner:
 
 | constraint | value | why |
@@ -30,8 +30,8 @@ voltage and temperature are checked against its corner:
 | ss_hot | isotap_ss_1p08V_125C | 1.08 | 125 | res wcs, cap wcs | typical |
 
 Parasitics: OpenRCX (`extract_parasitics`) with the kit's own rules
-($PDK_ROOT/ihp-sg13g2/libs.tech/librelane/openrcx/IHP_rcx_patterns.rules) (249 nets, 675
-resistors, 675 grounded and 612 coupling capacitors; coupling under 0.1 fF grounded). The
+($PDK_ROOT/ihp-sg13g2/libs.tech/librelane/openrcx/IHP_rcx_patterns.rules) (249 nets, 717
+resistors, 717 grounded and 664 coupling capacitors; coupling under 0.1 fF grounded). The
 rules are the typical interconnect: their wire resistances are the RPSQ of the kit's
 sg13g2_typ.itf over the minimum width, and the kit's LibreLane configuration uses the same
 file as its nominal rule set. Its max and min files are commented out there as untried, so
@@ -46,22 +46,22 @@ The worst arrival (max, setup) and the shortest path (min, hold) at each corner,
 
 | corner | worst path | worst arrival (ns) | shortest path | shortest arrival (ns) |
 |---|---|---:|---|---:|
-| tt | a3 to y3 | 1.035 | a5 to y5 | 0.972 |
-| ss_hot | a3 to y3 | 1.652 | a5 to y5 | 1.556 |
+| tt | a5 to y5 | 1.011 | a0 to y0 | 0.982 |
+| ss_hot | a5 to y5 | 1.613 | a0 to y0 | 1.572 |
 
 The worst 5 endpoints (max, setup) at each corner, from `make block-sta`:
 
 | rank | tt endpoint | tt arrival (ns) | ss_hot endpoint | ss_hot arrival (ns) |
 |---|---|---:|---|---:|
-| 1 | y3 | 1.035 | y3 | 1.652 |
-| 2 | y6 | 1.007 | y6 | 1.608 |
-| 3 | y1 | 0.998 | y1 | 1.594 |
-| 4 | y5 | 0.992 | y5 | 1.585 |
-| 5 | y7 | 0.992 | y7 | 1.584 |
+| 1 | y5 | 1.011 | y5 | 1.613 |
+| 2 | y6 | 1.009 | y6 | 1.610 |
+| 3 | y7 | 1.000 | y7 | 1.596 |
+| 4 | y3 | 0.995 | y3 | 1.589 |
+| 5 | y4 | 0.993 | y0 | 1.586 |
 
 ## 4. Worst paths
 
-### 4.1 tt: a3 to y3, 1.035 ns
+### 4.1 tt: a5 to y5, 1.011 ns
 
 Each stage of the worst path at tt, from `make block-sta`: slew at the input pin, the wire's
 delay into the cell, load (pins and wire), slew at the output pin, the cell's delay and the
@@ -69,33 +69,33 @@ arrival:
 
 | stage | cell | in | in slew (ns) | wire (ns) | out | load (pF) | out slew (ns) | delay (ns) | arrival (ns) |
 |---|---|---|---:|---:|---|---:|---:|---:|---:|
-| u3_0 | buf_2 | A ^ | 0.051 | 0.000 | X ^ | 0.0041 | 0.019 | 0.066 | 0.067 |
-| u3_1 | inv_1 | A ^ | 0.019 | 0.000 | Y v | 0.0036 | 0.016 | 0.023 | 0.090 |
-| u3_2 | buf_2 | A v | 0.016 | 0.000 | X v | 0.0037 | 0.018 | 0.055 | 0.146 |
-| u3_3 | inv_1 | A v | 0.018 | 0.000 | Y ^ | 0.0035 | 0.021 | 0.026 | 0.172 |
-| u3_4 | buf_2 | A ^ | 0.021 | 0.000 | X ^ | 0.0037 | 0.018 | 0.052 | 0.225 |
-| u3_5 | inv_1 | A ^ | 0.018 | 0.000 | Y v | 0.0035 | 0.016 | 0.023 | 0.248 |
-| u3_6 | buf_2 | A v | 0.016 | 0.000 | X v | 0.0041 | 0.018 | 0.056 | 0.304 |
-| u3_7 | inv_1 | A v | 0.018 | 0.000 | Y ^ | 0.0031 | 0.020 | 0.025 | 0.329 |
-| u3_8 | buf_2 | A ^ | 0.020 | 0.000 | X ^ | 0.0036 | 0.017 | 0.052 | 0.381 |
-| u3_9 | inv_1 | A ^ | 0.017 | 0.000 | Y v | 0.0039 | 0.017 | 0.024 | 0.405 |
-| u3_10 | buf_2 | A v | 0.017 | 0.000 | X v | 0.0039 | 0.018 | 0.056 | 0.460 |
-| u3_11 | inv_1 | A v | 0.018 | 0.000 | Y ^ | 0.0031 | 0.020 | 0.025 | 0.485 |
-| u3_12 | buf_2 | A ^ | 0.020 | 0.000 | X ^ | 0.0039 | 0.018 | 0.052 | 0.538 |
-| u3_13 | inv_1 | A ^ | 0.018 | 0.000 | Y v | 0.0037 | 0.017 | 0.023 | 0.561 |
-| u3_14 | buf_2 | A v | 0.017 | 0.000 | X v | 0.0041 | 0.018 | 0.056 | 0.617 |
-| u3_15 | inv_1 | A v | 0.018 | 0.000 | Y ^ | 0.0031 | 0.020 | 0.025 | 0.642 |
-| u3_16 | buf_2 | A ^ | 0.020 | 0.000 | X ^ | 0.0037 | 0.018 | 0.052 | 0.694 |
-| u3_17 | inv_1 | A ^ | 0.018 | 0.000 | Y v | 0.0037 | 0.017 | 0.023 | 0.718 |
-| u3_18 | buf_2 | A v | 0.017 | 0.000 | X v | 0.0046 | 0.019 | 0.057 | 0.775 |
-| u3_19 | inv_1 | A v | 0.019 | 0.000 | Y ^ | 0.0031 | 0.020 | 0.025 | 0.800 |
-| u3_20 | buf_2 | A ^ | 0.020 | 0.000 | X ^ | 0.0034 | 0.017 | 0.051 | 0.851 |
-| u3_21 | inv_1 | A ^ | 0.017 | 0.000 | Y v | 0.0031 | 0.015 | 0.022 | 0.873 |
-| u3_22 | buf_2 | A v | 0.015 | 0.000 | X v | 0.0033 | 0.017 | 0.054 | 0.927 |
-| u3_23 | inv_1 | A v | 0.017 | 0.000 | Y ^ | 0.0327 | 0.135 | 0.105 | 1.032 |
-| y3 | port | | 0.136 | 0.003 | | | | | 1.035 |
+| u5_0 | buf_2 | A ^ | 0.052 | 0.001 | X ^ | 0.0034 | 0.018 | 0.066 | 0.067 |
+| u5_1 | inv_1 | A ^ | 0.018 | 0.000 | Y v | 0.0033 | 0.015 | 0.022 | 0.089 |
+| u5_2 | buf_2 | A v | 0.016 | 0.000 | X v | 0.0038 | 0.018 | 0.055 | 0.144 |
+| u5_3 | inv_1 | A v | 0.018 | 0.000 | Y ^ | 0.0044 | 0.024 | 0.028 | 0.173 |
+| u5_4 | buf_2 | A ^ | 0.024 | 0.000 | X ^ | 0.0040 | 0.018 | 0.054 | 0.228 |
+| u5_5 | inv_1 | A ^ | 0.018 | 0.000 | Y v | 0.0036 | 0.016 | 0.023 | 0.251 |
+| u5_6 | buf_2 | A v | 0.016 | 0.000 | X v | 0.0037 | 0.018 | 0.055 | 0.307 |
+| u5_7 | inv_1 | A v | 0.018 | 0.000 | Y ^ | 0.0036 | 0.022 | 0.026 | 0.333 |
+| u5_8 | buf_2 | A ^ | 0.022 | 0.000 | X ^ | 0.0040 | 0.018 | 0.053 | 0.387 |
+| u5_9 | inv_1 | A ^ | 0.018 | 0.000 | Y v | 0.0041 | 0.018 | 0.024 | 0.411 |
+| u5_10 | buf_2 | A v | 0.018 | 0.000 | X v | 0.0034 | 0.017 | 0.055 | 0.467 |
+| u5_11 | inv_1 | A v | 0.017 | 0.000 | Y ^ | 0.0039 | 0.023 | 0.027 | 0.493 |
+| u5_12 | buf_2 | A ^ | 0.023 | 0.000 | X ^ | 0.0034 | 0.017 | 0.053 | 0.546 |
+| u5_13 | inv_1 | A ^ | 0.017 | 0.000 | Y v | 0.0036 | 0.016 | 0.023 | 0.569 |
+| u5_14 | buf_2 | A v | 0.016 | 0.000 | X v | 0.0036 | 0.017 | 0.055 | 0.624 |
+| u5_15 | inv_1 | A v | 0.017 | 0.000 | Y ^ | 0.0034 | 0.021 | 0.025 | 0.650 |
+| u5_16 | buf_2 | A ^ | 0.021 | 0.000 | X ^ | 0.0038 | 0.018 | 0.052 | 0.703 |
+| u5_17 | inv_1 | A ^ | 0.018 | 0.000 | Y v | 0.0032 | 0.015 | 0.022 | 0.725 |
+| u5_18 | buf_2 | A v | 0.015 | 0.000 | X v | 0.0037 | 0.017 | 0.054 | 0.779 |
+| u5_19 | inv_1 | A v | 0.017 | 0.000 | Y ^ | 0.0032 | 0.020 | 0.025 | 0.804 |
+| u5_20 | buf_2 | A ^ | 0.020 | 0.000 | X ^ | 0.0037 | 0.018 | 0.052 | 0.856 |
+| u5_21 | inv_1 | A ^ | 0.018 | 0.000 | Y v | 0.0036 | 0.016 | 0.023 | 0.880 |
+| u5_22 | buf_2 | A v | 0.016 | 0.000 | X v | 0.0037 | 0.018 | 0.055 | 0.935 |
+| u5_23 | inv_1 | A v | 0.018 | 0.000 | Y ^ | 0.0213 | 0.090 | 0.075 | 1.010 |
+| y5 | port | | 0.090 | 0.001 | | | | | 1.011 |
 
-### 4.2 ss_hot: a3 to y3, 1.652 ns
+### 4.2 ss_hot: a5 to y5, 1.613 ns
 
 Each stage of the worst path at ss_hot, from `make block-sta`: slew at the input pin, the
 wire's delay into the cell, load (pins and wire), slew at the output pin, the cell's delay
@@ -103,31 +103,31 @@ and the arrival:
 
 | stage | cell | in | in slew (ns) | wire (ns) | out | load (pF) | out slew (ns) | delay (ns) | arrival (ns) |
 |---|---|---|---:|---:|---|---:|---:|---:|---:|
-| u3_0 | buf_2 | A ^ | 0.051 | 0.000 | X ^ | 0.0041 | 0.029 | 0.094 | 0.095 |
-| u3_1 | inv_1 | A ^ | 0.029 | 0.000 | Y v | 0.0036 | 0.027 | 0.039 | 0.134 |
-| u3_2 | buf_2 | A v | 0.027 | 0.000 | X v | 0.0037 | 0.028 | 0.088 | 0.222 |
-| u3_3 | inv_1 | A v | 0.028 | 0.000 | Y ^ | 0.0035 | 0.033 | 0.042 | 0.264 |
-| u3_4 | buf_2 | A ^ | 0.033 | 0.000 | X ^ | 0.0037 | 0.028 | 0.085 | 0.349 |
-| u3_5 | inv_1 | A ^ | 0.028 | 0.000 | Y v | 0.0035 | 0.026 | 0.038 | 0.388 |
-| u3_6 | buf_2 | A v | 0.026 | 0.000 | X v | 0.0041 | 0.029 | 0.089 | 0.477 |
-| u3_7 | inv_1 | A v | 0.029 | 0.000 | Y ^ | 0.0031 | 0.030 | 0.040 | 0.517 |
-| u3_8 | buf_2 | A ^ | 0.030 | 0.000 | X ^ | 0.0036 | 0.027 | 0.084 | 0.601 |
-| u3_9 | inv_1 | A ^ | 0.027 | 0.000 | Y v | 0.0039 | 0.028 | 0.039 | 0.640 |
-| u3_10 | buf_2 | A v | 0.028 | 0.000 | X v | 0.0039 | 0.028 | 0.089 | 0.729 |
-| u3_11 | inv_1 | A v | 0.028 | 0.000 | Y ^ | 0.0031 | 0.030 | 0.040 | 0.770 |
-| u3_12 | buf_2 | A ^ | 0.030 | 0.000 | X ^ | 0.0039 | 0.028 | 0.085 | 0.854 |
-| u3_13 | inv_1 | A ^ | 0.028 | 0.000 | Y v | 0.0037 | 0.027 | 0.039 | 0.894 |
-| u3_14 | buf_2 | A v | 0.027 | 0.000 | X v | 0.0041 | 0.029 | 0.089 | 0.983 |
-| u3_15 | inv_1 | A v | 0.029 | 0.000 | Y ^ | 0.0031 | 0.030 | 0.040 | 1.023 |
-| u3_16 | buf_2 | A ^ | 0.030 | 0.000 | X ^ | 0.0037 | 0.028 | 0.084 | 1.107 |
-| u3_17 | inv_1 | A ^ | 0.028 | 0.000 | Y v | 0.0037 | 0.027 | 0.039 | 1.146 |
-| u3_18 | buf_2 | A v | 0.027 | 0.000 | X v | 0.0046 | 0.030 | 0.090 | 1.237 |
-| u3_19 | inv_1 | A v | 0.030 | 0.000 | Y ^ | 0.0031 | 0.030 | 0.040 | 1.277 |
-| u3_20 | buf_2 | A ^ | 0.030 | 0.000 | X ^ | 0.0034 | 0.027 | 0.083 | 1.360 |
-| u3_21 | inv_1 | A ^ | 0.027 | 0.000 | Y v | 0.0031 | 0.024 | 0.036 | 1.396 |
-| u3_22 | buf_2 | A v | 0.024 | 0.000 | X v | 0.0033 | 0.027 | 0.086 | 1.482 |
-| u3_23 | inv_1 | A v | 0.027 | 0.000 | Y ^ | 0.0327 | 0.210 | 0.166 | 1.649 |
-| y3 | port | | 0.210 | 0.003 | | | | | 1.652 |
+| u5_0 | buf_2 | A ^ | 0.052 | 0.001 | X ^ | 0.0034 | 0.027 | 0.093 | 0.094 |
+| u5_1 | inv_1 | A ^ | 0.027 | 0.000 | Y v | 0.0033 | 0.025 | 0.037 | 0.131 |
+| u5_2 | buf_2 | A v | 0.025 | 0.000 | X v | 0.0038 | 0.028 | 0.087 | 0.219 |
+| u5_3 | inv_1 | A v | 0.028 | 0.000 | Y ^ | 0.0044 | 0.037 | 0.045 | 0.265 |
+| u5_4 | buf_2 | A ^ | 0.037 | 0.000 | X ^ | 0.0040 | 0.028 | 0.088 | 0.353 |
+| u5_5 | inv_1 | A ^ | 0.028 | 0.000 | Y v | 0.0036 | 0.027 | 0.039 | 0.392 |
+| u5_6 | buf_2 | A v | 0.027 | 0.000 | X v | 0.0037 | 0.028 | 0.088 | 0.480 |
+| u5_7 | inv_1 | A v | 0.028 | 0.000 | Y ^ | 0.0036 | 0.033 | 0.042 | 0.522 |
+| u5_8 | buf_2 | A ^ | 0.033 | 0.000 | X ^ | 0.0040 | 0.029 | 0.086 | 0.609 |
+| u5_9 | inv_1 | A ^ | 0.029 | 0.000 | Y v | 0.0041 | 0.029 | 0.041 | 0.650 |
+| u5_10 | buf_2 | A v | 0.029 | 0.000 | X v | 0.0034 | 0.027 | 0.087 | 0.738 |
+| u5_11 | inv_1 | A v | 0.027 | 0.000 | Y ^ | 0.0039 | 0.035 | 0.043 | 0.781 |
+| u5_12 | buf_2 | A ^ | 0.035 | 0.000 | X ^ | 0.0034 | 0.027 | 0.085 | 0.866 |
+| u5_13 | inv_1 | A ^ | 0.027 | 0.000 | Y v | 0.0036 | 0.027 | 0.038 | 0.904 |
+| u5_14 | buf_2 | A v | 0.027 | 0.000 | X v | 0.0036 | 0.028 | 0.087 | 0.992 |
+| u5_15 | inv_1 | A v | 0.028 | 0.000 | Y ^ | 0.0034 | 0.032 | 0.041 | 1.033 |
+| u5_16 | buf_2 | A ^ | 0.032 | 0.000 | X ^ | 0.0038 | 0.028 | 0.085 | 1.118 |
+| u5_17 | inv_1 | A ^ | 0.028 | 0.000 | Y v | 0.0032 | 0.025 | 0.037 | 1.155 |
+| u5_18 | buf_2 | A v | 0.025 | 0.000 | X v | 0.0037 | 0.028 | 0.087 | 1.242 |
+| u5_19 | inv_1 | A v | 0.028 | 0.000 | Y ^ | 0.0032 | 0.031 | 0.040 | 1.282 |
+| u5_20 | buf_2 | A ^ | 0.031 | 0.000 | X ^ | 0.0037 | 0.028 | 0.084 | 1.367 |
+| u5_21 | inv_1 | A ^ | 0.028 | 0.000 | Y v | 0.0036 | 0.027 | 0.038 | 1.405 |
+| u5_22 | buf_2 | A v | 0.027 | 0.000 | X v | 0.0037 | 0.028 | 0.088 | 1.493 |
+| u5_23 | inv_1 | A v | 0.028 | 0.000 | Y ^ | 0.0213 | 0.141 | 0.118 | 1.612 |
+| y5 | port | | 0.141 | 0.001 | | | | | 1.613 |
 
 ## 5. Second calculation against the Liberty tables
 
@@ -140,30 +140,30 @@ the total when wire resistance shields part of the net, so it may sit slightly b
 
 | check | corner | stage | table | in slew (ns) | load (pF) | grid slews | grid loads | grid values | second (ns) | sta (ns) | sta - second |
 |---|---|---|---|---:|---:|---|---|---|---:|---:|---:|
-| tt-a delay | tt | u3_23 inv_1 Av to Y^ (last stage, driving the output port) | cell_rise | 0.01702 | 0.03273 | 0.01, 0.05 | 0.025, 0.06 | 0.082596, 0.17902, 0.099592, 0.19622 | 0.10688 | 0.10482 | -1.9 % |
-| tt-a slew | tt | u3_23 inv_1 Av to Y^ (last stage, driving the output port) | rise_transition | 0.01702 | 0.03273 | 0.01, 0.05 | 0.025, 0.06 | 0.10702, 0.24689, 0.10704, 0.24691 | 0.13792 | 0.13547 | -1.8 % |
-| tt-b delay | tt | u3_0 buf_2 A^ to X^ (first stage, from the input port) | cell_rise | 0.05099 | 0.00407 | 0.05, 0.1 | 0.004, 0.01 | 0.065752, 0.075288, 0.086796, 0.096373 | 0.06628 | 0.06621 | -0.1 % |
-| tt-b slew | tt | u3_0 buf_2 A^ to X^ (first stage, from the input port) | rise_transition | 0.05099 | 0.00407 | 0.05, 0.1 | 0.004, 0.01 | 0.018746, 0.029691, 0.020237, 0.030395 | 0.01890 | 0.01853 | -2.0 % |
-| ss_hot-a delay | ss_hot | u3_23 inv_1 Av to Y^ (last stage, driving the output port) | cell_rise | 0.02707 | 0.03273 | 0.01, 0.05 | 0.025, 0.06 | 0.12727, 0.27831, 0.14512, 0.2964 | 0.16827 | 0.16626 | -1.2 % |
-| ss_hot-a slew | ss_hot | u3_23 inv_1 Av to Y^ (last stage, driving the output port) | rise_transition | 0.02707 | 0.03273 | 0.01, 0.05 | 0.025, 0.06 | 0.16578, 0.38196, 0.1658, 0.38198 | 0.21353 | 0.21031 | -1.5 % |
-| ss_hot-b delay | ss_hot | u3_0 buf_2 A^ to X^ (first stage, from the input port) | cell_rise | 0.05099 | 0.00407 | 0.05, 0.1 | 0.004, 0.01 | 0.093764, 0.10873, 0.11685, 0.13171 | 0.09440 | 0.09432 | -0.1 % |
-| ss_hot-b slew | ss_hot | u3_0 buf_2 A^ to X^ (first stage, from the input port) | rise_transition | 0.05099 | 0.00407 | 0.05, 0.1 | 0.004, 0.01 | 0.029143, 0.046135, 0.029403, 0.046221 | 0.02935 | 0.02876 | -2.0 % |
+| tt-a delay | tt | u5_23 inv_1 Av to Y^ (last stage, driving the output port) | cell_rise | 0.01754 | 0.02128 | 0.01, 0.05 | 0.01, 0.025 | 0.041098, 0.082596, 0.057897, 0.099592 | 0.07550 | 0.07466 | -1.1 % |
+| tt-a slew | tt | u5_23 inv_1 Av to Y^ (last stage, driving the output port) | rise_transition | 0.01754 | 0.02128 | 0.01, 0.05 | 0.01, 0.025 | 0.047084, 0.10702, 0.047777, 0.10704 | 0.09219 | 0.09027 | -2.1 % |
+| tt-b delay | tt | u5_0 buf_2 A^ to X^ (first stage, from the input port) | cell_rise | 0.05222 | 0.00344 | 0.05, 0.1 | 0.001, 0.004 | 0.059983, 0.065752, 0.080846, 0.086796 | 0.06561 | 0.06558 | -0.0 % |
+| tt-b slew | tt | u5_0 buf_2 A^ to X^ (first stage, from the input port) | rise_transition | 0.05222 | 0.00344 | 0.05, 0.1 | 0.001, 0.004 | 0.013589, 0.018746, 0.015525, 0.020237 | 0.01785 | 0.01751 | -1.9 % |
+| ss_hot-a delay | ss_hot | u5_23 inv_1 Av to Y^ (last stage, driving the output port) | cell_rise | 0.02791 | 0.02128 | 0.01, 0.05 | 0.01, 0.025 | 0.062366, 0.12727, 0.079873, 0.14512 | 0.11913 | 0.11824 | -0.7 % |
+| ss_hot-a slew | ss_hot | u5_23 inv_1 Av to Y^ (last stage, driving the output port) | rise_transition | 0.02791 | 0.02128 | 0.01, 0.05 | 0.01, 0.025 | 0.073139, 0.16578, 0.073187, 0.1658 | 0.14282 | 0.14051 | -1.6 % |
+| ss_hot-b delay | ss_hot | u5_0 buf_2 A^ to X^ (first stage, from the input port) | cell_rise | 0.05222 | 0.00344 | 0.05, 0.1 | 0.001, 0.004 | 0.084735, 0.093764, 0.1079, 0.11685 | 0.09310 | 0.09308 | -0.0 % |
+| ss_hot-b slew | ss_hot | u5_0 buf_2 A^ to X^ (first stage, from the input port) | rise_transition | 0.05222 | 0.00344 | 0.05, 0.1 | 0.001, 0.004 | 0.021051, 0.029143, 0.021358, 0.029403 | 0.02764 | 0.02710 | -2.0 % |
 
 Grid values in the order (slew 1, load 1), (slew 1, load 2), (slew 2, load 1), (slew 2, load
 2).
 
 ## 6. Run
 
-This page was written on 2026-12-20 02:38 UTC from commit e8c3e4682bbe, with OpenSTA 3.1.0.
+This page was written on 2026-12-20 08:28 UTC from commit 16bf579c9936, with OpenSTA 3.1.0.
 `make block-sta` runs block/rcx.tcl (OpenRCX), block/sta.tcl (OpenSTA) and
 `python3 block/sta_report.py build/block-sta doc/block-sta.md` from the repository root, on
 these inputs (sha256, first 12 digits):
 
 | input | file | sha256 (12) |
 |---|---|---|
-| routed database (OpenRCX) | build/block/isotap_block.odb | 22239ac61f81 |
+| routed database (OpenRCX) | build/block/isotap_block.odb | 706d4a65fb3c |
 | extraction rules | $PDK_ROOT/ihp-sg13g2/libs.tech/librelane/openrcx/IHP_rcx_patterns.rules | ffda02d57a6e |
-| routed netlist | build/block/isotap_block.v | 0cfde6e7675d |
-| parasitics (SPEF) | build/block-sta/isotap_block.spef | b20cd509d5dc |
-| Liberty tt | lib/isotap_tt_1p20V_25C.lib | b5e16561479e |
-| Liberty ss_hot | lib/isotap_ss_1p08V_125C.lib | 26daf60bafdc |
+| routed netlist | build/block/isotap_block.v | f469ba3e12d8 |
+| parasitics (SPEF) | build/block-sta/isotap_block.spef | 7c57c6bde994 |
+| Liberty tt | lib/isotap_tt_1p20V_25C.lib | fe2c15127f0e |
+| Liberty ss_hot | lib/isotap_ss_1p08V_125C.lib | 1aad26d65deb |
