@@ -44,9 +44,9 @@ empty HOME and the PATH `/usr/local/bin:/usr/bin:/bin`, on 2 cores (runs of 2026
 
 | command | writes | time |
 |---|---|---|
-| `make` | `build/gds/CELL.gds`, `build/lef/CELL.lef` (Magic, one run folder `build/run/CELL` a cell); `build/extracted/CELL.spice` (signoff extract); `build/char/` and `build/lib/*.lib` (ngspice, both corners); `build/study/leakage.csv` and `leakage-table.md`; `build/block/isotap_block.odb`, `.def`, `.v`, `.gds`, `drt.rpt`, `flow.log`; `build/venv`; `build/signoff/isotap/` and `build/signoff-isotap.out` (signoff's report) | 5 min 12 s (commit 308957e) |
-| `make test` after `make` | the same where out of date, then `build/block-db/` (routed-database dump), pytest's folders under the system's temporary folder, and signoff's report again, with `signoff/pending` printed before the verdict | 4 min 2 s (commit 308957e; 625 tests) |
-| `.ci/run` on a fresh clone | all of the above | 7 min 12 s (commit 308957e; 625 tests) |
+| `make` | `build/gds/CELL.gds`, `build/lef/CELL.lef` (Magic, one run folder `build/run/CELL` a cell); `build/extracted/CELL.spice` (signoff extract); `build/char/` and `build/lib/*.lib` (ngspice, both corners); `build/study/leakage.csv`, `decap.csv` and `leakage-table.md`; `build/block/isotap_block.odb`, `.def`, `.v`, `.gds`, `drt.rpt`, `flow.log`; `build/venv`; `build/signoff/isotap/` and `build/signoff-isotap.out` (signoff's report) | 7 min 1 s (commit 2d277cd) |
+| `make test` after `make` | the same where out of date, then `build/block-db/` (routed-database dump), pytest's folders under the system's temporary folder, and signoff's report again, with `signoff/pending` printed before the verdict | 6 min 14 s (commit 2d277cd; 708 tests) |
+| `.ci/run` on a fresh clone | all of the above | 10 min 12 s (commit 2d277cd; 708 tests) |
 
 The other targets refresh the committed, generated files; `make help` lists every target.
 
