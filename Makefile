@@ -133,7 +133,8 @@ midpoints: extract
 # --- Leakage study ---------------------------------------------------------
 study: build/study/leakage.csv build/study/decap.csv
 
-build/study/leakage.csv build/study/decap.csv &: study/leakage.tcl char/corners.tcl char/states.tcl signoff/isotap.limits.toml \
+build/study/leakage.csv build/study/decap.csv &: study/leakage.tcl char/corners.tcl char/states.tcl char/netlist.tcl \
+		signoff/isotap.limits.toml \
 		cells/library.tcl $(EXTRACTED) \
 		$(foreach c,$(CELLS),cells/$(c)/$(c).v)
 	tclsh study/leakage.tcl build/study $(CELLS)

@@ -2,6 +2,8 @@
 # decap.tcl   Decap capacitance and leakage against the kit's decap
 # ==========================================================================
 
+source [file join [file dirname [file normalize [info script]]] .. char netlist.tcl]
+
 proc fail {msg} {
     puts stderr "benches/decap.tcl: $msg"
     exit 1
@@ -33,39 +35,16 @@ set netlist [file normalize $env(SIGNOFF_NETLIST)]
 set cdl [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell cdl sg13g2_stdcell.cdl]
 set spiceinit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
 
-# Text of a file, continuation lines joined
-proc lines_of {path what} {
-    if {[catch {open $path r} f]} { fail "$::where: $what $path: can't read" }
-    set text [read $f]
-    close $f
-    regsub -all {\n\+} $text " " text
-    return [split $text \n]
-}
-
-# Ports of .subckt NAME, and its lines from .subckt to .ends
-proc subckt {lines name what} {
-    set body {}
-    set ports {}
-    set inside 0
-    foreach line $lines {
-        set tok [regexp -all -inline {\S+} $line]
-        set key [string tolower [lindex $tok 0]]
-        if {$key eq ".subckt" && [lindex $tok 1] eq $name} {
-            if {$ports ne {}} { fail "$::where: $what: more than one .subckt $name" }
-            set ports [lrange $tok 2 end]
-            if {$ports eq {}} { fail "$::where: $what: .subckt $name has no port" }
-            set inside 1
-        }
-        if {$inside} { lappend body $line }
-        if {$inside && $key eq ".ends"} { set inside 0 }
+# Lines of a netlist, ports and lines of one subcircuit
+proc read_subckt {path name what} {
+    if {[catch {netlist::subckt [netlist::lines $path] $name $path} found]} {
+        fail "$::where: $what: $found"
     }
-    if {$ports eq {}} { fail "$::where: $what: no .subckt $name" }
-    if {$inside} { fail "$::where: $what: .subckt $name has no .ends" }
-    return [list $ports $body]
+    return $found
 }
 
 # Cell under test: rails only
-lassign [subckt [lines_of $netlist netlist] $cell "netlist $netlist"] ports
+lassign [read_subckt $netlist $cell netlist] ports
 foreach p $ports {
     if {$p ni {VDD VSS BIAS}} { fail "$where: port $p of $cell is no rail" }
 }
@@ -74,7 +53,7 @@ foreach rail {VDD VSS BIAS} {
 }
 
 # Kit decap: its M lines name the kit's subcircuit models, so make them X lines.
-lassign [subckt [lines_of $cdl "kit CDL"] $kitcell "kit CDL $cdl"] kitports kitbody
+lassign [read_subckt $cdl $kitcell "kit CDL"] kitports kitbody
 foreach p $kitports {
     if {$p ni {VDD VSS}} { fail "$where: port $p of the kit's $kitcell is no rail" }
 }
@@ -131,7 +110,9 @@ set env(PDK) ihp-sg13g2
 set log [file join $rundir decap.log]
 cd $rundir
 set rc [catch {exec ngspice -b decap.cir </dev/null >$log 2>@1} err]
-set text [join [lines_of $log "ngspice log"] \n]
+if {[catch {open $log r} f]} { fail "$where: ngspice log $log: can't read" }
+set text [read $f]
+close $f
 # Errors and warnings first, then the exit code
 foreach line [split $text \n] {
     set bad {error|aborted|singular|no such vector|not found|can't|cannot|warning}

@@ -3,7 +3,6 @@
 # ==========================================================================
 
 import argparse
-import csv
 import math
 import os
 import re
@@ -13,7 +12,8 @@ from pathlib import Path
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from layout_files import (CannotCheck, KitError, box_text, kit_root, load_gds,  # noqa: E402
                           read_layers)
-from library_files import ReadError, number, read_corners, read_library, read_text  # noqa: E402
+from library_files import (ReadError, number, read_corners, read_library,  # noqa: E402
+                           read_table)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -47,13 +47,8 @@ thin-oxide type, a cell with no gate. Exit 2: an input not read."""
 # --- Study ------------------------------------------------------------------
 def read_study(path, decaps, corner_names):
     """{(cell, corner): (cap_ff, line)} of the study's decap table."""
-    rows = list(csv.reader(read_text(path, "study").splitlines()))
-    if not rows or rows[0] != CSV_HEADER:
-        raise ReadError(path, 1, f"header is not {','.join(CSV_HEADER)}")
     study = {}
-    for line, row in enumerate(rows[1:], 2):
-        if len(row) != len(CSV_HEADER):
-            raise ReadError(path, line, f"{len(row)} fields, expected {len(CSV_HEADER)}")
+    for line, row in read_table(path, CSV_HEADER, "study"):
         cell, corner, node = (field.strip() for field in row[:3])
         if cell not in decaps:
             raise ReadError(path, line, f"cell \"{cell}\" is no decap of library_decaps")

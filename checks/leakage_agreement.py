@@ -3,14 +3,14 @@
 # ==========================================================================
 
 import argparse
-import csv
 import math
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from library_files import (Liberty, ReadError, WhenError, all_states, corner_of,  # noqa: E402
-                           number, parse_state, read_corners, read_text, verilog_inputs)
+                           number, parse_state, read_corners, read_table, read_text,
+                           verilog_inputs)
 
 # Hold every entry within 20% of the independent run, the library specification's bar for
 # leakage agreement. signoff leaves it to the project (`signoff help models`: "Yours to test:
@@ -42,14 +42,9 @@ not read."""
 
 def read_study(path, corner_names):
     """{(cell, corner): {state: (pW, line)}}; every row must read."""
-    # Header, one row per state
-    rows = list(csv.reader(read_text(path, "study").splitlines()))
-    if not rows or rows[0] != CSV_HEADER:
-        raise ReadError(path, 1, f"header is not {','.join(CSV_HEADER)}")
+    # One row per state
     study = {}
-    for line, row in enumerate(rows[1:], 2):
-        if len(row) != len(CSV_HEADER):
-            raise ReadError(path, line, f"{len(row)} fields, expected {len(CSV_HEADER)}")
+    for line, row in read_table(path, CSV_HEADER, "study"):
         cell, corner, state = (field.strip() for field in row[:3])
         if not cell or corner not in corner_names:
             raise ReadError(path, line, f"cell \"{cell}\" at corner \"{corner}\" not read")

@@ -2,6 +2,7 @@
 # library_files.py   Readers of cell list, Liberty, corner, Verilog files
 # ==========================================================================
 
+import csv
 import math
 import os
 import re
@@ -42,6 +43,17 @@ def read_text(path, what):
             return file.read()
     except (OSError, UnicodeDecodeError) as err:
         raise ReadError(path, 0, f"{what}: can't read ({err.__class__.__name__})") from None
+
+
+def read_table(path, header, what):
+    """(line number, fields) of each row of a csv file whose first row is HEADER."""
+    rows = list(csv.reader(read_text(path, what).splitlines()))
+    if not rows or rows[0] != header:
+        raise ReadError(path, 1, f"header is not {','.join(header)}")
+    for line, row in enumerate(rows[1:], 2):
+        if len(row) != len(header):
+            raise ReadError(path, line, f"{len(row)} fields, expected {len(header)}")
+    return list(enumerate(rows[1:], 2))
 
 
 def text(value):

@@ -6,6 +6,7 @@ set here [file dirname [file normalize [info script]]]
 set repo [file dirname $here]
 source [file join $repo char corners.tcl]
 source [file join $repo char states.tcl]
+source [file join $repo char netlist.tcl]
 
 proc fail {msg} {
     puts stderr "study/leakage.tcl: $msg"
@@ -21,22 +22,19 @@ proc slurp {path what} {
 }
 
 # --- Readers ---------------------------------------------------------------
-# Ports of .subckt CELL
+# Ports of .subckt CELL, the netlist's only subcircuit
 proc subckt_ports {path cell} {
-    set text [slurp $path "netlist"]
-    regsub -all {\n\+} $text " " text
-    set found {}
-    foreach line [split $text \n] {
-        set tok [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $tok 0]] eq ".subckt"} {
-            if {[lindex $tok 1] ne $cell} { fail "$path: subckt [lindex $tok 1], expected $cell" }
-            if {$found ne {}} { fail "$path: more than one .subckt $cell" }
-            set found [lrange $tok 2 end]
-            if {$found eq {}} { fail "$path: .subckt $cell has no port" }
+    if {[catch {
+        set lines [netlist::lines $path]
+        set names [netlist::names $lines]
+        foreach name $names {
+            if {$name ne $cell} { error "$path: subckt $name, expected $cell" }
         }
+        lassign [netlist::subckt $lines $cell $path] ports
+    } err]} {
+        fail $err
     }
-    if {$found eq {}} { fail "$path: no .subckt $cell" }
-    return $found
+    return $ports
 }
 
 # Path from the repository root

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+import cell_library
+
 ROOT = Path(__file__).resolve().parents[1]
 SLEWS = [0.01, 0.025, 0.05, 0.12, 0.3, 0.8, 2.0]
 
@@ -250,14 +252,13 @@ def fake_dat(t, corner, cell, sense, vdd, temp):
 
 def leakage_only_cells():
     """The physical and tie cells of char/cells.tcl."""
-    r = subprocess.run(["tclsh"], input="""
+    names = cell_library.tcl(ROOT, """
         source char/cells.tcl
         foreach name $char_cells {
             if {[dict get $char_cell($name) kind] in {physical tie}} { puts $name }
         }
-    """, cwd=ROOT, capture_output=True, text=True, timeout=60)
-    names = r.stdout.split()
-    assert r.returncode == 0 and r.stderr == "" and names, r.stderr
+    """)
+    assert names
     return names
 
 

@@ -175,54 +175,29 @@ def fails(tmp_path, args, netlist, says, **kw):
     assert len(lines) == 1 and says in lines[0], err
 
 
-def test_missing_netlist(tmp_path):
-    fails(tmp_path, ["decap4", "VDD", "sg13g2_decap_4"], tmp_path / "none.spice",
-          "netlist")
+DECAP4 = ["decap4", "VDD", "sg13g2_decap_4"]
 
 
-def test_netlist_without_the_cell(tmp_path):
-    fails(tmp_path, ["decap8", "VDD", "sg13g2_decap_8"], CASES / "bias_node.spice",
-          "no .subckt decap8")
-
-
-def test_missing_kit_cdl(tmp_path):
-    fails(tmp_path, ["decap4", "VDD", "sg13g2_decap_4"], CASES / "decap_vdd.spice",
-          "kit CDL", env={"PDK_ROOT": str(tmp_path / "nokit")})
-
-
-def test_kit_cell_not_in_cdl(tmp_path):
-    fails(tmp_path, ["decap4", "VDD", "sg13g2_decap_3"], CASES / "decap_vdd.spice",
-          "no .subckt sg13g2_decap_3")
-
-
-def test_garbled_netlist(tmp_path):
-    fails(tmp_path, ["decap4", "VDD", "sg13g2_decap_4"], CASES / "garbled.spice",
-          "ngspice: Error: too few nodes")
-
-
-def test_signal_port(tmp_path):
-    fails(tmp_path, ["decap4", "VDD", "sg13g2_decap_4"], CASES / "signal_port.spice",
-          "port A of decap4 is no rail")
-
-
-def test_no_leakage_leaves_the_ratio_undecided(tmp_path):
-    fails(tmp_path, ["decap4", "VDD", "sg13g2_decap_4"], CASES / "no_leakage.spice",
-          "decap4 leaks 0")
-
-
-def test_no_header(tmp_path):
-    fails(tmp_path, ["decap4", "VDD", "sg13g2_decap_4"], CASES / "decap_vdd.spice",
-          "SIGNOFF_HEADER is not set", unset=["SIGNOFF_HEADER"])
-
-
-def test_wrong_node(tmp_path):
-    fails(tmp_path, ["decap4", "VSS", "sg13g2_decap_4"], CASES / "decap_vdd.spice",
-          "node VSS")
-
-
-def test_no_ngspice(tmp_path):
-    fails(tmp_path, ["decap4", "VDD", "sg13g2_decap_4"], CASES / "decap_vdd.spice",
-          "ngspice", env={"PATH": str(tmp_path)})
+@pytest.mark.parametrize("args,case,says,kw", [
+    (DECAP4, None, "netlist", {}),
+    (["decap8", "VDD", "sg13g2_decap_8"], "bias_node.spice", "no .subckt decap8", {}),
+    (DECAP4, "decap_vdd.spice", "kit CDL", {"env": {"PDK_ROOT": "nokit"}}),
+    (["decap4", "VDD", "sg13g2_decap_3"], "decap_vdd.spice", "no .subckt sg13g2_decap_3", {}),
+    (DECAP4, "garbled.spice", "ngspice: Error: too few nodes", {}),
+    (DECAP4, "signal_port.spice", "port A of decap4 is no rail", {}),
+    (DECAP4, "no_leakage.spice", "decap4 leaks 0", {}),
+    (DECAP4, "decap_vdd.spice", "SIGNOFF_HEADER is not set", {"unset": ["SIGNOFF_HEADER"]}),
+    (["decap4", "VSS", "sg13g2_decap_4"], "decap_vdd.spice", "node VSS", {}),
+    (DECAP4, "decap_vdd.spice", "ngspice", {"env": {"PATH": "empty"}}),
+], ids=["missing-netlist", "netlist-without-the-cell", "missing-kit-cdl", "kit-cell-not-in-cdl",
+        "garbled-netlist", "signal-port", "no-leakage", "no-header", "wrong-node", "no-ngspice"])
+def test_fault_stops_with_one_line(tmp_path, args, case, says, kw):
+    # Point env at folders under tmp_path that don't exist: a made-up kit, a PATH with no tool.
+    kw = dict(kw)
+    if "env" in kw:
+        kw["env"] = {key: str(tmp_path / value) for key, value in kw["env"].items()}
+    netlist = tmp_path / "none.spice" if case is None else CASES / case
+    fails(tmp_path, args, netlist, says, **kw)
 
 
 @pytest.mark.parametrize("value,says", [("nan", "printed im_k = nan"),

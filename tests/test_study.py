@@ -364,3 +364,16 @@ def test_port_without_pin_fails(tmp_path):
     r = study(tmp_path / "out", "inv_1", netlists=tmp_path)
     assert r.returncode != 0
     assert "port Z" in r.stderr
+
+
+@pytest.mark.parametrize("extra,says", [
+    (".subckt other A\n.ends other\n", "subckt other, expected inv_1"),
+    (".subckt inv_1 A Y VDD VSS BIAS\n.ends inv_1\n", "more than one .subckt inv_1"),
+])
+def test_netlist_of_more_than_the_cell_fails(tmp_path, extra, says):
+    net = tmp_path / "inv_1.spice"
+    with open(os.path.join(DATA, "inv_1.spice")) as f:
+        net.write_text(f.read() + extra)
+    r = study(tmp_path / "out", "inv_1", netlists=tmp_path)
+    assert r.returncode != 0
+    assert says in r.stderr

@@ -105,7 +105,8 @@ A new cell is named in the files below and nowhere else; `tests/test_cell_list.p
 while any of them disagrees with `cells/library.tcl`.
 
 1. Add its name to `library_cells` in `cells/library.tcl`. The Makefile, the block flow,
-   `bias_array`'s layout and the tests read the list from there.
+   `bias_array`'s layout and the tests read the list from there. A decap also goes into
+   `library_decaps` with the node it holds against VSS.
 2. Write `cells/NAME/NAME.tcl` (Magic, on the frame of `cells/common.tcl`),
    `cells/NAME/NAME.spice` (the CDL schematic, not derived from the layout) and
    `cells/NAME/NAME.v` (Verilog, with specify for a cell with arcs).
@@ -159,7 +160,7 @@ The table below says where each part of the library lives.
 | `cells/tie_pair.tcl` | the cross-coupled pair that tiehi and tielo draw |
 | `cells/decap_pair.tcl` | the tie pair and capacitors that decap4 and decap8 draw |
 | `cells/bias_array/` | every row cell's GDS placed once in one abutted row |
-| `char/` | the characteriser (ngspice), the Liberty writer, the grid probe and `states.tcl`, the one Tcl reader of a cell's inputs and states |
+| `char/` | the characteriser (ngspice), the Liberty writer, the grid probe, `states.tcl`, the one Tcl reader of a cell's inputs and states, and `netlist.tcl`, the study's and the decap bench's reader of subcircuits |
 | `lib/`, `lef/` | the generated Liberty and LEF views, committed with their generators |
 | `study/leakage.tcl` | the leakage study, with each decap's capacitance; writes `doc/leakage-table.md`, `.csv` and `-decap.csv` |
 | `benches/` | signoff's `[[bench]]` decks for the cells with no logic; `decap.tcl` runs each decap and the kit's decap from its CDL in one deck |
