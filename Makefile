@@ -29,7 +29,7 @@ help:
 	@echo "make liberty         characterise every cell at both corners into build/lib (CHAR_JOBS workers)"
 	@echo "make lib             refresh the committed Liberty files in lib/"
 	@echo "make study           the leakage study into build/study"
-	@echo "make leakage-table   refresh doc/leakage-table.md, .csv and -decap.csv from the study"
+	@echo "make leakage-table   refresh doc/leakage-table.md, .csv, -decap.csv and -kit.csv from the study"
 	@echo "make block           place and route the proof block into build/block"
 	@echo "make block-sta       the proof block's paths at both corners into doc/block-sta.md"
 	@echo "make midpoints       probe the Liberty tables between grid points (not in make test)"
@@ -58,7 +58,7 @@ ifneq ($(TEMPLATE_FAULT),)
 $(error $(TEMPLATE_FAULT))
 endif
 # Row cells
-CELLS := $(shell tclsh <<<'source cells/library.tcl; puts $$library_cells' 2>/dev/null)
+CELLS := $(shell tclsh <<<'source cells/library.tcl; puts [join $$library_cells]' 2>/dev/null)
 ifeq ($(CELLS),)
 $(error cells/library.tcl: no list of row cells (library_cells) could be read)
 endif
@@ -116,8 +116,9 @@ build/char/%.dat: char/char.tcl char/cells.tcl char/corners.tcl char/states.tcl 
 
 chardat: $(CHARDAT)
 
-# Both corners' Liberty
-liberty: views
+# Both corners' Liberty. Extract before the sub-make: under `make -j`, a sub-make that
+# extracted too would delete the netlists that another job was reading.
+liberty: extract
 	$(MAKE) --no-print-directory -j$(CHAR_JOBS) chardat
 	@$(foreach c,$(CORNERS),tclsh char/liberty.tcl $(c) build/lib build/char/$(c) &&) true
 
@@ -131,11 +132,12 @@ midpoints: extract
 	cp build/midpoints/report/char-midpoints.md doc/char-midpoints.md
 
 # --- Leakage study ---------------------------------------------------------
-study: build/study/leakage.csv build/study/decap.csv
+study: build/study/leakage.csv build/study/decap.csv build/study/kit.csv
 
-build/study/leakage.csv build/study/decap.csv &: study/leakage.tcl char/corners.tcl char/states.tcl char/netlist.tcl \
-		signoff/isotap.limits.toml \
-		cells/library.tcl $(EXTRACTED) \
+# The kit comparison reads the committed Liberty and LEF views.
+build/study/leakage.csv build/study/decap.csv build/study/kit.csv &: study/leakage.tcl char/corners.tcl \
+		char/states.tcl char/netlist.tcl char/libread.tcl signoff/isotap.limits.toml \
+		cells/library.tcl $(EXTRACTED) $(LIBS) $(CELLS:%=lef/%.lef) \
 		$(foreach c,$(CELLS),cells/$(c)/$(c).v)
 	tclsh study/leakage.tcl build/study $(CELLS)
 
@@ -144,6 +146,7 @@ leakage-table: study
 	cp build/study/leakage.csv doc/leakage-table.csv
 	cp build/study/leakage-table.md doc/leakage-table.md
 	cp build/study/decap.csv doc/leakage-table-decap.csv
+	cp build/study/kit.csv doc/leakage-table-kit.csv
 
 # --- Python for the checks and tests ---------------------------------------
 # Make the environment under build/: Debian's python refuses pip (PEP 668). It sees the

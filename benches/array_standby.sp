@@ -12,8 +12,13 @@ vbias BIAS 0 {vdd / 2}
 * Signal inputs low
 vinv inv_1_A 0 0
 vbuf buf_2_A 0 0
+vnanda nand2_1_A 0 0
+vnandb nand2_1_B 0 0
+vnora nor2_1_A 0 0
+vnorb nor2_1_B 0 0
 * Array under test
-xdut VDD VSS BIAS inv_1_A inv_1_Y tiehi_HI tielo_LO buf_2_A buf_2_X bias_array
+xdut VDD VSS BIAS inv_1_A inv_1_Y tiehi_HI tielo_LO buf_2_A buf_2_X nand2_1_A nand2_1_B nand2_1_Y
++ nor2_1_A nor2_1_B nor2_1_Y spare_1_LO bias_array
 * biasdecap's gate leaks into BIAS by design. Run one lone biasdecap on sources of its own
 * at the same levels, and subtract its BIAS current from the array's: the remainder is
 * every other cell's, which the fill's bound holds. Its own rails keep its supply current
@@ -28,6 +33,7 @@ xlone LONE_VDD LONE_VSS LONE_BIAS biasdecap
 op
 * Power over every source of the array, signed
 let p = -(v(VDD) * i(vdd) + v(BIAS) * i(vbias) + v(inv_1_A) * i(vinv) + v(buf_2_A) * i(vbuf))
+let p = p - (v(nand2_1_A) * i(vnanda) + v(nand2_1_B) * i(vnandb) + v(nor2_1_A) * i(vnora) + v(nor2_1_B) * i(vnorb))
 * Currents taken from BIAS in pA, signed: a cell that feeds the line gives a negative figure
 let a_raw = -i(vbias) * 1e12
 let a_lone = -i(vlone_bias) * 1e12

@@ -57,9 +57,7 @@ lassign [read_subckt $cdl $kitcell "kit CDL"] kitports kitbody
 foreach p $kitports {
     if {$p ni {VDD VSS}} { fail "$where: port $p of the kit's $kitcell is no rail" }
 }
-set kitcells [lmap line $kitbody {
-    if {[regexp -nocase {^\s*m} $line]} { string cat X [string trimleft $line] } else { set line }
-}]
+set kitcells [netlist::m_to_x $kitbody]
 
 # --- Deck ------------------------------------------------------------------
 if {![file readable $spiceinit]} { fail "$where: the kit's .spiceinit $spiceinit: can't read" }

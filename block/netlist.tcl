@@ -4,20 +4,23 @@
 
 # --- Block size -----------------------------------------------------------
 set chains  8        ;# inputs aN, outputs yN
-set stages  24       ;# a chain, even
+set stages  24       ;# a chain, a multiple of 6
 set ties    8        ;# tiehi and tielo each
+set spares  4        ;# spare_1 cells, unwired
 set others  {fill1 fill2 fill4 decap4 decap8 biasdecap}  ;# row cells with no logic
 
-# Output file, even stages
+# Output file, whole rounds of six stages
 if {$argc != 1} {puts stderr "usage: tclsh block/netlist.tcl OUT.v"; exit 2}
-if {$stages % 2} {
-    puts stderr "block/netlist.tcl: stages must be even (the chain ends on inv_1)"
+if {$stages % 6} {
+    puts stderr "block/netlist.tcl: stages must be a multiple of 6 (the chain ends on inv_1)"
     exit 2
 }
 
 # --- Chains ---------------------------------------------------------------
-# buf_2 and inv_1 in turn
-set ports {}; set decl {}; set body {}
+# buf_2 on even stages; nand2_1, nor2_1 and inv_1 in turn on odd stages, so a chain of
+# whole rounds inverts an even number of times. Every nand2_1 gates on en, every nor2_1 on
+# hold: with en high and hold low, y follows a.
+set ports {en hold}; set decl {"  input en;" "  input hold;"}; set body {}
 for {set c 0} {$c < $chains} {incr c} {
     lappend ports a$c y$c
     lappend decl "  input a$c;" "  output y$c;"
@@ -25,10 +28,11 @@ for {set c 0} {$c < $chains} {incr c} {
     for {set s 0} {$s < $stages} {incr s} {
         set out [expr {$s == $stages - 1 ? "y$c" : "n${c}_$s"}]
         if {$out ne "y$c"} {lappend decl "  wire $out;"}
-        if {$s % 2 == 0} {
-            lappend body "  buf_2 u${c}_$s (.A($prev), .X($out));"
-        } else {
-            lappend body "  inv_1 u${c}_$s (.A($prev), .Y($out));"
+        switch [expr {$s % 6}] {
+            0 - 2 - 4 { lappend body "  buf_2 u${c}_$s (.A($prev), .X($out));" }
+            1         { lappend body "  nand2_1 u${c}_$s (.A($prev), .B(en), .Y($out));" }
+            3         { lappend body "  nor2_1 u${c}_$s (.A($prev), .B(hold), .Y($out));" }
+            5         { lappend body "  inv_1 u${c}_$s (.A($prev), .Y($out));" }
         }
         set prev $out
     }
@@ -46,6 +50,10 @@ foreach {kind pin} {tiehi HI tielo LO} {
             "  inv_1 i${p}${t}_1 (.A(${p}_m$t), .Y($p$t));"
     }
 }
+
+# --- Spares and others -----------------------------------------------------
+# Spare gates, LO left open for a metal fix
+for {set k 0} {$k < $spares} {incr k} {lappend body "  spare_1 s_$k ();"}
 
 # Add one instance of every other row cell that has a model and no logic: filler_placement
 # fills gaps greedily by width, so a master it never picks would be missing from the block.

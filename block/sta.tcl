@@ -172,15 +172,25 @@ if {[catch {
         }
         # Unannotated drivers listed
         set un {}
+        set unwired {}
         set listing 0
         foreach line [split $text \n] {
             if {[string match "Found * unannotated drivers*" $line]} {set listing 1; continue}
             if {[string match "Found * partially*" $line]} {set listing 0; continue}
             set n [string trim $line]
-            if {$listing && $n ne "" && $n ni $supplies} {lappend un $n}
+            if {!$listing || $n eq "" || $n in $supplies} continue
+            # Skip a driver pin with no net: spare_1's LO, left open for a metal fix, has no
+            # wire to annotate. A pin on a net still counts.
+            set pin [get_pins -quiet $n]
+            if {[llength $pin] == 1 && [$pin net] eq "NULL"} {lappend unwired $n; continue}
+            lappend un $n
         }
         if {[llength $un] || $npart > 0} {
             fail "SPEF $spef leaves nets unannotated: [lrange $un 0 9] ($npart partly)"
+        }
+        if {[llength $unwired]} {
+            puts "block/sta.tcl: [llength $unwired] driver pins with no net, none to annotate:\
+                [lrange $unwired 0 9]"
         }
     }
 

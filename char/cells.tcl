@@ -5,7 +5,8 @@
 # --- Entries ---------------------------------------------------------------
 # char/char.tcl checks the pins against the extracted netlist's ports, and signoff's logic
 # check each function against the transistors.
-#   kind logic      inputs, outputs {PIN FUNCTION ...}, arcs {{FROM TO SENSE} ...},
+#   kind logic      inputs, outputs {PIN FUNCTION ...}, arcs {{FROM TO SENSE ?SIDE?} ...}
+#                   (SIDE: every other input and its level, {PIN BIT ...}),
 #                   slews (ns, 20-80%) and loads (pF) of the 7 x 7 tables
 #   kind tie        outputs {PIN FUNCTION}: a constant, no input, no arc
 #   kind physical   no signal pin; area and leakage only (tap, fill, decap, row end);
@@ -32,9 +33,20 @@ set char_cell(buf_2) [dict create kind logic inputs {A} outputs {X "A"} \
     arcs {{A X positive_unate}} slews $char_slews \
     loads {0.001 0.004 0.01 0.03 0.08 0.22 0.6}]
 
+# Two inputs: each arc holds the other input at its non-controlling level
+set char_cell(nand2_1) [dict create kind logic inputs {A B} outputs {Y "!(A&B)"} \
+    arcs {{A Y negative_unate {B 1}} {B Y negative_unate {A 1}}} slews $char_slews \
+    loads {0.001 0.004 0.01 0.025 0.06 0.14 0.3}]
+
+set char_cell(nor2_1) [dict create kind logic inputs {A B} outputs {Y "!(A|B)"} \
+    arcs {{A Y negative_unate {B 0}} {B Y negative_unate {A 0}}} slews $char_slews \
+    loads {0.001 0.004 0.01 0.025 0.06 0.14 0.3}]
+
 # Tie cells
 set char_cell(tiehi)   [dict create kind tie outputs {HI "1"}]
 set char_cell(tielo)   [dict create kind tie outputs {LO "0"}]
+# Spare gates: every input on LO, the gates' outputs internal
+set char_cell(spare_1) [dict create kind tie outputs {LO "0"}]
 
 # Physical cells
 set char_cell(tap)       [dict create kind physical]

@@ -158,6 +158,7 @@ if {[dict get $info kind] eq "logic"} {
     set arcs_out {}
     foreach arc [dict get $info arcs] {
         lassign $arc from to sense
+        if {[catch {states::side $info $from $to} side]} { fail "$cell: $side" }
         set tab {}
         foreach key {d_ir s_ir d_if s_if e_ir e_if q_ir q_if} { dict set tab $key {} }
         # One deck a slew
@@ -165,6 +166,7 @@ if {[dict get $info kind] eq "logic"} {
             set tr [expr {$slew / 0.6}]
             set deck [head "$cell $from->$to at $corner, slew $slew ns"]
             append deck "vin_$from $from 0 0\n"
+            append deck [states::side_sources $side $vdd]
             append deck "cload $to 0 1f\n"
             append deck ".control\nset num_threads=1\n"
             # Loads unrolled in the deck

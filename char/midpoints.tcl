@@ -5,6 +5,8 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char corners.tcl]
 source [file join $root char cells.tcl]
+source [file join $root char states.tcl]
+source [file join $root char libread.tcl]
 
 proc fail {msg} {
     puts stderr "midpoints: $msg"
@@ -51,171 +53,43 @@ if {![regexp {ngspice-[0-9A-Za-z.+-]+} $ver ngver]} { fail "ngspice -v: can't re
 set tol_pct 5.0   ;# % of ngspice, or
 set tol_ps  2.0   ;# ps, whichever is looser
 
-# --- Liberty reader --------------------------------------------------------
-# Statements NAME : VALUE ; | NAME ( ARGS ) ; | NAME ( ARGS ) { ... }. Fail on anything
-# else, an unclosed group or a stray brace; never skip it.
-
-# Tokens, comments dropped
-proc lib_tokens {text path} {
-    regsub -all {/\*.*?\*/} $text " " text
-    regsub -all {\\\n} $text " " text
-    set toks {}
-    set n [string length $text]
-    set at 0
-    set re {\A\s*("(?:[^"\\]|\\.)*"|[A-Za-z0-9_.+\-!&|^*']+|[(){};:,])}
-    while {$at < $n} {
-        if {![regexp -start $at -indices $re $text all tok]} {
-            if {[string trim [string range $text $at end]] eq ""} break
-            fail "$path: can't read at \"[string range $text $at [expr {$at + 30}]]\""
-        }
-        lappend toks [string range $text {*}$tok]
-        set at [expr {[lindex $all 1] + 1}]
-    }
-    return $toks
-}
-
-# Statements and next token index
-proc lib_parse {toks i path {depth 0}} {
-    set out {}
-    set n [llength $toks]
-    while {$i < $n} {
-        set t [lindex $toks $i]
-        if {$t eq "\}"} {
-            if {$depth == 0} { fail "$path: a \} closes no group" }
-            return [list $out [expr {$i + 1}]]
-        }
-        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $t]} { fail "$path: statement starts with \"$t\"" }
-        set nx [lindex $toks [expr {$i + 1}]]
-        if {$nx eq ":"} {
-            set j [expr {$i + 2}]
-            set val {}
-            while {$j < $n && [lindex $toks $j] ni {; \{ \}}} { lappend val [lindex $toks $j]; incr j }
-            if {[lindex $toks $j] ne ";" || $val eq {}} { fail "$path: attribute $t: no value or no ;" }
-            lappend out [list attr $t [join $val " "]]
-            set i [expr {$j + 1}]
-        } elseif {$nx eq "("} {
-            set j [expr {$i + 2}]
-            set args {}
-            while {$j < $n && [lindex $toks $j] ne ")"} {
-                set a [lindex $toks $j]
-                if {$a in {( \{ \} ;}} { fail "$path: $t (...): \"$a\" in its arguments" }
-                if {$a ne ","} { lappend args $a }
-                incr j
-            }
-            if {$j >= $n} { fail "$path: $t (: no )" }
-            set k [lindex $toks [expr {$j + 1}]]
-            if {$k eq ";"} {
-                lappend out [list attr $t $args]
-                set i [expr {$j + 2}]
-            } elseif {$k eq "\{"} {
-                lassign [lib_parse $toks [expr {$j + 2}] $path [expr {$depth + 1}]] body i
-                lappend out [list group $t $args $body]
-            } else {
-                fail "$path: $t (...) followed by \"$k\""
-            }
-        } else {
-            fail "$path: $t followed by \"$nx\""
-        }
-    }
-    if {$depth > 0} { fail "$path: end of file inside a group (a \} missing)" }
-    return [list $out $i]
-}
-
-proc unquote {s} { return [string trim $s "\""] }
-
-# Groups NAME of a body
-proc groups {body name {arg *}} {
-    return [lmap s $body {
-        if {[lindex $s 0] ne "group" || [lindex $s 1] ne $name} continue
-        if {![string match $arg [unquote [lindex $s 2 0]]]} continue
-        set s
-    }]
-}
-# Attribute NAME of a body
-proc attr {body name path} {
-    foreach s $body {
-        if {[lindex $s 0] eq "attr" && [lindex $s 1] eq $name} { return [lindex $s 2] }
-    }
-    fail "$path: no $name"
-}
-# Numbers of a quoted list
-proc numbers {s path what} {
-    return [lmap x [split [unquote $s] ,] {
-        set x [string trim $x]
-        if {![string is double -strict $x]} { fail "$path: $what: \"$x\" is no number" }
-        set x
-    }]
-}
-
-# Body of the one group
-proc one {body name arg where} {
-    set g [groups $body $name $arg]
-    if {[llength $g] != 1} { fail "$where: [llength $g] $name ($arg) groups" }
-    return [lindex $g 0 3]
-}
-
+# --- Liberty tables --------------------------------------------------------
 # Four tables of one arc
 proc lib_tables {path cell from to sense slews loads} {
-    if {[catch {open $path r} f]} { fail "Liberty $path: can't read" }
-    set text [read $f]
-    close $f
-    lassign [lib_parse [lib_tokens $text $path] 0 $path] top
-    # The arc's timing group
-    set pin [one [one [one $top library * $path] cell $cell $path] pin $to "$path: $cell"]
-    set arc [lmap t [groups $pin timing] {
-        if {[unquote [attr [lindex $t 3] related_pin $path]] ne $from} continue
-        lindex $t 3
-    }]
-    if {[llength $arc] != 1} { fail "$path: $cell/$to: [llength $arc] timing groups from $from" }
-    set body [lindex $arc 0]
-    set s [attr $body timing_sense $path]
-    if {$s ne $sense} { fail "$path: $cell $from->$to is $s, char/cells.tcl says $sense" }
-    set out {}
-    foreach name {cell_rise cell_fall rise_transition fall_transition} {
-        set tb [one $body $name * "$path: $cell $from->$to"]
-        set i1 [numbers [lindex [attr $tb index_1 $path] 0] $path "$cell $name index_1"]
-        set i2 [numbers [lindex [attr $tb index_2 $path] 0] $path "$cell $name index_2"]
-        # Indices as char/cells.tcl's grid
-        foreach {got want what} [list $i1 $slews index_1 $i2 $loads index_2] {
-            if {[llength $got] != [llength $want]} { fail "$path: $cell $name $what is not char/cells.tcl's grid" }
-            foreach g $got w $want {
-                if {abs($g - $w) > 1e-9 * abs($w)} { fail "$path: $cell $name $what is not char/cells.tcl's grid (stale?)" }
+    if {[catch {
+        set top [libread::read $path]
+        # The arc's timing group
+        set pin [libread::one [libread::one [libread::one $top library * $path] cell $cell $path] \
+            pin $to "$path: $cell"]
+        set arc [lmap t [libread::groups $pin timing] {
+            if {[libread::unquote [libread::attr [lindex $t 3] related_pin $path]] ne $from} continue
+            lindex $t 3
+        }]
+        if {[llength $arc] != 1} { error "$path: $cell/$to: [llength $arc] timing groups from $from" }
+        set body [lindex $arc 0]
+        set s [libread::attr $body timing_sense $path]
+        if {$s ne $sense} { error "$path: $cell $from->$to is $s, char/cells.tcl says $sense" }
+        set out {}
+        foreach name {cell_rise cell_fall rise_transition fall_transition} {
+            set tab [libread::table $body $name $path $cell "$path: $cell $from->$to"]
+            lassign $tab i1 i2
+            # Indices as char/cells.tcl's grid
+            foreach {got want what} [list $i1 $slews index_1 $i2 $loads index_2] {
+                if {[llength $got] != [llength $want]} {
+                    error "$path: $cell $name $what is not char/cells.tcl's grid"
+                }
+                foreach g $got w $want {
+                    if {abs($g - $w) > 1e-9 * abs($w)} {
+                        error "$path: $cell $name $what is not char/cells.tcl's grid (stale?)"
+                    }
+                }
             }
+            dict set out $name $tab
         }
-        # Rows of values
-        set rows [attr $tb values $path]
-        if {[llength $rows] != [llength $i1]} { fail "$path: $cell $name: [llength $rows] rows" }
-        set vals {}
-        foreach r $rows {
-            set v [numbers $r $path "$cell $name values"]
-            if {[llength $v] != [llength $i2]} { fail "$path: $cell $name: a row of [llength $v]" }
-            lappend vals $v
-        }
-        dict set out $name [list $i1 $i2 $vals]
+    } err]} {
+        fail $err
     }
     return $out
-}
-
-# --- Bilinear interpolation ------------------------------------------------
-# Interpolate linearly in each index, as OpenSTA's table lookup does; outside the grid,
-# extend the end segment.
-
-# Segment holding x
-proc segment {xs x} {
-    for {set i 0} {$i < [llength $xs] - 2} {incr i} {
-        if {$x <= [lindex $xs $i+1]} break
-    }
-    return $i
-}
-# Table value at x1, x2
-proc interp {tab x1 x2} {
-    lassign $tab i1 i2 vals
-    set i [segment $i1 $x1]
-    set j [segment $i2 $x2]
-    set u [expr {($x1 - [lindex $i1 $i]) / double([lindex $i1 $i+1] - [lindex $i1 $i])}]
-    set v [expr {($x2 - [lindex $i2 $j]) / double([lindex $i2 $j+1] - [lindex $i2 $j])}]
-    return [expr {(1 - $u) * (1 - $v) * [lindex $vals $i $j] + (1 - $u) * $v * [lindex $vals $i $j+1]
-                  + $u * (1 - $v) * [lindex $vals $i+1 $j] + $u * $v * [lindex $vals $i+1 $j+1]}]
 }
 
 # Six significant digits
@@ -236,8 +110,9 @@ proc mids {xs} {
 # in the run.
 
 # End each run settle_ns_per_pf after the ramp; the output must end within 1% of its rail,
-# so both slew crossings lie inside the run.
-set settle_ns_per_pf 20
+# so both slew crossings lie inside the run. Allow 40 ns/pF: nor2_1's rise through two
+# PMOS in series at ss_hot ended 3 to 6% short of VDD at 20 ns/pF with 0.09 and 0.2 pF.
+set settle_ns_per_pf 40
 # Cap the time step at a 25th of the input ramp, 0.25 to 2 ps: finer than char/char.tcl's,
 # so a grid point that differs points at its step.
 proc tmax {tr_ns} {
@@ -247,7 +122,7 @@ proc tmax {tr_ns} {
 
 # One job's deck
 proc deck {cell corner from to sense slew loads {step_scale 1.0}} {
-    global netlist_of settle_ns_per_pf
+    global netlist_of settle_ns_per_pf char_cell
     # Ramp and thresholds
     set vdd [corners::get $corner vdd]
     set tr [expr {$slew / 0.6 * 1e-9}]
@@ -255,6 +130,7 @@ proc deck {cell corner from to sense slew loads {step_scale 1.0}} {
     set v2 [fmt [expr {0.2 * $vdd}]]
     set v8 [fmt [expr {0.8 * $vdd}]]
     lassign $netlist_of($cell) path ports
+    if {[catch {states::side $char_cell($cell) $from $to} side]} { fail "$cell: $side" }
     # Head and sources
     set d "* midpoints probe: $cell $from->$to at $corner, input slew $slew ns (20-80%)\n"
     append d ".lib cornerMOSlv.lib [corners::model_lib $corner]\n"
@@ -263,9 +139,10 @@ proc deck {cell corner from to sense slew loads {step_scale 1.0}} {
     append d ".temp [corners::get $corner temp]\n"
     append d "vVDD VDD 0 $vdd\nvVSS VSS 0 0\nvBIAS BIAS 0 [corners::bias_v $corner]\n"
     foreach p $ports {
-        if {$p ni [list VDD VSS BIAS $from $to]} { fail "$cell: port $p has no source in this probe" }
+        if {$p ni [list VDD VSS BIAS $from $to {*}[dict keys $side]]} { fail "$cell: port $p has no source in this probe" }
     }
     append d "xdut $ports $cell\n"
+    append d [states::side_sources $side $vdd]
     # Give vdrv no DC value: the operating point takes the ramp's value at time 0.
     append d "vdrv $from 0 pwl(0 0 1e-9 0)\n"
     append d "cload $to 0 1f\n"
@@ -452,7 +329,7 @@ foreach job $jobs {
         foreach {table sim} [list cell_rise $d_or cell_fall $d_of rise_transition $s_or fall_transition $s_of] {
             if {$sim <= 0} { puts stderr "midpoints: $name: load $load: $table $sim"; incr failed; continue }
             set sim_ns [expr {$sim * 1e9}]
-            set lib_ns [interp [dict get $tables($cell,$corner,$from,$to) $table] $slew $load]
+            set lib_ns [libread::interp [dict get $tables($cell,$corner,$from,$to) $table] $slew $load]
             set err_ps [expr {($lib_ns - $sim_ns) * 1e3}]
             set err_pct [expr {100.0 * ($lib_ns - $sim_ns) / $sim_ns}]
             set lim [expr {max(abs($sim_ns) * 1e3 * $tol_pct / 100.0, $tol_ps)}]

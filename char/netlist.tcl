@@ -44,3 +44,11 @@ proc netlist::subckt {lines name path} {
     if {$inside} { error "$path: .subckt $name has no .ends" }
     return [list $ports $body]
 }
+
+# Lines with every M line made an X line: the kit's MOS models are subcircuits, so its
+# CDL's transistors must call them.
+proc netlist::m_to_x {lines} {
+    return [lmap line $lines {
+        if {[regexp -nocase {^\s*m} $line]} { string cat X [string trimleft $line] } else { set line }
+    }]
+}

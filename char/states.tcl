@@ -70,3 +70,36 @@ proc states::enumerate {inputs} {
     }
     return $out
 }
+
+# --- Side inputs -----------------------------------------------------------
+# Side inputs of an arc {FROM TO SENSE ?SIDE?}: SIDE holds every other input once, each at
+# the bit that lets FROM switch TO; a one-input cell needs none.
+proc states::side {info from to} {
+    set inputs [dict get $info inputs]
+    set found {}
+    foreach arc [dict get $info arcs] {
+        if {[lrange $arc 0 1] eq [list $from $to]} { lappend found $arc }
+    }
+    if {[llength $found] != 1} { error "arc $from->$to: given [llength $found] times" }
+    set arc [lindex $found 0]
+    set side [expr {[llength $arc] > 3 ? [lindex $arc 3] : {}}]
+    if {[llength $arc] > 4 || [catch {dict size $side}]} {
+        error "arc $from->$to: \"$arc\" is not {FROM TO SENSE ?{PIN BIT ...}?}"
+    }
+    # Each other input, once, at 0 or 1
+    set want [lsearch -all -inline -not -exact $inputs $from]
+    if {[lsort [dict keys $side]] ne [lsort $want] || [llength [dict keys $side]] != [llength $side] / 2} {
+        error "arc $from->$to: side inputs [list [dict keys $side]], expected [list $want]"
+    }
+    dict for {pin bit} $side {
+        if {$bit ni {0 1}} { error "arc $from->$to: side input $pin at \"$bit\", not 0 or 1" }
+    }
+    return $side
+}
+
+# Sources of the side inputs, at the rails
+proc states::side_sources {side vdd} {
+    set lines ""
+    dict for {pin bit} $side { append lines "v$pin $pin 0 [expr {$bit ? $vdd : 0}]\n" }
+    return $lines
+}

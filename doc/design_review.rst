@@ -5,8 +5,9 @@ Design review
 -----------
 
 The table below holds every finding of the two design reviews of the library: R1 to R12
-from the first, R13 and R14 (cases 1 and 2) from the second, and R15 to R17 from the first
-review's sizing notes on the decoupling cells. Each row gives the failing
+from the first, R13 and R14 (cases 1 and 2) from the second, R15 to R17 from the first
+review's sizing notes on the decoupling cells, and R18 to R20 from the library's own runs
+while the two-input gates and the spare-gate cell were built. Each row gives the failing
 case, its severity, the fix or the reason there is none yet, and the test or run that
 covers it now. A finding whose part is not built yet stays a row of ``signoff/pending``
 under the key named in its last column.
@@ -54,13 +55,15 @@ step would still see the fault; *low*, a test would be weaker than it claims.
      - ``checks/leakage_agreement.py`` holds every entry, each state from the Verilog
        inputs, and cell_leakage_power against the study's mean.
      - ``make leakage-check`` with ``tests/test_leakage_agreement.py``; faults
-       ``inv_1_leakage_state_doubled`` and ``inv_1_cell_leakage_doubled``; the NAND2 faults:
-       ``plan:fault:nand2-leakage-doubled``.
+       ``inv_1_leakage_state_doubled``, ``inv_1_cell_leakage_doubled``,
+       ``nand2_1_leakage_state_doubled`` and ``nand2_1_cell_leakage_doubled``.
    * - R6: the NAND2 swap fault as first written is not caught
      - low
-     - Not built yet: swap every A=0/A=1 pair at both corners; the lone B=0 swap at tt is a
-       listed miss if not caught.
-     - ``plan:fault:nand2-leakage-swap``.
+     - The fault swaps every A=0/A=1 pair at both corners and is caught. The B=0 pair
+       alone at tt (41.12 against 35.27 pW) reads -14.2% and +16.6%, inside the 20% bar:
+       a listed miss.
+     - faults ``nand2_1_leakage_pairs_swapped`` (caught) and
+       ``nand2_1_leakage_b0_pair_swapped_tt`` (``isotap:faults:nand2_1_leakage_b0_pair_swapped_tt``).
    * - R7: cells with no logic are signed off unjudged
      - medium
      - A ``[[bench]]`` deck and ``[[spec]]`` rows for every cell with no signal pin, the
@@ -134,3 +137,22 @@ step would still see the fault; *low*, a test would be weaker than it claims.
        kit's model card, at the corner's factor.
      - ``make decap-estimate`` with ``tests/test_decap_estimate.py`` (the hand calculation
        on decap4); fault ``decap4_capacitance_doubled``.
+   * - R18: spare_1's gate inputs joined to LO through one GatPoly bar need a poly change
+       to cut a gate free, not a metal fix
+     - medium
+     - Each of the five inputs has its own GatPoly, poly Cont and Metal1 pad, joined to the
+       LO strap by one short Metal1 link that a fix erases; each gate output has a Metal1
+       landing. spare_1 grows from 8 to 10 sites.
+     - faults ``spare_1_input_floating_layout`` (the link erased in the layout: lvs) and
+       ``spare_1_input_floating`` (in layout and CDL: the tie-off check).
+   * - R19: the grid probe's runs ended nor2_1's ss_hot rise 3 to 6% short of VDD
+     - low
+     - Two PMOS in series rise slower than the inverters the window was sized on: the
+       probe's window grows from 20 to 40 ns/pF after the ramp.
+     - ``make midpoints`` (``doc/char-midpoints.md``: every point of the four logic cells
+       within the arcs tolerance).
+   * - R20: the block's timing run stopped on spare_1's LO, a driver pin with no net
+     - low
+     - ``block/sta.tcl`` names a driver pin with no net and goes on; a pin on a net that the
+       SPEF leaves out still fails the run.
+     - ``tests/test_block_sta.py`` (the four open LO pins named; a truncated SPEF fails).

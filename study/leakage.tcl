@@ -7,9 +7,11 @@ set repo [file dirname $here]
 source [file join $repo char corners.tcl]
 source [file join $repo char states.tcl]
 source [file join $repo char netlist.tcl]
+source [file join $repo char libread.tcl]
 
+# Join the message into one line: a reader may quote lines of its file.
 proc fail {msg} {
-    puts stderr "study/leakage.tcl: $msg"
+    puts stderr "study/leakage.tcl: [regsub -all {\s*\n\s*} [string trim $msg] { }]"
     exit 1
 }
 
@@ -45,15 +47,21 @@ proc from_repo {path} {
     return $path
 }
 
-# Decaps of the library: {CELL NODE ...}
-proc read_decaps {path} {
+# One list of the library
+proc library_var {path name} {
     if {![file readable $path]} { fail "library $path: can't read" }
     # Source it in a child interpreter, so its variables stay out of this one.
     set child [interp create]
     set rc [catch {$child eval [list source $path]} err]
-    if {!$rc} { set rc [catch {$child eval {set library_decaps}} decaps] }
+    if {!$rc} { set rc [catch {$child eval [list set $name]} value] }
     interp delete $child
-    if {$rc} { fail "library $path: [expr {[info exists decaps] ? $decaps : $err}]" }
+    if {$rc} { fail "library $path: [expr {[info exists value] ? $value : $err}]" }
+    return $value
+}
+
+# Decaps of the library: {CELL NODE ...}
+proc read_decaps {path} {
+    set decaps [library_var $path library_decaps]
     if {[catch {llength $decaps} count] || $count % 2} {
         fail "library $path: library_decaps is not a list of cell and node pairs"
     }
@@ -67,6 +75,73 @@ proc read_decaps {path} {
         lappend seen $cell
     }
     return $decaps
+}
+
+# The kit's counterparts of the library: {CELL KITCELL ...}
+proc read_kit_pairs {path} {
+    set pairs [library_var $path library_kit]
+    if {[catch {llength $pairs} count] || $count % 2} {
+        fail "library $path: library_kit is not a list of cell and kit cell pairs"
+    }
+    # Each cell once, both whole names
+    set seen {}
+    foreach {cell kit} $pairs {
+        set where "library $path: kit pair"
+        foreach name [list $cell $kit] {
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} { fail "$where \"$name\" is no cell name" }
+        }
+        if {$cell in $seen} { fail "$where: $cell named twice" }
+        lappend seen $cell
+    }
+    return $pairs
+}
+
+# Width and height of MACRO NAME in a LEF file, um
+proc lef_size {path macro} {
+    set text [slurp $path LEF]
+    set found 0
+    set inside 0
+    set sizes {}
+    foreach line [split $text \n] {
+        set tok [regexp -all -inline {\S+} $line]
+        if {[lindex $tok 0] eq "MACRO" && [lindex $tok 1] eq $macro} {
+            if {$found} { fail "LEF [show $path]: MACRO $macro twice" }
+            set found 1
+            set inside 1
+            continue
+        }
+        if {!$inside} continue
+        if {[lindex $tok 0] eq "END" && [lindex $tok 1] eq $macro} { set inside 0; continue }
+        if {[lindex $tok 0] eq "SIZE"} {
+            if {[llength $tok] != 5 || [lindex $tok 2] ne "BY" || [lindex $tok 4] ne ";"
+                    || ![string is double -strict [lindex $tok 1]]
+                    || ![string is double -strict [lindex $tok 3]]} {
+                fail "LEF [show $path]: MACRO $macro: can't read \"[string trim $line]\""
+            }
+            if {!([lindex $tok 1] > 0 && [lindex $tok 3] > 0)} {
+                fail "LEF [show $path]: MACRO $macro: SIZE [lindex $tok 1] BY [lindex $tok 3]\
+                    is not positive"
+            }
+            lappend sizes [list [lindex $tok 1] [lindex $tok 3]]
+        }
+    }
+    if {!$found} { fail "LEF [show $path]: no MACRO $macro" }
+    if {$inside} { fail "LEF [show $path]: MACRO $macro has no END $macro" }
+    if {[llength $sizes] != 1} {
+        fail "LEF [show $path]: MACRO $macro has [llength $sizes] SIZE statements"
+    }
+    return [lindex $sizes 0]
+}
+
+# Path as the document names it: under the kit root, from \$PDK_ROOT
+proc show {path} {
+    global env
+    set path [file normalize $path]
+    set kitroot [file normalize $env(PDK_ROOT)]
+    if {[string first $kitroot/ $path] == 0} {
+        return "\$PDK_ROOT/[string range $path [string length $kitroot/] end]"
+    }
+    return [from_repo $path]
 }
 
 # Commit and changed sources
@@ -92,6 +167,78 @@ proc source_commit {} {
     return "commit $head with a work tree that differs in $shown"
 }
 
+# --- Liberty ---------------------------------------------------------------
+# Header thresholds of delay and slew
+set lib_thresholds {
+    input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise
+    output_threshold_pct_fall slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+    slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall slew_derate_from_library
+}
+
+# Library group of a Liberty file, read once
+proc liberty {path} {
+    global liberty_of
+    if {![info exists liberty_of($path)]} {
+        if {[catch {libread::one [libread::read $path] library * $path} lib]} { fail $lib }
+        set liberty_of($path) $lib
+    }
+    return $liberty_of($path)
+}
+
+# Header thresholds of a Liberty file: {NAME VALUE ...}; its units must be ns and pF.
+proc liberty_header {path} {
+    global lib_thresholds
+    set lib [liberty $path]
+    if {[catch {
+        set time [string tolower [libread::unquote [libread::attr $lib time_unit $path]]]
+        set load [string tolower [libread::attr $lib capacitive_load_unit $path]]
+        set out {}
+        foreach name $lib_thresholds {
+            set v [libread::attr $lib $name $path]
+            if {![string is double -strict $v]} { error "$path: $name \"$v\" is no number" }
+            lappend out $name $v
+        }
+    } err]} {
+        fail $err
+    }
+    if {$time ne "1ns"} { fail "Liberty [show $path]: time_unit $time, not 1ns" }
+    if {$load ne {1 pf}} { fail "Liberty [show $path]: capacitive_load_unit ($load), not (1, pf)" }
+    return $out
+}
+
+# Our Liberty of a corner: its lib key
+proc our_liberty {corner} {
+    global repo
+    set libs [corners::get $corner lib]
+    if {[llength $libs] != 1} { fail "corner $corner: lib names [llength $libs] files, not one" }
+    return [file join $repo [lindex $libs 0]]
+}
+
+# The kit's Liberty of a corner: the same process, supply and temperature
+proc kit_liberty {corner} {
+    global kitdir
+    set process [corners::get $corner process]
+    set names {tt typ ss slow ff fast}
+    if {![dict exists $names $process]} { fail "corner $corner: process $process has no kit Liberty" }
+    set temp [corners::get $corner temp]
+    if {![string is integer -strict $temp]} {
+        fail "corner $corner: temperature $temp has no kit Liberty"
+    }
+    set temp [expr {$temp < 0 ? "m[expr {-$temp}]" : $temp}]
+    set vdd [string map {. p} [format %.2f [corners::get $corner vdd]]]
+    return [file join $kitdir lib sg13g2_stdcell_[dict get $names $process]_${vdd}V_${temp}C.lib]
+}
+
+# Direction of each pin of a Liberty cell: {PIN DIRECTION ...}
+proc liberty_pins {body path} {
+    set out {}
+    foreach pin [libread::groups $body pin] {
+        if {[catch {libread::attr [lindex $pin 3] direction $path} dir]} { fail $dir }
+        lappend out [libread::unquote [lindex $pin 2 0]] [libread::unquote $dir]
+    }
+    return $out
+}
+
 # --- Formats ---------------------------------------------------------------
 # Six or four digits
 proc g6 {x} {
@@ -109,7 +256,7 @@ proc g4 {x} {
 # checks/leakage_agreement.py holds the Liberty against.
 
 # One deck a cell, corner; a decap's deck adds the AC run on its node's source
-proc run_cell {cell corner netlist inputs ports rundir {node ""}} {
+proc run_cell {cell corner netlist inputs ports rundir {node ""} {rails {VDD VSS BIAS}}} {
     set vdd    [corners::get $corner vdd]
     set bias   [corners::bias_v $corner]
     set supply [dict create VDD $vdd VSS 0 BIAS $bias]
@@ -135,7 +282,7 @@ proc run_cell {cell corner netlist inputs ports rundir {node ""}} {
     lappend d "xdut $ports $cell"
     # Sources vsup_RAIL and vin_PIN
     set sources {}
-    foreach rail {VDD VSS BIAS} {
+    foreach rail $rails {
         set ac [expr {$rail eq $node ? " ac 1" : ""}]
         lappend d "vsup_$rail $rail 0 dc [dict get $supply $rail]$ac"
         lappend sources [string tolower "vsup_$rail"]
@@ -255,7 +402,7 @@ proc run_cell {cell corner netlist inputs ports rundir {node ""}} {
         # Supplies, then input drivers
         set p 0.0
         set iin 0.0
-        foreach rail {VDD VSS BIAS} {
+        foreach rail $rails {
             set p [expr {$p + [dict get $supply $rail] * $val($k,[string tolower vsup_$rail])}]
         }
         foreach {pin bit} $bits {
@@ -267,10 +414,11 @@ proc run_cell {cell corner netlist inputs ports rundir {node ""}} {
         # Negate the sum: a source that delivers power carries negative current, so
         # -sum(V x I) is the power taken.
         set p [expr {-$p * 1e12}]
-        # State, power pW, currents pA
+        # State, power pW, currents pA; no BIAS current without a BIAS source
+        set ibias [expr {"BIAS" in $rails ? $val($k,vsup_bias) * 1e12 : ""}]
         lappend rows [list $when $p \
             [expr {$val($k,vsup_vdd) * 1e12}] [expr {$val($k,vsup_vss) * 1e12}] \
-            [expr {$val($k,vsup_bias) * 1e12}] [expr {$iin * 1e12}]]
+            $ibias [expr {$iin * 1e12}]]
         incr k
     }
     return [list $rows $cap]
@@ -278,12 +426,14 @@ proc run_cell {cell corner netlist inputs ports rundir {node ""}} {
 
 # --- Command line ----------------------------------------------------------
 set usage "usage: tclsh study/leakage.tcl \[-limits FILE\] \[-library FILE\] \[-netlists DIR\]\
-    \[-verilog DIR\] OUTDIR CELL \[CELL ...\]"
+    \[-verilog DIR\] \[-lef DIR\] \[-kit DIR\] OUTDIR CELL \[CELL ...\]"
 # Defaults and options
 set limits  [file join $repo signoff isotap.limits.toml]
 set library [file join $repo cells library.tcl]
 set netdir  [file join $repo build extracted]
 set vdir    [file join $repo cells]
+set lefdir  [file join $repo lef]
+set kitdir  ""
 set command {tclsh study/leakage.tcl}
 set args $argv
 while {[llength $args] && [string match -* [lindex $args 0]]} {
@@ -296,6 +446,8 @@ while {[llength $args] && [string match -* [lindex $args 0]]} {
         -library  { set library $v }
         -netlists { set netdir $v }
         -verilog  { set vdir $v }
+        -lef      { set lefdir $v }
+        -kit      { set kitdir $v }
         default   { fail "unknown option $opt" }
     }
     lappend command $opt [from_repo $v]
@@ -308,12 +460,21 @@ if {[llength $args] < 2} {
 set outdir [file normalize [lindex $args 0]]
 set cells [lrange $args 1 end]
 lappend command [from_repo $outdir] {*}$cells
+# Delete the results first: a failed run leaves none behind, not even an older one.
+set results {leakage.csv leakage-table.md decap.csv kit.csv}
+file delete -force {*}[lmap name $results {file join $outdir $name}]
 # Kit, ngspice, corners
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { fail "PDK_ROOT is not set" }
 if {[auto_execok ngspice] eq ""} { fail "ngspice: not on PATH" }
 if {[catch {corners::read $limits} corner_names]} { fail $corner_names }
-# Decaps and their nodes
+# The kit's standard cells
+if {$kitdir eq ""} { set kitdir [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell] }
+set kitdir [file normalize $kitdir]
+set kit_cdl [file join $kitdir cdl sg13g2_stdcell.cdl]
+set kit_lef [file join $kitdir lef sg13g2_stdcell.lef]
+# Decaps and their nodes, the kit's counterparts
 set decaps [read_decaps $library]
+set kit_pairs [read_kit_pairs $library]
 # AC frequency of the decap capacitance, Hz
 set ac_freq 1e6
 
@@ -348,14 +509,160 @@ foreach cell $cells {
     # A decap has no input: one state, one standby current
     set node [expr {[dict exists $decaps $cell] ? [dict get $decaps $cell] : ""}]
     if {$node ne "" && $inputs ne {}} { fail "$cell: a decap with inputs $inputs" }
-    set cellinfo($cell) [list $net $inputs $ports $node]
+    set cellinfo($cell) [list $net $inputs $ports $node $outputs]
+}
+
+# --- Kit counterparts ------------------------------------------------------
+# Input slew, ns, and output load, pF, of the delay comparison
+set kit_slew 0.1
+set kit_load 0.01
+# Cells of the command line with a pair, in its order
+set kit_cells [lmap cell $cells {if {![dict exists $kit_pairs $cell]} continue; set cell}]
+# Liberty files of each corner, their thresholds alike
+array set kitinfo {}
+if {$kit_cells ne {}} {
+    set header {}
+    set first ""
+    foreach corner $corner_names {
+        set libfile(ours,$corner) [our_liberty $corner]
+        set libfile(kit,$corner) [kit_liberty $corner]
+        foreach path [list $libfile(ours,$corner) $libfile(kit,$corner)] {
+            if {![file readable $path]} { fail "corner $corner: Liberty [show $path]: can't read" }
+            set h [liberty_header $path]
+            if {$first eq ""} {
+                set header $h
+                set first $path
+                continue
+            }
+            foreach {name v} $h {
+                if {[dict get $header $name] != $v} {
+                    fail "Liberty [show $path]: $name $v, but [dict get $header $name] in [show $first]"
+                }
+            }
+        }
+    }
+    # Delay threshold, one for input and output, rise and fall; slew thresholds the same for
+    # rise and fall
+    foreach {name names} {
+        delay {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise
+               output_threshold_pct_fall}
+        lower {slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall}
+        upper {slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall}
+    } {
+        set pct($name) [dict get $header [lindex $names 0]]
+        foreach n $names {
+            if {[dict get $header $n] != $pct($name)} {
+                fail "Liberty [show $first]: $n [dict get $header $n], not [lindex $names 0] $pct($name)"
+            }
+        }
+    }
+    set derate [dict get $header slew_derate_from_library]
+    # The kit's netlist
+    if {[catch {netlist::lines $kit_cdl} cdl_lines]} { fail "kit CDL [show $kit_cdl]: can't read" }
+}
+foreach cell $kit_cells {
+    set kit [dict get $kit_pairs $cell]
+    lassign $cellinfo($cell) net inputs ports node outputs
+    # Kit ports: its rails, our inputs by name, its outputs ours by position
+    if {[catch {netlist::subckt $cdl_lines $kit [show $kit_cdl]} found]} { fail $found }
+    lassign $found kports klines
+    if {[llength [lsort -unique [string tolower $kports]]] != [llength $kports]} {
+        fail "kit CDL: .subckt $kit ports $kports: two differ only in case"
+    }
+    foreach p [list VDD VSS {*}$inputs] {
+        if {$p ni $kports} { fail "kit CDL: .subckt $kit has no port $p, as $cell has" }
+    }
+    set kouts [lmap p $kports {if {$p in [list VDD VSS {*}$inputs]} continue; set p}]
+    if {[llength $kouts] != [llength $outputs]} {
+        fail "kit CDL: .subckt $kit outputs [list $kouts] are not one to one with $cell's\
+            [list $outputs]"
+    }
+    set outmap {}
+    foreach o $outputs k $kouts { dict set outmap $o $k }
+    # Area
+    set size(ours) [lef_size [file join $lefdir $cell.lef] $cell]
+    set size(kit)  [lef_size $kit_lef $kit]
+    # Delay of each arc and corner, both libraries
+    set delays {}
+    foreach corner $corner_names {
+        foreach side {ours kit} name [list $cell $kit] {
+            set path $libfile($side,$corner)
+            set lib($side) [liberty $path]
+            if {[catch {libread::one $lib($side) cell $name [show $path]} body($side)]} {
+                fail "Liberty $body($side)"
+            }
+            # Pins as the Verilog's and the kit's CDL's
+            set want [expr {$side eq "ours" ? $outputs : $kouts}]
+            set dirs [liberty_pins $body($side) $path]
+            foreach {pins dir} [list $inputs input $want output] {
+                foreach p $pins {
+                    if {![dict exists $dirs $p] || [dict get $dirs $p] ne $dir} {
+                        fail "Liberty [show $path]: $name has no $dir pin $p"
+                    }
+                }
+            }
+            if {[catch {libread::arcs $body($side) [show $path] $name} arcs($side)]} {
+                fail $arcs($side)
+            }
+        }
+        # Each arc in both, the same sense
+        foreach {side other} {ours kit kit ours} {
+            set map [expr {$side eq "ours" ? $outmap : [lreverse $outmap]}]
+            set name [expr {$side eq "ours" ? $cell : $kit}]
+            set oname [expr {$side eq "ours" ? $kit : $cell}]
+            foreach arc $arcs($side) {
+                lassign $arc from to sense
+                if {![dict exists $map $to]} {
+                    fail "Liberty [show $libfile($side,$corner)]: $name arc $from->$to: $to is no output"
+                }
+                set oto [dict get $map $to]
+                set match [lmap a $arcs($other) {
+                    if {[lrange $a 0 1] ne [list $from $oto]} continue
+                    set a
+                }]
+                if {[llength $match] != 1} {
+                    fail "Liberty [show $libfile($other,$corner)]: $oname has [llength $match] arcs\
+                        $from->$oto, as $name $from->$to"
+                }
+                if {[lindex $match 0 2] ne $sense} {
+                    fail "Liberty [show $libfile($other,$corner)]: $oname $from->$oto is\
+                        [lindex $match 0 2], $name $from->$to $sense"
+                }
+            }
+        }
+        # Delay at the stated slew and load
+        foreach arc $arcs(ours) {
+            lassign $arc from to sense obody
+            set kto [dict get $outmap $to]
+            set karc [lindex [lmap a $arcs(kit) {
+                if {[lrange $a 0 1] ne [list $from $kto]} continue
+                lindex $a 3
+            }] 0]
+            set row [list $corner $from $to $kto]
+            foreach table {cell_rise cell_fall} {
+                foreach side {ours kit} b [list $obody $karc] name [list $cell $kit] {
+                    set path $libfile($side,$corner)
+                    if {[catch {libread::lookup $lib($side) $b $table [show $path] $name \
+                            $kit_slew $kit_load} got]} {
+                        fail $got
+                    }
+                    set value $got
+                    if {!($value > 0)} {
+                        fail "Liberty [show $path]: $name $from $table [g6 $value] ns is not positive"
+                    }
+                    lappend row $value
+                }
+            }
+            lappend delays $row
+        }
+    }
+    # Kit subcircuit, its M lines made X lines
+    set kitinfo($cell) [list $kit $kports [netlist::m_to_x $klines] $size(ours) $size(kit) \
+        $delays $outmap]
 }
 
 # --- Runs ------------------------------------------------------------------
 file mkdir $outdir
-set outputs {leakage.csv leakage-table.md decap.csv}
-# Delete the results first: a failed run leaves none behind, not even an older one.
-file delete -force {*}[lmap name $outputs {file join $outdir $name}]
 # Each cell at each corner
 set csv {}
 lappend csv "cell,corner,state,power_pw,i_vdd_pa,i_vss_pa,i_bias_pa,i_inputs_pa"
@@ -391,8 +698,31 @@ foreach cell $cells {
         lappend dcsv [join [list $cell $corner $node [g6 $cap] [g6 $i] [g6 $ratio]] ,]
     }
 }
+# The kit's counterparts: the same deck, no BIAS source
+set kcsv {}
+lappend kcsv "cell,kit_cell,corner,state,power_pw,i_vdd_pa,i_vss_pa,i_inputs_pa"
+foreach cell $kit_cells {
+    lassign $cellinfo($cell) net inputs
+    lassign $kitinfo($cell) kit kports klines
+    set kitnet [file join $outdir run kit-$kit.spice]
+    set f [open $kitnet w]
+    puts $f [join $klines \n]
+    close $f
+    foreach corner $corner_names {
+        lassign [run_cell $kit $corner $kitnet $inputs $kports \
+            [file join $outdir run kit-$kit-$corner] "" {VDD VSS}] rows
+        set kitresult($cell,$corner) $rows
+        foreach r $rows {
+            lassign $r state p ivdd ivss ibias iin
+            if {!($p > 0)} { fail "$kit $corner: state \"$state\": power [g6 $p] pW is not positive" }
+            lappend kcsv [join [list $cell $kit $corner $state \
+                [g6 $p] [g6 $ivdd] [g6 $ivss] [g6 $iin]] ,]
+        }
+    }
+}
 set csvtext [join $csv \n]
 set dcsvtext [join $dcsv \n]
+set kcsvtext [join $kcsv \n]
 
 # --- Table -----------------------------------------------------------------
 # ngspice version
@@ -403,10 +733,12 @@ if {$command eq [list tclsh study/leakage.tcl build/study {*}$cells]} {
     set run "`make leakage-table`, which runs `$command`"
     set csvname doc/leakage-table.csv
     set dcsvname doc/leakage-table-decap.csv
+    set kcsvname doc/leakage-table-kit.csv
 } else {
     set run "`$command`"
     set csvname [from_repo $outdir]/leakage.csv
     set dcsvname [from_repo $outdir]/decap.csv
+    set kcsvname [from_repo $outdir]/kit.csv
 }
 # Title, definition, corners
 set t {}
@@ -505,15 +837,103 @@ if {$shown eq {}} {
     }
 }
 
+# --- Kit comparison --------------------------------------------------------
+# Ratio of ours to the kit's
+proc ratio {ours kit} {
+    return [g4 [expr {double($ours) / $kit}]]
+}
+
+set kitsrc [show $kitdir]
+lappend t ""
+lappend t "## 5 Kit comparison"
+lappend t ""
+if {$kit_cells eq {}} {
+    lappend t "No cell of the command line has a counterpart in [from_repo $library] (library_kit), so"
+    lappend t "no cell is compared with the kit's."
+} else {
+    lappend t "Each cell of the command line that has a counterpart in\
+        [from_repo $library] (library_kit)"
+    lappend t "stands beside that kit cell, in the order of the command line. The kit's files are read"
+    lappend t "from $kitsrc: lef/sg13g2_stdcell.lef for the area, lib/ for the"
+    lappend t "delay and cdl/sg13g2_stdcell.cdl for the leakage. Every figure below is from the run"
+    lappend t "named at the top of this document."
+    lappend t ""
+    lappend t "The table names the Liberty files read at each corner; the kit's file is the one of the"
+    lappend t "corner's process, supply and temperature."
+    lappend t ""
+    lappend t "| corner | isotap Liberty | kit Liberty |"
+    lappend t "|---|---|---|"
+    foreach corner $corner_names {
+        lappend t "| $corner | [show $libfile(ours,$corner)] | [show $libfile(kit,$corner)] |"
+    }
+    lappend t ""
+    set slew [g6 $kit_slew]
+    set load [g6 $kit_load]
+    lassign [lmap k {delay lower upper} {g6 $pct($k)}] delay lower upper
+    lappend t "Area is the LEF SIZE, ours from [from_repo $lefdir]/CELL.lef. Delay is each arc's cell_rise"
+    lappend t "and cell_fall at input slew $slew ns and output load $load pF, read by bilinear"
+    lappend t "interpolation of the table as OpenSTA reads it. Every Liberty file read states in its"
+    lappend t "header delay from $delay% of the input swing to $delay% of the output swing, and slew"
+    lappend t "from $lower% to $upper% of the swing (slew_derate_from_library [g6 $derate])."
+    lappend t ""
+    lappend t "Leakage is the kit's cell simulated again in this study's deck, with the definition,"
+    lappend t "gmin, sources and states of section 1 at the corners of section 2, from the kit's CDL"
+    lappend t "with its M lines made X lines (the kit's MOS models are subcircuits). The kit's cell has"
+    lappend t "no BIAS port: it takes its own rails and the same inputs, its outputs open, while ours"
+    lappend t "has BIAS held as in section 2. The kit's CDL gives its transistors no source and drain"
+    lappend t "areas or perimeters and leaves pre_layout at the models' default 1; our extracted"
+    lappend t "netlists give the areas and pre_layout=0. The kit's Liberty leakage is not used: it is"
+    lappend t "taken at the default gmin 1e-12. Ratio: ours / the kit's. $kcsvname holds the"
+    lappend t "kit cells' currents source by source."
+    set n 0
+    foreach cell $kit_cells {
+        lassign $cellinfo($cell) net inputs
+        lassign $kitinfo($cell) kit kports klines osize ksize delays outmap
+        set pins [join [lmap {o k} $outmap {set o "$o as the kit's $k"}] ", "]
+        lappend t ""
+        lappend t "### 5.[incr n] $cell and $kit"
+        lappend t ""
+        set what "area, delay and leakage"
+        if {$delays eq {}} { set what "area and leakage (no arc, so no delay)" }
+        lappend t "The table gives $cell against the kit's $kit, output $pins:"
+        lappend t "$what."
+        lappend t ""
+        lappend t "| figure | corner | $cell | $kit | ratio |"
+        lappend t "|---|---|---:|---:|---:|"
+        lassign $osize ow oh
+        lassign $ksize kw kh
+        lappend t "| width x height (um) | - | [g6 $ow] x [g6 $oh] | [g6 $kw] x [g6 $kh] | - |"
+        set oa [expr {$ow * $oh}]
+        set ka [expr {$kw * $kh}]
+        lappend t "| area (um2) | - | [g4 $oa] | [g4 $ka] | [ratio $oa $ka] |"
+        foreach row $delays {
+            lassign $row corner from to kto orise krise ofall kfall
+            foreach table {cell_rise cell_fall} o [list $orise $ofall] k [list $krise $kfall] {
+                lappend t "| $from->$to $table (ns) | $corner | [g4 $o] | [g4 $k] | [ratio $o $k] |"
+            }
+        }
+        foreach corner $corner_names {
+            foreach r $result($cell,$corner) k $kitresult($cell,$corner) {
+                set state [lindex $r 0]
+                set label [expr {$state eq {} ? "leakage (pW)" : "leakage `$state` (pW)"}]
+                set op [lindex $r 1]
+                set kp [lindex $k 1]
+                lappend t "| $label | $corner | [g4 $op] | [g4 $kp] | [ratio $op $kp] |"
+            }
+        }
+    }
+}
+
 # --- Results ---------------------------------------------------------------
 # Write all, then move all
-foreach {name text} [list leakage.csv $csvtext leakage-table.md [join $t \n] decap.csv $dcsvtext] {
+foreach {name text} [list leakage.csv $csvtext leakage-table.md [join $t \n] decap.csv $dcsvtext \
+        kit.csv $kcsvtext] {
     set f [open [file join $outdir $name.tmp] w]
     puts $f $text
     close $f
 }
-foreach name $outputs {
+foreach name $results {
     file rename -force [file join $outdir $name.tmp] [file join $outdir $name]
 }
 puts "study/leakage.tcl: [llength $cells] cells x [llength $corner_names] corners ->\
-    [join [lmap name $outputs {file join $outdir $name}] {, }]"
+    [join [lmap name $results {file join $outdir $name}] {, }]"

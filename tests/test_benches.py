@@ -11,7 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-ARRAY_PORTS = "VDD VSS BIAS inv_1_A inv_1_Y tiehi_HI tielo_LO buf_2_A buf_2_X"
+ARRAY_PORTS = "VDD VSS BIAS inv_1_A inv_1_Y tiehi_HI tielo_LO buf_2_A buf_2_X nand2_1_A nand2_1_B nand2_1_Y nor2_1_A nor2_1_B nor2_1_Y spare_1_LO"
 
 # Run each deck on this stand-in of resistors, not on the extracted cell: tap, fill1 and
 # biasend hold only capacitors there, so every figure is 0 and a figure off by a factor of 2,

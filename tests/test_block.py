@@ -51,8 +51,9 @@ def instances(path):
 
 def test_netlist_holds_the_logic_cells_and_one_of_each_other():
     n = instances(os.path.join(REPO, "block", "isotap_block.v"))
-    assert n == {"buf_2": 96, "inv_1": 128, "tiehi": 8, "tielo": 8, "fill1": 1, "fill2": 1,
-                 "fill4": 1, "decap4": 1, "decap8": 1, "biasdecap": 1}
+    assert n == {"buf_2": 96, "inv_1": 64, "nand2_1": 32, "nor2_1": 32, "tiehi": 8, "tielo": 8,
+                 "spare_1": 4, "fill1": 1, "fill2": 1, "fill4": 1, "decap4": 1, "decap8": 1,
+                 "biasdecap": 1}
     assert sum(n.values()) < 400  # a few hundred at most
 
 
@@ -68,7 +69,7 @@ def simulate(tmp_path, netlist):
 
 def test_netlist_logic(tmp_path):
     out = simulate(tmp_path, os.path.join(REPO, "block", "isotap_block.v"))
-    assert "PASS 18 vectors" in out and "FAIL" not in out, out
+    assert "PASS 24 vectors" in out and "FAIL" not in out, out
 
 
 def test_routed_netlist_logic(tmp_path):
@@ -90,7 +91,7 @@ def test_routed_netlist_logic(tmp_path):
     p = tmp_path / "routed_logic.v"
     p.write_text(logic)
     out = simulate(tmp_path, str(p))
-    assert "PASS 18 vectors" in out and "FAIL" not in out, out
+    assert "PASS 24 vectors" in out and "FAIL" not in out, out
 
 
 def test_bench_catches_a_chain_with_an_odd_inversion(tmp_path):
@@ -98,6 +99,18 @@ def test_bench_catches_a_chain_with_an_odd_inversion(tmp_path):
     with open(os.path.join(REPO, "block", "isotap_block.v")) as f:
         text = f.read()
     bad = text.replace("buf_2 u0_0 (.A(a0), .X(n0_0));", "inv_1 u0_0 (.A(a0), .Y(n0_0));")
+    assert bad != text
+    p = tmp_path / "bad.v"
+    p.write_text(bad)
+    assert "FAIL a=" in simulate(tmp_path, str(p))
+
+
+def test_bench_catches_a_gate_on_the_wrong_control(tmp_path):
+    # The last nand2_1 of chain 3 gated by hold, not en
+    with open(os.path.join(REPO, "block", "isotap_block.v")) as f:
+        text = f.read()
+    bad = text.replace("nand2_1 u3_19 (.A(n3_18), .B(en), .Y(n3_19));",
+                       "nand2_1 u3_19 (.A(n3_18), .B(hold), .Y(n3_19));")
     assert bad != text
     p = tmp_path / "bad.v"
     p.write_text(bad)

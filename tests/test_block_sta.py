@@ -257,3 +257,9 @@ def test_missing_or_garbled_report_fails(timed, tmp_path, capsys, change, says):
     code, err = page(out, tmp_path / "page.md", capsys)
     assert code == 1 and says in err, err
     assert not (tmp_path / "page.md").exists()
+
+
+def test_open_spare_outputs_are_named(timed):
+    # spare_1's LO has no net in the block: named, not failed
+    log = (timed / "sta.log").read_text()
+    assert "4 driver pins with no net, none to annotate: s_0/LO s_1/LO s_2/LO s_3/LO" in log, log

@@ -163,6 +163,53 @@ def test_garbled_or_missing_verilog_fails(tmp_path, verilog, says):
     assert "inputs" not in r.stdout
 
 
+# --- Side inputs -----------------------------------------------------------
+
+def side_tcl(tmp_path, inputs, arcs, source="A", target="Y"):
+    """states::side and its sources for one arc of a made-up cell at 1.2 V."""
+    return tcl("source char/states.tcl\n"
+               f"set info [dict create inputs {{{inputs}}} arcs {{{arcs}}}]\n"
+               f"set side [states::side $info {source} {target}]\n"
+               "puts \"side $side\"\n"
+               "puts -nonewline [states::side_sources $side 1.2]\n", tmp_path)
+
+
+def test_nand_side_input_is_held_high(tmp_path):
+    r = side_tcl(tmp_path, "A B", "{A Y negative_unate {B 1}} {B Y negative_unate {A 1}}")
+    assert r.returncode == 0, r.stderr
+    assert r.stdout.splitlines() == ["side B 1", "vB B 0 1.2"]
+
+
+def test_nor_side_input_is_held_low(tmp_path):
+    r = side_tcl(tmp_path, "A B", "{A Y negative_unate {B 0}} {B Y negative_unate {A 0}}",
+                 source="B")
+    assert r.returncode == 0, r.stderr
+    assert r.stdout.splitlines() == ["side A 0", "vA A 0 0"]
+
+
+def test_one_input_arc_needs_no_side(tmp_path):
+    r = side_tcl(tmp_path, "A", "{A Y negative_unate}")
+    assert r.returncode == 0, r.stderr
+    assert r.stdout.splitlines() == ["side "]
+
+
+@pytest.mark.parametrize("arcs,says", [
+    ("{A Y negative_unate}", "side inputs {} expected B"),
+    ("{A Y negative_unate {B 1 C 0}}", "side inputs {B C} expected B"),
+    ("{A Y negative_unate {A 1}}", "side inputs A expected B"),
+    ("{A Y negative_unate {B 1 B 0}}", "side inputs B expected B"),
+    ("{A Y negative_unate {B high}}", 'side input B at "high"'),
+    ("{A Y negative_unate {B}}", "is not {FROM TO SENSE"),
+    ("{B Y negative_unate {A 1}}", "arc A->Y: given 0 times"),
+    ("{A Y negative_unate {B 1}} {A Y negative_unate {B 1}}", "arc A->Y: given 2 times"),
+], ids=["missing", "extra", "self", "twice", "not-a-bit", "garbled", "no-arc", "arc-twice"])
+def test_bad_side_inputs_stop(tmp_path, arcs, says):
+    r = side_tcl(tmp_path, "A B", arcs)
+    assert r.returncode != 0
+    assert says.replace(" expected", ", expected") in r.stderr
+    assert "side" not in r.stdout
+
+
 # --- Characteriser runs that must stop -------------------------------------
 
 def test_unknown_cell_stops(tmp_path):
@@ -234,19 +281,45 @@ def test_output_that_does_not_settle_stops(tmp_path):
 
 # --- Liberty writer --------------------------------------------------------
 
-def fake_dat(t, corner, cell, sense, vdd, temp):
-    """Figures whose entry for key k at slew i, load j is k * 100 + i * 10 + j."""
+def logic_cells():
+    """{cell: (inputs, [(from, to, sense)], loads)} of the logic cells of char/cells.tcl."""
+    lines = cell_library.tcl(ROOT, """
+        source char/cells.tcl
+        foreach name $char_cells {
+            set e $char_cell($name)
+            if {[dict get $e kind] ne "logic"} continue
+            set arcs [lmap a [dict get $e arcs] {join [lrange $a 0 2] :}]
+            puts "$name|[dict get $e inputs]|$arcs|[dict get $e loads]"
+        }
+    """)
+    cells = {}
+    for line in lines:
+        name, inputs, arcs, loads = line.split("|")
+        cells[name] = (inputs.split(), [tuple(a.split(":")) for a in arcs.split()], loads)
+    assert cells
+    return cells
+
+
+LOGIC = logic_cells()
+
+
+def fake_dat(t, corner, cell, vdd, temp):
+    """Figures whose entry for key k at slew i, load j is k * 100 + i * 10 + j; leakage
+    10, 30 for one input, 10, 20, 30, 40 for two."""
     keys = ["d_ir", "d_if", "s_ir", "s_if", "e_ir", "e_if", "q_ir", "q_if"]
     tab = []
     for k, key in enumerate(keys, start=1):
         vals = [k * 100 + i * 10 + j for i in range(7) for j in range(7)]
         tab += [key, "{" + " ".join(str(v) for v in vals) + "}"]
-    loads = "0.001 0.004 0.01 0.025 0.06 0.14 0.3" if cell == "inv_1" \
-        else "0.001 0.004 0.01 0.03 0.08 0.22 0.6"
-    pin = {"inv_1": "Y", "buf_2": "X"}[cell]
-    arcs = f"{{{{A {pin} {sense} {{{' '.join(tab)}}}}}}}"
-    text = (f"cell {cell} corner {corner} vdd {vdd} temp {temp} leakage {{!A 10 A 30}} "
-            f"arcs {arcs} slews {{{' '.join(str(s) for s in SLEWS)}}} loads {{{loads}}}\n")
+    inputs, arcs, loads = LOGIC[cell]
+    arcs = " ".join(f"{{{a} {b} {sense} {{{' '.join(tab)}}}}}" for a, b, sense in arcs)
+    if len(inputs) == 1:
+        leakage = f"!{inputs[0]} 10 {inputs[0]} 30"
+    else:
+        a, b = inputs
+        leakage = f"!{a}&!{b} 10 !{a}&{b} 20 {a}&!{b} 30 {a}&{b} 40"
+    text = (f"cell {cell} corner {corner} vdd {vdd} temp {temp} leakage {{{leakage}}} "
+            f"arcs {{{arcs}}} slews {{{' '.join(str(s) for s in SLEWS)}}} loads {{{loads}}}\n")
     (t / "dat" / f"{cell}.dat").write_text(text)
 
 
@@ -271,8 +344,8 @@ def fake_dats(t, corner="tt", vdd=1.2, temp=25):
     for cell in LEAKAGE_ONLY:
         (t / "dat" / f"{cell}.dat").write_text(
             f"cell {cell} corner {corner} vdd {vdd} temp {temp} leakage {{{{}} 5}}\n")
-    fake_dat(t, corner, "inv_1", "negative_unate", vdd, temp)
-    fake_dat(t, corner, "buf_2", "positive_unate", vdd, temp)
+    for cell in LOGIC:
+        fake_dat(t, corner, cell, vdd, temp)
 
 
 def group(lib, cell, name, start_pin=None):
@@ -309,6 +382,26 @@ def test_writer_maps_edges_senses_and_grid(tmp_path, cell, mapping):
     assert "rise_capacitance : 722;" in body and "fall_capacitance : 822;" in body
     # Leakage per state, and mean
     assert 'value : 10;\n      when : "!A";' in body and "cell_leakage_power : 20;" in body
+
+
+def test_writer_gives_two_input_cells_an_arc_a_pin_and_four_states(tmp_path):
+    t = tree(tmp_path)
+    fake_dats(t)
+    r = run(t, "char/liberty.tcl", "tt", "out", "dat")
+    assert r.returncode == 0, r.stderr
+    lib = (t / "out/isotap_tt_1p20V_25C.lib").read_text()
+    two = [c for c, (inputs, _, _) in LOGIC.items() if len(inputs) == 2]
+    assert two
+    for cell in two:
+        body = lib[lib.index(f"cell ({cell})"):]
+        body = body[:body.index("\n  }\n")]
+        # One timing group an input, each pin its capacitance
+        assert re.findall(r'related_pin : "(\w+)";\s*timing_sense', body) == ["A", "B"], cell
+        assert body.count("rise_capacitance : 722;") == 2, cell
+        # States in Liberty order, and their mean
+        states = re.findall(r'value : (\d+);\s*when : "([^"]+)";', body)
+        assert states == [("10", "!A&!B"), ("20", "!A&B"), ("30", "A&!B"), ("40", "A&B")], cell
+        assert "cell_leakage_power : 25;" in body, cell
 
 
 def test_writer_takes_area_from_the_lef(tmp_path):

@@ -1,5 +1,5 @@
 # ==========================================================================
-# test_netlist.py   SPICE subcircuit reader: found, missing, garbled
+# test_netlist.py   SPICE subcircuit reader and the M-to-X conversion
 # ==========================================================================
 
 import subprocess
@@ -43,3 +43,19 @@ def test_found_with_continuation(tmp_path):
 def test_faults_raise(tmp_path, text, says):
     with pytest.raises(ListError, match=says):
         subckt(tmp_path, text)
+
+
+def test_m_lines_become_x_lines(tmp_path):
+    """M lines of either case, indented or not, call the kit's subcircuit models; no other changes."""
+    text = ("* title\n.SUBCKT inv Y A VDD VSS\n*.PININFO A:I Y:O\nMN0 Y A VSS VSS sg13_lv_nmos w=1u\n"
+            "  mp0 Y A VDD VDD sg13_lv_pmos w=2u\nC1 Y VSS 1f\n.ENDS\n")
+    path = tmp_path / "kit.cdl"
+    path.write_text(text)
+    lines = tcl(REPO, f"""
+        source {READER}
+        lassign [netlist::subckt [netlist::lines {path}] inv {path}] ports body
+        puts [join [netlist::m_to_x $body] \\n]
+    """)
+    assert lines == [".SUBCKT inv Y A VDD VSS", "*.PININFO A:I Y:O",
+                     "XMN0 Y A VSS VSS sg13_lv_nmos w=1u", "Xmp0 Y A VDD VDD sg13_lv_pmos w=2u",
+                     "C1 Y VSS 1f", ".ENDS"]

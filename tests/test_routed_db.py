@@ -103,7 +103,8 @@ def test_one_rows_bias_stacks_removed_leaves_its_bias_line_alone(block):
     assert r.returncode == 1, r.stdout + r.stderr
     f = findings(r)
     assert len(f) == 1 and f[0].startswith("BIAS: 2 pieces; "), f
-    assert re.search(rf"others: Metal2 x [\d.]+\.\.[\d.]+ y [\d.]+\.\.[\d.]+ in {row} "
+    # Metal1 joins the piece where the row holds biasdecap, whose BIAS pin has Metal1 too
+    assert re.search(rf"others: (Metal1/)?Metal2 x [\d.]+\.\.[\d.]+ y [\d.]+\.\.[\d.]+ in {row} "
                      r"\(\d+ instance pins", f[0]), f[0]
     assert re.search(r"^VDD: 1 piece ", r.stdout, re.M)
     assert re.search(r"^VSS: 1 piece ", r.stdout, re.M)

@@ -1,5 +1,5 @@
 # ==========================================================================
-# test_study.py   Leakage study: definition, states, failures
+# test_study.py   Leakage study: definition, states, kit comparison, failures
 # ==========================================================================
 
 import csv
@@ -8,8 +8,12 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
+from pathlib import Path
 
 import pytest
+
+from cell_library import ListError, tcl
 
 REPO = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STUDY = os.path.join(REPO, "study", "leakage.tcl")
@@ -17,15 +21,30 @@ DATA = os.path.join(REPO, "tests", "cases", "leakage")
 CHECK = os.path.join(REPO, "checks", "leakage_agreement.py")
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
 SPICEINIT = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+KIT = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
+KIT_CASES = os.path.join(REPO, "tests", "cases", "kit")
+LIMITS = os.path.join(REPO, "signoff", "isotap.limits.toml")
+OUTPUTS = ("leakage.csv", "leakage-table.md", "decap.csv", "kit.csv")
 
 
-def study(outdir, *cells, netlists=DATA, verilog=None, library=None):
+def study(outdir, *cells, netlists=DATA, verilog=None, library=None, kit=None, limits=None):
     args = ["tclsh", STUDY, "-netlists", str(netlists)]
     if verilog:
         args += ["-verilog", str(verilog)]
     if library:
         args += ["-library", str(library)]
+    if kit:
+        args += ["-kit", str(kit)]
+    if limits:
+        args += ["-limits", str(limits)]
     return subprocess.run(args + [str(outdir), *cells], capture_output=True, text=True, cwd=REPO)
+
+
+def library_file(tmp_path, kit="inv_1 sg13g2_inv_1", decaps=""):
+    """A cell list of no decap and the given kit pairs."""
+    path = tmp_path / "library.tcl"
+    path.write_text(f"set library_decaps {{{decaps}}}\nset library_kit {{{kit}}}\n")
+    return path
 
 
 def rows(path):
@@ -58,13 +77,13 @@ def test_rows_and_table(result):
     assert re.search(r"Sources: (commit [0-9a-f]{12}|no commit, outside a git work tree)", table)
     assert [line for line in table.splitlines() if line.startswith("## ")] == [
         "## 1 Definition", "## 2 Corners", "## 3 Leakage by cell and state",
-        "## 4 Decap capacitance"]
+        "## 4 Decap capacitance", "## 5 Kit comparison"]
     assert "| inv_1 | `!A` |" in table and "| tap | - | 0 | 0 | 0 | 0 |" in table
     # No decap: a header only, and a sentence
     assert (out / "decap.csv").read_text() == "cell,corner,node,cap_ff,i_pa,ff_per_na\n"
-    assert table.endswith("No cell of the command line is a decap of cells/library.tcl "
-                          "(library_decaps), so\nno decap capacitance per leakage current is "
-                          "given.\n")
+    assert ("No cell of the command line is a decap of cells/library.tcl "
+            "(library_decaps), so\nno decap capacitance per leakage current is "
+            "given.\n\n## 5") in table
     # Run folders with .spiceinit
     for run in ("inv_1-tt", "inv_1-ss_hot", "tap-tt", "tap-ss_hot"):
         assert (out / "run" / run / ".spiceinit").is_file()
@@ -90,24 +109,28 @@ def test_slow_hot_leaks_more(result):
         assert got[("inv_1", "ss_hot", state)]["power_pw"] > got[("inv_1", "tt", state)]["power_pw"]
 
 
-def pair_power(tmp_path, a):
+# Keep widths, lengths and pre_layout=0 as extracted: the kit shortens the gate overlap for
+# extracted devices, which moves the gate current by more than the 2% allowed.
+EXTRACTED_PAIR = ("w=1.12u l=0.13u pre_layout=0", "w=0.74u l=0.13u pre_layout=0")
+# The kit's sg13g2_inv_1 as its CDL gives it: no areas, the models' default pre_layout
+KIT_PAIR = ("m=1 w=1.12u l=130.00n ng=1", "m=1 w=740.00n l=130.00n ng=1")
+
+
+def pair_power(tmp_path, a, pair=EXTRACTED_PAIR):
     """-sum(V x I) of the inverter's transistors alone, input a (0 or 1), tt: a second deck."""
     vdd, out = 1.2, 0.0 if a else 1.2
     g = vdd * a
     # Deck folder with .spiceinit
-    run = tmp_path / f"pair{a}"
-    run.mkdir()
+    run = Path(tempfile.mkdtemp(prefix=f"pair{a}-", dir=tmp_path))
     shutil.copy(SPICEINIT, run / ".spiceinit")
     # Terminals on their own sources
     nodes = {"pd": out, "pg": g, "ps": vdd, "pb": vdd, "nd": out, "ng": g, "ns": 0, "nb": 0}
-    # Keep widths, lengths and pre_layout=0 as extracted: the kit shortens the gate overlap
-    # for extracted devices, which moves the gate current by more than the 2% allowed.
     deck = ["* inverter's transistors alone (tests/test_study.py)",
             ".lib cornerMOSlv.lib mos_tt",
             ".option gmin=1e-15",
             ".temp 25",
-            "xp pd pg ps pb sg13_lv_pmos w=1.12u l=0.13u pre_layout=0",
-            "xn nd ng ns nb sg13_lv_nmos w=0.74u l=0.13u pre_layout=0"]
+            f"xp pd pg ps pb sg13_lv_pmos {pair[0]}",
+            f"xn nd ng ns nb sg13_lv_nmos {pair[1]}"]
     deck += [f"v{n} {n} 0 dc {v}" for n, v in nodes.items()]
     deck += [".control", "set num_threads=1", "set numdgt=12", "op"]
     deck += [f"print v{n}#branch" for n in nodes]
@@ -236,8 +259,11 @@ def decap_rows(path):
 def decaps(tmp_path_factory):
     tmp = tmp_path_factory.mktemp("decaps")
     out = tmp / "out"
+    # The stand-in decaps' list, no kit pair
+    library = tmp / "library.tcl"
+    library.write_text(open(DECAPS).read() + "set library_kit {}\n")
     r = study(out, "inv_1", "capvdd", "capbias", netlists=decap_netlists(tmp),
-              verilog=decap_verilog(tmp), library=DECAPS)
+              verilog=decap_verilog(tmp), library=library)
     assert r.returncode == 0, r.stdout + r.stderr
     return out, decap_rows(out / "decap.csv")
 
@@ -268,6 +294,12 @@ def test_decap_table_and_deck(decaps, result):
     assert f"{out}/decap.csv holds the same figures." in section
     assert "| capvdd | VDD | P / VDD | 10 | 1000 | 10 | 10 | 900 | 11.11 |" in section
     assert "| capbias | BIAS | from BIAS | 5 | 10 | 500 | 5 | 9 | 555.6 |" in section
+    # No kit pair: a sentence, a header-only csv
+    assert table.endswith("No cell of the command line has a counterpart in "
+                          f"{out.parent}/library.tcl (library_kit), so\n"
+                          "no cell is compared with the kit's.\n")
+    assert (out / "kit.csv").read_text() == ("cell,kit_cell,corner,state,power_pw,i_vdd_pa,"
+                                             "i_vss_pa,i_inputs_pa\n")
     # One deck: AC on the node's source after the operating point
     deck = (out / "run" / "capbias-tt" / "leakage.cir").read_text()
     assert "vsup_BIAS BIAS 0 dc 0.6 ac 1" in deck and "ac lin 1 1e6 1e6" in deck
@@ -287,17 +319,16 @@ def test_decap_without_leakage_fails(tmp_path):
     net.mkdir()
     text = open(os.path.join(DECAP_CASES, "capbias.spice")).read().replace("capbias", "capnoleak")
     (net / "capnoleak.spice").write_text(text.replace("R0 BIAS VSS 60g\n", ""))
-    (tmp_path / "lib.tcl").write_text("set library_decaps {capnoleak BIAS}\n")
+    (tmp_path / "lib.tcl").write_text("set library_decaps {capnoleak BIAS}\nset library_kit {}\n")
     out = tmp_path / "out"
     out.mkdir()
-    for name in ("leakage.csv", "leakage-table.md", "decap.csv"):
+    for name in OUTPUTS:
         (out / name).write_text("an older run\n")
     r = study(out, "capnoleak", netlists=net, verilog=decap_verilog(tmp_path),
               library=tmp_path / "lib.tcl")
     assert r.returncode == 1
     assert "capnoleak tt: leakage current" in r.stderr and "is not positive" in r.stderr
-    assert not any((out / name).exists() for name in ("leakage.csv", "leakage-table.md",
-                                                      "decap.csv"))
+    assert not any((out / name).exists() for name in OUTPUTS)
 
 
 @pytest.mark.parametrize("text,says", [
@@ -377,3 +408,298 @@ def test_netlist_of_more_than_the_cell_fails(tmp_path, extra, says):
     r = study(tmp_path / "out", "inv_1", netlists=tmp_path)
     assert r.returncode != 0
     assert says in r.stderr
+
+
+# --- Kit comparison --------------------------------------------------------
+
+def kit_rows(path):
+    with open(path) as f:
+        return {(r["cell"], r["corner"], r["state"]): r for r in csv.DictReader(f)}
+
+
+def section_5(out):
+    return (out / "leakage-table.md").read_text().split("## 5 Kit comparison\n", 1)[1]
+
+
+def test_kit_rows_of_paired_cells_only(result):
+    """inv_1 has a pair, tap none; the list's other pairs are not on the command line."""
+    out = result[0]
+    got = kit_rows(out / "kit.csv")
+    assert sorted(got) == sorted([("inv_1", "tt", "!A"), ("inv_1", "tt", "A"),
+                                  ("inv_1", "ss_hot", "!A"), ("inv_1", "ss_hot", "A")])
+    assert {r["kit_cell"] for r in got.values()} == {"sg13g2_inv_1"}
+    section = section_5(out)
+    assert [line for line in section.splitlines() if line.startswith("### ")] == [
+        "### 5.1 inv_1 and sg13g2_inv_1"]
+    assert "| tap" not in section and "buf_2" not in section
+    # Kit files by $PDK_ROOT path, the stated point, the run named at the top
+    assert "from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell: lef/sg13g2_stdcell.lef" in section
+    assert ("| tt | lib/isotap_tt_1p20V_25C.lib | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/"
+            "sg13g2_stdcell_typ_1p20V_25C.lib |") in section
+    assert "| ss_hot | lib/isotap_ss_1p08V_125C.lib | $PDK_ROOT/" in section
+    assert "input slew 0.1 ns and output load 0.01 pF" in section
+    assert "delay from 50% of the input swing to 50% of the output swing" in section
+    assert "from 20% to 80% of the swing" in section
+    assert "Every figure below is from the run\nnamed at the top of this document." in section
+    assert f"{out}/kit.csv holds the" in section
+    assert "| width x height (um) | - | 1.44 x 5.04 | 1.44 x 3.78 | - |" in section
+    assert "| area (um2) | - | 7.258 | 5.443 | 1.333 |" in section
+    # The kit's deck: its own ports, no BIAS source
+    deck = (out / "run" / "kit-sg13g2_inv_1-tt" / "leakage.cir").read_text()
+    assert "xdut Y A VDD VSS sg13g2_inv_1" in deck and "BIAS" not in deck
+    kit_net = (out / "run" / "kit-sg13g2_inv_1-tt" / "sg13g2_inv_1.spice").read_text()
+    assert "XMN0 Y A VSS VSS sg13_lv_nmos" in kit_net and "\nM" not in kit_net
+
+
+def test_kit_leakage_of_inv_1_against_a_second_deck(result, tmp_path):
+    """The kit's inverter at tt, each state, against its transistors alone in a deck of its own."""
+    got = kit_rows(result[0] / "kit.csv")
+    p0, p1 = pair_power(tmp_path, 0, KIT_PAIR), pair_power(tmp_path, 1, KIT_PAIR)
+    s0, s1 = float(got[("inv_1", "tt", "!A")]["power_pw"]), float(got[("inv_1", "tt", "A")]["power_pw"])
+    assert s0 == pytest.approx(p0, rel=0.02)
+    assert s1 == pytest.approx(p1, rel=0.02)
+    # Swapped, over 30% off
+    assert abs(s0 / p1 - 1) > 0.3 and abs(s1 / p0 - 1) > 0.3
+    # Its own source currents sum to zero, and the row of the table
+    r = got[("inv_1", "tt", "A")]
+    assert abs(sum(float(r[k]) for k in ("i_vdd_pa", "i_vss_pa", "i_inputs_pa"))) < 1e-3
+    ours = result[1][("inv_1", "tt", "A")]["power_pw"]
+    assert f"| leakage `A` (pW) | tt | {ours:.4g} | {s1:.4g} | {ours / s1:.4g} |" in section_5(result[0])
+
+
+def kit_table(cell, table):
+    """Index_1, index_2 and rows of a cell's one TABLE in the kit's tt Liberty, read by regex."""
+    text = open(os.path.join(KIT, "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")).read()
+    body = text[text.index(f"cell ({cell})"):]
+    body = body[body.index(f"{table} ("):]
+    body = body[:body.index("}")]
+    lists = [[float(x) for x in q.split(",")] for q in re.findall(r'"([^"]*)"', body)]
+    return lists[0], lists[1], lists[2:]
+
+
+def by_hand(i1, i2, rows, x1, x2):
+    """Bilinear value inside the grid."""
+    i = max(k for k in range(len(i1) - 1) if i1[k] <= x1)
+    j = max(k for k in range(len(i2) - 1) if i2[k] <= x2)
+    u = (x1 - i1[i]) / (i1[i + 1] - i1[i])
+    v = (x2 - i2[j]) / (i2[j + 1] - i2[j])
+    return ((1 - u) * (1 - v) * rows[i][j] + (1 - u) * v * rows[i][j + 1]
+            + u * (1 - v) * rows[i + 1][j] + u * v * rows[i + 1][j + 1])
+
+
+def test_kit_delay_is_the_kit_table_at_the_stated_point(result):
+    """The kit's inv_1 at tt: the section's figures against the table interpolated here."""
+    rise = by_hand(*kit_table("sg13g2_inv_1", "cell_rise"), 0.1, 0.01)
+    fall = by_hand(*kit_table("sg13g2_inv_1", "cell_fall"), 0.1, 0.01)
+    # The two differ, so a swap shows
+    assert abs(rise / fall - 1) > 0.02
+    section = section_5(result[0])
+    rows = {tuple(c.strip() for c in line.split("|")[1:3]): line.split("|")[4].strip()
+            for line in section.splitlines() if "cell_" in line and line.startswith("| A->Y")}
+    assert float(rows[("A->Y cell_rise (ns)", "tt")]) == pytest.approx(rise, rel=1e-3)
+    assert float(rows[("A->Y cell_fall (ns)", "tt")]) == pytest.approx(fall, rel=1e-3)
+
+
+# --- Liberty reader --------------------------------------------------------
+TABLES = os.path.join(KIT_CASES, "tables.lib")
+
+
+def lookup(cell, table, path=TABLES, slew=0.1, load=0.01):
+    """Value of CELL's TABLE at SLEW, LOAD through char/libread.tcl."""
+    return float(tcl(REPO, f"""
+        source {os.path.join(REPO, "char", "libread.tcl")}
+        set lib [libread::one [libread::read {path}] library * {path}]
+        set arc [lindex [libread::arcs [libread::one $lib cell {cell} {path}] {path} {cell}] 0]
+        puts [libread::lookup $lib [lindex $arc 3] {table} {path} {cell} {slew} {load}]
+    """)[0])
+
+
+@pytest.mark.parametrize("cell", ["rows_by_slew", "rows_by_load"])
+def test_bilinear_value_by_hand(cell):
+    """Slew 0.1 ns lies a third from 0.05 to 0.2, load 0.01 pF half from 0.004 to 0.016:
+    rise 2/3 x 1/2 x (1 + 2) + 1/3 x 1/2 x (4 + 8) = 3, fall ten times that. Swapped axes
+    give about 34, swapped tables 30; the transposed template reads the same."""
+    assert lookup(cell, "cell_rise") == pytest.approx(3.0, abs=1e-9)
+    assert lookup(cell, "cell_fall") == pytest.approx(30.0, abs=1e-9)
+
+
+def test_bilinear_outside_the_grid_extends_the_end_segment():
+    # Slew 0.65 ns: 1.5 steps of 0.3 past 0.2 on the last segment; load 0.004 pF, its first point
+    got = lookup("rows_by_slew", "cell_rise", slew=0.65, load=0.004)
+    assert got == pytest.approx(4 + 1.5 * (50 - 4), abs=1e-9)
+
+
+def test_timing_check_is_no_delay_arc():
+    with pytest.raises(ListError, match="setup_check CLK->D: timing_type setup_rising, "
+                                        "not combinational"):
+        lookup("setup_check", "cell_rise")
+
+
+def test_template_without_a_load_axis_fails():
+    with pytest.raises(ListError, match="template slew_by_slew has axes input_net_transition "
+                                        "related_pin_transition"):
+        lookup("no_load_axis", "cell_rise")
+
+
+# --- Kit comparison: faults ------------------------------------------------
+
+def fake_kit(tmp_path, edit=None):
+    """The kit's cdl, lef and lib folders by link, one file edited: edit = (path, function)."""
+    root = tmp_path / "kit"
+    for folder in ("cdl", "lef", "lib"):
+        (root / folder).mkdir(parents=True)
+        for name in os.listdir(os.path.join(KIT, folder)):
+            (root / folder / name).symlink_to(os.path.join(KIT, folder, name))
+    if edit:
+        name, change = edit
+        path = root / name
+        text = path.read_text()
+        path.unlink()
+        path.write_text(change(text))
+    return root
+
+
+def our_liberty(tmp_path, change):
+    """A limits file whose tt Liberty is a changed copy of ours."""
+    lib = tmp_path / "isotap_tt_1p20V_25C.lib"
+    lib.write_text(change(open(os.path.join(REPO, "lib", "isotap_tt_1p20V_25C.lib")).read()))
+    limits = tmp_path / "limits.toml"
+    limits.write_text(open(LIMITS).read().replace('"lib/isotap_tt_1p20V_25C.lib"', f'"{lib}"'))
+    return limits
+
+
+def kit_cell_block(text, cell):
+    """Start and end of CELL's group in a Liberty text."""
+    start = text.index(f"  cell ({cell})")
+    return start, text.index("\n  }\n", start) + 4
+
+
+def drop_timing(text, cell):
+    """CELL's group without its timing groups."""
+    start, end = kit_cell_block(text, cell)
+    block = text[start:end]
+    while "timing ()" in block:
+        t = block.index("      timing ()")
+        block = block[:t] + block[block.index("\n      }\n", t) + 9:]
+    return text[:start] + block + text[end:]
+
+
+def renamed_subckt(text, old, new):
+    """A copy of subcircuit OLD named NEW, added to a CDL."""
+    start = text.index(f".SUBCKT {old} ")
+    block = text[start:text.index(".ENDS", start) + 5]
+    return text + "\n" + block.replace(old, new) + "\n"
+
+
+def renamed_macro(text, old, new):
+    """A copy of MACRO OLD named NEW, added to a LEF before END LIBRARY."""
+    start = text.index(f"MACRO {old}\n")
+    block = text[start:text.index(f"END {old}\n", start) + len(f"END {old}\n")]
+    end = text.rindex("END LIBRARY")
+    return text[:end] + block.replace(old, new) + text[end:]
+
+
+TYP = "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+CDL = "cdl/sg13g2_stdcell.cdl"
+LEF = "lef/sg13g2_stdcell.lef"
+
+
+@pytest.mark.parametrize("pairs,edits,says", [
+    # A kit cell missing from the CDL, the LEF, the Liberty
+    ("inv_1 nokit_inv_1", [], "sg13g2_stdcell.cdl: no .subckt nokit_inv_1"),
+    ("inv_1 nokit_inv_1", [(CDL, lambda t: renamed_subckt(t, "sg13g2_inv_1", "nokit_inv_1"))],
+     "sg13g2_stdcell.lef: no MACRO nokit_inv_1"),
+    ("inv_1 nokit_inv_1", [(CDL, lambda t: renamed_subckt(t, "sg13g2_inv_1", "nokit_inv_1")),
+                           (LEF, lambda t: renamed_macro(t, "sg13g2_inv_1", "nokit_inv_1"))],
+     "sg13g2_stdcell_typ_1p20V_25C.lib: 0 cell (nokit_inv_1) groups"),
+    # A kit cell whose ports are not ours
+    ("inv_1 sg13g2_nand2_1", [], "kit CDL: .subckt sg13g2_nand2_1 outputs {Y B}"),
+    # Garbled kit Liberty, a missing arc in it, thresholds or units that differ
+    ("inv_1 sg13g2_inv_1",
+     [(TYP, lambda t: t.replace("cell (sg13g2_inv_1) {", "cell (sg13g2_inv_1) ", 1))],
+     "sg13g2_stdcell_typ_1p20V_25C.lib: "),
+    ("inv_1 sg13g2_inv_1", [(TYP, lambda t: drop_timing(t, "sg13g2_inv_1"))],
+     "sg13g2_stdcell_typ_1p20V_25C.lib: sg13g2_inv_1 has 0 arcs A->Y, as inv_1 A->Y"),
+    ("inv_1 sg13g2_inv_1",
+     [(TYP, lambda t: t.replace("slew_lower_threshold_pct_rise : 20;",
+                                "slew_lower_threshold_pct_rise : 20.01;"))],
+     "slew_lower_threshold_pct_rise 20.01, but 20 in lib/isotap_tt_1p20V_25C.lib"),
+    ("inv_1 sg13g2_inv_1", [(TYP, lambda t: t.replace('time_unit : "1ns";', 'time_unit : "1ps";'))],
+     "time_unit 1ps, not 1ns"),
+], ids=["cdl", "lef", "liberty", "ports", "garbled-liberty", "missing-arc", "threshold",
+        "time-unit"])
+def test_kit_fault_stops_with_one_line(tmp_path, pairs, edits, says):
+    kit = fake_kit(tmp_path)
+    for name, change in edits:
+        path = kit / name
+        text = path.read_text()
+        path.unlink()
+        path.write_text(change(text))
+    out = tmp_path / "out"
+    out.mkdir()
+    for name in OUTPUTS:
+        (out / name).write_text("an older run\n")
+    r = study(out, "inv_1", library=library_file(tmp_path, pairs), kit=kit)
+    assert r.returncode == 1
+    assert len(r.stderr.splitlines()) == 1 and says in r.stderr, r.stderr
+    assert r.stderr.startswith("study/leakage.tcl: ")
+    assert not any((out / name).exists() for name in OUTPUTS)
+
+
+def test_threshold_written_otherwise_but_equal_passes(tmp_path):
+    """20.0 is 20: the same threshold, the run goes on."""
+    kit = fake_kit(tmp_path, (TYP, lambda t: t.replace("slew_lower_threshold_pct_rise : 20;",
+                                                       "slew_lower_threshold_pct_rise : 20.0;")))
+    out = tmp_path / "out"
+    r = study(out, "inv_1", library=library_file(tmp_path), kit=kit)
+    assert r.returncode == 0, r.stderr
+    assert "from 20% to 80% of the swing" in section_5(out)
+
+
+@pytest.mark.parametrize("change,says", [
+    # Our Liberty garbled, or without the arc
+    (lambda t: t.replace("cell_rise (delay_7x7) {", "cell_rise (delay_7x7) ", 1),
+     "isotap_tt_1p20V_25C.lib: "),
+    (lambda t: drop_timing(t, "inv_1"),
+     "isotap_tt_1p20V_25C.lib: inv_1 has 0 arcs A->Y, as sg13g2_inv_1 A->Y"),
+    # Our cell missing from it
+    (lambda t: t.replace("cell (inv_1)", "cell (other_1)"), "0 cell (inv_1) groups"),
+], ids=["garbled", "missing-arc", "missing-cell"])
+def test_our_liberty_fault_stops_with_one_line(tmp_path, change, says):
+    out = tmp_path / "out"
+    r = study(out, "inv_1", library=library_file(tmp_path), limits=our_liberty(tmp_path, change))
+    assert r.returncode == 1
+    assert len(r.stderr.splitlines()) == 1 and says in r.stderr, r.stderr
+    assert not any((out / name).exists() for name in OUTPUTS)
+
+
+def test_pair_off_the_command_line_is_skipped(tmp_path):
+    """A pair naming no kit cell is not looked at when its cell is not run."""
+    out = tmp_path / "out"
+    r = study(out, "inv_1", library=library_file(tmp_path, "buf_2 nokit_buf_2 inv_1 sg13g2_inv_1"))
+    assert r.returncode == 0, r.stderr
+    assert sorted({k[0] for k in kit_rows(out / "kit.csv")}) == ["inv_1"]
+    assert "nokit_buf_2" not in section_5(out)
+
+
+@pytest.mark.parametrize("text,says", [
+    ("set library_decaps {}\nset library_kit {inv_1}\n",
+     "library_kit is not a list of cell and kit cell pairs"),
+    ("set library_decaps {}\nset library_kit {inv_1 sg13g2_inv_1 inv_1 sg13g2_inv_2}\n",
+     "kit pair: inv_1 named twice"),
+    ("set library_decaps {}\nset library_kit {inv_1 sg13g2-inv_1}\n",
+     "kit pair \"sg13g2-inv_1\" is no cell name"),
+    ("set library_decaps {}\n", "can't read \"library_kit\": no such variable"),
+    ("set library_decaps {}\nset library_kit {inv_1 sg13g2_inv_1\n", "missing close-brace"),
+], ids=["odd", "twice", "name", "missing", "brace"])
+def test_garbled_kit_list_fails(tmp_path, text, says):
+    (tmp_path / "lib.tcl").write_text(text)
+    out = tmp_path / "out"
+    out.mkdir()
+    for name in OUTPUTS:
+        (out / name).write_text("an older run\n")
+    r = study(out, "inv_1", library=tmp_path / "lib.tcl")
+    assert r.returncode == 1
+    assert len(r.stderr.splitlines()) == 1, r.stderr
+    assert says in r.stderr and r.stderr.startswith("study/leakage.tcl: library ")
+    assert not any((out / name).exists() for name in OUTPUTS)

@@ -2,7 +2,7 @@
 * bias_array.spice   Every row cell once, between row ends
 * ==========================================================================
 * BIAS: one net through every cell's bias line; signal pins as ports CELL_PIN
-.subckt bias_array VDD VSS BIAS inv_1_A inv_1_Y tiehi_HI tielo_LO buf_2_A buf_2_X
+.subckt bias_array VDD VSS BIAS inv_1_A inv_1_Y tiehi_HI tielo_LO buf_2_A buf_2_X nand2_1_A nand2_1_B nand2_1_Y nor2_1_A nor2_1_B nor2_1_Y spare_1_LO
 XE1 VDD VSS BIAS biasend
 XT VDD VSS BIAS tap
 XF VDD VSS BIAS fill1
@@ -12,6 +12,9 @@ XI inv_1_A inv_1_Y VDD VSS BIAS inv_1
 XH tiehi_HI VDD VSS BIAS tiehi
 XL tielo_LO VDD VSS BIAS tielo
 XB buf_2_A buf_2_X VDD VSS BIAS buf_2
+XN nand2_1_A nand2_1_B nand2_1_Y VDD VSS BIAS nand2_1
+XR nor2_1_A nor2_1_B nor2_1_Y VDD VSS BIAS nor2_1
+XS spare_1_LO VDD VSS BIAS spare_1
 XD4 VDD VSS BIAS decap4
 XD8 VDD VSS BIAS decap8
 XBD VDD VSS BIAS biasdecap

@@ -6,8 +6,9 @@ Standby-leakage support library for a differential (CML) row template on IHP SG1
 
 isotap is the row template and the support cells that a CML row needs around its user's own
 cells: a well tap, fillers of 1, 2 and 4 sites, tie-high and tie-low cells, an inverter, a
-buffer, two supply decaps, a bias-line decap and the row-end cell, each with every view (Magic layout script, CDL schematic, LEF, Verilog, Liberty at two
-corners), a leakage study of every cell and a routed proof block. The row is 5.04 um high,
+buffer, two-input NAND and NOR gates, a spare-gate cell, two supply decaps, a bias-line decap
+and the row-end cell, each with every view (Magic layout script, CDL schematic, LEF, Verilog,
+Liberty at two corners), a leakage study of every cell and a routed proof block. The row is 5.04 um high,
 twelve Metal1 tracks of 0.42 um, on the site `isotap_site` (0.48 x 5.04 um). VSS runs on a
 0.48 um Metal1 rail along the row's lower edge and VDD along its upper edge, half in each
 abutting cell; a 0.30 um Metal2 bias line, the CML tail bias shared by the row, crosses every
@@ -23,9 +24,10 @@ a small NMOS capacitor on H, since the NMOS gate leaks more per um2 than the PMO
 supply ramp sets the pair; from the wrong state (H low, L high) with the supplies already up only
 leakage turns it, slowly, and no bench measures that time yet.
 biasdecap is an NMOS capacitor on the bias line, whose gate current into BIAS is its own by
-design. The antenna diodes, nand2_1, nor2_1 and the spare-gate cell are not built yet;
-`signoff/pending` holds a row for each, and for each check and planted fault that waits for
-them.
+design. spare_1 holds a tielo, a nand2_1, a nor2_1 and an inv_1 with every gate input on the
+tie's LO, which is its one pin; a metal fix cuts a gate free and wires it into the user's
+logic. The antenna diodes are not built yet; `signoff/pending` holds a row for each, and for
+each check and planted fault that waits for them.
 
 ## 2. Two commands
 
@@ -54,7 +56,7 @@ The other targets refresh the committed, generated files; `make help` lists ever
 |---|---|
 | `make lef` | `lef/*.lef` from the layouts (signoff's `rebuilt` check compares them with a fresh build) |
 | `make lib` | `lib/isotap_tt_1p20V_25C.lib`, `lib/isotap_ss_1p08V_125C.lib` from a fresh characterisation (`CHAR_JOBS` workers, default 2) |
-| `make leakage-table` | `doc/leakage-table.md`, `.csv` and `doc/leakage-table-decap.csv` from the leakage study |
+| `make leakage-table` | `doc/leakage-table.md`, `.csv`, `doc/leakage-table-decap.csv` and `doc/leakage-table-kit.csv` from the leakage study |
 | `make block-sta` | `doc/block-sta.md`: the proof block's paths at both corners (OpenRCX, OpenSTA) |
 | `make midpoints` | `doc/char-midpoints.md`: the Liberty tables between grid points against ngspice (a probe, not in `make test`) |
 | `make checks` | nothing committed: the tie-off, template, leakage agreement, decap estimate, tie contact and routed-database checks |
@@ -70,8 +72,8 @@ router-violation check has passed, so an interrupted or failed run leaves none.
 `signoff` is the project's sign-off command. Only a run whose last line is `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`; the
 verdict stays OPEN while `signoff/pending` holds a row, and no release is made then. Today
-the verdict is OPEN: `signoff/pending` holds 20 rows, the cells, checks, study items and
-planted faults not yet built and one measured miss, each with its reason. `make` and
+the verdict is OPEN: `signoff/pending` holds 14 rows, the cells, checks, study items and
+planted faults not yet built and two measured misses, each with its reason. `make` and
 `make test` exit 0 on PASS or OPEN and 1 on FAIL or ERROR.
 
 ## 4. Cells
@@ -89,14 +91,17 @@ that signoff judges as a cell of its own. Areas are the LEF's size; a site is 0.
 | tiehi | tie-high, HI = 1, through a device (no gate on a rail) | HI VDD VSS BIAS | 3 | 7.258 |
 | tielo | tie-low, LO = 0, through a device (no gate on a rail) | LO VDD VSS BIAS | 3 | 7.258 |
 | buf_2 | buffer, X = A | A X VDD VSS BIAS | 5 | 12.096 |
+| nand2_1 | two-input NAND, Y = !(A & B); the kit's sg13g2_nand2_1 sizes | A B Y VDD VSS BIAS | 4 | 9.677 |
+| nor2_1 | two-input NOR, Y = !(A + B); the kit's sg13g2_nor2_1 sizes | A B Y VDD VSS BIAS | 4 | 9.677 |
+| spare_1 | spare gates: tielo, nand2_1, nor2_1 and inv_1, every input on LO, the outputs internal | LO VDD VSS BIAS | 10 | 24.192 |
 | decap4 | supply decap: PMOS capacitor on node L and NMOS capacitor on node H, both held by a cross-coupled tie pair (no gate on a rail) | VDD VSS BIAS | 4 | 9.677 |
 | decap8 | supply decap as decap4, with about twice the capacitor gate area | VDD VSS BIAS | 8 | 19.354 |
 | biasdecap | bias-line decap: NMOS capacitor, gate on BIAS through Via1, source, drain and body on VSS | VDD VSS BIAS | 4 | 9.677 |
 | biasend | row end: both ties and a Via1-Via3 stack from the bias line to a Metal4 BIAS pin | VDD VSS BIAS | 1 | 2.419 |
-| bias_array | every row cell once, abutted between two biasends (LVS of the bias line's continuity) | VDD VSS BIAS and each cell's signal pins | 40 | 96.768 |
+| bias_array | every row cell once, abutted between two biasends (LVS of the bias line's continuity) | VDD VSS BIAS and each cell's signal pins | 58 | 140.314 |
 
-bias_array has no LEF: its sites and area are those of the row it fills (19.2 x 5.04 um).
-signoff reports 111.59 um2 for it, the extent of its drawn shapes (19.68 x 5.67 um): the NWell
+bias_array has no LEF: its sites and area are those of the row it fills (27.84 x 5.04 um).
+signoff reports 160.57 um2 for it, the extent of its drawn shapes (28.32 x 5.67 um): the NWell
 reaches 0.24 um past each end of the row and 0.39 um above it, and the VSS rail 0.24 um below.
 
 ## 5. Adding a cell
@@ -110,7 +115,8 @@ while any of them disagrees with `cells/library.tcl`.
 2. Write `cells/NAME/NAME.tcl` (Magic, on the frame of `cells/common.tcl`),
    `cells/NAME/NAME.spice` (the CDL schematic, not derived from the layout) and
    `cells/NAME/NAME.v` (Verilog, with specify for a cell with arcs).
-3. Give it an entry in `char/cells.tcl`: kind `logic` (function, arcs, slews and loads),
+3. Give it an entry in `char/cells.tcl`: kind `logic` (function, arcs, slews and loads; an
+   arc of a cell with more inputs holds each other input at its non-controlling level),
    `tie` (the constant) or `physical` (no signal pin).
 4. Name it in `signoff/isotap.toml`: in `[library] cells` and in a `[[cell]]` entry with its
    ports; a cell with no signal pin also takes `bench` and `reason`, and a `[[bench]]` deck in
@@ -159,10 +165,11 @@ The table below says where each part of the library lives.
 | `cells/CELL/` | a cell's layout script, CDL schematic and Verilog |
 | `cells/tie_pair.tcl` | the cross-coupled pair that tiehi and tielo draw |
 | `cells/decap_pair.tcl` | the tie pair and capacitors that decap4 and decap8 draw |
+| `cells/gates.tcl` | contact columns, poly contacts and the two-input gate that nand2_1, nor2_1 and spare_1 draw |
 | `cells/bias_array/` | every row cell's GDS placed once in one abutted row |
-| `char/` | the characteriser (ngspice), the Liberty writer, the grid probe, `states.tcl`, the one Tcl reader of a cell's inputs and states, and `netlist.tcl`, the study's and the decap bench's reader of subcircuits |
+| `char/` | the characteriser (ngspice), the Liberty writer, the grid probe, `states.tcl`, the one Tcl reader of a cell's inputs, states and side inputs, `netlist.tcl`, the study's and the decap bench's reader of subcircuits, and `libread.tcl`, the grid probe's and the study's reader of Liberty tables |
 | `lib/`, `lef/` | the generated Liberty and LEF views, committed with their generators |
-| `study/leakage.tcl` | the leakage study, with each decap's capacitance; writes `doc/leakage-table.md`, `.csv` and `-decap.csv` |
+| `study/leakage.tcl` | the leakage study, with each decap's capacitance and the comparison with the kit's cells; writes `doc/leakage-table.md`, `.csv`, `-decap.csv` and `-kit.csv` |
 | `benches/` | signoff's `[[bench]]` decks for the cells with no logic; `decap.tcl` runs each decap and the kit's decap from its CDL in one deck |
 | `checks/` | the own checks: tie-off, template, tie contacts, leakage agreement, decap estimate, routed database; `layout_files.py` and `library_files.py` are their one reader of each kind of file |
 | `block/` | the proof block: netlist generator, OpenROAD flow, stream-out, timing |
