@@ -297,6 +297,11 @@ def git_state():
         if dirty else f"commit {head}"
 
 
+def listed(names):
+    """Names as prose: a, b and c."""
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
 def row(*cells):
     return "| " + " | ".join(str(cell) for cell in cells) + " |"
 
@@ -341,7 +346,7 @@ def page(info, results, corners, spec, md_path, rcx, database, rules):
               ("routed netlist", info["verilog"]), ("parasitics (SPEF)", info["spef"]),
               *((f"Liberty {c}", results[c]["lib"][0]) for c in corners)]
     text = PAGE.format(
-        make=MAKE, cells=" and ".join(sorted({stage["cell"] for stage in stages})),
+        make=MAKE, cells=listed(sorted({stage["cell"] for stage in stages})),
         instances=info["instances"], stages=len(stages),
         period=info["clock"].split("period ")[1].split(",")[0],
         input_transition=info["input_transition"], output_load=info["output_load"],

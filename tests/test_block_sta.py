@@ -263,3 +263,12 @@ def test_open_spare_outputs_are_named(timed):
     # spare_1's LO has no net in the block: named, not failed
     log = (timed / "sta.log").read_text()
     assert "4 driver pins with no net, none to annotate: s_0/LO s_1/LO s_2/LO s_3/LO" in log, log
+
+
+@pytest.mark.parametrize("names,prose", [
+    (["inv_1"], "inv_1"),
+    (["buf_2", "inv_1"], "buf_2 and inv_1"),
+    (["buf_2", "inv_1", "nand2_1", "nor2_1"], "buf_2, inv_1, nand2_1 and nor2_1"),
+])
+def test_cells_listed_as_prose(names, prose):
+    assert sta_report.listed(names) == prose
