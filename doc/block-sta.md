@@ -7,9 +7,9 @@ specification, and block/sta_report.py writes this page.
 
 ## 1. Design
 
-The proof block (`make block`) is chains of buf_2 and inv_1 placed and routed in the row
-template: 534 instances with taps, row ends and fillers; its worst path has 24 stages. It is
-timed with these constraints at every corner:
+The proof block (`make block`) is chains of buf_2, inv_1, nand2_1 and nor2_1 placed and
+routed in the row template: 501 instances with taps, row ends and fillers; its worst path
+has 24 stages. It is timed with these constraints at every corner:
 
 | constraint | value | why |
 |---|---|---|
@@ -30,8 +30,8 @@ voltage and temperature are checked against its corner:
 | ss_hot | isotap_ss_1p08V_125C | 1.08 | 125 | res wcs, cap wcs | typical |
 
 Parasitics: OpenRCX (`extract_parasitics`) with the kit's own rules
-($PDK_ROOT/ihp-sg13g2/libs.tech/librelane/openrcx/IHP_rcx_patterns.rules) (249 nets, 717
-resistors, 717 grounded and 664 coupling capacitors; coupling under 0.1 fF grounded). The
+($PDK_ROOT/ihp-sg13g2/libs.tech/librelane/openrcx/IHP_rcx_patterns.rules) (251 nets, 822
+resistors, 822 grounded and 893 coupling capacitors; coupling under 0.1 fF grounded). The
 rules are the typical interconnect: their wire resistances are the RPSQ of the kit's
 sg13g2_typ.itf over the minimum width, and the kit's LibreLane configuration uses the same
 file as its nominal rule set. Its max and min files are commented out there as untried, so
@@ -42,26 +42,26 @@ nor timing.
 ## 3. Worst arrivals
 
 The worst arrival (max, setup) and the shortest path (min, hold) at each corner, from
-`make block-sta`; ss_hot's worst arrival is 1.60 x tt's:
+`make block-sta`; ss_hot's worst arrival is 1.58 x tt's:
 
 | corner | worst path | worst arrival (ns) | shortest path | shortest arrival (ns) |
 |---|---|---:|---|---:|
-| tt | a5 to y5 | 1.011 | a0 to y0 | 0.982 |
-| ss_hot | a5 to y5 | 1.613 | a0 to y0 | 1.572 |
+| tt | a1 to y1 | 1.183 | hold to y6 | 0.161 |
+| ss_hot | a1 to y1 | 1.869 | hold to y6 | 0.241 |
 
 The worst 5 endpoints (max, setup) at each corner, from `make block-sta`:
 
 | rank | tt endpoint | tt arrival (ns) | ss_hot endpoint | ss_hot arrival (ns) |
 |---|---|---:|---|---:|
-| 1 | y5 | 1.011 | y5 | 1.613 |
-| 2 | y6 | 1.009 | y6 | 1.610 |
-| 3 | y7 | 1.000 | y7 | 1.596 |
-| 4 | y3 | 0.995 | y3 | 1.589 |
-| 5 | y4 | 0.993 | y0 | 1.586 |
+| 1 | y1 | 1.183 | y1 | 1.869 |
+| 2 | y3 | 1.160 | y0 | 1.837 |
+| 3 | y7 | 1.159 | y7 | 1.835 |
+| 4 | y0 | 1.159 | y3 | 1.834 |
+| 5 | y6 | 1.156 | y5 | 1.831 |
 
 ## 4. Worst paths
 
-### 4.1 tt: a5 to y5, 1.011 ns
+### 4.1 tt: a1 to y1, 1.183 ns
 
 Each stage of the worst path at tt, from `make block-sta`: slew at the input pin, the wire's
 delay into the cell, load (pins and wire), slew at the output pin, the cell's delay and the
@@ -69,33 +69,33 @@ arrival:
 
 | stage | cell | in | in slew (ns) | wire (ns) | out | load (pF) | out slew (ns) | delay (ns) | arrival (ns) |
 |---|---|---|---:|---:|---|---:|---:|---:|---:|
-| u5_0 | buf_2 | A ^ | 0.052 | 0.001 | X ^ | 0.0034 | 0.018 | 0.066 | 0.067 |
-| u5_1 | inv_1 | A ^ | 0.018 | 0.000 | Y v | 0.0033 | 0.015 | 0.022 | 0.089 |
-| u5_2 | buf_2 | A v | 0.016 | 0.000 | X v | 0.0038 | 0.018 | 0.055 | 0.144 |
-| u5_3 | inv_1 | A v | 0.018 | 0.000 | Y ^ | 0.0044 | 0.024 | 0.028 | 0.173 |
-| u5_4 | buf_2 | A ^ | 0.024 | 0.000 | X ^ | 0.0040 | 0.018 | 0.054 | 0.228 |
-| u5_5 | inv_1 | A ^ | 0.018 | 0.000 | Y v | 0.0036 | 0.016 | 0.023 | 0.251 |
-| u5_6 | buf_2 | A v | 0.016 | 0.000 | X v | 0.0037 | 0.018 | 0.055 | 0.307 |
-| u5_7 | inv_1 | A v | 0.018 | 0.000 | Y ^ | 0.0036 | 0.022 | 0.026 | 0.333 |
-| u5_8 | buf_2 | A ^ | 0.022 | 0.000 | X ^ | 0.0040 | 0.018 | 0.053 | 0.387 |
-| u5_9 | inv_1 | A ^ | 0.018 | 0.000 | Y v | 0.0041 | 0.018 | 0.024 | 0.411 |
-| u5_10 | buf_2 | A v | 0.018 | 0.000 | X v | 0.0034 | 0.017 | 0.055 | 0.467 |
-| u5_11 | inv_1 | A v | 0.017 | 0.000 | Y ^ | 0.0039 | 0.023 | 0.027 | 0.493 |
-| u5_12 | buf_2 | A ^ | 0.023 | 0.000 | X ^ | 0.0034 | 0.017 | 0.053 | 0.546 |
-| u5_13 | inv_1 | A ^ | 0.017 | 0.000 | Y v | 0.0036 | 0.016 | 0.023 | 0.569 |
-| u5_14 | buf_2 | A v | 0.016 | 0.000 | X v | 0.0036 | 0.017 | 0.055 | 0.624 |
-| u5_15 | inv_1 | A v | 0.017 | 0.000 | Y ^ | 0.0034 | 0.021 | 0.025 | 0.650 |
-| u5_16 | buf_2 | A ^ | 0.021 | 0.000 | X ^ | 0.0038 | 0.018 | 0.052 | 0.703 |
-| u5_17 | inv_1 | A ^ | 0.018 | 0.000 | Y v | 0.0032 | 0.015 | 0.022 | 0.725 |
-| u5_18 | buf_2 | A v | 0.015 | 0.000 | X v | 0.0037 | 0.017 | 0.054 | 0.779 |
-| u5_19 | inv_1 | A v | 0.017 | 0.000 | Y ^ | 0.0032 | 0.020 | 0.025 | 0.804 |
-| u5_20 | buf_2 | A ^ | 0.020 | 0.000 | X ^ | 0.0037 | 0.018 | 0.052 | 0.856 |
-| u5_21 | inv_1 | A ^ | 0.018 | 0.000 | Y v | 0.0036 | 0.016 | 0.023 | 0.880 |
-| u5_22 | buf_2 | A v | 0.016 | 0.000 | X v | 0.0037 | 0.018 | 0.055 | 0.935 |
-| u5_23 | inv_1 | A v | 0.018 | 0.000 | Y ^ | 0.0213 | 0.090 | 0.075 | 1.010 |
-| y5 | port | | 0.090 | 0.001 | | | | | 1.011 |
+| u1_0 | buf_2 | A ^ | 0.051 | 0.001 | X ^ | 0.0039 | 0.018 | 0.066 | 0.067 |
+| u1_1 | nand2_1 | A ^ | 0.018 | 0.000 | Y v | 0.0039 | 0.037 | 0.041 | 0.107 |
+| u1_2 | buf_2 | A v | 0.037 | 0.000 | X v | 0.0044 | 0.019 | 0.065 | 0.172 |
+| u1_3 | nor2_1 | A v | 0.019 | 0.000 | Y ^ | 0.0043 | 0.057 | 0.058 | 0.231 |
+| u1_4 | buf_2 | A ^ | 0.057 | 0.000 | X ^ | 0.0035 | 0.018 | 0.068 | 0.299 |
+| u1_5 | inv_1 | A ^ | 0.018 | 0.000 | Y v | 0.0037 | 0.016 | 0.023 | 0.323 |
+| u1_6 | buf_2 | A v | 0.017 | 0.000 | X v | 0.0041 | 0.018 | 0.056 | 0.379 |
+| u1_7 | nand2_1 | A v | 0.018 | 0.000 | Y ^ | 0.0031 | 0.032 | 0.028 | 0.406 |
+| u1_8 | buf_2 | A ^ | 0.032 | 0.000 | X ^ | 0.0036 | 0.017 | 0.057 | 0.463 |
+| u1_9 | nor2_1 | A ^ | 0.017 | 0.000 | Y v | 0.0032 | 0.026 | 0.026 | 0.490 |
+| u1_10 | buf_2 | A v | 0.026 | 0.000 | X v | 0.0037 | 0.018 | 0.059 | 0.550 |
+| u1_11 | inv_1 | A v | 0.018 | 0.000 | Y ^ | 0.0031 | 0.020 | 0.024 | 0.574 |
+| u1_12 | buf_2 | A ^ | 0.020 | 0.000 | X ^ | 0.0038 | 0.018 | 0.052 | 0.626 |
+| u1_13 | nand2_1 | A ^ | 0.018 | 0.000 | Y v | 0.0038 | 0.037 | 0.040 | 0.667 |
+| u1_14 | buf_2 | A v | 0.037 | 0.000 | X v | 0.0039 | 0.018 | 0.064 | 0.731 |
+| u1_15 | nor2_1 | A v | 0.018 | 0.000 | Y ^ | 0.0041 | 0.056 | 0.057 | 0.788 |
+| u1_16 | buf_2 | A ^ | 0.056 | 0.000 | X ^ | 0.0035 | 0.018 | 0.067 | 0.855 |
+| u1_17 | inv_1 | A ^ | 0.018 | 0.000 | Y v | 0.0036 | 0.016 | 0.023 | 0.879 |
+| u1_18 | buf_2 | A v | 0.016 | 0.000 | X v | 0.0045 | 0.019 | 0.056 | 0.935 |
+| u1_19 | nand2_1 | A v | 0.019 | 0.000 | Y ^ | 0.0038 | 0.035 | 0.030 | 0.966 |
+| u1_20 | buf_2 | A ^ | 0.035 | 0.000 | X ^ | 0.0037 | 0.018 | 0.058 | 1.024 |
+| u1_21 | nor2_1 | A ^ | 0.018 | 0.000 | Y v | 0.0036 | 0.027 | 0.027 | 1.052 |
+| u1_22 | buf_2 | A v | 0.027 | 0.000 | X v | 0.0036 | 0.018 | 0.059 | 1.112 |
+| u1_23 | inv_1 | A v | 0.018 | 0.000 | Y ^ | 0.0194 | 0.083 | 0.069 | 1.181 |
+| y1 | port | | 0.083 | 0.001 | | | | | 1.183 |
 
-### 4.2 ss_hot: a5 to y5, 1.613 ns
+### 4.2 ss_hot: a1 to y1, 1.869 ns
 
 Each stage of the worst path at ss_hot, from `make block-sta`: slew at the input pin, the
 wire's delay into the cell, load (pins and wire), slew at the output pin, the cell's delay
@@ -103,31 +103,31 @@ and the arrival:
 
 | stage | cell | in | in slew (ns) | wire (ns) | out | load (pF) | out slew (ns) | delay (ns) | arrival (ns) |
 |---|---|---|---:|---:|---|---:|---:|---:|---:|
-| u5_0 | buf_2 | A ^ | 0.052 | 0.001 | X ^ | 0.0034 | 0.027 | 0.093 | 0.094 |
-| u5_1 | inv_1 | A ^ | 0.027 | 0.000 | Y v | 0.0033 | 0.025 | 0.037 | 0.131 |
-| u5_2 | buf_2 | A v | 0.025 | 0.000 | X v | 0.0038 | 0.028 | 0.087 | 0.219 |
-| u5_3 | inv_1 | A v | 0.028 | 0.000 | Y ^ | 0.0044 | 0.037 | 0.045 | 0.265 |
-| u5_4 | buf_2 | A ^ | 0.037 | 0.000 | X ^ | 0.0040 | 0.028 | 0.088 | 0.353 |
-| u5_5 | inv_1 | A ^ | 0.028 | 0.000 | Y v | 0.0036 | 0.027 | 0.039 | 0.392 |
-| u5_6 | buf_2 | A v | 0.027 | 0.000 | X v | 0.0037 | 0.028 | 0.088 | 0.480 |
-| u5_7 | inv_1 | A v | 0.028 | 0.000 | Y ^ | 0.0036 | 0.033 | 0.042 | 0.522 |
-| u5_8 | buf_2 | A ^ | 0.033 | 0.000 | X ^ | 0.0040 | 0.029 | 0.086 | 0.609 |
-| u5_9 | inv_1 | A ^ | 0.029 | 0.000 | Y v | 0.0041 | 0.029 | 0.041 | 0.650 |
-| u5_10 | buf_2 | A v | 0.029 | 0.000 | X v | 0.0034 | 0.027 | 0.087 | 0.738 |
-| u5_11 | inv_1 | A v | 0.027 | 0.000 | Y ^ | 0.0039 | 0.035 | 0.043 | 0.781 |
-| u5_12 | buf_2 | A ^ | 0.035 | 0.000 | X ^ | 0.0034 | 0.027 | 0.085 | 0.866 |
-| u5_13 | inv_1 | A ^ | 0.027 | 0.000 | Y v | 0.0036 | 0.027 | 0.038 | 0.904 |
-| u5_14 | buf_2 | A v | 0.027 | 0.000 | X v | 0.0036 | 0.028 | 0.087 | 0.992 |
-| u5_15 | inv_1 | A v | 0.028 | 0.000 | Y ^ | 0.0034 | 0.032 | 0.041 | 1.033 |
-| u5_16 | buf_2 | A ^ | 0.032 | 0.000 | X ^ | 0.0038 | 0.028 | 0.085 | 1.118 |
-| u5_17 | inv_1 | A ^ | 0.028 | 0.000 | Y v | 0.0032 | 0.025 | 0.037 | 1.155 |
-| u5_18 | buf_2 | A v | 0.025 | 0.000 | X v | 0.0037 | 0.028 | 0.087 | 1.242 |
-| u5_19 | inv_1 | A v | 0.028 | 0.000 | Y ^ | 0.0032 | 0.031 | 0.040 | 1.282 |
-| u5_20 | buf_2 | A ^ | 0.031 | 0.000 | X ^ | 0.0037 | 0.028 | 0.084 | 1.367 |
-| u5_21 | inv_1 | A ^ | 0.028 | 0.000 | Y v | 0.0036 | 0.027 | 0.038 | 1.405 |
-| u5_22 | buf_2 | A v | 0.027 | 0.000 | X v | 0.0037 | 0.028 | 0.088 | 1.493 |
-| u5_23 | inv_1 | A v | 0.028 | 0.000 | Y ^ | 0.0213 | 0.141 | 0.118 | 1.612 |
-| y5 | port | | 0.141 | 0.001 | | | | | 1.613 |
+| u1_0 | buf_2 | A ^ | 0.051 | 0.001 | X ^ | 0.0039 | 0.028 | 0.094 | 0.094 |
+| u1_1 | nand2_1 | A ^ | 0.028 | 0.000 | Y v | 0.0039 | 0.057 | 0.067 | 0.162 |
+| u1_2 | buf_2 | A v | 0.057 | 0.000 | X v | 0.0044 | 0.030 | 0.103 | 0.265 |
+| u1_3 | nor2_1 | A v | 0.030 | 0.000 | Y ^ | 0.0043 | 0.084 | 0.093 | 0.358 |
+| u1_4 | buf_2 | A ^ | 0.084 | 0.000 | X ^ | 0.0035 | 0.027 | 0.108 | 0.467 |
+| u1_5 | inv_1 | A ^ | 0.027 | 0.000 | Y v | 0.0037 | 0.027 | 0.038 | 0.505 |
+| u1_6 | buf_2 | A v | 0.027 | 0.000 | X v | 0.0041 | 0.029 | 0.089 | 0.594 |
+| u1_7 | nand2_1 | A v | 0.029 | 0.000 | Y ^ | 0.0031 | 0.042 | 0.044 | 0.639 |
+| u1_8 | buf_2 | A ^ | 0.042 | 0.000 | X ^ | 0.0036 | 0.027 | 0.089 | 0.728 |
+| u1_9 | nor2_1 | A ^ | 0.027 | 0.000 | Y v | 0.0032 | 0.033 | 0.044 | 0.772 |
+| u1_10 | buf_2 | A v | 0.033 | 0.000 | X v | 0.0037 | 0.028 | 0.090 | 0.862 |
+| u1_11 | inv_1 | A v | 0.028 | 0.000 | Y ^ | 0.0031 | 0.030 | 0.040 | 0.902 |
+| u1_12 | buf_2 | A ^ | 0.030 | 0.000 | X ^ | 0.0038 | 0.028 | 0.084 | 0.987 |
+| u1_13 | nand2_1 | A ^ | 0.028 | 0.000 | Y v | 0.0038 | 0.057 | 0.066 | 1.053 |
+| u1_14 | buf_2 | A v | 0.057 | 0.000 | X v | 0.0039 | 0.029 | 0.101 | 1.155 |
+| u1_15 | nor2_1 | A v | 0.029 | 0.000 | Y ^ | 0.0041 | 0.082 | 0.090 | 1.245 |
+| u1_16 | buf_2 | A ^ | 0.082 | 0.000 | X ^ | 0.0035 | 0.027 | 0.107 | 1.353 |
+| u1_17 | inv_1 | A ^ | 0.027 | 0.000 | Y v | 0.0036 | 0.027 | 0.038 | 1.391 |
+| u1_18 | buf_2 | A v | 0.027 | 0.000 | X v | 0.0045 | 0.030 | 0.090 | 1.481 |
+| u1_19 | nand2_1 | A v | 0.030 | 0.000 | Y ^ | 0.0038 | 0.046 | 0.048 | 1.529 |
+| u1_20 | buf_2 | A ^ | 0.046 | 0.000 | X ^ | 0.0037 | 0.028 | 0.091 | 1.621 |
+| u1_21 | nor2_1 | A ^ | 0.028 | 0.000 | Y v | 0.0036 | 0.035 | 0.045 | 1.666 |
+| u1_22 | buf_2 | A v | 0.035 | 0.000 | X v | 0.0036 | 0.028 | 0.091 | 1.758 |
+| u1_23 | inv_1 | A v | 0.028 | 0.000 | Y ^ | 0.0194 | 0.129 | 0.110 | 1.868 |
+| y1 | port | | 0.129 | 0.001 | | | | | 1.869 |
 
 ## 5. Second calculation against the Liberty tables
 
@@ -140,30 +140,30 @@ the total when wire resistance shields part of the net, so it may sit slightly b
 
 | check | corner | stage | table | in slew (ns) | load (pF) | grid slews | grid loads | grid values | second (ns) | sta (ns) | sta - second |
 |---|---|---|---|---:|---:|---|---|---|---:|---:|---:|
-| tt-a delay | tt | u5_23 inv_1 Av to Y^ (last stage, driving the output port) | cell_rise | 0.01754 | 0.02128 | 0.01, 0.05 | 0.01, 0.025 | 0.041098, 0.082596, 0.057897, 0.099592 | 0.07550 | 0.07466 | -1.1 % |
-| tt-a slew | tt | u5_23 inv_1 Av to Y^ (last stage, driving the output port) | rise_transition | 0.01754 | 0.02128 | 0.01, 0.05 | 0.01, 0.025 | 0.047084, 0.10702, 0.047777, 0.10704 | 0.09219 | 0.09027 | -2.1 % |
-| tt-b delay | tt | u5_0 buf_2 A^ to X^ (first stage, from the input port) | cell_rise | 0.05222 | 0.00344 | 0.05, 0.1 | 0.001, 0.004 | 0.059983, 0.065752, 0.080846, 0.086796 | 0.06561 | 0.06558 | -0.0 % |
-| tt-b slew | tt | u5_0 buf_2 A^ to X^ (first stage, from the input port) | rise_transition | 0.05222 | 0.00344 | 0.05, 0.1 | 0.001, 0.004 | 0.013589, 0.018746, 0.015525, 0.020237 | 0.01785 | 0.01751 | -1.9 % |
-| ss_hot-a delay | ss_hot | u5_23 inv_1 Av to Y^ (last stage, driving the output port) | cell_rise | 0.02791 | 0.02128 | 0.01, 0.05 | 0.01, 0.025 | 0.062366, 0.12727, 0.079873, 0.14512 | 0.11913 | 0.11824 | -0.7 % |
-| ss_hot-a slew | ss_hot | u5_23 inv_1 Av to Y^ (last stage, driving the output port) | rise_transition | 0.02791 | 0.02128 | 0.01, 0.05 | 0.01, 0.025 | 0.073139, 0.16578, 0.073187, 0.1658 | 0.14282 | 0.14051 | -1.6 % |
-| ss_hot-b delay | ss_hot | u5_0 buf_2 A^ to X^ (first stage, from the input port) | cell_rise | 0.05222 | 0.00344 | 0.05, 0.1 | 0.001, 0.004 | 0.084735, 0.093764, 0.1079, 0.11685 | 0.09310 | 0.09308 | -0.0 % |
-| ss_hot-b slew | ss_hot | u5_0 buf_2 A^ to X^ (first stage, from the input port) | rise_transition | 0.05222 | 0.00344 | 0.05, 0.1 | 0.001, 0.004 | 0.021051, 0.029143, 0.021358, 0.029403 | 0.02764 | 0.02710 | -2.0 % |
+| tt-a delay | tt | u1_23 inv_1 Av to Y^ (last stage, driving the output port) | cell_rise | 0.01754 | 0.01937 | 0.01, 0.05 | 0.01, 0.025 | 0.041098, 0.082596, 0.057897, 0.099592 | 0.07021 | 0.06946 | -1.1 % |
+| tt-a slew | tt | u1_23 inv_1 Av to Y^ (last stage, driving the output port) | rise_transition | 0.01754 | 0.01937 | 0.01, 0.05 | 0.01, 0.025 | 0.047084, 0.10702, 0.047777, 0.10704 | 0.08458 | 0.08273 | -2.2 % |
+| tt-b delay | tt | u1_0 buf_2 A^ to X^ (first stage, from the input port) | cell_rise | 0.05108 | 0.00392 | 0.05, 0.1 | 0.001, 0.004 | 0.059983, 0.065752, 0.080846, 0.086796 | 0.06605 | 0.06596 | -0.1 % |
+| tt-b slew | tt | u1_0 buf_2 A^ to X^ (first stage, from the input port) | rise_transition | 0.05108 | 0.00392 | 0.05, 0.1 | 0.001, 0.004 | 0.013589, 0.018746, 0.015525, 0.020237 | 0.01864 | 0.01828 | -1.9 % |
+| ss_hot-a delay | ss_hot | u1_23 inv_1 Av to Y^ (last stage, driving the output port) | cell_rise | 0.02783 | 0.01937 | 0.01, 0.05 | 0.01, 0.025 | 0.062366, 0.12727, 0.079873, 0.14512 | 0.11081 | 0.11002 | -0.7 % |
+| ss_hot-a slew | ss_hot | u1_23 inv_1 Av to Y^ (last stage, driving the output port) | rise_transition | 0.02783 | 0.01937 | 0.01, 0.05 | 0.01, 0.025 | 0.073139, 0.16578, 0.073187, 0.1658 | 0.13102 | 0.12877 | -1.7 % |
+| ss_hot-b delay | ss_hot | u1_0 buf_2 A^ to X^ (first stage, from the input port) | cell_rise | 0.05108 | 0.00392 | 0.05, 0.1 | 0.001, 0.004 | 0.084735, 0.093764, 0.1079, 0.11685 | 0.09402 | 0.09393 | -0.1 % |
+| ss_hot-b slew | ss_hot | u1_0 buf_2 A^ to X^ (first stage, from the input port) | rise_transition | 0.05108 | 0.00392 | 0.05, 0.1 | 0.001, 0.004 | 0.021051, 0.029143, 0.021358, 0.029403 | 0.02893 | 0.02837 | -1.9 % |
 
 Grid values in the order (slew 1, load 1), (slew 1, load 2), (slew 2, load 1), (slew 2, load
 2).
 
 ## 6. Run
 
-This page was written on 2026-12-20 08:28 UTC from commit 16bf579c9936, with OpenSTA 3.1.0.
+This page was written on 2026-12-20 14:55 UTC from commit 216a9668a735, with OpenSTA 3.1.0.
 `make block-sta` runs block/rcx.tcl (OpenRCX), block/sta.tcl (OpenSTA) and
 `python3 block/sta_report.py build/block-sta doc/block-sta.md` from the repository root, on
 these inputs (sha256, first 12 digits):
 
 | input | file | sha256 (12) |
 |---|---|---|
-| routed database (OpenRCX) | build/block/isotap_block.odb | 706d4a65fb3c |
+| routed database (OpenRCX) | build/block/isotap_block.odb | 6feae9171ab3 |
 | extraction rules | $PDK_ROOT/ihp-sg13g2/libs.tech/librelane/openrcx/IHP_rcx_patterns.rules | ffda02d57a6e |
-| routed netlist | build/block/isotap_block.v | f469ba3e12d8 |
-| parasitics (SPEF) | build/block-sta/isotap_block.spef | 7c57c6bde994 |
-| Liberty tt | lib/isotap_tt_1p20V_25C.lib | fe2c15127f0e |
-| Liberty ss_hot | lib/isotap_ss_1p08V_125C.lib | 1aad26d65deb |
+| routed netlist | build/block/isotap_block.v | 7505abf390fb |
+| parasitics (SPEF) | build/block-sta/isotap_block.spef | d7714e309ace |
+| Liberty tt | lib/isotap_tt_1p20V_25C.lib | d7a9c952ad8d |
+| Liberty ss_hot | lib/isotap_ss_1p08V_125C.lib | 3a18726c9f55 |
