@@ -42,13 +42,14 @@ python3-venv) and calls `make test`.
 
 The table below lists what each command writes and how long it took on a fresh clone, with an
 empty HOME and the PATH `/usr/local/bin:/usr/bin:/bin`, on 2 cores (runs of 2026-12-20 under
-`taskset`; `make` and `.ci/run` ran at the same time on separate cores of the machine).
+`taskset`; `make` ran while a `make test` used two other cores of the machine, and `.ci/run`
+ran alone).
 
 | command | writes | time |
 |---|---|---|
-| `make` | `build/gds/CELL.gds`, `build/lef/CELL.lef` (Magic, one run folder `build/run/CELL` a cell); `build/extracted/CELL.spice` (signoff extract); `build/char/` and `build/lib/*.lib` (ngspice, both corners); `build/study/leakage.csv`, `decap.csv` and `leakage-table.md`; `build/block/isotap_block.odb`, `.def`, `.v`, `.gds`, `drt.rpt`, `flow.log`; `build/venv`; `build/signoff/isotap/` and `build/signoff-isotap.out` (signoff's report) | 7 min 1 s (commit 2d277cd) |
-| `make test` after `make` | the same where out of date, then `build/block-db/` (routed-database dump), pytest's folders under the system's temporary folder, and signoff's report again, with `signoff/pending` printed before the verdict | 6 min 14 s (commit 2d277cd; 708 tests) |
-| `.ci/run` on a fresh clone | all of the above | 10 min 12 s (commit 2d277cd; 708 tests) |
+| `make` | `build/gds/CELL.gds`, `build/lef/CELL.lef` (Magic, one run folder `build/run/CELL` a cell); `build/extracted/CELL.spice` (signoff extract); `build/char/` and `build/lib/*.lib` (ngspice, both corners); `build/study/leakage.csv`, `decap.csv`, `kit.csv` and `leakage-table.md`; `build/block/isotap_block.odb`, `.def`, `.v`, `.gds`, `drt.rpt`, `flow.log`; `build/venv`; `build/signoff/isotap/` and `build/signoff-isotap.out` (signoff's report) | 11 min 29 s (commit c73c14f) |
+| `make test` after `make` | the same where out of date, then `build/block-db/` (routed-database dump), pytest's folders under the system's temporary folder, and signoff's report again, with `signoff/pending` printed before the verdict | 8 min 26 s (commit c73c14f; 760 tests) |
+| `.ci/run` on a fresh clone | all of the above | 15 min 31 s (commit c73c14f; 760 tests) |
 
 The other targets refresh the committed, generated files; `make help` lists every target.
 
