@@ -22,12 +22,14 @@
 # the same drive (inv_1 0.3 pF, buf_2 0.6 pF). Keep the points at 50 ps and 10 fF: the
 # Liberty's pin capacitance is read there.
 set char_slews {0.01 0.05 0.1 0.2 0.45 1.0 2.0}
+# Loads of the x1 drives, to the kit's 0.3 pF (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_1)
+set char_loads_x1 {0.001 0.004 0.01 0.025 0.06 0.14 0.3}
 
 # --- Cells -----------------------------------------------------------------
 # Logic cells
 set char_cell(inv_1) [dict create kind logic inputs {A} outputs {Y "!A"} \
     arcs {{A Y negative_unate}} slews $char_slews \
-    loads {0.001 0.004 0.01 0.025 0.06 0.14 0.3}]
+    loads $char_loads_x1]
 
 set char_cell(buf_2) [dict create kind logic inputs {A} outputs {X "A"} \
     arcs {{A X positive_unate}} slews $char_slews \
@@ -36,11 +38,11 @@ set char_cell(buf_2) [dict create kind logic inputs {A} outputs {X "A"} \
 # Two inputs: each arc holds the other input at its non-controlling level
 set char_cell(nand2_1) [dict create kind logic inputs {A B} outputs {Y "!(A&B)"} \
     arcs {{A Y negative_unate {B 1}} {B Y negative_unate {A 1}}} slews $char_slews \
-    loads {0.001 0.004 0.01 0.025 0.06 0.14 0.3}]
+    loads $char_loads_x1]
 
 set char_cell(nor2_1) [dict create kind logic inputs {A B} outputs {Y "!(A|B)"} \
     arcs {{A Y negative_unate {B 0}} {B Y negative_unate {A 0}}} slews $char_slews \
-    loads {0.001 0.004 0.01 0.025 0.06 0.14 0.3}]
+    loads $char_loads_x1]
 
 # Tie cells
 set char_cell(tiehi)   [dict create kind tie outputs {HI "1"}]

@@ -59,15 +59,13 @@ proc lib_tables {path cell from to sense slews loads} {
     if {[catch {
         set top [libread::read $path]
         # The arc's timing group
-        set pin [libread::one [libread::one [libread::one $top library * $path] cell $cell $path] \
-            pin $to "$path: $cell"]
-        set arc [lmap t [libread::groups $pin timing] {
-            if {[libread::unquote [libread::attr [lindex $t 3] related_pin $path]] ne $from} continue
-            lindex $t 3
+        set body [libread::one [libread::one $top library * $path] cell $cell $path]
+        set arc [lmap a [libread::arcs $body $path $cell] {
+            if {[lrange $a 0 1] ne [list $from $to]} continue
+            set a
         }]
         if {[llength $arc] != 1} { error "$path: $cell/$to: [llength $arc] timing groups from $from" }
-        set body [lindex $arc 0]
-        set s [libread::attr $body timing_sense $path]
+        lassign [lindex $arc 0] - - s body
         if {$s ne $sense} { error "$path: $cell $from->$to is $s, char/cells.tcl says $sense" }
         set out {}
         foreach name {cell_rise cell_fall rise_transition fall_transition} {
