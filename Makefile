@@ -13,9 +13,9 @@ PY_READY  := $(VENV)/ready
 MAGICRC    = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 TECH_LEF   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
-.PHONY: all help views lef extract liberty lib chardat study leakage-table midpoints block \
-	block-gds block-sta checks tieoff template-check leakage-check decap-estimate tie-contacts \
-	tie-contacts-block routed-db-check signoff test clean
+.PHONY: all help views lef extract liberty lib chardat study diode-study leakage-table midpoints \
+	block block-gds block-sta checks tieoff template-check leakage-check decap-estimate \
+	diode-order tie-contacts tie-contacts-block routed-db-check signoff test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -28,12 +28,14 @@ help:
 	@echo "make lef             refresh the committed LEF views in lef/"
 	@echo "make liberty         characterise every cell at both corners into build/lib (CHAR_JOBS workers)"
 	@echo "make lib             refresh the committed Liberty files in lib/"
-	@echo "make study           the leakage study into build/study"
-	@echo "make leakage-table   refresh doc/leakage-table.md, .csv, -decap.csv and -kit.csv from the study"
+	@echo "make study           the leakage study and the diode study into build/study"
+	@echo "make diode-study     the antenna diodes' reverse currents and their fit into build/study"
+	@echo "make leakage-table   refresh doc/leakage-table.md, .csv, -decap.csv, -kit.csv and doc/diode-table.*"
 	@echo "make block           place and route the proof block into build/block"
 	@echo "make block-sta       the proof block's paths at both corners into doc/block-sta.md"
 	@echo "make midpoints       probe the Liberty tables between grid points (not in make test)"
 	@echo "make decap-estimate  the study's decap capacitance against Cox x gate area"
+	@echo "make diode-order     the antenna cells' leakage order against their perimeter"
 	@echo "make checks          the own checks on the built views"
 	@echo "make signoff         signoff run on every configuration; the verdict is the last line"
 	@echo "make clean           remove build/"
@@ -132,21 +134,35 @@ midpoints: extract
 	cp build/midpoints/report/char-midpoints.md doc/char-midpoints.md
 
 # --- Leakage study ---------------------------------------------------------
-study: build/study/leakage.csv build/study/decap.csv build/study/kit.csv
+study: build/study/leakage.csv build/study/decap.csv build/study/kit.csv diode-study
 
 # The kit comparison reads the committed Liberty and LEF views.
-build/study/leakage.csv build/study/decap.csv build/study/kit.csv &: study/leakage.tcl char/corners.tcl \
-		char/states.tcl char/netlist.tcl char/libread.tcl signoff/isotap.limits.toml \
+build/study/leakage.csv build/study/decap.csv build/study/kit.csv &: study/leakage.tcl study/files.tcl \
+		char/corners.tcl char/states.tcl char/netlist.tcl char/libread.tcl signoff/isotap.limits.toml \
 		cells/library.tcl $(EXTRACTED) $(LIBS) $(CELLS:%=lef/%.lef) \
 		$(foreach c,$(CELLS),cells/$(c)/$(c).v)
 	tclsh study/leakage.tcl build/study $(CELLS)
 
-# Committed table
+# --- Diode study -----------------------------------------------------------
+ANTENNA := $(filter ant_%,$(CELLS))
+DIODES  := build/study/diodes.csv build/study/diodes-fit.csv build/study/diode-table.md
+
+diode-study: $(DIODES)
+
+$(DIODES) &: study/diodes.tcl study/files.tcl char/corners.tcl char/netlist.tcl char/spice.tcl \
+		signoff/isotap.limits.toml $(ANTENNA:%=build/extracted/%.spice)
+	@mkdir -p build/study
+	tclsh study/diodes.tcl build/study $(ANTENNA)
+
+# Committed tables
 leakage-table: study
 	cp build/study/leakage.csv doc/leakage-table.csv
 	cp build/study/leakage-table.md doc/leakage-table.md
 	cp build/study/decap.csv doc/leakage-table-decap.csv
 	cp build/study/kit.csv doc/leakage-table-kit.csv
+	cp build/study/diodes.csv doc/diode-table.csv
+	cp build/study/diodes-fit.csv doc/diode-table-fit.csv
+	cp build/study/diode-table.md doc/diode-table.md
 
 # --- Python for the checks and tests ---------------------------------------
 # Make the environment under build/: Debian's python refuses pip (PEP 668). It sees the
@@ -189,14 +205,18 @@ leakage-check: study | $(PY_READY)
 decap-estimate: study views | $(PY_READY)
 	$(PYTHON) checks/decap_estimate.py --study build/study/decap.csv --gds-dir build/gds
 
-# Read the ties from the GDS: signoff extract drops ntap1 and ptap1.
+# Read the ties from the GDS: signoff extract drops ntap1 and ptap1. The antenna cells tie
+# their own diodes' well and substrate.
+comma := ,
+space := $(subst ,, )
+TIED  := tap,biasend,$(subst $(space),$(comma),$(ANTENNA))
 tie-contacts: views | $(PY_READY)
-	$(PYTHON) checks/tie_contacts.py --expect-ties tap,biasend --cell $(GDS)
-	$(PYTHON) checks/tie_contacts.py --expect-ties tap,biasend --block build/gds/bias_array.gds --top bias_array
+	$(PYTHON) checks/tie_contacts.py --expect-ties $(TIED) --cell $(GDS)
+	$(PYTHON) checks/tie_contacts.py --expect-ties $(TIED) --block build/gds/bias_array.gds --top bias_array
 
 # Tie contacts in the block
 tie-contacts-block: $(BLOCK).gds | $(PY_READY)
-	$(PYTHON) checks/tie_contacts.py --expect-ties tap,biasend --block $(BLOCK).gds --top isotap_block
+	$(PYTHON) checks/tie_contacts.py --expect-ties $(TIED) --block $(BLOCK).gds --top isotap_block
 
 # Routed supply nets
 BLOCK_DB := build/block-db
@@ -206,8 +226,13 @@ routed-db-check: $(BLOCK).odb | $(PY_READY)
 		block/db_dump.tcl,$(BLOCK_DB)/db_dump.log,db_dump: wrote)
 	$(PYTHON) checks/routed_db.py $(BLOCK_DB)/isotap_block.dump
 
-checks: tieoff template-check leakage-check decap-estimate tie-contacts tie-contacts-block \
-	routed-db-check
+# Antenna cells' leakage order: dpantenna lies at the gmin floor at tt, so only dantenna is judged.
+diode-order: diode-study | $(PY_READY)
+	$(PYTHON) checks/diode_order.py --study build/study/diodes.csv --fit build/study/diodes-fit.csv \
+		--diode dantenna
+
+checks: tieoff template-check leakage-check decap-estimate diode-order tie-contacts \
+	tie-contacts-block routed-db-check
 
 # --- Proof block -----------------------------------------------------------
 block: $(BLOCK).gds

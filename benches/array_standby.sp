@@ -16,9 +16,14 @@ vnanda nand2_1_A 0 0
 vnandb nand2_1_B 0 0
 vnora nor2_1_A 0 0
 vnorb nor2_1_B 0 0
+* Antenna inputs low: each dantenna then sits at 0 V, and only the dpantenna, reversed from
+* VDD, leaks into its A source; that current counts in the power, not in BIAS.
+vant1 ant_1f_A 0 0
+vant2 ant_2f_A 0 0
+vant3 ant_3f_A 0 0
 * Array under test
 xdut VDD VSS BIAS inv_1_A inv_1_Y tiehi_HI tielo_LO buf_2_A buf_2_X nand2_1_A nand2_1_B nand2_1_Y
-+ nor2_1_A nor2_1_B nor2_1_Y spare_1_LO bias_array
++ nor2_1_A nor2_1_B nor2_1_Y spare_1_LO ant_1f_A ant_2f_A ant_3f_A bias_array
 * biasdecap's gate leaks into BIAS by design. Run one lone biasdecap on sources of its own
 * at the same levels, and subtract its BIAS current from the array's: the remainder is
 * every other cell's, which the fill's bound holds. Its own rails keep its supply current
@@ -34,6 +39,7 @@ op
 * Power over every source of the array, signed
 let p = -(v(VDD) * i(vdd) + v(BIAS) * i(vbias) + v(inv_1_A) * i(vinv) + v(buf_2_A) * i(vbuf))
 let p = p - (v(nand2_1_A) * i(vnanda) + v(nand2_1_B) * i(vnandb) + v(nor2_1_A) * i(vnora) + v(nor2_1_B) * i(vnorb))
+let p = p - (v(ant_1f_A) * i(vant1) + v(ant_2f_A) * i(vant2) + v(ant_3f_A) * i(vant3))
 * Currents taken from BIAS in pA, signed: a cell that feeds the line gives a negative figure
 let a_raw = -i(vbias) * 1e12
 let a_lone = -i(vlone_bias) * 1e12

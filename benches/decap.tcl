@@ -2,12 +2,7 @@
 # decap.tcl   Decap capacitance and leakage against the kit's decap
 # ==========================================================================
 
-source [file join [file dirname [file normalize [info script]]] .. char netlist.tcl]
-
-proc fail {msg} {
-    puts stderr "benches/decap.tcl: $msg"
-    exit 1
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # --- Arguments -------------------------------------------------------------
 set usage "usage: tclsh benches/decap.tcl CELL NODE KITCELL"
@@ -25,15 +20,8 @@ if {$node ni {VDD BIAS}} { fail "node $node: not VDD or BIAS" }
 set freq 1e6
 
 # --- Inputs ----------------------------------------------------------------
-foreach var {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER PDK_ROOT} {
-    if {![info exists env($var)] || $env($var) eq ""} { fail "$var is not set" }
-}
-set where "$cell $env(SIGNOFF_CORNER)"
-set rundir [file normalize $env(SIGNOFF_DIR)]
-set header [file normalize $env(SIGNOFF_HEADER)]
-set netlist [file normalize $env(SIGNOFF_NETLIST)]
+bench_inputs $cell
 set cdl [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell cdl sg13g2_stdcell.cdl]
-set spiceinit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
 
 # Lines of a netlist, ports and lines of one subcircuit
 proc read_subckt {path name what} {
@@ -96,44 +84,14 @@ lappend d "ac lin 1 $freq $freq"
 lappend d "let r_im_c = imag(i([dict get {VDD vdd_c BIAS vbias_c} $node]))"
 lappend d "let r_im_k = imag(i(vdd_k))"
 lappend d "print r_im_c" "print r_im_k"
-lappend d "echo @done"
-lappend d ".endc"
-lappend d ".end"
-set f [open [file join $rundir decap.cir] w]
-puts $f [join $d \n]
-close $f
+spice::write_deck $rundir decap.cir $d
 
 # --- Run -------------------------------------------------------------------
-set env(PDK) ihp-sg13g2
-set log [file join $rundir decap.log]
-cd $rundir
-set rc [catch {exec ngspice -b decap.cir </dev/null >$log 2>@1} err]
-if {[catch {open $log r} f]} { fail "$where: ngspice log $log: can't read" }
-set text [read $f]
-close $f
-# Errors and warnings first, then the exit code
-foreach line [split $text \n] {
-    set bad {error|aborted|singular|no such vector|not found|can't|cannot|warning}
-    if {[regexp -nocase $bad $line]} { fail "$where: ngspice: [string trim $line] (see $log)" }
-}
-if {$rc} { fail "$where: ngspice failed ([lindex [split $err \n] 0]), see $log" }
-if {[string first "@done" $text] < 0} { fail "$where: ngspice stopped early, see $log" }
-
-# Printed values
 set names {v_vdd_c v_bias_c i_vdd_c i_vbias_c v_vdd_k i_vdd_k im_c im_k}
-array set val {}
-foreach line [split $text \n] {
-    if {[regexp {^\s*r_(\w+)\s*=\s*(\S+)\s*$} $line -> name v]} {
-        # A finite number: Tcl's double check takes nan and inf too.
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v]} {
-            fail "$where: ngspice printed $name = $v (see $log)"
-        }
-        set val($name) $v
-    }
-}
-foreach name $names {
-    if {![info exists val($name)]} { fail "$where: ngspice printed no $name (see $log)" }
-}
+set log [file join $rundir decap.log]
+if {[catch {spice::run $rundir decap.cir decap.log} text]} { fail "$where: $text" }
+if {[catch {spice::values $text $names $log} values]} { fail "$where: $values" }
+array set val $values
 
 # --- Figures ---------------------------------------------------------------
 # Power -sum(V x I) over every source, pW (VSS at 0 V adds none); C from the current into

@@ -174,8 +174,9 @@ place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 0.84 \
 # --- Place, fill, route ---------------------------------------------------
 # Signals on Metal2-Metal5
 set_routing_layers -signal Metal2-Metal5
-# Place at density 0.7: the cells need 0.63 of the free area (GPL-1004 in
-# build/block/flow.log), and the router wants the rest spread.
+# Ask for density 0.7, below the 0.75 of the free area that the cells need (GPL-1004 in
+# build/block/flow.log): global_placement raises the target to that least density
+# (GPL-0302), so the cells spread evenly, as the router wants.
 global_placement -density 0.7 -skip_io
 detailed_placement
 check_placement -verbose

@@ -8,6 +8,7 @@ set stages  24       ;# a chain, a multiple of 6
 set ties    8        ;# tiehi and tielo each
 set spares  4        ;# spare_1 cells, unwired
 set others  {fill1 fill2 fill4 decap4 decap8 biasdecap}  ;# row cells with no logic
+set antennas {ant_1f ant_2f ant_3f}                       ;# on the inputs, in turn
 
 # Output file, whole rounds of six stages
 if {$argc != 1} {puts stderr "usage: tclsh block/netlist.tcl OUT.v"; exit 2}
@@ -20,9 +21,10 @@ if {$stages % 6} {
 # buf_2 on even stages; nand2_1, nor2_1 and inv_1 in turn on odd stages, so a chain of
 # whole rounds inverts an even number of times. Every nand2_1 gates on en, every nor2_1 on
 # hold: with en high and hold low, y follows a.
-set ports {en hold}; set decl {"  input en;" "  input hold;"}; set body {}
+set ports {en hold}; set inputs {en hold}; set decl {"  input en;" "  input hold;"}; set body {}
 for {set c 0} {$c < $chains} {incr c} {
     lappend ports a$c y$c
+    lappend inputs a$c
     lappend decl "  input a$c;" "  output y$c;"
     set prev a$c
     for {set s 0} {$s < $stages} {incr s} {
@@ -36,6 +38,20 @@ for {set c 0} {$c < $chains} {incr c} {
         }
         set prev $out
     }
+}
+
+# --- Antenna diodes -------------------------------------------------------
+# One antenna cell on each input, in port order: input k takes ant_{k mod 3 + 1}f, so the
+# ten inputs use all three forms.
+if {[llength $inputs] < [llength $antennas]} {
+    puts stderr "block/netlist.tcl: [llength $inputs] inputs, [llength $antennas] antenna cells:\
+        each form needs an input"
+    exit 2
+}
+set k 0
+foreach in $inputs {
+    lappend body "  [lindex $antennas [expr {$k % [llength $antennas]}]] d_$in (.A($in));"
+    incr k
 }
 
 # --- Ties -----------------------------------------------------------------

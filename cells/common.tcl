@@ -86,7 +86,10 @@ proc row_ties {w} {
     # them (NW.e, pSD.b); draw them as nsd and psd, not Magic's ntap and ptap, which would
     # write nBuLay and SubCut. Only tap and biasend call this.
     set c 0.16                                 ;# Cont (Cnt.a)
-    set cx0 [expr {($w - $c) / 2.0}]
+    # Centre the cut on a site, the middle one or the one right of the middle: the row
+    # that shares the rail puts its cuts on site centres too, so the cuts meet or clear Cnt.b.
+    set site [expr {int(round($w / $tpl(site_w))) / 2}]
+    set cx0 [expr {($site + 0.5) * $tpl(site_w) - $c / 2.0}]
     set cx1 [expr {$cx0 + $c}]
     set h $tpl(row_h)
     # NWell tie (N+) under VDD

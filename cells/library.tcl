@@ -2,8 +2,8 @@
 # library.tcl   Row cells of the library
 # ==========================================================================
 
-set library_cells  {tap fill1 fill2 fill4 inv_1 tiehi tielo buf_2 nand2_1 nor2_1 spare_1 decap4 decap8
-                    biasdecap biasend}
+set library_cells  {tap fill1 fill2 fill4 inv_1 tiehi tielo buf_2 nand2_1 nor2_1 spare_1 ant_1f ant_2f
+                    ant_3f decap4 decap8 biasdecap biasend}
 set library_arrays {bias_array}
 
 # Decoupling cells, each with the node whose capacitance to VSS the study measures

@@ -9,6 +9,7 @@
 #                   (SIDE: every other input and its level, {PIN BIT ...}),
 #                   slews (ns, 20-80%) and loads (pF) of the 7 x 7 tables
 #   kind tie        outputs {PIN FUNCTION}: a constant, no input, no arc
+#   kind antenna    inputs only, no output and no arc: pin capacitance and leakage
 #   kind physical   no signal pin; area and leakage only (tap, fill, decap, row end);
 #                   filler or decap marks the Liberty's is_filler_cell or is_decap_cell
 
@@ -50,6 +51,11 @@ set char_cell(tielo)   [dict create kind tie outputs {LO "0"}]
 # Spare gates: every input on LO, the gates' outputs internal
 set char_cell(spare_1) [dict create kind tie outputs {LO "0"}]
 
+# Antenna diode cells
+set char_cell(ant_1f)    [dict create kind antenna inputs {A}]
+set char_cell(ant_2f)    [dict create kind antenna inputs {A}]
+set char_cell(ant_3f)    [dict create kind antenna inputs {A}]
+
 # Physical cells
 set char_cell(tap)       [dict create kind physical]
 set char_cell(fill1)     [dict create kind physical filler 1]
@@ -64,10 +70,10 @@ set char_cell(biasdecap) [dict create kind physical decap 1]
 # Library cells
 source [file join [file dirname [info script]] .. cells library.tcl]
 
-# Physical, tie, then logic cells
+# Physical, antenna, tie, then logic cells
 set char_cells [apply {{cells} {
     upvar #0 char_cell char_cell
-    set kinds {physical tie logic}
+    set kinds {physical antenna tie logic}
     # Entries the library lacks
     foreach name [array names char_cell] {
         if {$name ni $cells} { error "char/cells.tcl: char_cell($name): $name is not in cells/library.tcl" }

@@ -36,6 +36,7 @@ if {[catch {corners::read [file join $root signoff isotap.limits.toml]} err]} { 
 if {[catch {corners::get $corner vdd} vdd]} { fail $vdd }
 set temp [corners::get $corner temp]
 set mlib [corners::model_lib $corner]
+set dlib [corners::diode_lib $corner]
 set vb   [corners::bias_v $corner]
 
 # Ports of the extracted netlist
@@ -67,9 +68,10 @@ file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $
 # --- Decks -----------------------------------------------------------------
 # Deck head, sources named v<PORT>
 proc head {title} {
-    global mlib netlist temp vdd vb cell ports
+    global mlib dlib netlist temp vdd vb cell ports
     set d "* $title\n"
     append d ".lib cornerMOSlv.lib $mlib\n"
+    append d ".lib cornerDIO.lib $dlib\n"
     append d ".include $netlist\n"
     append d ".option gmin=1e-15\n"
     append d ".temp $temp\n"
@@ -269,6 +271,41 @@ if {[dict get $info kind] eq "logic"} {
     dict set result arcs $arcs_out
     dict set result slews $slews
     dict set result loads $loads
+}
+
+# --- Antenna pin capacitance -----------------------------------------------
+# Take the charge over the swing as the AC capacitance integrated over 0 to VDD, 13 bias
+# points by trapezoids: a transient edge stalls ngspice in the kit's darea model, whose
+# transit time, series resistance and breakdown tail drive the time step to femtoseconds.
+if {[dict get $info kind] eq "antenna"} {
+    set points 13
+    set pins_out {}
+    foreach pin $inputs {
+        set deck [head "$cell $pin capacitance at $corner, AC over the swing"]
+        foreach p $inputs {
+            if {$p ne $pin} { append deck "v$p $p 0 0\n" }
+        }
+        append deck "vin_$pin $pin 0 dc 0 ac 1\n"
+        append deck ".control\nset num_threads=1\n"
+        append deck "let k = 0\nlet q = 0\nlet cprev = 0\n"
+        append deck "while k < $points\n"
+        append deck "  let v = $vdd * k / [expr {$points - 1}]\n"
+        append deck "  alter vin_$pin dc = v\n"
+        append deck "  ac lin 1 1e6 1e6\n"
+        append deck "  let c = -imag(i(vin_$pin)) / (2 * 3.141592653589793 * 1e6)\n"
+        append deck "  if k > 0\n    let q = q + (c + cprev) / 2 * $vdd / [expr {$points - 1}]\n  end\n"
+        append deck "  let cprev = c\n  let k = k + 1\nend\n"
+        append deck "echo \"C \$&q\"\n"
+        append deck ".endc\n.end\n"
+        set log [ngspice cap_$pin $deck]
+        if {![regexp -line {^C (\S+)$} $log -> q] || ![string is double -strict $q] || !($q > 0)} {
+            fail "cap_$pin: no charge over the swing"
+        }
+        # Quasi-static: one figure for both edges, in pF
+        set c [expr {$q / $vdd * 1e12}]
+        lappend pins_out $pin [list rise $c fall $c]
+    }
+    dict set result pins $pins_out
 }
 
 # --- Figures ---------------------------------------------------------------

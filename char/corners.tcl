@@ -92,6 +92,13 @@ proc corners::model_lib {name} {
     return "mos_$p"
 }
 
+# cornerDIO.lib section, e.g. dio_tt: the junction diodes' models
+proc corners::diode_lib {name} {
+    set p [get $name process]
+    if {$p ni {tt ss ff}} { error "corners: corner $name: process $p not in cornerDIO.lib" }
+    return "dio_$p"
+}
+
 # BIAS voltage
 proc corners::bias_v {name} {
     variable bias_frac

@@ -131,11 +131,22 @@ foreach cell $char_cells {
         if {$when ne ""} { append L "      when : \"$when\";\n" }
         append L "    \}\n"
     }
-    # Physical cells, not for synthesis
-    if {$kind eq "physical"} {
+    # Physical and antenna cells, not for synthesis
+    if {$kind in {physical antenna}} {
         append L "    dont_use : true;\n    dont_touch : true;\n"
         if {[dict exists $info filler]} { append L "    is_filler_cell : true;\n" }
         if {[dict exists $info decap]}  { append L "    is_decap_cell : true;\n" }
+    }
+    # Antenna inputs
+    if {$kind eq "antenna"} {
+        foreach pin [dict get $info inputs] {
+            if {![dict exists $d pins $pin]} { fail "$cell: no capacitance of input $pin" }
+            set r [dict get $d pins $pin rise]
+            set f [dict get $d pins $pin fall]
+            append L "    pin ($pin) \{\n      direction : input;\n"
+            append L "      capacitance : [num [expr {($r + $f) / 2}]];\n"
+            append L "      rise_capacitance : [num $r];\n      fall_capacitance : [num $f];\n    \}\n"
+        }
     }
     # Tie outputs
     if {$kind eq "tie"} {

@@ -12,7 +12,6 @@ import tempfile
 import tomllib
 from collections import namedtuple
 
-from liberty.parser import ExceptionWithLineNum, LibertyParserError, parse_liberty
 
 # Power unit factors to pW
 POWER_UNITS = {"fw": 1e-3, "pw": 1.0, "nw": 1e3, "uw": 1e6, "mw": 1e9, "w": 1e12}
@@ -163,6 +162,9 @@ def no_nested_leakage(group, path, where):
 class Liberty:
     def __init__(self, path):
         self.path = path
+        # Import the parser here, not at the top: it builds its grammar for a second, which
+        # every check that reads only the cell lists or the corners would wait for.
+        from liberty.parser import ExceptionWithLineNum, LibertyParserError, parse_liberty
         # Parse the file
         source = read_text(path, "Liberty")
         try:

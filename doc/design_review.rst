@@ -6,8 +6,9 @@ Design review
 
 The table below holds every finding of the two design reviews of the library: R1 to R12
 from the first, R13 and R14 (cases 1 and 2) from the second, R15 to R17 from the first
-review's sizing notes on the decoupling cells, and R18 to R20 from the library's own runs
-while the two-input gates and the spare-gate cell were built. Each row gives the failing
+review's sizing notes on the decoupling cells, R18 to R20 from the library's own runs
+while the two-input gates and the spare-gate cell were built, and R21 to R25 from the runs
+that built the antenna cells and the diode study. Each row gives the failing
 case, its severity, the fix or the reason there is none yet, and the test or run that
 covers it now. A finding whose part is not built yet stays a row of ``signoff/pending``
 under the key named in its last column.
@@ -156,3 +157,41 @@ step would still see the fault; *low*, a test would be weaker than it claims.
      - ``block/sta.tcl`` names a driver pin with no net and goes on; a pin on a net that the
        SPEF leaves out still fails the run.
      - ``tests/test_block_sta.py`` (the four open LO pins named; a truncated SPEF fails).
+   * - R21: an antenna cell with no tie of its own leaves its diodes' well and substrate
+       open
+     - high
+     - A diode's NWell or substrate terminal is no MOS body, so nothing outside the cell ties
+       it in lvs. ant_1f, ant_2f and ant_3f draw the tap's ntap1 and ptap1 under their rails,
+       each with its own Cont; ant_1f was drawn and passed lvs before the other two.
+     - fault ``ant_no_ties_layout`` (lvs on ant_1f: the NWell and the substrate unmatched);
+       ``make tie-contacts`` expects a tie of each kind in every antenna cell.
+   * - R22: a four-site cell's tie cut lands between sites, 0.08 um from the cut of the row
+       that shares the rail
+     - medium
+     - ``row_ties`` centres the tie's Cont on a site, the middle one or the one right of the
+       middle, so that the cuts of abutting rows meet or clear Cnt.b.
+     - signoff ``abutment`` (failed on Cnt.b with ant_3f before the change).
+   * - R23: a transient edge on A stalls ngspice in the kit's darea card
+     - medium
+     - The characteriser takes an antenna pin's charge over the swing from the AC
+       capacitance at 13 bias points, integrated by trapezoids; the transit time, series
+       resistance and breakdown tail of darea drive a transient's time step to femtoseconds.
+       signoff's arcs check does not simulate an antenna cell's pin or leakage.
+     - ``tests/test_antenna.py`` (pin capacitance against the model cards' depletion charge
+       and the extracted wiring, within 5%); faults ``ant_1f_capacitance_doubled`` and
+       ``ant_1f_leakage_states_swapped`` (``make leakage-check``).
+   * - R24: dpantenna's reverse current lies at the gmin floor only at 25 C
+     - low
+     - The diode study checks dpantenna's 3 x gmin x V facts at 25 C; at 125 C its saturation
+       current rises above the floor and the fit gives numbers. The order check judges
+       dantenna only, whose groups stand above the floor at both corners.
+     - ``make diode-study`` (``doc/diode-table.md`` sections 1, 3 and 4).
+   * - R25: the order of the antenna cells' currents follows their device count, not their
+       perimeter
+     - low
+     - dantenna's current is a per-device breakdown tail, so the largest-perimeter form
+       leaks most because it has most fingers; the order check says which term decided.
+       A comb of fingers joined into one diffusion extracts as one device of the comb's
+       bounding width, so the check cannot see it; lvs against the CDL does.
+     - ``make diode-order`` with ``tests/test_diode_order.py``; fault
+       ``diode_perimeter_not_summed``.

@@ -7,20 +7,13 @@ set repo [file dirname $here]
 source [file join $repo char corners.tcl]
 source [file join $repo char states.tcl]
 source [file join $repo char netlist.tcl]
+source [file join $repo study files.tcl]
 source [file join $repo char libread.tcl]
 
 # Join the message into one line: a reader may quote lines of its file.
 proc fail {msg} {
     puts stderr "study/leakage.tcl: [regsub -all {\s*\n\s*} [string trim $msg] { }]"
     exit 1
-}
-
-# Text of a file
-proc slurp {path what} {
-    if {[catch {open $path r} f]} { fail "$what $path: can't read" }
-    set text [read $f]
-    close $f
-    return $text
 }
 
 # --- Readers ---------------------------------------------------------------
@@ -37,14 +30,6 @@ proc subckt_ports {path cell} {
         fail $err
     }
     return $ports
-}
-
-# Path from the repository root
-proc from_repo {path} {
-    global repo
-    set path [file normalize $path]
-    if {[string first $repo/ $path] == 0} { return [string range $path [string length $repo/] end] }
-    return $path
 }
 
 # One list of the library
@@ -131,17 +116,6 @@ proc lef_size {path macro} {
         fail "LEF [show $path]: MACRO $macro has [llength $sizes] SIZE statements"
     }
     return [lindex $sizes 0]
-}
-
-# Path as the document names it: under the kit root, from \$PDK_ROOT
-proc show {path} {
-    global env
-    set path [file normalize $path]
-    set kitroot [file normalize $env(PDK_ROOT)]
-    if {[string first $kitroot/ $path] == 0} {
-        return "\$PDK_ROOT/[string range $path [string length $kitroot/] end]"
-    }
-    return [from_repo $path]
 }
 
 # Commit and changed sources
@@ -274,6 +248,7 @@ proc run_cell {cell corner netlist inputs ports rundir {node ""} {rails {VDD VSS
     set d {}
     lappend d "* isotap leakage study: $cell at corner $corner (study/leakage.tcl)"
     lappend d ".lib cornerMOSlv.lib [corners::model_lib $corner]"
+    lappend d ".lib cornerDIO.lib [corners::diode_lib $corner]"
     lappend d ".include $cell.spice"
     # Lower gmin: the default 1e-12 adds 1 pA per volt per junction element, far above a
     # cell's leakage.
@@ -434,32 +409,8 @@ set netdir  [file join $repo build extracted]
 set vdir    [file join $repo cells]
 set lefdir  [file join $repo lef]
 set kitdir  ""
-set command {tclsh study/leakage.tcl}
-set args $argv
-while {[llength $args] && [string match -* [lindex $args 0]]} {
-    set opt [lindex $args 0]
-    if {[llength $args] < 2} { fail "option $opt needs a value" }
-    set v [lindex $args 1]
-    set args [lrange $args 2 end]
-    switch -- $opt {
-        -limits   { set limits $v }
-        -library  { set library $v }
-        -netlists { set netdir $v }
-        -verilog  { set vdir $v }
-        -lef      { set lefdir $v }
-        -kit      { set kitdir $v }
-        default   { fail "unknown option $opt" }
-    }
-    lappend command $opt [from_repo $v]
-}
-# Output folder and cells
-if {[llength $args] < 2} {
-    puts stderr $usage
-    exit 1
-}
-set outdir [file normalize [lindex $args 0]]
-set cells [lrange $args 1 end]
-lappend command [from_repo $outdir] {*}$cells
+study_command_line study/leakage.tcl $usage {-limits limits -library library -netlists netdir
+    -verilog vdir -lef lefdir -kit kitdir}
 # Delete the results first: a failed run leaves none behind, not even an older one.
 set results {leakage.csv leakage-table.md decap.csv kit.csv}
 file delete -force {*}[lmap name $results {file join $outdir $name}]
@@ -755,7 +706,8 @@ lappend t "open, at an operating point of the netlist that signoff extracts, gmi
 lappend t "P = -sum(V x I) over every voltage source: VDD, VSS, BIAS and each input's driver, through"
 lappend t "which gate tunnelling current leaves; standby current I = P / VDD of the corner. A state"
 lappend t "is the Liberty \`when\` of the Verilog model's inputs, first input the most significant;"
-lappend t "\"-\": no input."
+lappend t "\"-\": no input. An antenna cell's state A is its dantenna's reverse current, !A its"
+lappend t "dpantenna's; the diode table (doc/diode-table.md) splits them by device, perimeter and area."
 lappend t ""
 lappend t "## 2 Corners"
 lappend t ""
@@ -765,7 +717,7 @@ lappend t ""
 lappend t "| corner | models | VDD (V) | T (C) | BIAS (V) |"
 lappend t "|---|---|---|---|---|"
 foreach corner $corner_names {
-    lappend t "| $corner | [corners::model_lib $corner] | [corners::get $corner vdd] |\
+    lappend t "| $corner | [corners::model_lib $corner], [corners::diode_lib $corner] | [corners::get $corner vdd] |\
         [corners::get $corner temp] | [corners::bias_v $corner] |"
 }
 lappend t ""
@@ -926,14 +878,7 @@ if {$kit_cells eq {}} {
 
 # --- Results ---------------------------------------------------------------
 # Write all, then move all
-foreach {name text} [list leakage.csv $csvtext leakage-table.md [join $t \n] decap.csv $dcsvtext \
-        kit.csv $kcsvtext] {
-    set f [open [file join $outdir $name.tmp] w]
-    puts $f $text
-    close $f
-}
-foreach name $results {
-    file rename -force [file join $outdir $name.tmp] [file join $outdir $name]
-}
+write_results $outdir [list leakage.csv $csvtext leakage-table.md [join $t \n] \
+    decap.csv $dcsvtext kit.csv $kcsvtext]
 puts "study/leakage.tcl: [llength $cells] cells x [llength $corner_names] corners ->\
     [join [lmap name $results {file join $outdir $name}] {, }]"

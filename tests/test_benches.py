@@ -11,7 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-ARRAY_PORTS = "VDD VSS BIAS inv_1_A inv_1_Y tiehi_HI tielo_LO buf_2_A buf_2_X nand2_1_A nand2_1_B nand2_1_Y nor2_1_A nor2_1_B nor2_1_Y spare_1_LO"
+ARRAY_PORTS = "VDD VSS BIAS inv_1_A inv_1_Y tiehi_HI tielo_LO buf_2_A buf_2_X nand2_1_A nand2_1_B nand2_1_Y nor2_1_A nor2_1_B nor2_1_Y spare_1_LO ant_1f_A ant_2f_A ant_3f_A"
 
 # Run each deck on this stand-in of resistors, not on the extracted cell: tap, fill1 and
 # biasend hold only capacitors there, so every figure is 0 and a figure off by a factor of 2,
@@ -66,6 +66,17 @@ def test_array_bench_against_second_calculation(tmp_path):
     # driver at 0 V sinks it, which adds no power. The lone biasdecap: an empty stand-in.
     f = run_bench(tmp_path, "array_standby.sp", "bias_array", ARRAY_PORTS,
                   [*STAND_IN, "R3 inv_1_A VDD 1g"], 1.2,
+                  [".subckt biasdecap VDD VSS BIAS", ".ends biasdecap"])
+    assert f["i_bias_pa"] == pytest.approx(300, rel=1e-3)
+    assert f["standby_pw"] == pytest.approx(1620 + 1.2 * 1200, rel=1e-3)
+
+
+@pytest.mark.parametrize("pin", ["ant_1f_A", "ant_2f_A", "ant_3f_A"])
+def test_array_bench_drives_each_antenna_input_low(tmp_path, pin):
+    # A dpantenna stand-in, 1 Gohm from VDD to A: the A source at 0 V sinks 1.2 nA, which VDD
+    # gives and the power counts; BIAS gives none of it. An undriven A would carry only gmin's.
+    f = run_bench(tmp_path, "array_standby.sp", "bias_array", ARRAY_PORTS,
+                  [*STAND_IN, f"R3 {pin} VDD 1g"], 1.2,
                   [".subckt biasdecap VDD VSS BIAS", ".ends biasdecap"])
     assert f["i_bias_pa"] == pytest.approx(300, rel=1e-3)
     assert f["standby_pw"] == pytest.approx(1620 + 1.2 * 1200, rel=1e-3)

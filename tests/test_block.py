@@ -52,9 +52,72 @@ def instances(path):
 def test_netlist_holds_the_logic_cells_and_one_of_each_other():
     n = instances(os.path.join(REPO, "block", "isotap_block.v"))
     assert n == {"buf_2": 96, "inv_1": 64, "nand2_1": 32, "nor2_1": 32, "tiehi": 8, "tielo": 8,
-                 "spare_1": 4, "fill1": 1, "fill2": 1, "fill4": 1, "decap4": 1, "decap8": 1,
-                 "biasdecap": 1}
+                 "spare_1": 4, "ant_1f": 4, "ant_2f": 3, "ant_3f": 3, "fill1": 1, "fill2": 1,
+                 "fill4": 1, "decap4": 1, "decap8": 1, "biasdecap": 1}
     assert sum(n.values()) < 400  # a few hundred at most
+
+
+# --- Antenna cells --------------------------------------------------------
+def antenna_masters():
+    """Library cells whose committed LEF gives CLASS CORE ANTENNACELL, in library order."""
+    found = []
+    for c in CELLS:
+        with open(os.path.join(REPO, "lef", f"{c}.lef")) as f:
+            if re.search(r"^\s*CLASS\s+CORE\s+ANTENNACELL\s*;", f.read(), re.M):
+                found.append(c)
+    return found
+
+
+def inputs_and_antennas(path):
+    """(inputs in port order, {input: [(master, instance)]}) of a structural netlist."""
+    with open(path) as f:
+        text = f.read()
+    ports = re.search(r"module\s+\w+\s*\(([^)]*)\)", text).group(1)
+    declared = set(re.findall(r"^\s*input\s+(\w+)\s*;", text, re.M))
+    inputs = [p.strip() for p in ports.split(",") if p.strip() in declared]
+    masters = antenna_masters()
+    on = {}
+    for master, inst, net in re.findall(r"^\s*(\w+)\s+(\w+)\s*\(\s*\.A\((\w+)\)", text, re.M):
+        if master in masters:
+            on.setdefault(net, []).append((master, inst))
+    return inputs, on
+
+
+def test_library_has_three_antenna_forms():
+    assert antenna_masters() == ["ant_1f", "ant_2f", "ant_3f"]
+
+
+def test_each_input_takes_its_antenna_cell_in_turn():
+    # Input k of the port order takes ant_{k mod 3 + 1}f
+    inputs, on = inputs_and_antennas(os.path.join(REPO, "block", "isotap_block.v"))
+    masters = antenna_masters()
+    assert inputs == ["en", "hold", *[f"a{c}" for c in range(8)]]
+    for k, name in enumerate(inputs):
+        assert [m for m, _ in on.get(name, [])] == [masters[k % len(masters)]], name
+    assert set(on) == set(inputs)
+
+
+def test_routed_block_keeps_each_antenna_cell_placed_on_its_input():
+    # No step of the flow may add, drop, swap or leave unplaced an antenna cell: compare the
+    # routed DEF's components and nets with the netlist's.
+    def_file = ROUTED + ".def"
+    assert os.path.isfile(def_file), "build/block/isotap_block.def missing: run make block"
+    with open(def_file) as f:
+        text = f.read()
+    _, on = inputs_and_antennas(os.path.join(REPO, "block", "isotap_block.v"))
+    want = {inst: (master, net) for net, cells in on.items() for master, inst in cells}
+    masters = antenna_masters()
+    components = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", text, re.M | re.S).group(1)
+    placed = {inst: (master, status) for inst, master, status in re.findall(
+        r"^\s*-\s+(\S+)\s+(\S+)\s+\+\s+(PLACED|FIXED|UNPLACED|COVER)", components, re.M)}
+    got = {inst: master for inst, (master, _) in placed.items() if master in masters}
+    assert got == {inst: master for inst, (master, _) in want.items()}
+    assert all(placed[inst][1] in ("PLACED", "FIXED") for inst in want)
+    # Each on its input's net
+    nets = re.search(r"^NETS \d+ ;(.*?)^END NETS", text, re.M | re.S).group(1)
+    for inst, (_, net) in want.items():
+        entry = re.search(rf"^\s*-\s+{re.escape(net)}\s(.*?);\s*$", nets, re.M | re.S)
+        assert entry and re.search(rf"\(\s*{re.escape(inst)}\s+A\s*\)", entry.group(1)), inst
 
 
 # --- Logic ----------------------------------------------------------------

@@ -338,6 +338,27 @@ def leakage_only_cells():
 LEAKAGE_ONLY = leakage_only_cells()
 
 
+def antenna_cells():
+    """The antenna cells of char/cells.tcl."""
+    names = cell_library.tcl(ROOT, """
+        source char/cells.tcl
+        foreach name $char_cells {
+            if {[dict get $char_cell($name) kind] eq "antenna"} { puts $name }
+        }
+    """)
+    assert names
+    return names
+
+
+ANTENNA = antenna_cells()
+
+
+def fake_antenna_dat(t, corner, cell, vdd, temp, pins="pins {A {rise 0.002 fall 0.004}}"):
+    """Leakage 10 at !A, 30 at A; pin A 2 fF rising, 4 fF falling."""
+    (t / "dat" / f"{cell}.dat").write_text(
+        f"cell {cell} corner {corner} vdd {vdd} temp {temp} leakage {{!A 10 A 30}} {pins}\n")
+
+
 def fake_dats(t, corner="tt", vdd=1.2, temp=25):
     (t / "dat").mkdir(exist_ok=True)
     # Physical and tie cells: leakage only
@@ -346,6 +367,8 @@ def fake_dats(t, corner="tt", vdd=1.2, temp=25):
             f"cell {cell} corner {corner} vdd {vdd} temp {temp} leakage {{{{}} 5}}\n")
     for cell in LOGIC:
         fake_dat(t, corner, cell, vdd, temp)
+    for cell in ANTENNA:
+        fake_antenna_dat(t, corner, cell, vdd, temp)
 
 
 def group(lib, cell, name, start_pin=None):
@@ -384,17 +407,27 @@ def test_writer_maps_edges_senses_and_grid(tmp_path, cell, mapping):
     assert 'value : 10;\n      when : "!A";' in body and "cell_leakage_power : 20;" in body
 
 
-def test_writer_gives_two_input_cells_an_arc_a_pin_and_four_states(tmp_path):
+def written_liberty(tmp_path):
+    """The tt Liberty that char/liberty.tcl writes from every cell's fake figures."""
     t = tree(tmp_path)
     fake_dats(t)
     r = run(t, "char/liberty.tcl", "tt", "out", "dat")
     assert r.returncode == 0, r.stderr
-    lib = (t / "out/isotap_tt_1p20V_25C.lib").read_text()
+    return (t / "out/isotap_tt_1p20V_25C.lib").read_text()
+
+
+def cell_body(lib, cell):
+    """Text of cell CELL's group, up to its closing brace."""
+    body = lib[lib.index(f"cell ({cell})"):]
+    return body[:body.index("\n  }\n")]
+
+
+def test_writer_gives_two_input_cells_an_arc_a_pin_and_four_states(tmp_path):
+    lib = written_liberty(tmp_path)
     two = [c for c, (inputs, _, _) in LOGIC.items() if len(inputs) == 2]
     assert two
     for cell in two:
-        body = lib[lib.index(f"cell ({cell})"):]
-        body = body[:body.index("\n  }\n")]
+        body = cell_body(lib, cell)
         # One timing group an input, each pin its capacitance
         assert re.findall(r'related_pin : "(\w+)";\s*timing_sense', body) == ["A", "B"], cell
         assert body.count("rise_capacitance : 722;") == 2, cell
@@ -402,6 +435,28 @@ def test_writer_gives_two_input_cells_an_arc_a_pin_and_four_states(tmp_path):
         states = re.findall(r'value : (\d+);\s*when : "([^"]+)";', body)
         assert states == [("10", "!A&!B"), ("20", "!A&B"), ("30", "A&!B"), ("40", "A&B")], cell
         assert "cell_leakage_power : 25;" in body, cell
+
+
+def test_writer_gives_antenna_cells_a_pin_and_two_states(tmp_path):
+    lib = written_liberty(tmp_path)
+    for cell in ANTENNA:
+        body = cell_body(lib, cell)
+        # Input A: mean, rise and fall capacitance; no output, no timing
+        assert re.search(r"pin \(A\) \{\s*direction : input;\s*capacitance : 0.003;\s*"
+                         r"rise_capacitance : 0.002;\s*fall_capacitance : 0.004;", body), cell
+        assert "direction : output" not in body and "timing" not in body, cell
+        states = re.findall(r'value : (\d+);\s*when : "([^"]+)";', body)
+        assert states == [("10", "!A"), ("30", "A")], cell
+        assert "cell_leakage_power : 20;" in body and "dont_use : true;" in body, cell
+
+
+def test_writer_stops_on_an_antenna_pin_with_no_capacitance(tmp_path):
+    t = tree(tmp_path)
+    fake_dats(t)
+    fake_antenna_dat(t, "tt", ANTENNA[0], 1.2, 25, pins="pins {}")
+    r = run(t, "char/liberty.tcl", "tt", "out", "dat")
+    assert r.returncode == 1 and f"{ANTENNA[0]}: no capacitance of input A" in r.stderr
+    assert not (t / "out/isotap_tt_1p20V_25C.lib").exists()
 
 
 def test_writer_takes_area_from_the_lef(tmp_path):

@@ -4,58 +4,24 @@
 
 import os
 import re
-import shutil
 import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
 
+from bench_runs import CORNERS, PDK_ROOT, run_bench, tools
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "decap.tcl"
 CASES = ROOT / "tests" / "cases" / "decap"
-PDK_ROOT = os.environ.get("PDK_ROOT", "")
 KIT_LIB = Path(PDK_ROOT, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib")
-MODELS = Path(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice", "models")
-
-# Corners of the locked specification: process, temperature, supply
-CORNERS = {c["name"]: (c["process"], c["temp"], c["vdd"]) for c in tomllib.loads(
-    (ROOT / "signoff" / "isotap.limits.toml").read_text())["corner"]}
 # The kit's Liberty of a corner, as the kit names its corners
 KIT_CORNER = {"tt": "typ", "ss": "slow"}
 
 
-def tools():
-    for tool in ("ngspice", "tclsh"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not on PATH")
-    if not PDK_ROOT:
-        pytest.fail("PDK_ROOT is not set")
-
-
-def header(tmp_path, corner):
-    """Header of signoff's form for CORNER."""
-    process, temp, vdd = CORNERS[corner]
-    path = tmp_path / f"header_{corner}.spice"
-    path.write_text(f"* {corner}\n.lib {MODELS / 'cornerMOSlv.lib'} mos_{process}\n"
-                    f".temp {temp}\n.param vdd={vdd}\n")
-    return path
-
-
 def run_decap(tmp_path, args, netlist, corner="tt", env=None, unset=()):
     """Exit code, figures and stderr of benches/decap.tcl, run as signoff runs it."""
-    tools()
-    rundir = tmp_path / f"run_{corner}"
-    rundir.mkdir(exist_ok=True)
-    e = dict(os.environ, SIGNOFF_DIR=str(rundir), SIGNOFF_HEADER=str(header(tmp_path, corner)),
-             SIGNOFF_NETLIST=str(netlist), SIGNOFF_CORNER=corner)
-    e.update(env or {})
-    for var in unset:
-        e.pop(var)
-    r = subprocess.run([shutil.which("tclsh"), str(BENCH), *args], cwd=ROOT, env=e,
-                       capture_output=True, text=True, timeout=120)
-    figures = {k: float(v) for k, v in re.findall(r"^(\w+) += (\S+)$", r.stdout, re.M)}
-    return r.returncode, figures, r.stderr
+    return run_bench(BENCH, tmp_path, args, netlist, corner, env, unset)
 
 
 def figures_of(tmp_path, args, netlist, corner="tt"):

@@ -420,20 +420,25 @@ def test_block_expected_cell_absent_fails(tmp_path, capsys):
 
 # --- The built cells --------------------------------------------------------
 
-def test_built_tap_and_biasend_pass():
-    r = subprocess.run([sys.executable, str(CLI), "--expect-ties", "tap,biasend", "--cell",
-                        str(GDS / "tap.gds"), str(GDS / "biasend.gds")],
+# Cells that carry their own ties
+TIED = ("tap", "biasend", "ant_1f", "ant_2f", "ant_3f")
+
+
+def test_built_tied_cells_pass():
+    r = subprocess.run([sys.executable, str(CLI), "--expect-ties", ",".join(TIED), "--cell",
+                        *(str(GDS / f"{name}.gds") for name in TIED)],
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
-    assert "tie_contacts: ok tap (1 ntap, 1 ptap; 2 ties in all)" in r.stdout
-    assert "tie_contacts: ok biasend (1 ntap, 1 ptap; 2 ties in all)" in r.stdout
+    for name in TIED:
+        assert f"tie_contacts: ok {name} (1 ntap, 1 ptap; 2 ties in all)" in r.stdout
 
 
 def test_built_bias_array_passes_as_a_block(capsys):
     code, out, _ = run(capsys, "--block", GDS / "bias_array.gds", "--top", "bias_array",
-                       "--expect-ties", "tap,biasend")
+                       "--expect-ties", ",".join(TIED))
     assert code == 0, out
-    assert "tie_contacts: ok bias_array (3 instances, 6 ties)" in out
+    # One tap, two biasends and the three antenna cells
+    assert "tie_contacts: ok bias_array (6 instances, 12 ties)" in out
 
 
 # --- Unreadable inputs ------------------------------------------------------

@@ -6,8 +6,8 @@ Standby-leakage support library for a differential (CML) row template on IHP SG1
 
 isotap is the row template and the support cells that a CML row needs around its user's own
 cells: a well tap, fillers of 1, 2 and 4 sites, tie-high and tie-low cells, an inverter, a
-buffer, two-input NAND and NOR gates, a spare-gate cell, two supply decaps, a bias-line decap
-and the row-end cell, each with every view (Magic layout script, CDL schematic, LEF, Verilog,
+buffer, two-input NAND and NOR gates, a spare-gate cell, antenna diodes in one, two and three
+fingers, two supply decaps, a bias-line decap and the row-end cell, each with every view (Magic layout script, CDL schematic, LEF, Verilog,
 Liberty at two corners), a leakage study of every cell and a routed proof block. The row is 5.04 um high,
 twelve Metal1 tracks of 0.42 um, on the site `isotap_site` (0.48 x 5.04 um). VSS runs on a
 0.48 um Metal1 rail along the row's lower edge and VDD along its upper edge, half in each
@@ -26,8 +26,12 @@ leakage turns it, slowly, and no bench measures that time yet.
 biasdecap is an NMOS capacitor on the bias line, whose gate current into BIAS is its own by
 design. spare_1 holds a tielo, a nand2_1, a nor2_1 and an inv_1 with every gate input on the
 tie's LO, which is its one pin; a metal fix cuts a gate free and wires it into the user's
-logic. The antenna diodes are not built yet; `signoff/pending` holds a row for each, and for
-each check and planted fault that waits for them.
+logic. ant_1f, ant_2f and ant_3f each put a dantenna (N+ in the substrate) and a dpantenna (P+
+in the NWell) on pin A, 1.536 um2 of junction each, in one, two or three fingers of their own
+diffusion, so the perimeter rises with the finger count at equal area; each ties its own
+NWell and substrate under the rails, as the tap does. The diode study (`doc/diode-table.md`)
+gives their reverse currents per device, per um of perimeter and per um2 of area at both
+corners.
 
 ## 2. Two commands
 
@@ -47,7 +51,7 @@ ran alone).
 
 | command | writes | time |
 |---|---|---|
-| `make` | `build/gds/CELL.gds`, `build/lef/CELL.lef` (Magic, one run folder `build/run/CELL` a cell); `build/extracted/CELL.spice` (signoff extract); `build/char/` and `build/lib/*.lib` (ngspice, both corners); `build/study/leakage.csv`, `decap.csv`, `kit.csv` and `leakage-table.md`; `build/block/isotap_block.odb`, `.def`, `.v`, `.gds`, `drt.rpt`, `flow.log`; `build/venv`; `build/signoff/isotap/` and `build/signoff-isotap.out` (signoff's report) | 11 min 29 s (commit c73c14f) |
+| `make` | `build/gds/CELL.gds`, `build/lef/CELL.lef` (Magic, one run folder `build/run/CELL` a cell); `build/extracted/CELL.spice` (signoff extract); `build/char/` and `build/lib/*.lib` (ngspice, both corners); `build/study/leakage.csv`, `decap.csv`, `kit.csv`, `leakage-table.md`, `diodes.csv`, `diodes-fit.csv` and `diode-table.md`; `build/block/isotap_block.odb`, `.def`, `.v`, `.gds`, `drt.rpt`, `flow.log`; `build/venv`; `build/signoff/isotap/` and `build/signoff-isotap.out` (signoff's report) | 11 min 29 s (commit c73c14f) |
 | `make test` after `make` | the same where out of date, then `build/block-db/` (routed-database dump), pytest's folders under the system's temporary folder, and signoff's report again, with `signoff/pending` printed before the verdict | 8 min 26 s (commit c73c14f; 760 tests) |
 | `.ci/run` on a fresh clone | all of the above | 15 min 31 s (commit c73c14f; 760 tests) |
 
@@ -57,10 +61,10 @@ The other targets refresh the committed, generated files; `make help` lists ever
 |---|---|
 | `make lef` | `lef/*.lef` from the layouts (signoff's `rebuilt` check compares them with a fresh build) |
 | `make lib` | `lib/isotap_tt_1p20V_25C.lib`, `lib/isotap_ss_1p08V_125C.lib` from a fresh characterisation (`CHAR_JOBS` workers, default 2) |
-| `make leakage-table` | `doc/leakage-table.md`, `.csv`, `doc/leakage-table-decap.csv` and `doc/leakage-table-kit.csv` from the leakage study |
+| `make leakage-table` | `doc/leakage-table.md`, `.csv`, `doc/leakage-table-decap.csv` and `doc/leakage-table-kit.csv` from the leakage study, and `doc/diode-table.md`, `.csv` and `-fit.csv` from the diode study |
 | `make block-sta` | `doc/block-sta.md`: the proof block's paths at both corners (OpenRCX, OpenSTA) |
 | `make midpoints` | `doc/char-midpoints.md`: the Liberty tables between grid points against ngspice (a probe, not in `make test`) |
-| `make checks` | nothing committed: the tie-off, template, leakage agreement, decap estimate, tie contact and routed-database checks |
+| `make checks` | nothing committed: the tie-off, template, leakage agreement, decap estimate, diode order, tie contact and routed-database checks |
 
 A missing kit, a template key off the kit's grid or an error in a layout script stops the
 build with one line that names the cause: `PDK_ROOT is not set`, `template/isotap.tcl: key
@@ -73,8 +77,9 @@ router-violation check has passed, so an interrupted or failed run leaves none.
 `signoff` is the project's sign-off command. Only a run whose last line is `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`; the
 verdict stays OPEN while `signoff/pending` holds a row, and no release is made then. Today
-the verdict is OPEN: `signoff/pending` holds 14 rows, the cells, checks, study items and
-planted faults not yet built and two measured misses, each with its reason. `make` and
+the verdict is OPEN: `signoff/pending` holds 9 rows, the views, rules, study structures and
+planted faults not yet built, the block's worst-case wire rules, and two measured misses,
+each with its reason. `make` and
 `make test` exit 0 on PASS or OPEN and 1 on FAIL or ERROR.
 
 ## 4. Cells
@@ -95,14 +100,17 @@ that signoff judges as a cell of its own. Areas are the LEF's size; a site is 0.
 | nand2_1 | two-input NAND, Y = !(A & B); the kit's sg13g2_nand2_1 sizes | A B Y VDD VSS BIAS | 4 | 9.677 |
 | nor2_1 | two-input NOR, Y = !(A + B); the kit's sg13g2_nor2_1 sizes | A B Y VDD VSS BIAS | 4 | 9.677 |
 | spare_1 | spare gates: tielo, nand2_1, nor2_1 and inv_1, every input on LO, the outputs internal | LO VDD VSS BIAS | 10 | 24.192 |
+| ant_1f | antenna diodes: dantenna and dpantenna on A, each 0.96 x 1.60 um in one finger; own ntap1 and ptap1 | A VDD VSS BIAS | 3 | 7.258 |
+| ant_2f | antenna diodes as ant_1f, each in two fingers of 0.48 x 1.60 um | A VDD VSS BIAS | 3 | 7.258 |
+| ant_3f | antenna diodes as ant_1f, each in three fingers of 0.32 x 1.60 um | A VDD VSS BIAS | 4 | 9.677 |
 | decap4 | supply decap: PMOS capacitor on node L and NMOS capacitor on node H, both held by a cross-coupled tie pair (no gate on a rail) | VDD VSS BIAS | 4 | 9.677 |
 | decap8 | supply decap as decap4, with about twice the capacitor gate area | VDD VSS BIAS | 8 | 19.354 |
 | biasdecap | bias-line decap: NMOS capacitor, gate on BIAS through Via1, source, drain and body on VSS | VDD VSS BIAS | 4 | 9.677 |
 | biasend | row end: both ties and a Via1-Via3 stack from the bias line to a Metal4 BIAS pin | VDD VSS BIAS | 1 | 2.419 |
-| bias_array | every row cell once, abutted between two biasends (LVS of the bias line's continuity) | VDD VSS BIAS and each cell's signal pins | 58 | 140.314 |
+| bias_array | every row cell once, abutted between two biasends (LVS of the bias line's continuity) | VDD VSS BIAS and each cell's signal pins | 68 | 164.506 |
 
-bias_array has no LEF: its sites and area are those of the row it fills (27.84 x 5.04 um).
-signoff reports 160.57 um2 for it, the extent of its drawn shapes (28.32 x 5.67 um): the NWell
+bias_array has no LEF: its sites and area are those of the row it fills (32.64 x 5.04 um).
+signoff reports 187.79 um2 for it, the extent of its drawn shapes (33.12 x 5.67 um): the NWell
 reaches 0.24 um past each end of the row and 0.39 um above it, and the VSS rail 0.24 um below.
 
 ## 5. Adding a cell
@@ -118,15 +126,19 @@ while any of them disagrees with `cells/library.tcl`.
    `cells/NAME/NAME.v` (Verilog, with specify for a cell with arcs).
 3. Give it an entry in `char/cells.tcl`: kind `logic` (function, arcs, slews and loads; an
    arc of a cell with more inputs holds each other input at its non-controlling level),
-   `tie` (the constant) or `physical` (no signal pin).
+   `tie` (the constant), `antenna` (inputs only: pin capacitance and leakage) or `physical`
+   (no signal pin).
 4. Name it in `signoff/isotap.toml`: in `[library] cells` and in a `[[cell]]` entry with its
    ports; a cell with no signal pin also takes `bench` and `reason`, and a `[[bench]]` deck in
    `benches/` with its `[[spec]]` rows.
 5. Add its instance to `cells/bias_array/bias_array.spice` (and its signal pins to
    `bias_array`'s ports in the toml and in `benches/array_standby.sp`).
 6. Use it in `block/netlist.tcl` and write the netlist again:
-   `tclsh block/netlist.tcl block/isotap_block.v`.
-7. Run `make lef lib leakage-table` and commit the refreshed files, then add its row to the
+   `tclsh block/netlist.tcl block/isotap_block.v`. An antenna cell joins the generator's
+   `antennas` list, which puts one on each block input in turn.
+7. A cell that carries its own well and substrate ties goes into the Makefile's `TIED` list,
+   so that `make tie-contacts` expects them.
+8. Run `make lef lib leakage-table` and commit the refreshed files, then add its row to the
    table of section 4.
 
 ## 6. Tools
@@ -167,16 +179,18 @@ The table below says where each part of the library lives.
 | `cells/tie_pair.tcl` | the cross-coupled pair that tiehi and tielo draw |
 | `cells/decap_pair.tcl` | the tie pair and capacitors that decap4 and decap8 draw |
 | `cells/gates.tcl` | contact columns, poly contacts and the two-input gate that nand2_1, nor2_1 and spare_1 draw |
+| `cells/antenna.tcl` | the finger diodes, pin bar and ties that ant_1f, ant_2f and ant_3f draw |
 | `cells/bias_array/` | every row cell's GDS placed once in one abutted row |
-| `char/` | the characteriser (ngspice), the Liberty writer, the grid probe, `states.tcl`, the one Tcl reader of a cell's inputs, states and side inputs, `netlist.tcl`, the study's and the decap bench's reader of subcircuits, and `libread.tcl`, the grid probe's and the study's reader of Liberty tables |
+| `char/` | the characteriser (ngspice), the Liberty writer, the grid probe, `states.tcl`, the one Tcl reader of a cell's inputs, states and side inputs, `netlist.tcl`, the study's and the decap bench's reader of subcircuits, `libread.tcl`, the grid probe's and the study's reader of Liberty tables, and `spice.tcl`, the one ngspice batch run of the benches and the diode study |
 | `lib/`, `lef/` | the generated Liberty and LEF views, committed with their generators |
 | `study/leakage.tcl` | the leakage study, with each decap's capacitance and the comparison with the kit's cells; writes `doc/leakage-table.md`, `.csv`, `-decap.csv` and `-kit.csv` |
-| `benches/` | signoff's `[[bench]]` decks for the cells with no logic; `decap.tcl` runs each decap and the kit's decap from its CDL in one deck |
-| `checks/` | the own checks: tie-off, template, tie contacts, leakage agreement, decap estimate, routed database; `layout_files.py` and `library_files.py` are their one reader of each kind of file |
+| `study/diodes.tcl` | the diode study: the kit's diode facts, the scaling probe, two gmin values, the fit of area, perimeter and device terms, the hand calculation; writes `doc/diode-table.md`, `.csv` and `-fit.csv`; `study/files.tcl` holds both studies' paths, command line and result writing |
+| `benches/` | signoff's `[[bench]]` decks for the cells with no logic; `decap.tcl` runs each decap and the kit's decap from its CDL in one deck; `antenna.tcl` an antenna cell's reverse currents; `common.tcl` their inputs |
+| `checks/` | the own checks: tie-off, template, tie contacts, leakage agreement, decap estimate, diode order, routed database; `layout_files.py` and `library_files.py` are their one reader of each kind of file |
 | `block/` | the proof block: netlist generator, OpenROAD flow, stream-out, timing |
 | `signoff/isotap.toml` | signoff's configuration, with the locked `isotap.limits.toml` |
 | `signoff/pending` | everything not built or not met, a row each with its reason |
 | `scripts/signoff_verdict.sh` | signoff on every configuration, `signoff/pending` first and the verdict last |
 | `requirements.txt` | the Python packages that make installs in `build/venv` |
 | `tests/` | pytest; `tests/faults/` the planted faults that signoff's faults check applies; `tests/cases/` test inputs |
-| `doc/` | the study table, the block's timing, the grid probe and the design review table |
+| `doc/` | the leakage table, the diode table, the block's timing, the grid probe and the design review table |
