@@ -8,7 +8,7 @@ specification, and block/sta_report.py writes this page.
 ## 1. Design
 
 The proof block (`make block`) is chains of buf_2, inv_1, nand2_1 and nor2_1 placed and
-routed in the row template: 501 instances with taps, row ends and fillers; its worst path
+routed in the row template: 509 instances with taps, row ends and fillers; its worst path
 has 24 stages. It is timed with these constraints at every corner:
 
 | constraint | value | why |
@@ -30,8 +30,8 @@ voltage and temperature are checked against its corner:
 | ss_hot | isotap_ss_1p08V_125C | 1.08 | 125 | res wcs, cap wcs | typical |
 
 Parasitics: OpenRCX (`extract_parasitics`) with the kit's own rules
-($PDK_ROOT/ihp-sg13g2/libs.tech/librelane/openrcx/IHP_rcx_patterns.rules) (251 nets, 822
-resistors, 822 grounded and 893 coupling capacitors; coupling under 0.1 fF grounded). The
+($PDK_ROOT/ihp-sg13g2/libs.tech/librelane/openrcx/IHP_rcx_patterns.rules) (251 nets, 808
+resistors, 808 grounded and 829 coupling capacitors; coupling under 0.1 fF grounded). The
 rules are the typical interconnect: their wire resistances are the RPSQ of the kit's
 sg13g2_typ.itf over the minimum width, and the kit's LibreLane configuration uses the same
 file as its nominal rule set. Its max and min files are commented out there as untried, so
@@ -42,26 +42,26 @@ nor timing.
 ## 3. Worst arrivals
 
 The worst arrival (max, setup) and the shortest path (min, hold) at each corner, from
-`make block-sta`; ss_hot's worst arrival is 1.58 x tt's:
+`make block-sta`; ss_hot's worst arrival is 1.57 x tt's:
 
 | corner | worst path | worst arrival (ns) | shortest path | shortest arrival (ns) |
 |---|---|---:|---|---:|
-| tt | a1 to y1 | 1.183 | hold to y6 | 0.161 |
-| ss_hot | a1 to y1 | 1.869 | hold to y6 | 0.241 |
+| tt | a2 to y2 | 1.189 | hold to y7 | 0.162 |
+| ss_hot | a2 to y2 | 1.864 | hold to y7 | 0.243 |
 
 The worst 5 endpoints (max, setup) at each corner, from `make block-sta`:
 
 | rank | tt endpoint | tt arrival (ns) | ss_hot endpoint | ss_hot arrival (ns) |
 |---|---|---:|---|---:|
-| 1 | y1 | 1.183 | y1 | 1.869 |
-| 2 | y3 | 1.160 | y0 | 1.837 |
-| 3 | y7 | 1.159 | y7 | 1.835 |
-| 4 | y0 | 1.159 | y3 | 1.834 |
-| 5 | y6 | 1.156 | y5 | 1.831 |
+| 1 | y2 | 1.189 | y2 | 1.864 |
+| 2 | y6 | 1.181 | y1 | 1.856 |
+| 3 | y1 | 1.177 | y6 | 1.854 |
+| 4 | y4 | 1.168 | y4 | 1.835 |
+| 5 | y7 | 1.161 | y0 | 1.825 |
 
 ## 4. Worst paths
 
-### 4.1 tt: a1 to y1, 1.183 ns
+### 4.1 tt: a2 to y2, 1.189 ns
 
 Each stage of the worst path at tt, from `make block-sta`: slew at the input pin, the wire's
 delay into the cell, load (pins and wire), slew at the output pin, the cell's delay and the
@@ -69,33 +69,33 @@ arrival:
 
 | stage | cell | in | in slew (ns) | wire (ns) | out | load (pF) | out slew (ns) | delay (ns) | arrival (ns) |
 |---|---|---|---:|---:|---|---:|---:|---:|---:|
-| u1_0 | buf_2 | A ^ | 0.051 | 0.001 | X ^ | 0.0039 | 0.018 | 0.066 | 0.067 |
-| u1_1 | nand2_1 | A ^ | 0.018 | 0.000 | Y v | 0.0039 | 0.037 | 0.041 | 0.107 |
-| u1_2 | buf_2 | A v | 0.037 | 0.000 | X v | 0.0044 | 0.019 | 0.065 | 0.172 |
-| u1_3 | nor2_1 | A v | 0.019 | 0.000 | Y ^ | 0.0043 | 0.057 | 0.058 | 0.231 |
-| u1_4 | buf_2 | A ^ | 0.057 | 0.000 | X ^ | 0.0035 | 0.018 | 0.068 | 0.299 |
-| u1_5 | inv_1 | A ^ | 0.018 | 0.000 | Y v | 0.0037 | 0.016 | 0.023 | 0.323 |
-| u1_6 | buf_2 | A v | 0.017 | 0.000 | X v | 0.0041 | 0.018 | 0.056 | 0.379 |
-| u1_7 | nand2_1 | A v | 0.018 | 0.000 | Y ^ | 0.0031 | 0.032 | 0.028 | 0.406 |
-| u1_8 | buf_2 | A ^ | 0.032 | 0.000 | X ^ | 0.0036 | 0.017 | 0.057 | 0.463 |
-| u1_9 | nor2_1 | A ^ | 0.017 | 0.000 | Y v | 0.0032 | 0.026 | 0.026 | 0.490 |
-| u1_10 | buf_2 | A v | 0.026 | 0.000 | X v | 0.0037 | 0.018 | 0.059 | 0.550 |
-| u1_11 | inv_1 | A v | 0.018 | 0.000 | Y ^ | 0.0031 | 0.020 | 0.024 | 0.574 |
-| u1_12 | buf_2 | A ^ | 0.020 | 0.000 | X ^ | 0.0038 | 0.018 | 0.052 | 0.626 |
-| u1_13 | nand2_1 | A ^ | 0.018 | 0.000 | Y v | 0.0038 | 0.037 | 0.040 | 0.667 |
-| u1_14 | buf_2 | A v | 0.037 | 0.000 | X v | 0.0039 | 0.018 | 0.064 | 0.731 |
-| u1_15 | nor2_1 | A v | 0.018 | 0.000 | Y ^ | 0.0041 | 0.056 | 0.057 | 0.788 |
-| u1_16 | buf_2 | A ^ | 0.056 | 0.000 | X ^ | 0.0035 | 0.018 | 0.067 | 0.855 |
-| u1_17 | inv_1 | A ^ | 0.018 | 0.000 | Y v | 0.0036 | 0.016 | 0.023 | 0.879 |
-| u1_18 | buf_2 | A v | 0.016 | 0.000 | X v | 0.0045 | 0.019 | 0.056 | 0.935 |
-| u1_19 | nand2_1 | A v | 0.019 | 0.000 | Y ^ | 0.0038 | 0.035 | 0.030 | 0.966 |
-| u1_20 | buf_2 | A ^ | 0.035 | 0.000 | X ^ | 0.0037 | 0.018 | 0.058 | 1.024 |
-| u1_21 | nor2_1 | A ^ | 0.018 | 0.000 | Y v | 0.0036 | 0.027 | 0.027 | 1.052 |
-| u1_22 | buf_2 | A v | 0.027 | 0.000 | X v | 0.0036 | 0.018 | 0.059 | 1.112 |
-| u1_23 | inv_1 | A v | 0.018 | 0.000 | Y ^ | 0.0194 | 0.083 | 0.069 | 1.181 |
-| y1 | port | | 0.083 | 0.001 | | | | | 1.183 |
+| u2_0 | buf_2 | A ^ | 0.051 | 0.000 | X ^ | 0.0035 | 0.018 | 0.065 | 0.066 |
+| u2_1 | nand2_1 | A ^ | 0.018 | 0.000 | Y v | 0.0037 | 0.037 | 0.040 | 0.105 |
+| u2_2 | buf_2 | A v | 0.037 | 0.000 | X v | 0.0038 | 0.018 | 0.064 | 0.170 |
+| u2_3 | nor2_1 | A v | 0.018 | 0.000 | Y ^ | 0.0035 | 0.059 | 0.053 | 0.223 |
+| u2_4 | buf_2 | A ^ | 0.059 | 0.000 | X ^ | 0.0035 | 0.018 | 0.069 | 0.292 |
+| u2_5 | inv_1 | A ^ | 0.018 | 0.000 | Y v | 0.0040 | 0.017 | 0.024 | 0.316 |
+| u2_6 | buf_2 | A v | 0.017 | 0.000 | X v | 0.0041 | 0.018 | 0.056 | 0.373 |
+| u2_7 | nand2_1 | A v | 0.018 | 0.000 | Y ^ | 0.0031 | 0.034 | 0.028 | 0.401 |
+| u2_8 | buf_2 | A ^ | 0.034 | 0.000 | X ^ | 0.0036 | 0.017 | 0.058 | 0.459 |
+| u2_9 | nor2_1 | A ^ | 0.017 | 0.000 | Y v | 0.0035 | 0.034 | 0.027 | 0.486 |
+| u2_10 | buf_2 | A v | 0.034 | 0.000 | X v | 0.0034 | 0.017 | 0.062 | 0.548 |
+| u2_11 | inv_1 | A v | 0.017 | 0.000 | Y ^ | 0.0035 | 0.021 | 0.025 | 0.574 |
+| u2_12 | buf_2 | A ^ | 0.021 | 0.000 | X ^ | 0.0035 | 0.017 | 0.052 | 0.626 |
+| u2_13 | nand2_1 | A ^ | 0.017 | 0.000 | Y v | 0.0040 | 0.038 | 0.041 | 0.667 |
+| u2_14 | buf_2 | A v | 0.038 | 0.000 | X v | 0.0033 | 0.017 | 0.063 | 0.731 |
+| u2_15 | nor2_1 | A v | 0.017 | 0.000 | Y ^ | 0.0036 | 0.059 | 0.053 | 0.784 |
+| u2_16 | buf_2 | A ^ | 0.059 | 0.000 | X ^ | 0.0044 | 0.019 | 0.070 | 0.855 |
+| u2_17 | inv_1 | A ^ | 0.019 | 0.000 | Y v | 0.0036 | 0.016 | 0.024 | 0.879 |
+| u2_18 | buf_2 | A v | 0.016 | 0.000 | X v | 0.0040 | 0.018 | 0.056 | 0.934 |
+| u2_19 | nand2_1 | A v | 0.018 | 0.000 | Y ^ | 0.0035 | 0.036 | 0.029 | 0.964 |
+| u2_20 | buf_2 | A ^ | 0.036 | 0.000 | X ^ | 0.0036 | 0.018 | 0.059 | 1.023 |
+| u2_21 | nor2_1 | A ^ | 0.018 | 0.000 | Y v | 0.0032 | 0.033 | 0.027 | 1.049 |
+| u2_22 | buf_2 | A v | 0.033 | 0.000 | X v | 0.0039 | 0.018 | 0.062 | 1.112 |
+| u2_23 | inv_1 | A v | 0.018 | 0.000 | Y ^ | 0.0213 | 0.090 | 0.074 | 1.187 |
+| y2 | port | | 0.090 | 0.002 | | | | | 1.189 |
 
-### 4.2 ss_hot: a1 to y1, 1.869 ns
+### 4.2 ss_hot: a2 to y2, 1.864 ns
 
 Each stage of the worst path at ss_hot, from `make block-sta`: slew at the input pin, the
 wire's delay into the cell, load (pins and wire), slew at the output pin, the cell's delay
@@ -103,31 +103,31 @@ and the arrival:
 
 | stage | cell | in | in slew (ns) | wire (ns) | out | load (pF) | out slew (ns) | delay (ns) | arrival (ns) |
 |---|---|---|---:|---:|---|---:|---:|---:|---:|
-| u1_0 | buf_2 | A ^ | 0.051 | 0.001 | X ^ | 0.0039 | 0.028 | 0.094 | 0.094 |
-| u1_1 | nand2_1 | A ^ | 0.028 | 0.000 | Y v | 0.0039 | 0.057 | 0.067 | 0.162 |
-| u1_2 | buf_2 | A v | 0.057 | 0.000 | X v | 0.0044 | 0.030 | 0.103 | 0.265 |
-| u1_3 | nor2_1 | A v | 0.030 | 0.000 | Y ^ | 0.0043 | 0.084 | 0.093 | 0.358 |
-| u1_4 | buf_2 | A ^ | 0.084 | 0.000 | X ^ | 0.0035 | 0.027 | 0.108 | 0.467 |
-| u1_5 | inv_1 | A ^ | 0.027 | 0.000 | Y v | 0.0037 | 0.027 | 0.038 | 0.505 |
-| u1_6 | buf_2 | A v | 0.027 | 0.000 | X v | 0.0041 | 0.029 | 0.089 | 0.594 |
-| u1_7 | nand2_1 | A v | 0.029 | 0.000 | Y ^ | 0.0031 | 0.042 | 0.044 | 0.639 |
-| u1_8 | buf_2 | A ^ | 0.042 | 0.000 | X ^ | 0.0036 | 0.027 | 0.089 | 0.728 |
-| u1_9 | nor2_1 | A ^ | 0.027 | 0.000 | Y v | 0.0032 | 0.033 | 0.044 | 0.772 |
-| u1_10 | buf_2 | A v | 0.033 | 0.000 | X v | 0.0037 | 0.028 | 0.090 | 0.862 |
-| u1_11 | inv_1 | A v | 0.028 | 0.000 | Y ^ | 0.0031 | 0.030 | 0.040 | 0.902 |
-| u1_12 | buf_2 | A ^ | 0.030 | 0.000 | X ^ | 0.0038 | 0.028 | 0.084 | 0.987 |
-| u1_13 | nand2_1 | A ^ | 0.028 | 0.000 | Y v | 0.0038 | 0.057 | 0.066 | 1.053 |
-| u1_14 | buf_2 | A v | 0.057 | 0.000 | X v | 0.0039 | 0.029 | 0.101 | 1.155 |
-| u1_15 | nor2_1 | A v | 0.029 | 0.000 | Y ^ | 0.0041 | 0.082 | 0.090 | 1.245 |
-| u1_16 | buf_2 | A ^ | 0.082 | 0.000 | X ^ | 0.0035 | 0.027 | 0.107 | 1.353 |
-| u1_17 | inv_1 | A ^ | 0.027 | 0.000 | Y v | 0.0036 | 0.027 | 0.038 | 1.391 |
-| u1_18 | buf_2 | A v | 0.027 | 0.000 | X v | 0.0045 | 0.030 | 0.090 | 1.481 |
-| u1_19 | nand2_1 | A v | 0.030 | 0.000 | Y ^ | 0.0038 | 0.046 | 0.048 | 1.529 |
-| u1_20 | buf_2 | A ^ | 0.046 | 0.000 | X ^ | 0.0037 | 0.028 | 0.091 | 1.621 |
-| u1_21 | nor2_1 | A ^ | 0.028 | 0.000 | Y v | 0.0036 | 0.035 | 0.045 | 1.666 |
-| u1_22 | buf_2 | A v | 0.035 | 0.000 | X v | 0.0036 | 0.028 | 0.091 | 1.758 |
-| u1_23 | inv_1 | A v | 0.028 | 0.000 | Y ^ | 0.0194 | 0.129 | 0.110 | 1.868 |
-| y1 | port | | 0.129 | 0.001 | | | | | 1.869 |
+| u2_0 | buf_2 | A ^ | 0.051 | 0.000 | X ^ | 0.0035 | 0.027 | 0.093 | 0.093 |
+| u2_1 | nand2_1 | A ^ | 0.027 | 0.000 | Y v | 0.0037 | 0.056 | 0.065 | 0.159 |
+| u2_2 | buf_2 | A v | 0.056 | 0.000 | X v | 0.0038 | 0.028 | 0.101 | 0.260 |
+| u2_3 | nor2_1 | A v | 0.028 | 0.000 | Y ^ | 0.0035 | 0.079 | 0.085 | 0.345 |
+| u2_4 | buf_2 | A ^ | 0.079 | 0.000 | X ^ | 0.0035 | 0.027 | 0.106 | 0.451 |
+| u2_5 | inv_1 | A ^ | 0.027 | 0.000 | Y v | 0.0040 | 0.028 | 0.040 | 0.491 |
+| u2_6 | buf_2 | A v | 0.028 | 0.000 | X v | 0.0041 | 0.029 | 0.090 | 0.581 |
+| u2_7 | nand2_1 | A v | 0.029 | 0.000 | Y ^ | 0.0031 | 0.043 | 0.044 | 0.626 |
+| u2_8 | buf_2 | A ^ | 0.043 | 0.000 | X ^ | 0.0036 | 0.027 | 0.089 | 0.715 |
+| u2_9 | nor2_1 | A ^ | 0.027 | 0.000 | Y v | 0.0035 | 0.041 | 0.045 | 0.760 |
+| u2_10 | buf_2 | A v | 0.041 | 0.000 | X v | 0.0034 | 0.027 | 0.093 | 0.853 |
+| u2_11 | inv_1 | A v | 0.027 | 0.000 | Y ^ | 0.0035 | 0.032 | 0.041 | 0.894 |
+| u2_12 | buf_2 | A ^ | 0.032 | 0.000 | X ^ | 0.0035 | 0.027 | 0.084 | 0.979 |
+| u2_13 | nand2_1 | A ^ | 0.027 | 0.000 | Y v | 0.0040 | 0.058 | 0.067 | 1.046 |
+| u2_14 | buf_2 | A v | 0.058 | 0.000 | X v | 0.0033 | 0.027 | 0.100 | 1.147 |
+| u2_15 | nor2_1 | A v | 0.027 | 0.000 | Y ^ | 0.0036 | 0.080 | 0.085 | 1.232 |
+| u2_16 | buf_2 | A ^ | 0.080 | 0.000 | X ^ | 0.0044 | 0.030 | 0.108 | 1.341 |
+| u2_17 | inv_1 | A ^ | 0.030 | 0.000 | Y v | 0.0036 | 0.027 | 0.039 | 1.380 |
+| u2_18 | buf_2 | A v | 0.027 | 0.000 | X v | 0.0040 | 0.029 | 0.089 | 1.469 |
+| u2_19 | nand2_1 | A v | 0.029 | 0.000 | Y ^ | 0.0035 | 0.046 | 0.046 | 1.515 |
+| u2_20 | buf_2 | A ^ | 0.046 | 0.000 | X ^ | 0.0036 | 0.028 | 0.091 | 1.606 |
+| u2_21 | nor2_1 | A ^ | 0.028 | 0.000 | Y v | 0.0032 | 0.040 | 0.044 | 1.650 |
+| u2_22 | buf_2 | A v | 0.040 | 0.000 | X v | 0.0039 | 0.028 | 0.094 | 1.744 |
+| u2_23 | inv_1 | A v | 0.028 | 0.000 | Y ^ | 0.0213 | 0.141 | 0.118 | 1.862 |
+| y2 | port | | 0.141 | 0.002 | | | | | 1.864 |
 
 ## 5. Second calculation against the Liberty tables
 
@@ -140,30 +140,30 @@ the total when wire resistance shields part of the net, so it may sit slightly b
 
 | check | corner | stage | table | in slew (ns) | load (pF) | grid slews | grid loads | grid values | second (ns) | sta (ns) | sta - second |
 |---|---|---|---|---:|---:|---|---|---|---:|---:|---:|
-| tt-a delay | tt | u1_23 inv_1 Av to Y^ (last stage, driving the output port) | cell_rise | 0.01754 | 0.01937 | 0.01, 0.05 | 0.01, 0.025 | 0.041098, 0.082596, 0.057897, 0.099592 | 0.07021 | 0.06946 | -1.1 % |
-| tt-a slew | tt | u1_23 inv_1 Av to Y^ (last stage, driving the output port) | rise_transition | 0.01754 | 0.01937 | 0.01, 0.05 | 0.01, 0.025 | 0.047084, 0.10702, 0.047777, 0.10704 | 0.08458 | 0.08273 | -2.2 % |
-| tt-b delay | tt | u1_0 buf_2 A^ to X^ (first stage, from the input port) | cell_rise | 0.05108 | 0.00392 | 0.05, 0.1 | 0.001, 0.004 | 0.059983, 0.065752, 0.080846, 0.086796 | 0.06605 | 0.06596 | -0.1 % |
-| tt-b slew | tt | u1_0 buf_2 A^ to X^ (first stage, from the input port) | rise_transition | 0.05108 | 0.00392 | 0.05, 0.1 | 0.001, 0.004 | 0.013589, 0.018746, 0.015525, 0.020237 | 0.01864 | 0.01828 | -1.9 % |
-| ss_hot-a delay | ss_hot | u1_23 inv_1 Av to Y^ (last stage, driving the output port) | cell_rise | 0.02783 | 0.01937 | 0.01, 0.05 | 0.01, 0.025 | 0.062366, 0.12727, 0.079873, 0.14512 | 0.11081 | 0.11002 | -0.7 % |
-| ss_hot-a slew | ss_hot | u1_23 inv_1 Av to Y^ (last stage, driving the output port) | rise_transition | 0.02783 | 0.01937 | 0.01, 0.05 | 0.01, 0.025 | 0.073139, 0.16578, 0.073187, 0.1658 | 0.13102 | 0.12877 | -1.7 % |
-| ss_hot-b delay | ss_hot | u1_0 buf_2 A^ to X^ (first stage, from the input port) | cell_rise | 0.05108 | 0.00392 | 0.05, 0.1 | 0.001, 0.004 | 0.084735, 0.093764, 0.1079, 0.11685 | 0.09402 | 0.09393 | -0.1 % |
-| ss_hot-b slew | ss_hot | u1_0 buf_2 A^ to X^ (first stage, from the input port) | rise_transition | 0.05108 | 0.00392 | 0.05, 0.1 | 0.001, 0.004 | 0.021051, 0.029143, 0.021358, 0.029403 | 0.02893 | 0.02837 | -1.9 % |
+| tt-a delay | tt | u2_23 inv_1 Av to Y^ (last stage, driving the output port) | cell_rise | 0.01791 | 0.02127 | 0.01, 0.05 | 0.01, 0.025 | 0.041098, 0.082596, 0.057897, 0.099592 | 0.07563 | 0.07445 | -1.6 % |
+| tt-a slew | tt | u2_23 inv_1 Av to Y^ (last stage, driving the output port) | rise_transition | 0.01791 | 0.02127 | 0.01, 0.05 | 0.01, 0.025 | 0.047084, 0.10702, 0.047777, 0.10704 | 0.09215 | 0.09020 | -2.1 % |
+| tt-b delay | tt | u2_0 buf_2 A^ to X^ (first stage, from the input port) | cell_rise | 0.05092 | 0.00352 | 0.05, 0.1 | 0.001, 0.004 | 0.059983, 0.065752, 0.080846, 0.086796 | 0.06522 | 0.06517 | -0.1 % |
+| tt-b slew | tt | u2_0 buf_2 A^ to X^ (first stage, from the input port) | rise_transition | 0.05092 | 0.00352 | 0.05, 0.1 | 0.001, 0.004 | 0.013589, 0.018746, 0.015525, 0.020237 | 0.01795 | 0.01759 | -2.0 % |
+| ss_hot-a delay | ss_hot | u2_23 inv_1 Av to Y^ (last stage, driving the output port) | cell_rise | 0.02837 | 0.02127 | 0.01, 0.05 | 0.01, 0.025 | 0.062366, 0.12727, 0.079873, 0.14512 | 0.11929 | 0.11807 | -1.0 % |
+| ss_hot-a slew | ss_hot | u2_23 inv_1 Av to Y^ (last stage, driving the output port) | rise_transition | 0.02837 | 0.02127 | 0.01, 0.05 | 0.01, 0.025 | 0.073139, 0.16578, 0.073187, 0.1658 | 0.14275 | 0.14052 | -1.6 % |
+| ss_hot-b delay | ss_hot | u2_0 buf_2 A^ to X^ (first stage, from the input port) | cell_rise | 0.05092 | 0.00352 | 0.05, 0.1 | 0.001, 0.004 | 0.084735, 0.093764, 0.1079, 0.11685 | 0.09274 | 0.09269 | -0.1 % |
+| ss_hot-b slew | ss_hot | u2_0 buf_2 A^ to X^ (first stage, from the input port) | rise_transition | 0.05092 | 0.00352 | 0.05, 0.1 | 0.001, 0.004 | 0.021051, 0.029143, 0.021358, 0.029403 | 0.02785 | 0.02729 | -2.0 % |
 
 Grid values in the order (slew 1, load 1), (slew 1, load 2), (slew 2, load 1), (slew 2, load
 2).
 
 ## 6. Run
 
-This page was written on 2026-12-20 14:55 UTC from commit 216a9668a735, with OpenSTA 3.1.0.
+This page was written on 2026-12-20 17:26 UTC from commit da278f06a79e, with OpenSTA 3.1.0.
 `make block-sta` runs block/rcx.tcl (OpenRCX), block/sta.tcl (OpenSTA) and
 `python3 block/sta_report.py build/block-sta doc/block-sta.md` from the repository root, on
 these inputs (sha256, first 12 digits):
 
 | input | file | sha256 (12) |
 |---|---|---|
-| routed database (OpenRCX) | build/block/isotap_block.odb | 6feae9171ab3 |
+| routed database (OpenRCX) | build/block/isotap_block.odb | 4586161c690f |
 | extraction rules | $PDK_ROOT/ihp-sg13g2/libs.tech/librelane/openrcx/IHP_rcx_patterns.rules | ffda02d57a6e |
-| routed netlist | build/block/isotap_block.v | 7505abf390fb |
-| parasitics (SPEF) | build/block-sta/isotap_block.spef | d7714e309ace |
-| Liberty tt | lib/isotap_tt_1p20V_25C.lib | d7a9c952ad8d |
-| Liberty ss_hot | lib/isotap_ss_1p08V_125C.lib | 3a18726c9f55 |
+| routed netlist | build/block/isotap_block.v | 478929ee47ad |
+| parasitics (SPEF) | build/block-sta/isotap_block.spef | f1df2f28aab9 |
+| Liberty tt | lib/isotap_tt_1p20V_25C.lib | 9a20cec36b83 |
+| Liberty ss_hot | lib/isotap_ss_1p08V_125C.lib | c7c8af56c918 |

@@ -262,9 +262,11 @@ The table names every source file of the runs above by its path and the sha256 o
 
 | file | sha256 |
 | --- | --- |
-| study/diodes.tcl | 8dd5a4f1987f65fed58d5539405d0bfe250affcb65ec4c0eff47b01d1183d85a |
+| study/diodes.tcl | 2d6ef7acaf962c654d164797993646c0ad37198405c2ca79ae9b3c717f75a853 |
+| study/files.tcl | da42b37dae26c0574af4cc5cfb5afc2f27c011d5572cc8b231c410cfad84e3e7 |
 | char/corners.tcl | 88218fd0b77e781b5248b818d16557171f60f22c6f1102593207e38cd7e0fbfe |
 | char/netlist.tcl | 49bde00f86e0597598b95487656d252f46ee3c2fe022e6984fbe3ba40353a36a |
+| char/spice.tcl | 7ac69797839850484b3346f74b8c08b4e82a7be2700907328c120c10722d47ca |
 | signoff/isotap.limits.toml | 864fa7bbb529af301951c05444cf75259eee34c58f40f5d240d8d05af818b864 |
 | build/extracted/ant_1f.spice | f701e0afc844fc14de07ec0dd15fef2a243e887d8cfaeb6723ecdcf70699d7e2 |
 | build/extracted/ant_2f.spice | b2e637b926957dcdc0bd74057c2d6e092ae1f3889958478000b4667e42c122b5 |
