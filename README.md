@@ -46,14 +46,14 @@ python3-venv) and calls `make test`.
 
 The table below lists what each command writes and how long it took on a fresh clone, with an
 empty HOME and the PATH `/usr/local/bin:/usr/bin:/bin`, on 2 cores (runs of 2026-12-20 under
-`taskset`; `make` ran while a `make test` used two other cores of the machine, and `.ci/run`
-ran alone).
+`taskset`; `make`, then `make test`, ran in one clone while `.ci/run` ran in another on two
+other cores of the machine).
 
 | command | writes | time |
 |---|---|---|
-| `make` | `build/gds/CELL.gds`, `build/lef/CELL.lef` (Magic, one run folder `build/run/CELL` a cell); `build/extracted/CELL.spice` (signoff extract); `build/char/` and `build/lib/*.lib` (ngspice, both corners); `build/study/leakage.csv`, `decap.csv`, `kit.csv`, `leakage-table.md`, `diodes.csv`, `diodes-fit.csv` and `diode-table.md`; `build/block/isotap_block.odb`, `.def`, `.v`, `.gds`, `drt.rpt`, `flow.log`; `build/venv`; `build/signoff/isotap/` and `build/signoff-isotap.out` (signoff's report) | 11 min 29 s (commit c73c14f) |
-| `make test` after `make` | the same where out of date, then `build/block-db/` (routed-database dump), pytest's folders under the system's temporary folder, and signoff's report again, with `signoff/pending` printed before the verdict | 8 min 26 s (commit c73c14f; 760 tests) |
-| `.ci/run` on a fresh clone | all of the above | 15 min 31 s (commit c73c14f; 760 tests) |
+| `make` | `build/gds/CELL.gds`, `build/lef/CELL.lef` (Magic, one run folder `build/run/CELL` a cell); `build/extracted/CELL.spice` (signoff extract); `build/char/` and `build/lib/*.lib` (ngspice, both corners); `build/study/leakage.csv`, `decap.csv`, `kit.csv`, `leakage-table.md`, `diodes.csv`, `diodes-fit.csv` and `diode-table.md`; `build/block/isotap_block.odb`, `.def`, `.v`, `.gds`, `drt.rpt`, `flow.log`; `build/venv`; `build/signoff/isotap/` and `build/signoff-isotap.out` (signoff's report) | 11 min 43 s (commit 6fb23d1) |
+| `make test` after `make` | the same where out of date, then `build/block-db/` (routed-database dump), pytest's folders under the system's temporary folder, and signoff's report again, with `signoff/pending` printed before the verdict | 8 min 52 s (commit 6fb23d1; 890 tests) |
+| `.ci/run` on a fresh clone | all of the above | 15 min 10 s (commit 6fb23d1; 890 tests) |
 
 The other targets refresh the committed, generated files; `make help` lists every target.
 
