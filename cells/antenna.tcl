@@ -22,7 +22,7 @@ set antenna(bar_y1)   2.76
 # --- Drawing ---------------------------------------------------------------
 # Antenna cell of the given sites and fingers
 proc antenna_cell {name sites fingers} {
-    global tpl antenna
+    global tpl antenna kit_grid
     array set r [kit_rules {Act_a Act_b Cnt_a Cnt_c M1_a M1_b M1_c1 NW_c NW_d}]
     set w [row_cell_begin $name $sites]
     row_ties $w
@@ -40,7 +40,7 @@ proc antenna_cell {name sites fingers} {
         isotap_fail "$name: finger $fw um is too narrow for a Cont column"
     }
     set span [expr {$fingers * $fw + ($fingers - 1) * $r(Act_b)}]
-    set x0 [snap [expr {round(($w - $span) / 2.0 / 0.005) * 0.005}]]
+    set x0 [snap [expr {round(($w - $span) / 2.0 / $kit_grid) * $kit_grid}]]
     if {$x0 < $r(Act_b) / 2.0} {
         isotap_fail "$name: $fingers fingers of $fw um leave no Act.b margin in $sites sites"
     }

@@ -141,3 +141,18 @@ proc gate2 {kind x} {
     rect metal1 {*}$right
     return [dict create left $left right $right Y $ystrap]
 }
+
+# --- Two-input gate cell ---------------------------------------------------
+# Cell NAME of gate KIND in the kit's four sites, its middle column at the centre; pin A on
+# the side A_SIDE (left or right) of the gate, B on the other
+proc gate2_cell {name kind a_side} {
+    if {$a_side ni {left right}} {isotap_fail "$name: A side '$a_side' is not left or right"}
+    set b_side [expr {$a_side eq "left" ? "right" : "left"}]
+    set w [row_cell_begin $name 4]
+    set g [gate2 $kind [snap [expr {($w - [dict get [gate_rules] Cnt_a]) / 2.0}]]]
+    pin A metal1 {*}[dict get $g $a_side] 1 signal "" input
+    pin B metal1 {*}[dict get $g $b_side] 2 signal "" input
+    pin Y metal1 {*}[dict get $g Y] 3 signal "" output
+    row_cell_ports $w 4 5 6
+    row_cell_end $name $w
+}

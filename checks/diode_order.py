@@ -3,7 +3,6 @@
 # ==========================================================================
 
 import argparse
-import csv
 import math
 import os
 import re
@@ -11,7 +10,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from library_files import ReadError as InputError, read_corners as read_limits  # noqa: E402
+from library_files import (ReadError as InputError, read_corners as read_limits,  # noqa: E402
+                           read_table)
 
 ROOT = Path(__file__).resolve().parents[1]
 TAG  = "diode order"
@@ -58,33 +58,6 @@ def read_corners(path):
     return [(c.name, c.vdd, c.temp) for c in read_limits(path)]
 
 
-def read_rows(path, header, what):
-    """(line number, fields) of each row of a csv file whose first row is header."""
-    try:
-        with open(path, encoding="utf-8", newline="") as file:
-            rows = list(csv.reader(file))
-    except (OSError, UnicodeDecodeError) as err:
-        raise InputError(path, 0, f"{what}: can't read ({err.__class__.__name__})") from None
-    except csv.Error as err:
-        raise InputError(path, 0, f"{what}: not read as csv ({err})") from None
-    if not rows:
-        raise InputError(path, 0, f"{what}: empty, no header")
-    # Header, exactly
-    first = [field.strip() for field in rows[0]]
-    if first != header:
-        missing = [name for name in header if name not in first]
-        extra = [name for name in first if name not in header]
-        said = "; ".join(part for part in (
-            f"missing column {', '.join(missing)}" if missing else "",
-            f"extra column {', '.join(extra)}" if extra else "") if part)
-        raise InputError(path, 1, f"{what}: header is not {','.join(header)}"
-                                  + (f" ({said})" if said else " (columns out of order)"))
-    for line, row in enumerate(rows[1:], 2):
-        if len(row) != len(header):
-            raise InputError(path, line, f"{what}: {len(row)} fields, expected {len(header)}")
-    return [(line, [field.strip() for field in row]) for line, row in enumerate(rows[1:], 2)]
-
-
 def number(text, path, line, column):
     """A finite float from a field; anything but a plain decimal number is an error."""
     if not NUMBER.fullmatch(text):
@@ -109,7 +82,7 @@ def read_study(path, corners):
     """{(diode, corner): [row dict]} of the study's diode table; every row must read."""
     limits = {name: (vdd, temp) for name, vdd, temp in corners}
     table, seen, kinds = {}, set(), {}
-    for line, row in read_rows(path, STUDY_HEADER, "study"):
+    for line, row in read_table(path, STUDY_HEADER, "study"):
         structure, kind, diode, corner = row[:4]
         # Names
         if not NAME.fullmatch(structure):
@@ -155,7 +128,7 @@ def read_fit(path, corners):
     """{(diode, corner, term): value, None if not derived} of the study's fit table."""
     names = [c[0] for c in corners]
     fit = {}
-    for line, row in read_rows(path, FIT_HEADER, "fit"):
+    for line, row in read_table(path, FIT_HEADER, "fit"):
         diode, corner, term, text, unit, derived = row
         one_of(path, line, "diode", diode, DIODES)
         if corner not in names:

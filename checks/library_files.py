@@ -46,12 +46,24 @@ def read_text(path, what):
 
 def read_table(path, header, what):
     """(line number, fields) of each row of a csv file whose first row is HEADER."""
-    rows = list(csv.reader(read_text(path, what).splitlines()))
-    if not rows or rows[0] != header:
-        raise ReadError(path, 1, f"header is not {','.join(header)}")
+    try:
+        rows = list(csv.reader(read_text(path, what).splitlines()))
+    except csv.Error as err:
+        raise ReadError(path, 0, f"{what}: not read as csv ({err})") from None
+    if not rows:
+        raise ReadError(path, 1, f"{what}: empty, header is not {','.join(header)}")
+    # Header exactly, naming the columns missing or extra
+    if rows[0] != header:
+        missing = [name for name in header if name not in rows[0]]
+        extra = [name for name in rows[0] if name not in header]
+        said = "; ".join(part for part in (
+            f"missing column {', '.join(missing)}" if missing else "",
+            f"extra column {', '.join(extra)}" if extra else "") if part)
+        raise ReadError(path, 1, f"{what}: header is not {','.join(header)}"
+                                 + (f" ({said})" if said else " (columns out of order)"))
     for line, row in enumerate(rows[1:], 2):
         if len(row) != len(header):
-            raise ReadError(path, line, f"{len(row)} fields, expected {len(header)}")
+            raise ReadError(path, line, f"{what}: {len(row)} fields, expected {len(header)}")
     return list(enumerate(rows[1:], 2))
 
 

@@ -1,3 +1,6 @@
+* ==========================================================================
+* ant_3f.spice   Three fingers, plain numbers, continuation
+* ==========================================================================
 * ant_3f: three fingers, plain numbers, a continuation line
 .subckt ant_3f A VDD VSS BIAS
 X0 VSS A dantenna w=3.2e-07 l=1.6e-06
