@@ -7,11 +7,11 @@ Design review
 The table below holds every finding of the two design reviews of the library: R1 to R12
 from the first, R13 and R14 (cases 1 and 2) from the second, R15 to R17 from the first
 review's sizing notes on the decoupling cells, R18 to R20 from the library's own runs
-while the two-input gates and the spare-gate cell were built, and R21 to R25 from the runs
-that built the antenna cells and the diode study. Each row gives the failing
-case, its severity, the fix or the reason there is none yet, and the test or run that
-covers it now. A finding whose part is not built yet stays a row of ``signoff/pending``
-under the key named in its last column.
+while the two-input gates and the spare-gate cell were built, R21 to R25 from the runs
+that built the antenna cells and the diode study, and R26 from a report on the decaps'
+start-up. Each row gives the failing case, its severity, the fix or the reason there is
+none yet, and the test or run that covers it now. A finding whose part is not built yet
+stays a row of ``signoff/pending`` under the key named in its last column.
 
 Severity: *high*, a shipped cell or block would be wrong on silicon and no check would
 say so; *medium*, a figure or a check would be wrong or missing, but signoff or a later
@@ -195,3 +195,7 @@ step would still see the fault; *low*, a test would be weaker than it claims.
        bounding width, so the check cannot see it; lvs against the CDL does.
      - ``make diode-order`` with ``tests/test_diode_order.py``; fault
        ``diode_perimeter_not_summed``.
+   * - R26: a fast supply ramp, or a cold part, starts decap4 and decap8 in the wrong state
+     - medium
+     - None in the circuit; no start-up time is specified. README section 1 says so.
+     - None: no bench ramps the supply from zero.

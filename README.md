@@ -20,9 +20,12 @@ read from there by every other script.
 
 The decaps hold the supplies and the bias line. decap4 and decap8 put no gate on a rail: a
 cross-coupled tie pair holds node H at VDD and node L at VSS, a PMOS capacitor hangs on L and
-a small NMOS capacitor on H, since the NMOS gate leaks more per um2 than the PMOS gate. The
-supply ramp sets the pair; from the wrong state (H low, L high) with the supplies already up only
-leakage turns it, slowly, and no bench measures that time yet.
+a small NMOS capacitor on H, since the NMOS gate leaks more per um2 than the PMOS gate. A
+slow supply ramp sets the pair at both corners. A fast ramp does not: the PMOS capacitor couples
+L up with VDD while the NMOS capacitor holds H near VSS, so the pair starts in the wrong state
+(H low, L high), and in a cold part even a slow ramp can leave it there. From the wrong state only
+leakage turns the pair, slowly, and until it has turned the decap gives a small part of its
+capacitance. No bench of the library ramps the supply from zero or measures that time.
 biasdecap is an NMOS capacitor on the bias line, whose gate current into BIAS is its own by
 design. spare_1 holds a tielo, a nand2_1, a nor2_1 and an inv_1 with every gate input on the
 tie's LO, which is its one pin; a metal fix cuts a gate free and wires it into the user's
